@@ -1,0 +1,78 @@
+# ---------------------------------------------------------------------------
+# Makefile  Kitegain netlists, benches and tests
+# ---------------------------------------------------------------------------
+SHELL           := /bin/bash
+.SHELLFLAGS     := -o pipefail -c
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+PYTHON          ?= python3
+XSCHEMRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG          := signoff/kitegain.toml
+CELLS           := rgc mult omirror dac bias
+NETLISTS        := $(CELLS:%=build/netlist/%.spice)
+TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult dac
+JOBS            ?= $(shell nproc)
+
+.PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \
+        signoff pending overload clean
+
+all: netlists cosim results
+
+# schematics from their device lists
+schematics: $(CELLS:%=xschem/%.sch)
+xschem/%.sch: xschem/src/%.cir tools/spice2sch.py
+	$(PYTHON) tools/spice2sch.py $< $@
+
+# netlists from the schematics
+netlists: $(NETLISTS)
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# sequencer for d_cosim
+cosim: build/cosim/tgc_seq.vvp
+build/cosim/tgc_seq.vvp: rtl/tgc_seq.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $<
+
+# typical-corner benches and the results table
+benches: netlists cosim
+	@rm -rf build/results && mkdir -p build/results
+	@# signoff sim exits non-zero when a row is missed; a bench that gave no
+	@# figure makes results.py fail instead.
+	-signoff sim $(CONFIG) $(TT_BENCHES) --corner tt --samples 0 -j $(JOBS) \
+	  --out build/signoff/tt | tee build/results/tt.txt
+results: benches
+	$(PYTHON) tools/results.py build/results > build/results/table.md
+	@cat build/results/table.md
+
+# tests
+test: unit seq-test schematic-test signoff
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+seq-test: build/seq/tb_tgc_seq.vvp
+	vvp -n $<
+build/seq/tb_tgc_seq.vvp: rtl/tgc_seq.sv tests/seq/tb_tgc_seq.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $^
+schematic-test:
+	@mkdir -p build/sch
+	@for c in $(CELLS); do \
+	  $(PYTHON) tools/spice2sch.py xschem/src/$$c.cir build/sch/$$c.sch && \
+	  cmp -s build/sch/$$c.sch xschem/$$c.sch || { echo "xschem/$$c.sch is stale"; exit 1; }; \
+	done; echo "schematics: $(words $(CELLS)) match their device lists"
+
+# the sign-off, whole
+signoff: netlists cosim
+	signoff run $(CONFIG)
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# overload recovery: 100 uA, 200 ns burst at code 63, then the ramp
+overload: netlists cosim
+	signoff sim sweeps/overload.toml overload --corner tt --samples 0 --out build/signoff/overload
+
+clean:
+	rm -rf build

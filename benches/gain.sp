@@ -1,0 +1,64 @@
+gain: low-frequency gain of the channel at all 64 codes
+* ---------------------------------------------------------------------------
+* gain.sp  AC gain at 100 kHz over the 64 codes
+* ---------------------------------------------------------------------------
+.include spice/kitegain.spice
+.include benches/env.inc
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 kitegain
+IIN vs src dc 0 ac 1
+VD0 d0 0 0
+VD1 d1 0 0
+VD2 d2 0 0
+VD3 d3 0 0
+VD4 d4 0 0
+VD5 d5 0 0
+
+.control
+* Working vectors live in the constant plot, made before any analysis.
+let supply = 0
+let code = 0
+let g = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let b3 = 0
+let b4 = 0
+let b5 = 0
+let v0 = 0
+let v1 = 0
+let v2 = 0
+let v3 = 0
+let v4 = 0
+let v5 = 0
+op
+let supply = v(vdd)
+destroy
+echo "code gain" > gain.txt
+while code < 64
+  * code bits, LSB first
+  let b0 = floor(code/1)  - 2*floor(code/2)
+  let b1 = floor(code/2)  - 2*floor(code/4)
+  let b2 = floor(code/4)  - 2*floor(code/8)
+  let b3 = floor(code/8)  - 2*floor(code/16)
+  let b4 = floor(code/16) - 2*floor(code/32)
+  let b5 = floor(code/32) - 2*floor(code/64)
+  let v0 = b0*supply
+  let v1 = b1*supply
+  let v2 = b2*supply
+  let v3 = b3*supply
+  let v4 = b4*supply
+  let v5 = b5*supply
+  alter vd0 dc = $&v0
+  alter vd1 dc = $&v1
+  alter vd2 dc = $&v2
+  alter vd3 dc = $&v3
+  alter vd4 dc = $&v4
+  alter vd5 dc = $&v5
+  ac lin 1 100k 100k
+  let g = mag((i(vop) - i(von))/2)/mag(i(viin))
+  echo "$&code $&g" >> gain.txt
+  destroy
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,78 @@
+ramp: whole channel ramped through 64 codes by tgc_seq in Icarus
+* ---------------------------------------------------------------------------
+* ramp.sp  whole channel ramped by tgc_seq through d_cosim
+* ---------------------------------------------------------------------------
+* Needs build/cosim/tgc_seq.vvp (make build/cosim/tgc_seq.vvp). rate = hold =
+* 24: 0.5 us a code at 50 MHz; start once at 1 us, so the ramp runs 1.015 to
+* 32.5 us, 63 holds to 33.0 us, then code 0; the record ends in the hold, at
+* 32.95 us, so it holds the ramp alone. Writes ramp.txt on a 10 ns grid:
+* time d0..d5 iin iout; tools/measure.py judges it. Clock edges sit 5 ns off
+* the grid, so no sample lands on a code edge.
+
+.include spice/kitegain.spice
+
+* supply
+VDD vdd 0 {vdd}
+
+* the channel
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 kitegain
+
+* bias currents into the pins, 10 Mohm || 0.2 pF cascoded source
+IIB vdd ib 30u
+RIB ib 0 10meg
+CIB ib 0 0.2p
+IIREF vdd iref 30u
+RIREF iref 0 10meg
+CIREF iref 0 0.2p
+
+* input: 2 uA at 4 MHz, 50 kohm || 1 pF, returned to VS
+ISIG vs src SIN(0 2u 4meg)
+RSRC src vs 50k
+CSRC src vs 1p
+VIIN src sig 0
+
+* loads: 1 kohm || 0.5 pF to 0.6 V, current probes
+VCM cm 0 0.6
+VOP outp lp 0
+RLP lp cm 1k
+CLP lp cm 0.5p
+VON outn ln 0
+RLN ln cm 1k
+CLN ln cm 0.5p
+
+* clock 50 MHz, reset, start at 1 us; 100 ps edges
+VCLK clka 0 PULSE(0 {vdd} 15n 100p 100p 9.9n 20n)
+VRST rsta 0 PWL(0 0 100n 0 100.1n {vdd})
+VSTART starta 0 PWL(0 0 1u 0 1.0001u {vdd} 1.1u {vdd} 1.1001u 0)
+ABIN [clka rsta starta] [clk rst_n start] bin
+.model bin adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+
+* rate and hold: 24 each, tied
+AONE one tiehi
+.model tiehi d_pullup
+AZERO zero tielo
+.model tielo d_pulldown
+
+* the sequencer; vectors enter MSB first, ports in declaration order:
+* clk rst_n start rate[15:0] hold[15:0] -> code[5:0] busy
+ASEQ [clk rst_n start
++ zero zero zero zero zero zero zero zero zero zero zero one one zero zero zero
++ zero zero zero zero zero zero zero zero zero zero zero one one zero zero zero]
++ [c5 c4 c3 c2 c1 c0 busy] seq
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tgc_seq.vvp"]
+
+* code bits to the pins, code[0] -> D0
+ABOUT [c0 c1 c2 c3 c4 c5] [d0 d1 d2 d3 d4 d5] bout
+.model bout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 32.95u 0 10n
+let iin = i(viin)
+let iout = (i(vop) - i(von)) / 2
+linearize d0 d1 d2 d3 d4 d5 iin iout
+wrdata ramp.txt d0 d1 d2 d3 d4 d5 iin iout
+.endc
+
+.end

@@ -1,0 +1,53 @@
+rgc_loop: phase margin of the regulated cascode inside the closed channel
+* ---------------------------------------------------------------------------
+* rgc_loop.sp  Local loop of the rgc, opened at its amplifier input
+* ---------------------------------------------------------------------------
+* The whole channel is closed but for the wire from S to the amplifier input
+* SA, where VT injects in series. S is low impedance and SA a gate, so
+* T = -v(S)/v(SA) is the return ratio.
+.include spice/core.spice
+.include benches/env.inc
+xbias vdd 0 ib vbn vbp vbt vbtp bias
+xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n dac
+xrgc  vdd 0 sig sa vs vbn vbtp is1 outn is3 rgc
+xcore vdd 0 is1 is3 sig i2p i2n outp outn vbn vbp core
+VT sa sig dc 0 ac 1
+IIN vs src dc 0
+VD0 d0 0 0
+VD1 d1 0 0
+VD2 d2 0 0
+VD3 d3 0 0
+VD4 d4 0 0
+VD5 d5 0 0
+
+.control
+let supply = 0
+let worst = 1000
+let pm = 0
+op
+let supply = v(vdd)
+destroy
+foreach code 0 63
+  let b = $code/63*supply
+  alter vd0 dc = $&b
+  alter vd1 dc = $&b
+  alter vd2 dc = $&b
+  alter vd3 dc = $&b
+  alter vd4 dc = $&b
+  alter vd5 dc = $&b
+  ac dec 40 100k 10g
+  let t = -v(sig)/v(sa)
+  let tmag = mag(t)
+  let tph = 180/pi*cph(t)
+  meas ac fc when tmag=1 fall=1
+  meas ac phc find tph at=fc
+  let pm = 180 + phc
+  echo "pm_code$code = $&pm"
+  if pm < worst
+    let worst = pm
+  end
+  destroy
+end
+echo "pm_deg = $&worst"
+.endc
+.end

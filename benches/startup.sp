@@ -1,0 +1,133 @@
+* ---------------------------------------------------------------------------
+* startup.sp  Cold start of the channel from supply ramps
+* ---------------------------------------------------------------------------
+* Nothing is preset: every transient starts from zero with uic. IB, IREF and
+* the load level ramp with the supply.
+
+.param tramp=1u
+
+* supply, pins and loads ramp together
+VDD vdd 0 pwl(0 0 {tramp} {vdd})
+VCM cm  0 pwl(0 0 {tramp} 0.6)
+
+* IB and IREF, 10 Mohm || 0.2 pF sources, enabled with the supply
+IIB   vdd ib pwl(0 0 {tramp} 30u)
+RIB   ib 0 10meg
+CIB   ib 0 0.2p
+IIREF vdd iref pwl(0 0 {tramp} 30u)
+RIREF iref 0 10meg
+CIREF iref 0 0.2p
+
+* the channel at code 0, source returned to VS, loads to 0.6 V
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 kitegain
+.include spice/kitegain.spice
+RSRC sig vs 50k
+CSRC sig vs 1p
+VOP outp lp 0
+RLP lp cm 1k
+CLP lp cm 0.5p
+VON outn ln 0
+RLN ln cm 1k
+CLN ln cm 0.5p
+VD0 d0 0 0
+VD1 d1 0 0
+VD2 d2 0 0
+VD3 d3 0 0
+VD4 d4 0 0
+VD5 d5 0 0
+
+* The constant-gm branch current is that of the VBT unit diode XN3.
+.control
+* constant-gm design current: one NMOS unit at VBT
+let idesign = 5e-6
+let ratio_fast = 0
+let ratio_slow = 0
+let start_fast = 0
+let start_slow = 0
+let settle_fast = 0
+let settle_slow = 0
+
+* 1 us ramp
+alterparam tramp=1u
+reset
+save @n.xdut.xbias.xn3.nsg13_lv_nmos[ids] @n.xdut.xbias.xsu.nsg13_lv_nmos[ids]
+tran 10n 41u 0 20n uic
+let ibias = abs(@n.xdut.xbias.xn3.nsg13_lv_nmos[ids])
+let istart = abs(@n.xdut.xbias.xsu.nsg13_lv_nmos[ids])
+meas tran ifinal_fast avg ibias from=40u to=41u
+meas tran istart_end_fast avg istart from=40u to=41u
+let ratio_fast = ifinal_fast/idesign
+let start_fast = 100*istart_end_fast/abs(ifinal_fast)
+if ratio_fast > 0.1
+  let error = abs(ibias/ifinal_fast - 1)
+  meas tran tlast_fast when error=0.05 cross=last
+  let settle_fast = tlast_fast - 1u
+end
+destroy all
+
+* 1 ms ramp
+alterparam tramp=1m
+reset
+save @n.xdut.xbias.xn3.nsg13_lv_nmos[ids] @n.xdut.xbias.xsu.nsg13_lv_nmos[ids]
+tran 100n 1.04m 0 500n uic
+let ibias = abs(@n.xdut.xbias.xn3.nsg13_lv_nmos[ids])
+let istart = abs(@n.xdut.xbias.xsu.nsg13_lv_nmos[ids])
+meas tran ifinal_slow avg ibias from=1.039m to=1.04m
+meas tran istart_end_slow avg istart from=1.039m to=1.04m
+let ratio_slow = ifinal_slow/idesign
+let start_slow = 100*istart_end_slow/abs(ifinal_slow)
+if ratio_slow > 0.1
+  let error = abs(ibias/ifinal_slow - 1)
+  meas tran tlast_slow when error=0.05 cross=last
+  let settle_slow = tlast_slow - 1m
+end
+destroy all
+
+* figures of each ramp
+let settle_fast = 1e6*settle_fast
+let settle_slow = 1e6*settle_slow
+if settle_fast < 0
+  let settle_fast = 0
+end
+if settle_slow < 0
+  let settle_slow = 0
+end
+echo "ibias_ratio_1us = $&ratio_fast"
+echo "ibias_ratio_1ms = $&ratio_slow"
+echo "istart_pct_1us = $&start_fast"
+echo "istart_pct_1ms = $&start_slow"
+echo "t_settle_1us_us = $&settle_fast"
+echo "t_settle_1ms_us = $&settle_slow"
+
+* The time is a figure only for a live bias whose start-up leg has let go.
+let good = 1
+if ratio_fast < 0.7
+  let good = 0
+end
+if ratio_fast > 1.4
+  let good = 0
+end
+if ratio_slow < 0.7
+  let good = 0
+end
+if ratio_slow > 1.4
+  let good = 0
+end
+if start_fast > 1
+  let good = 0
+end
+if start_slow > 1
+  let good = 0
+end
+if good > 0
+  let t_start = settle_fast
+  if settle_slow > settle_fast
+    let t_start = settle_slow
+  end
+  echo "t_start_us = $&t_start"
+else
+  echo "start_fail = 1"
+end
+.endc
+
+.end

@@ -1,0 +1,240 @@
+// ---------------------------------------------------------------------------
+// tb_tgc_seq.sv  self-checking bench of the time-gain sequencer
+// ---------------------------------------------------------------------------
+// Two judges run at once: a cycle model (ramp position n since the last start
+// edge) compared after every clock edge, and the directed dwell checks below.
+// Prints checks, failures and unknowns (X or Z output bits once reset is
+// applied); exits non-zero on any failure.
+`timescale 1ns/1ps
+
+module tb_tgc_seq;
+
+    localparam real TCLK = 20.0;       // 50 MHz
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        start = 1'b0;
+    logic [15:0] rate = 16'd2;
+    logic [15:0] hold = 16'd3;
+    wire  [5:0]  code;
+    wire         busy;
+
+    int checks = 0;
+    int failures = 0;
+    int unknowns = 0;
+    bit judging = 1'b0;                // model judges once reset was applied
+
+    tgc_seq dut (.clk, .rst_n, .start, .rate, .hold, .code, .busy);
+
+    always #(TCLK / 2) clk = ~clk;
+
+    // ---- reporting ----
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= 20)
+            $display("FAIL at %0d ns: %s (code %b busy %b)", $time, what, code, busy);
+    endtask
+
+    task automatic expect_out(input int c, input bit b, input string what);
+        int bad = 0;
+        checks++;
+        for (int i = 0; i < 7; i++)
+            if ((i < 6 ? code[i] : busy) !== 1'b0 && (i < 6 ? code[i] : busy) !== 1'b1) bad++;
+        if (bad != 0) begin
+            unknowns += bad;
+            fail({what, ": unknown output"});
+        end else if (code !== c[5:0] || busy !== b) begin
+            fail($sformatf("%s: expected code %0d busy %b", what, c, b));
+        end
+    endtask
+
+    // ---- cycle model ----
+    // n < 0: idle; else clocks since the edge that saw start rise.
+    int  n = -1;
+    bit  start_seen = 1'b1;            // a start high at reset release is no edge
+
+    function automatic int model_code(input int pos, input int r);
+        if (pos < 0) return 0;
+        if (pos < 63 * (r + 1)) return pos / (r + 1);
+        return 63;
+    endfunction
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            n = -1;
+            start_seen = 1'b1;
+        end else begin
+            if (start && !start_seen) n = 0;
+            else if (n >= 0) n = n + 1;
+            if (n >= 63 * (int'(rate) + 1) + int'(hold) + 1) n = -1;
+            start_seen = start;
+        end
+    end
+
+    always @(posedge clk) begin
+        #1;
+        if (judging) expect_out(model_code(n, int'(rate)), n >= 0, "model");
+    end
+
+    // ---- stimulus helpers ----
+    task automatic next;               // just after the next rising edge
+        @(posedge clk);
+        #2;
+    endtask
+
+    // start high for one clock; returns just after the edge that sees it
+    task automatic pulse_start;
+        @(negedge clk) start = 1'b1;
+        next();
+        fork
+            begin @(negedge clk) start = 1'b0; end
+        join_none
+    endtask
+
+    // checks one ramp from the edge that saw start, for at most 'cycles'
+    // clocks (negative: the whole ramp, the hold and the return to 0)
+    task automatic check_ramp(input int r, input int h, input int cycles, input string what);
+        int j = 0;
+        for (int c = 0; c < 63; c++)
+            repeat (r + 1) begin
+                if (cycles >= 0 && j >= cycles) return;
+                expect_out(c, 1'b1, $sformatf("%s: code %0d dwell clock %0d", what, c, j));
+                next();
+                j++;
+            end
+        repeat (h + 1) begin
+            if (cycles >= 0 && j >= cycles) return;
+            expect_out(63, 1'b1, $sformatf("%s: hold clock %0d", what, j));
+            next();
+            j++;
+        end
+        if (cycles >= 0 && j >= cycles) return;
+        repeat (5) begin
+            expect_out(0, 1'b0, {what, ": idle after the hold"});
+            next();
+        end
+    endtask
+
+    // ---- dwell recorder: every code's run length, in clocks ----
+    int dwell [0:63];
+    int order [$];
+    task automatic record_ramp(input int clocks);
+        int last = -1;
+        order.delete();
+        foreach (dwell[i]) dwell[i] = 0;
+        repeat (clocks) begin
+            if (int'(code) != last) order.push_back(int'(code));
+            last = int'(code);
+            dwell[code]++;
+            next();
+        end
+    endtask
+
+    // ---- the sequence ----
+    initial begin
+        // reset: outputs known with no clock edge (asynchronous)
+        @(negedge clk);
+        rst_n = 1'b0;
+        #1;
+        judging = 1'b1;
+        expect_out(0, 1'b0, "asynchronous reset");
+        repeat (3) next();
+        expect_out(0, 1'b0, "reset held");
+        @(negedge clk) rst_n = 1'b1;
+        repeat (5) next();
+        expect_out(0, 1'b0, "idle after reset");
+
+        // full ramp, rate 2 hold 3, every dwell checked
+        rate = 16'd2;
+        hold = 16'd3;
+        pulse_start();
+        check_ramp(2, 3, -1, "ramp r2 h3");
+
+        // the same ramp recorded: codes in order, each dwell rate+1, hold+1 at 63
+        pulse_start();
+        record_ramp(63 * 3 + 4 + 6);
+        if (order.size() != 65 || order[64] != 0) fail("recorded ramp: not 0..63 then 0");
+        for (int i = 0; i < 64 && i < order.size(); i++)
+            if (order[i] != i) fail($sformatf("recorded ramp: code %0d in place %0d", order[i], i));
+        for (int c = 1; c < 63; c++)
+            if (dwell[c] != 3) fail($sformatf("recorded ramp: code %0d dwell %0d", c, dwell[c]));
+        if (dwell[63] != 4) fail($sformatf("recorded ramp: hold dwell %0d", dwell[63]));
+        checks++;
+
+        // start again during the ramp: back to 0 at once, then a full ramp
+        pulse_start();
+        check_ramp(2, 3, 20 * 3 + 1, "before restart in ramp");
+        pulse_start();
+        check_ramp(2, 3, -1, "restart in ramp");
+
+        // start again during the hold
+        pulse_start();
+        check_ramp(2, 3, 63 * 3 + 2, "before restart in hold");
+        expect_out(63, 1'b1, "in the hold");
+        pulse_start();
+        check_ramp(2, 3, -1, "restart in hold");
+
+        // start held high over a whole ramp and after it: one ramp only
+        @(negedge clk) start = 1'b1;
+        next();
+        check_ramp(2, 3, -1, "start held high");
+        repeat (300) begin
+            expect_out(0, 1'b0, "start still high");
+            next();
+        end
+        @(negedge clk) start = 1'b0;
+        repeat (3) next();
+
+        // rate 0 and hold 0: a code every clock, 63 for one clock
+        rate = 16'd0;
+        hold = 16'd0;
+        pulse_start();
+        check_ramp(0, 0, -1, "ramp r0 h0");
+
+        // rate 0 with a long hold, then a long rate with hold 0
+        hold = 16'd7;
+        pulse_start();
+        check_ramp(0, 7, -1, "ramp r0 h7");
+        rate = 16'd5;
+        hold = 16'd0;
+        pulse_start();
+        check_ramp(5, 0, -1, "ramp r5 h0");
+
+        // start high while reset ends: no edge, so no ramp
+        @(negedge clk) begin
+            rst_n = 1'b0;
+            start = 1'b1;
+        end
+        repeat (2) next();
+        @(negedge clk) rst_n = 1'b1;
+        repeat (10) begin
+            next();
+            expect_out(0, 1'b0, "start high through reset");
+        end
+        @(negedge clk) start = 1'b0;
+        pulse_start();
+        check_ramp(5, 0, -1, "ramp after reset");
+
+        // reset in the middle of a ramp
+        pulse_start();
+        repeat (40) next();
+        @(negedge clk) rst_n = 1'b0;
+        #1;
+        expect_out(0, 1'b0, "reset in the ramp");
+        @(negedge clk) rst_n = 1'b1;
+        repeat (3) next();
+
+        $display("checks = %0d", checks);
+        $display("unknowns = %0d", unknowns);
+        $display("failures = %0d", failures);
+        if (failures != 0 || checks < 3000) $fatal(1, "tgc_seq bench failed");
+        $finish;
+    end
+
+    initial begin
+        #5ms;
+        $display("failures = %0d", failures + 1);
+        $fatal(1, "tgc_seq bench timed out");
+    end
+
+endmodule

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# results.py  Results table from the typical-corner bench runs
+# ---------------------------------------------------------------------------
+"""Collect `BENCH tt: name=value, ...` lines that `signoff sim` printed into
+files BENCH.txt and write a Markdown table of the figures the README quotes."""
+import re
+import sys
+from pathlib import Path
+
+ROWS = [
+    ("Gain range", "gain", "range_db", "dB", ">= 24"),
+    ("dB-line deviation (least squares)", "gain", "line_dev_db", "dB", "<= 1.5"),
+    ("Smallest gain step", "gain", "min_step_db", "dB", ">= 0"),
+    ("-3 dB bandwidth, code 63", "ac", "bw_mhz", "MHz", ">= 15 (40 stretch)"),
+    ("THD, 10 uA at 5 MHz, code 63", "thd", "thd_dbc", "dBc", "<= -34"),
+    ("Input noise, 1 to 10 MHz, code 63", "noise", "in_avg_pa", "pA/rtHz", "<= 20"),
+    ("Loop-gain peak, all codes", "loop", "peak_mag", "", "<= 0.8"),
+    ("Loop gain at DC, code 0", "loop", "t_dc_c0", "", "about -0.63"),
+    ("Loop gain at DC, code 63", "loop", "t_dc_c63", "", "about +0.63"),
+    ("Supply current", "idd", "idd_ma", "mA", "<= 1"),
+    ("Output offset, code 63", "offset", "iout_ua", "uA", "<= 1 (stretch)"),
+    ("DC current into S", "offset", "s_dc_ua", "uA", "<= 1 (own row)"),
+    ("rgc phase margin", "rgc_loop", "pm_deg", "deg", ">= 45"),
+    ("Start-up time", "startup", "t_start_us", "us", "<= 10"),
+    ("Ramp range, sequencer in the loop", "ramp", "range_db", "dB", ">= 24"),
+    ("Multiplier law error", "mult", "x_dev_pct", "%", "<= 3 (own row)"),
+    ("DAC smallest step", "dac", "dnl_min_lsb", "LSB", ">= 0 (own row)"),
+]
+LINE = re.compile(r"^(\w+) tt: (.*)$")
+
+
+def figures(folder):
+    found = {}
+    for path in Path(folder).glob("*.txt"):
+        for line in path.read_text().splitlines():
+            match = LINE.match(line.strip())
+            if not match:
+                continue
+            bench = match.group(1)
+            for item in match.group(2).split(", "):
+                name, _, value = item.partition("=")
+                found[(bench, name.strip())] = value.strip()
+    return found
+
+
+def main(argv):
+    if len(argv) != 2 or not Path(argv[1]).is_dir():
+        sys.exit("usage: results.py FOLDER (the folder of BENCH.txt files)")
+    found = figures(argv[1])
+    print("| Figure | Value at tt | Unit | Limit | Run | Source |")
+    print("|---|---|---|---|---|---|")
+    missing = 0
+    for label, bench, name, unit, limit in ROWS:
+        value = found.get((bench, name))
+        if value is None:
+            value = "not measured"
+            missing += 1
+        else:
+            try:
+                value = f"{float(value):.4g}"
+            except ValueError:
+                pass
+        print(f"| {label} | {value} | {unit} | {limit} | `signoff sim {bench} --corner tt` | schematic |")
+    if missing:
+        print(f"\n{missing} figures were not measured; see build/results/*.txt.")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

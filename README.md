@@ -1,0 +1,88 @@
+# Kitegain
+
+Kitegain is a dB-linear current-mode variable-gain amplifier on IHP SG13G2 (sg13_lv devices,
+1.08 to 1.32 V, 0 to 85 C). It is the time-gain compensation stage of one receive channel of a
+wearable ultrasound patch: a signal current from the transducer's transconductance stage comes in
+at IIN, and a differential current, amplified by a gain that a 6-bit code sets, leaves at OUTP and
+OUTN. A SystemVerilog time-gain sequencer ramps the code after each transmit pulse.
+
+The gain follows G = (1 + x)/(1 - x), with x = I2/(2 IB) set linearly by the code. A four-quadrant
+current multiplier of gain x sits in a positive-feedback loop around the input summing node S, and
+a feed-forward copy of its output is added at the output, so no exponential generator is needed.
+
+## 1. Block diagram
+
+```
+ IIN ──► S ◄──────────────── feedback copy x·i_s ◄──────────────┐
+ (source returned to VS)                                       │
+        rgc: regulated cascode holds S, replica drives VS      │
+          │ copies of i_s                                      │
+          ▼                                                    │
+   mult: splitter + cross-coupled translinear pairs ──► omirror: gain-boosted folded inputs,
+          ▲  tails I_T0 less the DAC currents                  cascoded 1:2.45 copies ──► OUTP, OUTN
+          │ I2P, I2N
+   dac: 63 PMOS units, binary groups ◄── D0..D5 ◄── tgc_seq ◄── CLK, RST_N, START, RATE, HOLD
+   bias: IB mirrors, constant-gm cell with start-up ──► VBN, VBP, VBT, VBTP
+```
+
+## 2. Results at the typical corner
+
+The table lists the figures of the first cut at tt (1.2 V, 27 C). Every figure comes from the
+schematic netlists (no layout is drawn yet), from the run named beside it; `make` reproduces the
+table in build/results/table.md. The figures at the other corners, and the rows not yet met, are
+in signoff/pending.
+
+| Figure | Value at tt | Unit | Limit | Run | Source |
+|---|---|---|---|---|---|
+| Gain range | 29.32 | dB | >= 24 | `signoff sim gain --corner tt` | schematic |
+| dB-line deviation (least squares) | 1.446 | dB | <= 1.5 | `signoff sim gain --corner tt` | schematic |
+| Smallest gain step | 0.38 | dB | >= 0 | `signoff sim gain --corner tt` | schematic |
+| -3 dB bandwidth, code 63 | 34.51 | MHz | >= 15 (40 stretch) | `signoff sim ac --corner tt` | schematic |
+| THD, 10 uA at 5 MHz, code 63 | -26 | dBc | <= -34 | `signoff sim thd --corner tt` | schematic |
+| Input noise, 1 to 10 MHz, code 63 | 28.8 | pA/rtHz | <= 20 | `signoff sim noise --corner tt` | schematic |
+| Loop-gain peak, all codes | 0.723 |  | <= 0.8 | `signoff sim loop --corner tt` | schematic |
+| Loop gain at DC, code 0 | -0.723 |  | about -0.63 | `signoff sim loop --corner tt` | schematic |
+| Loop gain at DC, code 63 | 0.6614 |  | about +0.63 | `signoff sim loop --corner tt` | schematic |
+| Supply current | 0.9858 | mA | <= 1 | `signoff sim idd --corner tt` | schematic |
+| Output offset, code 63 | 7.812 | uA | <= 1 (stretch) | `signoff sim offset --corner tt` | schematic |
+| DC current into S | 0.07271 | uA | <= 1 (own row) | `signoff sim offset --corner tt` | schematic |
+| rgc phase margin | 86.26 | deg | >= 45 | `signoff sim rgc_loop --corner tt` | schematic |
+| Start-up time | 0.07126 | us | <= 10 | `signoff sim startup --corner tt` | schematic |
+| Ramp range, sequencer in the loop | 29.37 | dB | >= 24 | `signoff sim ramp --corner tt` | schematic |
+| Multiplier law error | 5.981 | % | <= 3 (own row) | `signoff sim mult --corner tt` | schematic |
+| DAC smallest step | 0.9996 | LSB | >= 0 (own row) | `signoff sim dac --corner tt` | schematic |
+
+## 3. Use
+
+Two commands do all the work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the schematics, compiles the sequencer for co-simulation, runs every bench at tt and prints the results table |
+| `make test` | unit tests of the measurement code, the sequencer testbench, the schematic check, then `signoff run signoff/kitegain.toml` |
+
+`.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
+
+The project needs these tools, as installed on the design machine: ngspice 45, xschem, Icarus
+Verilog, Python 3 (standard library only), GNU make, patch, the IHP SG13G2 kit under `PDK_ROOT`,
+and `signoff`, the sign-off command. `signoff run` ends in one verdict line, and only
+SIGNOFF PASS is signed off. While rows stay open the verdict is SIGNOFF OPEN, and every open item
+is listed in signoff/pending.
+
+## 4. Layout of the sources
+
+| Path | Contents |
+|---|---|
+| xschem/src/*.cir | device lists of the leaf cells, with the reason for each size |
+| xschem/*.sch | xschem schematics, typed out from the device lists by tools/spice2sch.py |
+| spice/core.spice, spice/kitegain.spice | hand-written hierarchy above the leaf cells |
+| rtl/tgc_seq.sv | time-gain sequencer |
+| benches/*.sp | ngspice benches, one per figure group |
+| tools/measure.py | line fit, THD, band noise and ramp measurements |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, the sequencer testbench and the planted faults |
+| docs/failures.md, docs/review.md, doc/design_review.rst | design failures, review table, review cases |
+
+Netlists are made by `make`; the kit's MOS models compute junction areas and perimeters from w
+and ng when none are given (sg13g2_moslv_mod.lib, subcircuit sg13_lv_nmos), so the schematics
+give w, l and ng only. Wire loads are the kit's cparasitic on the main nodes.

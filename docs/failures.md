@@ -1,0 +1,88 @@
+# Kitegain design failures
+
+Each failure met while the first cut was built, with its cause and the fix that was made. Figures
+come from `signoff sim` runs of the schematic netlists.
+
+## 1. Loop gain a fifth short through the copy mirrors
+- Symptom: at code 32 the channel gain read -1 dB instead of 0 dB, and every copy of i_s was 5 to
+  8% short.
+- Cause: NMOS and short PMOS mirrors in this kit have gm/gds of 12 to 25 (NMOS at l = 0.3 to
+  0.5 um), so a copy at another VDS than its diode is off by several percent per 0.1 V.
+- Fix: PMOS copies at l = 0.5 um; NMOS mirrors at the density of the rgc amplifier so their diodes
+  sit at the voltage of S; output copies cascoded from a replica gate VK.
+
+## 2. Source current lost in the VS return
+- Symptom: 4% of the input current missing at every code.
+- Cause: S was held at the VGS of the rgc amplifier, not at VS, so the 50 kohm source returned to a
+  VS node of 2 kohm impedance carried part of the signal.
+- Fix: VS is now the input of a quarter-size replica of the regulated cascode inside rgc; it sits
+  at the level of S within 1 mV and is low impedance. The bias block's VS diode was removed.
+
+## 3. Folded nodes swinging cost a fifth of x
+- Symptom: in the loop the multiplier gave x = 0.49 where the same cell alone gave 0.60.
+- Cause: the folded common-gate inputs had about 1.5 kohm, and the short pair devices
+  (gm/gds near 12) lost signal to their drain swing.
+- Fix: each folded node is held by a PMOS gain-boost amplifier (XAN, XAP). Drain cascodes on the
+  pairs were tried first and dropped: at ss_cold they left the pairs 0.1 V of VDS.
+
+## 4. Multiplier offset from unequal DIBL of the splitter
+- Symptom: with the diodes at equal currents the pairs split 58/42; open-loop offset of 6 uA a
+  side at code 63, which the positive loop multiplied.
+- Cause: the splitter device XD2 had its drain at VDD (0.9 V of VDS) against 0.4 V for XD1; at
+  l = 0.15 um the DIBL moved its VGS by about 11 mV.
+- Fix: XD1, XD2 at l = 0.3 um, XD2's drain on a PMOS diode (XPD) near V1, and XD2 0.75 of XD1's
+  width for the residual. The residual still varies with corner (failure 7).
+
+## 5. Pair A starved at ss_cold
+- Symptom: the multiplier read x = 0.52 at ss_cold and the gain range fell to 15 dB.
+- Cause: the pair tails came from the constant-gm cell, which gives 0.76 of its typical current at
+  ss_cold: 9 units gave 34 uA against the DAC's 37.8 uA at code 63.
+- Fix: the tails (and their folded replicas) come from the IB pin, 10 units, so they track the
+  DAC, which is set by IREF.
+
+## 6. Loop short of x = 0.63
+- Symptom: with every mirror at 1:2 the closed loop gave x = 0.52 at code 63 and a 22 dB range.
+- Cause: the single-sided copy of I3N takes the common mode of the pair tails, which move with V1,
+  and the pairs run in moderate inversion, so the law compresses.
+- Fix in this first cut: the feedback and feed-forward copies are 1:2.45, which restores x at tt.
+  The proper fix, a differential feedback copy and cascoded tails, is left for the corners work.
+
+## 7. DC balance of the loop at the corners (open)
+- Symptom: at code 63 the diode currents read 28/28 uA at tt but 0/56 uA at ss_cold and 53/5 uA at
+  ff_cold; the gain range falls to about 20 dB there.
+- Cause: the loop multiplies any DC error at the splitter by 1/(1 - x), 2.7 at code 63. The
+  splitter's DC feed is the half copy of the cascode current less XMS, and the terms come from
+  NMOS and PMOS unit mirrors at different VDS, whose errors differ by corner by a few uA.
+- Fix: none yet. XMS is trimmed for tt. Listed in signoff/pending.
+
+## 8. Supply current over 1 mA
+- Symptom: 1.03 mA at tt after the mirror ratio rose to 2.45.
+- Cause: the OUTP inverter ran a full copy of i_s at 112 uA, and the rgc amplifiers 10 uA each.
+- Fix: the OUTP inverter takes a half copy and mirrors it 1:2; the rgc amplifiers and the VS
+  replica run at 5 and 10 uA. Now 0.96 mA at tt, counting the IB and IREF pin currents.
+
+## 9. Ramp bench and measurement
+- Samples on code edges: the clock's first edge at 10 ns put every code change on the 10 ns
+  output grid, so a sample could decode a false code; the clock now starts at 15 ns.
+- A decoded code could be read mid-edge; samples within VDD/10 of the threshold are skipped.
+- The sequencer's return to code 0 after the hold read as a repeated code; the record now ends
+  within the hold.
+
+## 10. DAC reference ratio and matching
+- A plain 50:3 NMOS reference mirror moved 3 to 7% with the PMOS gate line; a self-cascode mirror
+  brings it under 1.1%.
+- sigma(Iu) was 1.7% with a 3-unit reference; a 5-unit PMOS diode and 10:1 NMOS ratio give 0.96%.
+
+## 11. Bias
+- Constant-gm spread: a unit diode in the core at 1:4 read 0.71 at ss_cold and 1.37 at ff_hot; a
+  weak-inversion core at 1:8 with long devices reads 0.76 and 1.32.
+- VBTP was 19% off VBT when copied from the weak-inversion core; it is now fed from an NMOS unit.
+- The start-up pull-up drew up to 0.9 uA with its gate at VSS; it is now 30 nA, gated from VBP.
+
+## 12. Start-up fault not caught (open)
+- Symptom: with the start-up device XSU disconnected, the bias still starts in 0.07 us (tt) to
+  1.2 us (ss_cold) from either supply ramp.
+- Cause: the core leaves its zero state on subthreshold current during the ramp in these models.
+- Fix: none in the design, which is not weakened to catch the fault. The planted fault stays in
+  and is listed as a miss; a second fault, the sense gate wired to VSS so the start-up leg never
+  lets go, is caught.
