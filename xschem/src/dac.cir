@@ -19,75 +19,75 @@ XPD  PG  PG  VDD VDD sg13_lv_pmos w=10u l=4u ng=5 m=1      ; 5 units like the ar
 * bit 0, 1 unit
 XU0  C0  PG  VDD VDD sg13_lv_pmos w=2u l=4u ng=1 m=1       ; unit 2u/4u: sigma 0.9%, 7% of an LSB at the 31 to 32 step
 XSP0 I2P GP0 C0 VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1    ; 0.5u/0.5u a unit: the pair cascodes its group alike
-XSN0 I2N GN0 C0 VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+XSN0 I2N GN0 C0 VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1    ; as XSP0
 XIP0A B0  D0  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; input buffer, minimum length
-XIN0A B0  D0  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XIP0B A0  B0  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XIN0B A0  B0  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XIN0A B0  D0  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; input buffer NMOS, half the PMOS width
+XIP0B A0  B0  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; second inverter, as the first
+XIN0B A0  B0  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; second inverter, as the first
 XDN0P GP0 A0  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; fast fall: a switch turns on quickly
 XDP0P GP0 A0  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; slow rise: it turns off late, make before break
-XDN0N GN0 B0  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XDP0N GN0 B0  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XDN0N GN0 B0  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as XDN0P
+XDP0N GN0 B0  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as XDP0P
 * bit 1, 2 units
-XU1  C1  PG  VDD VDD sg13_lv_pmos w=4u l=4u ng=2 m=1
-XSP1 I2P GP1 C1 VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1
-XSN1 I2N GN1 C1 VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1
-XIP1A B1  D1  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XIN1A B1  D1  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XIP1B A1  B1  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XIN1B A1  B1  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XDN1P GP1 A1  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XDP1P GP1 A1  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-XDN1N GN1 B1  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XDP1N GN1 B1  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XU1  C1  PG  VDD VDD sg13_lv_pmos w=4u l=4u ng=2 m=1       ; as bit 0, scaled with the group
+XSP1 I2P GP1 C1 VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1      ; as bit 0, scaled with the group
+XSN1 I2N GN1 C1 VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1      ; as bit 0, scaled with the group
+XIP1A B1  D1  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; as bit 0
+XIN1A B1  D1  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; as bit 0
+XIP1B A1  B1  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; as bit 0
+XIN1B A1  B1  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; as bit 0
+XDN1P GP1 A1  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
+XDP1P GP1 A1  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
+XDN1N GN1 B1  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
+XDP1N GN1 B1  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
 * bit 2, 4 units
-XU2  C2  PG  VDD VDD sg13_lv_pmos w=8u l=4u ng=4 m=1
-XSP2 I2P GP2 C2 VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-XSN2 I2N GN2 C2 VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-XIP2A B2  D2  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XIN2A B2  D2  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XIP2B A2  B2  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XIN2B A2  B2  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XDN2P GP2 A2  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XDP2P GP2 A2  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-XDN2N GN2 B2  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XDP2N GN2 B2  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XU2  C2  PG  VDD VDD sg13_lv_pmos w=8u l=4u ng=4 m=1       ; as bit 0, scaled with the group
+XSP2 I2P GP2 C2 VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1      ; as bit 0, scaled with the group
+XSN2 I2N GN2 C2 VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1      ; as bit 0, scaled with the group
+XIP2A B2  D2  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; as bit 0
+XIN2A B2  D2  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; as bit 0
+XIP2B A2  B2  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; as bit 0
+XIN2B A2  B2  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; as bit 0
+XDN2P GP2 A2  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
+XDP2P GP2 A2  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
+XDN2N GN2 B2  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
+XDP2N GN2 B2  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
 * bit 3, 8 units
-XU3  C3  PG  VDD VDD sg13_lv_pmos w=16u l=4u ng=8 m=1
-XSP3 I2P GP3 C3 VDD sg13_lv_pmos w=4u l=0.5u ng=2 m=1
-XSN3 I2N GN3 C3 VDD sg13_lv_pmos w=4u l=0.5u ng=2 m=1
-XIP3A B3  D3  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XIN3A B3  D3  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XIP3B A3  B3  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XIN3B A3  B3  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XDN3P GP3 A3  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XDP3P GP3 A3  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-XDN3N GN3 B3  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XDP3N GN3 B3  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XU3  C3  PG  VDD VDD sg13_lv_pmos w=16u l=4u ng=8 m=1      ; as bit 0, scaled with the group
+XSP3 I2P GP3 C3 VDD sg13_lv_pmos w=4u l=0.5u ng=2 m=1      ; as bit 0, scaled with the group
+XSN3 I2N GN3 C3 VDD sg13_lv_pmos w=4u l=0.5u ng=2 m=1      ; as bit 0, scaled with the group
+XIP3A B3  D3  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; as bit 0
+XIN3A B3  D3  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; as bit 0
+XIP3B A3  B3  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; as bit 0
+XIN3B A3  B3  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; as bit 0
+XDN3P GP3 A3  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
+XDP3P GP3 A3  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
+XDN3N GN3 B3  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
+XDP3N GN3 B3  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
 * bit 4, 16 units
-XU4  C4  PG  VDD VDD sg13_lv_pmos w=32u l=4u ng=16 m=1
-XSP4 I2P GP4 C4 VDD sg13_lv_pmos w=8u l=0.5u ng=4 m=1
-XSN4 I2N GN4 C4 VDD sg13_lv_pmos w=8u l=0.5u ng=4 m=1
-XIP4A B4  D4  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XIN4A B4  D4  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XIP4B A4  B4  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XIN4B A4  B4  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XDN4P GP4 A4  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XDP4P GP4 A4  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-XDN4N GN4 B4  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XDP4N GN4 B4  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XU4  C4  PG  VDD VDD sg13_lv_pmos w=32u l=4u ng=16 m=1     ; as bit 0, scaled with the group
+XSP4 I2P GP4 C4 VDD sg13_lv_pmos w=8u l=0.5u ng=4 m=1      ; as bit 0, scaled with the group
+XSN4 I2N GN4 C4 VDD sg13_lv_pmos w=8u l=0.5u ng=4 m=1      ; as bit 0, scaled with the group
+XIP4A B4  D4  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; as bit 0
+XIN4A B4  D4  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; as bit 0
+XIP4B A4  B4  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; as bit 0
+XIN4B A4  B4  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; as bit 0
+XDN4P GP4 A4  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
+XDP4P GP4 A4  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
+XDN4N GN4 B4  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
+XDP4N GN4 B4  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
 * bit 5, 32 units
-XU5  C5  PG  VDD VDD sg13_lv_pmos w=64u l=4u ng=32 m=1
-XSP5 I2P GP5 C5 VDD sg13_lv_pmos w=16u l=0.5u ng=8 m=1
-XSN5 I2N GN5 C5 VDD sg13_lv_pmos w=16u l=0.5u ng=8 m=1
-XIP5A B5  D5  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XIN5A B5  D5  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XIP5B A5  B5  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XIN5B A5  B5  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XDN5P GP5 A5  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XDP5P GP5 A5  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-XDN5N GN5 B5  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XDP5N GN5 B5  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XU5  C5  PG  VDD VDD sg13_lv_pmos w=64u l=4u ng=32 m=1     ; as bit 0, scaled with the group
+XSP5 I2P GP5 C5 VDD sg13_lv_pmos w=16u l=0.5u ng=8 m=1     ; as bit 0, scaled with the group
+XSN5 I2N GN5 C5 VDD sg13_lv_pmos w=16u l=0.5u ng=8 m=1     ; as bit 0, scaled with the group
+XIP5A B5  D5  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; as bit 0
+XIN5A B5  D5  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; as bit 0
+XIP5B A5  B5  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; as bit 0
+XIN5B A5  B5  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; as bit 0
+XDN5P GP5 A5  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
+XDP5P GP5 A5  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
+XDN5N GN5 B5  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
+XDP5N GN5 B5  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
 * wire loads
 XW1  PG  VSS cparasitic C=50f                              ; gate line across 68 units
 XW2  I2P VSS cparasitic C=20f                              ; output line to tail A

@@ -28,11 +28,11 @@ XDR  V2  V2  LR  VSS sg13_lv_nmos w=26.7u l=0.3u ng=4 m=1 ; a third of XD1 at a 
 XLR  LR  LR  VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1   ; lifts L, and with it the tails, to about 0.25 V
 * gain cell
 XA1  I3N IS1 I2P VSS sg13_lv_nmos w=40u l=0.15u ng=8 m=1  ; pair A
-XA2  I3P V2  I2P VSS sg13_lv_nmos w=40u l=0.15u ng=8 m=1
+XA2  I3P V2  I2P VSS sg13_lv_nmos w=40u l=0.15u ng=8 m=1   ; as XA1
 XB1  I3P IS1 I2N VSS sg13_lv_nmos w=40u l=0.15u ng=8 m=1  ; pair B, drains crossed
-XB2  I3N V2  I2N VSS sg13_lv_nmos w=40u l=0.15u ng=8 m=1
+XB2  I3N V2  I2N VSS sg13_lv_nmos w=40u l=0.15u ng=8 m=1   ; as XB1
 XTA  I2P VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=10 m=1    ; I_T0 = 50 uA from IB; at 0.2 V it must still exceed the DAC's 37.8 uA
-XTB  I2N VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=10 m=1
+XTB  I2N VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=10 m=1     ; as XTA
 * wire loads
 XW1  IS1 VSS cparasitic C=20f                             ; V1 line to three gates
 XW2  V2  VSS cparasitic C=20f                             ; V2 line

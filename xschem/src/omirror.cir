@@ -14,18 +14,18 @@
 * folded inputs
 XJN1 I3N VBP  VDD VDD sg13_lv_pmos w=20u l=1u ng=10 m=1  ; I_T0 replica, ten PMOS units
 XJN2 I3N VBP  VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1    ; 20 uA from IB
-XJP1 I3P VBP  VDD VDD sg13_lv_pmos w=20u l=1u ng=10 m=1
-XJP2 I3P VBP  VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
+XJP1 I3P VBP  VDD VDD sg13_lv_pmos w=20u l=1u ng=10 m=1    ; as XJN1
+XJP2 I3P VBP  VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1      ; as XJN2
 XCN  GN  GCN  I3N VDD sg13_lv_pmos w=20u l=0.13u ng=4 m=1 ; common gate, boosted below
-XCP  GP  GCP  I3P VDD sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+XCP  GP  GCP  I3P VDD sg13_lv_pmos w=20u l=0.13u ng=4 m=1  ; as XCN
 * gain boost
 * The pair devices have gm/gds near 12; a plain common gate would let the folded
 * nodes swing enough to cost a fifth of x. Each node is held by a PMOS amplifier,
 * which also sets it at VDD less one VSG.
 XAN  GCN I3N VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1   ; sense, 5 uA, VSG about 0.35 V
-XAP  GCP I3P VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+XAP  GCP I3P VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1    ; as XAN
 XLN  GCN VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1      ; load, one NMOS unit
-XLP  GCP VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+XLP  GCP VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1       ; as XLN
 * mirrors, 1:2.45
 * The ratio is 2.45, not 2: the single-sided copy loses about a sixth of i3 to the
 * common mode of the pair tails and to moderate inversion; the extra 0.45 restores x.
