@@ -10,7 +10,7 @@ XSCHEMRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG          := signoff/kitegain.toml
 CELLS           := rgc mult omirror dac bias
 NETLISTS        := $(CELLS:%=build/netlist/%.spice)
-TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult dac
+TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult dac seq_rtl
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \

@@ -50,12 +50,13 @@ in a second reading of the plan.
    * - Second reading, case 1: the code bits joined in the wrong order still give the full range,
        because codes 0 and 63 are unchanged
      - high
-     - the ramp measurement decodes the channel's own pins, requires the codes 0, 1, ..., 63 in
-       that order, and requires the gain to rise at every step; otherwise it prints no range
-     - rows function_tt, function; the unit test with D0 and D5 interchanged
+     - the ramp measurement decodes the channel's own pins and prints no range unless the codes
+       run 0, 1, ..., 63 in that order; the smallest gain step of the ramp is a row of its own
+     - rows function_tt, function and ramp_monotonic; the unit test with D0 and D5 interchanged
    * - Second reading, case 2: START during a ramp or hold was undefined, and ignoring it loses
        every other receive line at a 200 us line period
      - high
      - a rising edge of START in any state sets code 0, clears the counters and starts a new
        ramp; START held high starts one ramp
-     - sequencer testbench: restart during the ramp and the hold, START held high
+     - row seq_restart (sequencer testbench: restart during the ramp and the hold, START held
+       high); planted fault seq_start_ignored_when_busy

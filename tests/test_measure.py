@@ -294,13 +294,18 @@ class RampTest(Case):
         self.assertGreater(figures["ramp_order_errors"], 0)
         self.assertNotIn("range_db", figures)
 
-    def test_falling_step_fails(self):
+    def test_falling_step_is_counted(self):
         segments = self.law_segments()
         segments[40] = (40, STEP, law_db(39) - 0.1)
-        figures = self.fails(*self.ramp_args(self.ramp_file(segments)), says="rise")
-        self.assertEqual(figures["nonmonotonic_steps"], 1)
-        self.assertAlmostEqual(figures["min_step_db"], -0.1, places=3)
-        self.assertNotIn("range_db", figures)
+        segments[63] = (63, STEP, law_db(62) - 2.0)
+        figures = self.figures(*self.ramp_args(self.ramp_file(segments)))
+        self.assertEqual(figures["nonmonotonic_steps"], 2)
+        self.assertAlmostEqual(figures["min_step_db"], -2.0, places=3)
+        self.assertAlmostEqual(figures["range_db"], law_db(62) - 2.0 - law_db(0), places=3)
+
+    def test_ideal_law_has_no_falling_step(self):
+        figures = self.figures(*self.ramp_args(self.ramp_file(self.law_segments())))
+        self.assertEqual(figures["nonmonotonic_steps"], 0)
 
     def test_smallest_step_either_order(self):
         for first, second in ((0.05, 0.02), (0.02, 0.05)):

@@ -357,11 +357,10 @@ def command_ramp(args):
                            f"once each with at least {MIN_STEP_S * 1e9:g} ns a step")
     gains = step_gains_db(times, codes, signal, reference, steps, args.f0, args.settle)
     rises = [later - earlier for earlier, later in zip(gains, gains[1:])]
-    falls = sum(1 for rise in rises if rise <= 0)
+    # a step that fails to rise is judged by its own row (min_step_db), not
+    # hidden: the range is still printed, as the last step's gain over the first
     show("min_step_db", min(rises))
-    if falls:
-        show("nonmonotonic_steps", falls)
-        raise MeasureError(f"the gain fails to rise at {falls} of the {CODES - 1} steps")
+    show("nonmonotonic_steps", sum(1 for rise in rises if rise <= 0))
     show("steps", len(steps))
     show("range_db", gains[-1] - gains[0])
 

@@ -24,9 +24,13 @@ ROWS = [
     ("rgc phase margin", "rgc_loop", "pm_deg", "deg", ">= 45"),
     ("Start-up time", "startup", "t_start_us", "us", "<= 10"),
     ("Ramp range, sequencer in the loop", "ramp", "range_db", "dB", ">= 24"),
+    ("Ramp smallest step, sequencer in the loop", "ramp", "min_step_db", "dB", ">= 0 (own row)"),
     ("Multiplier law error", "mult", "x_dev_pct", "%", "<= 3 (own row)"),
     ("DAC smallest step", "dac", "dnl_min_lsb", "LSB", ">= 0 (own row)"),
+    ("Sequencer START cases, failed checks", "seq_rtl", "restart_failures", "", "0 (own row)"),
 ]
+# where a figure comes from: the sequencer's bench simulates its RTL
+SOURCE = {"seq_rtl": "RTL"}
 LINE = re.compile(r"^(\w+) tt: (.*)$")
 
 
@@ -52,6 +56,7 @@ def main(argv):
     print("|---|---|---|---|---|---|")
     missing = 0
     for label, bench, name, unit, limit in ROWS:
+        source = SOURCE.get(bench, "schematic")
         value = found.get((bench, name))
         if value is None:
             value = "not measured"
@@ -61,7 +66,7 @@ def main(argv):
                 value = f"{float(value):.4g}"
             except ValueError:
                 pass
-        print(f"| {label} | {value} | {unit} | {limit} | `signoff sim {bench} --corner tt` | schematic |")
+        print(f"| {label} | {value} | {unit} | {limit} | `signoff sim {bench} --corner tt` | {source} |")
     if missing:
         print(f"\n{missing} figures were not measured; see build/results/*.txt.")
         sys.exit(1)

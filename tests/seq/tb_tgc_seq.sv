@@ -4,7 +4,9 @@
 // Two judges run at once: a cycle model (ramp position n since the last start
 // edge) compared after every clock edge, and the directed dwell checks below.
 // Prints checks, failures and unknowns (X or Z output bits once reset is
-// applied); exits non-zero on any failure.
+// applied), and the checks and failures of the START restart cases alone
+// (restart in the ramp, in the hold, START held high); exits non-zero on any
+// failure (with +figures: prints the counts and ends normally).
 `timescale 1ns/1ps
 
 module tb_tgc_seq;
@@ -22,6 +24,8 @@ module tb_tgc_seq;
     int checks = 0;
     int failures = 0;
     int unknowns = 0;
+    int restart_checks = 0;            // checks and failures of the START
+    int restart_failures = 0;          // restart cases alone
     bit judging = 1'b0;                // model judges once reset was applied
 
     tgc_seq dut (.clk, .rst_n, .start, .rate, .hold, .code, .busy);
@@ -162,6 +166,8 @@ module tb_tgc_seq;
         checks++;
 
         // start again during the ramp: back to 0 at once, then a full ramp
+        restart_checks = checks;
+        restart_failures = failures;
         pulse_start();
         check_ramp(2, 3, 20 * 3 + 1, "before restart in ramp");
         pulse_start();
@@ -184,6 +190,8 @@ module tb_tgc_seq;
         end
         @(negedge clk) start = 1'b0;
         repeat (3) next();
+        restart_checks = checks - restart_checks;
+        restart_failures = failures - restart_failures;
 
         // rate 0 and hold 0: a code every clock, 63 for one clock
         rate = 16'd0;
@@ -224,10 +232,19 @@ module tb_tgc_seq;
         @(negedge clk) rst_n = 1'b1;
         repeat (3) next();
 
+        if (restart_checks < 2000) begin
+            restart_failures++;
+            fail($sformatf("only %0d restart checks ran", restart_checks));
+        end
         $display("checks = %0d", checks);
         $display("unknowns = %0d", unknowns);
         $display("failures = %0d", failures);
-        if (failures != 0 || checks < 3000) $fatal(1, "tgc_seq bench failed");
+        $display("restart_checks = %0d", restart_checks);
+        $display("restart_failures = %0d", restart_failures);
+        // +figures: print the counts and end normally, so that a sign-off row
+        // judges them; otherwise any failure ends the run with an error
+        if ((failures != 0 || checks < 3000) && !$test$plusargs("figures"))
+            $fatal(1, "tgc_seq bench failed");
         $finish;
     end
 

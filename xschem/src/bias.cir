@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * The core runs in weak inversion, so its current is n kT/q ln 8 over R:
 * one NMOS unit at VBT sinks 5.0 uA at tt, 3.8 uA at ss_cold, 6.6 uA at ff_hot.
-* VBN, VBP, VCN and VCP follow IB; VBT, VBTP and VS follow the core.
+* VBN and VBP follow IB; VBT and VBTP follow the core.
 * XSU only acts while VBT is low. In this kit the core also leaves its zero
 * state on subthreshold current during any supply ramp; the start-up covers
 * leakage paths that the models leave out.
@@ -12,9 +12,6 @@
 * VBP branch: VBP 0.45 | 0.55 (XNP VDS), XPP VSG 0.64 | 0.53
 * core: PG 0.49 | 0.54, N1 0.28 | 0.16, NR 0.06 | 0.09, XM2 VDS 0.43 | 0.45
 * outputs: VBT 0.45 | 0.39 (XP3 VSD 0.63 | 0.70), VBTP 0.48 | 0.52 (XN4 VDS)
-* VS branch: VS 0.36 | 0.24, XPS VSD 0.73 | 0.84
-* VCN branch: VCN 0.75 | 0.62, XPC VSD 0.33 | 0.46, 0.12 above VDsat at ss_cold
-* VCP branch: PD 0.47 | 0.56, VCP 0.25 | 0.33 (XND VDS), 0.08 above VDsat at ss_cold
 .subckt bias VDD VSS IB VBN VBP VBT VBTP
 * IB mirror
 XNB  IB   IB   VSS  VSS sg13_lv_nmos w=6u l=1u ng=6 m=1     ; IB diode, six NMOS units at 5 uA each

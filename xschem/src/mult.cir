@@ -12,7 +12,7 @@
 .subckt mult VDD VSS IS1 VBN VBP I2P I2N I3P I3N
 * input diode and splitter
 * XD1's quiescent current is XPF2's; omirror removes the quiescent part of the
-* rgc's half copy at IS1 below 1 kHz, so the loop has no gain at DC.
+* rgc's half copy at IS1 below 10 kHz, so the loop has no gain at DC.
 XD1  IS1 IS1 L   VSS sg13_lv_nmos w=80u l=0.3u ng=16 m=1  ; pair density at twice l, which halves DIBL
 XD2  N2  V2  L   VSS sg13_lv_nmos w=60u l=0.3u ng=12 m=1  ; splitter side; narrower by the DIBL of its higher VDS
 XPD  N2  N2  VDD VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1   ; holds the XD2 drain near V1, so both see one DIBL

@@ -53,7 +53,9 @@ come from `signoff sim` runs of the schematic netlists.
 - Cause: the loop multiplies any DC error at the splitter by 1/(1 - x), 2.7 at code 63. The
   splitter's DC feed is the half copy of the cascode current less XMS, and the terms come from
   NMOS and PMOS unit mirrors at different VDS, whose errors differ by corner by a few uA.
-- Fix: none yet. XMS is trimmed for tt. Listed in signoff/pending.
+- Fix: none yet. XMS is trimmed for tt. Listed in signoff/pending. After failures 5, 6 and 13
+  the offset bench reads 26 uA of output offset at code 63 at ss_cold and 29 uA at ff_cold
+  (8 uA at tt), and the AC gain range at ss_cold is 24.3 dB.
 
 ## 8. Supply current over 1 mA
 - Symptom: 1.03 mA at tt after the mirror ratio rose to 2.45.
@@ -86,3 +88,51 @@ come from `signoff sim` runs of the schematic netlists.
 - Fix: none in the design, which is not weakened to catch the fault. The planted fault stays in
   and is listed as a miss; a second fault, the sense gate wired to VSS so the start-up leg never
   lets go, is caught.
+
+## 13. Ramp at ss_cold collapsing above code 58
+- Symptom: in the ramp bench at ss_cold the gain rose to 6.95 dB at code 58 and fell to 0.35 dB
+  at code 63, so 5 steps fell. Over the ramp the output's DC moved from -30 to +82 uA (ss_cold)
+  and from +1 to -66 uA (ff_cold), where the offset bench reads 26 and 29 uA at code 63.
+- Cause: the replica low-pass in omirror (XRL, XCL) sat at 1 kHz. The multiplier's DC output
+  moves with the code (failure 7), and a change faster than the replica sees the loop's full
+  1/(1 - x), so over the 32 us ramp the DC error grew to about three times its settled value and
+  compressed the splitter.
+- Attempts: at 1 kHz, 5 falling steps and no range; at 100 kHz (XRL l = 25 um) the ramp read
+  24.1 dB at ss_cold, but the gain bench at 100 kHz then sees the loop partly open (range 21.3 dB,
+  loop peak 0.96 at tt); at 10 kHz (XRL l = 250 um) the ramp rises at every step at every corner
+  and reads 23.2 dB at ss_cold against the 24.3 dB of the AC runs.
+- Fix: the low-pass is at 10 kHz, a decade under the gain bench. The shorter resistor also takes
+  its substrate capacitance off the mirror gate line GN, and the bandwidth at code 63 rose from
+  34.5 to 38.8 MHz at tt (29.7 to 33.1 MHz at ss_hot). Row function stays missed at ss_cold
+  until the DC balance of failure 7 is fixed.
+
+## 14. THD far from the budget (open)
+- Symptom: -26 dBc at tt and -21.7 dBc at ff_cold for 10 uA at 5 MHz, where the budget gave
+  about -40 dBc.
+- Diagnosis, run at tt on the schematic with copies of the thd bench: 10 uA at 0.5 MHz and at
+  1 MHz reads -29.4 and -29.3 dBc, so most of it is static; 5 uA and 2 uA at 5 MHz read -37.6 and
+  -45.8 dBc. From 5 to 10 uA the THD rises by 11.8 dB, twice the 6 dB of a second-order term,
+  which points to a branch nearing the end of its range. At code 63 the loop sets i_s = i_in/(1 - x), 27 uA peak, and the splitter diodes
+  take half of it on 28 uA each, a modulation near 0.5 where the plan allowed 0.45.
+- Fix: none yet. More splitter current has no room in the 1 mA supply (0.99 mA now); a
+  differential feedback copy that lowers the mirror ratio back to 1:2 comes with the corners work.
+
+## 15. Noise far from the budget (open)
+- Symptom: 28.8 pA/rtHz at tt and 29.5 at ff_cold averaged over 1 to 10 MHz, where the budget gave
+  about 10.
+- Diagnosis: the noise bench at 3 MHz, tt, with the contribution of every device printed (ngspice
+  noise with a summary point), sums 29.9 pA/rtHz input-referred: core 22.7, bias 15.1, rgc 10.1,
+  DAC 6.6. The largest single terms are the bias line devices XPP (7.9) and XNP (6.9), whose noise
+  is common to every VBP source, then XMN (6.8), the folded source XJN1 (6.5), the quiescent
+  feed XPF1 (6.3), the rgc's XP1 (5.2) and the replica XQD (4.6).
+- Fix: none yet. Filtering the VBP line would take off about 2 pA/rtHz; the core terms need lower
+  current-source gm in the folded and feed branches, which comes with the corners work.
+
+## 16. Range and supply apart from the budget
+- The gain range at tt is 28.9 dB against about 25.8 dB from the budget, because the loop gain
+  at DC reads -0.72 at code 0 and +0.65 at code 63 where 0.63 was planned; the dB line deviation, 1.47 dB
+  at ss_hot, is close to its 1.5 dB limit for the same reason.
+- The supply current is 0.99 mA at tt against about 0.77 mA budgeted. The plan's omirror copied
+  1:1; the 1:2.45 copies (failure 6), the OUTP inverter (failure 8) and the gain-boost amplifiers
+  (failure 3) came later. The supply current has not been split by block.
+
