@@ -66,7 +66,7 @@ def main(argv):
                 value = f"{float(value):.4g}"
             except ValueError:
                 pass
-        print(f"| {label} | {value} | {unit} | {limit} | `signoff sim {bench} --corner tt` | {source} |")
+        print(f"| {label} | {value} | {unit} | {limit} | `signoff sim signoff/kitegain.toml {bench} --corner tt` | {source} |")
     if missing:
         print(f"\n{missing} figures were not measured; see build/results/*.txt.")
         sys.exit(1)

@@ -43,11 +43,11 @@ XKQ  OUTP VK FQ  VSS sg13_lv_nmos w=39.2u l=0.13u ng=8 m=1  ; cascode
 XJO  OUTP VBP VDD VDD sg13_lv_pmos w=84u l=1u ng=42 m=1   ; 224 uA, forty-two PMOS units, balances OUTP
 * quiescent part of the half copy at IS1
 * XQD copies XMN at 1.225, half of the feedback ratio, through a 10 kHz low-pass,
-* so it takes from IS1 the quiescent current that the rgc's half copy brings
-* and no signal at 100 kHz and above. The loop then has no gain at DC and its
-* DC errors are not multiplied by 1/(1 - x). The corner is not lower because
-* the multiplier's DC output moves with the code, and the replica must follow
-* a ramp that steps every 0.5 us.
+* so it takes from IS1 the quiescent current that the rgc's half copy brings,
+* and a tenth or less of the signal from 100 kHz up. The loop then has no gain
+* at DC and its DC errors are not multiplied by 1/(1 - x). The corner is not
+* lower because the multiplier's DC output moves with the code, and the replica
+* must follow the ramp bench's 0.5 us steps.
 XRL  GN  GL  VSS rhigh w=0.5u l=250u m=1 b=0               ; 740 kohm, short so GN carries little substrate capacitance
 XCL  GL  VSS cap_cmim w=115u l=115u m=1                   ; 20 pF, 10 kHz with XRL
 XQD  FD  GL  VSS VSS sg13_lv_nmos w=19.6u l=0.5u ng=4 m=1  ; 1.225 times XMN

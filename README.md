@@ -35,25 +35,25 @@ in signoff/pending.
 
 | Figure | Value at tt | Unit | Limit | Run | Source |
 |---|---|---|---|---|---|
-| Gain range | 28.94 | dB | >= 24 | `signoff sim gain --corner tt` | schematic |
-| dB-line deviation (least squares) | 1.413 | dB | <= 1.5 | `signoff sim gain --corner tt` | schematic |
-| Smallest gain step | 0.3796 | dB | >= 0 | `signoff sim gain --corner tt` | schematic |
-| -3 dB bandwidth, code 63 | 38.81 | MHz | >= 15 (40 stretch) | `signoff sim ac --corner tt` | schematic |
-| THD, 10 uA at 5 MHz, code 63 | -25.8 | dBc | <= -34 | `signoff sim thd --corner tt` | schematic |
-| Input noise, 1 to 10 MHz, code 63 | 28.76 | pA/rtHz | <= 20 | `signoff sim noise --corner tt` | schematic |
-| Loop-gain peak, all codes | 0.7251 |  | <= 0.8 | `signoff sim loop --corner tt` | schematic |
-| Loop gain at DC, code 0 | -0.7233 |  | about -0.63 | `signoff sim loop --corner tt` | schematic |
-| Loop gain at DC, code 63 | 0.6538 |  | about +0.63 | `signoff sim loop --corner tt` | schematic |
-| Supply current | 0.9859 | mA | <= 1 | `signoff sim idd --corner tt` | schematic |
-| Output offset, code 63 | 7.743 | uA | <= 1 (stretch) | `signoff sim offset --corner tt` | schematic |
-| DC current into S | 0.07269 | uA | <= 1 (own row) | `signoff sim offset --corner tt` | schematic |
-| rgc phase margin | 87.02 | deg | >= 45 | `signoff sim rgc_loop --corner tt` | schematic |
-| Start-up time | 0.07153 | us | <= 10 | `signoff sim startup --corner tt` | schematic |
-| Ramp range, sequencer in the loop | 29.3 | dB | >= 24 | `signoff sim ramp --corner tt` | schematic |
-| Ramp smallest step, sequencer in the loop | 0.3798 | dB | >= 0 (own row) | `signoff sim ramp --corner tt` | schematic |
-| Multiplier law error | 5.981 | % | <= 3 (own row) | `signoff sim mult --corner tt` | schematic |
-| DAC smallest step | 0.9996 | LSB | >= 0 (own row) | `signoff sim dac --corner tt` | schematic |
-| Sequencer START cases, failed checks | 0 |  | 0 (own row) | `signoff sim seq_rtl --corner tt` | RTL |
+| Gain range | 28.94 | dB | >= 24 | `signoff sim signoff/kitegain.toml gain --corner tt` | schematic |
+| dB-line deviation (least squares) | 1.413 | dB | <= 1.5 | `signoff sim signoff/kitegain.toml gain --corner tt` | schematic |
+| Smallest gain step | 0.3796 | dB | >= 0 | `signoff sim signoff/kitegain.toml gain --corner tt` | schematic |
+| -3 dB bandwidth, code 63 | 38.81 | MHz | >= 15 (40 stretch) | `signoff sim signoff/kitegain.toml ac --corner tt` | schematic |
+| THD, 10 uA at 5 MHz, code 63 | -25.8 | dBc | <= -34 | `signoff sim signoff/kitegain.toml thd --corner tt` | schematic |
+| Input noise, 1 to 10 MHz, code 63 | 28.76 | pA/rtHz | <= 20 | `signoff sim signoff/kitegain.toml noise --corner tt` | schematic |
+| Loop-gain peak, all codes | 0.7251 |  | <= 0.8 | `signoff sim signoff/kitegain.toml loop --corner tt` | schematic |
+| Loop gain at DC, code 0 | -0.7233 |  | about -0.63 | `signoff sim signoff/kitegain.toml loop --corner tt` | schematic |
+| Loop gain at DC, code 63 | 0.6538 |  | about +0.63 | `signoff sim signoff/kitegain.toml loop --corner tt` | schematic |
+| Supply current | 0.9859 | mA | <= 1 | `signoff sim signoff/kitegain.toml idd --corner tt` | schematic |
+| Output offset, code 63 | 7.743 | uA | <= 1 (stretch) | `signoff sim signoff/kitegain.toml offset --corner tt` | schematic |
+| DC current into S | 0.07269 | uA | <= 1 (own row) | `signoff sim signoff/kitegain.toml offset --corner tt` | schematic |
+| rgc phase margin | 87.02 | deg | >= 45 | `signoff sim signoff/kitegain.toml rgc_loop --corner tt` | schematic |
+| Start-up time | 0.07153 | us | <= 10 | `signoff sim signoff/kitegain.toml startup --corner tt` | schematic |
+| Ramp range, sequencer in the loop | 29.3 | dB | >= 24 | `signoff sim signoff/kitegain.toml ramp --corner tt` | schematic |
+| Ramp smallest step, sequencer in the loop | 0.3798 | dB | >= 0 (own row) | `signoff sim signoff/kitegain.toml ramp --corner tt` | schematic |
+| Multiplier law error | 5.981 | % | <= 3 (own row) | `signoff sim signoff/kitegain.toml mult --corner tt` | schematic |
+| DAC smallest step | 0.9996 | LSB | >= 0 (own row) | `signoff sim signoff/kitegain.toml dac --corner tt` | schematic |
+| Sequencer START cases, failed checks | 0 |  | 0 (own row) | `signoff sim signoff/kitegain.toml seq_rtl --corner tt` | RTL |
 
 ## 3. Use
 

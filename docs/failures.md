@@ -109,7 +109,8 @@ come from `signoff sim` runs of the schematic netlists.
 ## 14. THD far from the budget (open)
 - Symptom: -26 dBc at tt and -21.7 dBc at ff_cold for 10 uA at 5 MHz, where the budget gave
   about -40 dBc.
-- Diagnosis, run at tt on the schematic with copies of the thd bench: 10 uA at 0.5 MHz and at
+- Diagnosis, run at tt on the schematic with one-off copies of the thd bench (frequency and
+  amplitude changed; the copies are not kept in the repository): 10 uA at 0.5 MHz and at
   1 MHz reads -29.4 and -29.3 dBc, so most of it is static; 5 uA and 2 uA at 5 MHz read -37.6 and
   -45.8 dBc. From 5 to 10 uA the THD rises by 11.8 dB, twice the 6 dB of a second-order term,
   which points to a branch nearing the end of its range. At code 63 the loop sets i_s = i_in/(1 - x), 27 uA peak, and the splitter diodes
@@ -120,13 +121,15 @@ come from `signoff sim` runs of the schematic netlists.
 ## 15. Noise far from the budget (open)
 - Symptom: 28.8 pA/rtHz at tt and 29.5 at ff_cold averaged over 1 to 10 MHz, where the budget gave
   about 10.
-- Diagnosis: the noise bench at 3 MHz, tt, with the contribution of every device printed (ngspice
-  noise with a summary point), sums 29.9 pA/rtHz input-referred: core 22.7, bias 15.1, rgc 10.1,
+- Diagnosis: a one-off copy of the noise bench at 3 MHz, tt, with the contribution of every device
+  printed (ngspice noise with a summary point; the copy is not kept in the repository), sums 29.9 pA/rtHz input-referred: core 22.7, bias 15.1, rgc 10.1,
   DAC 6.6. The largest single terms are the bias line devices XPP (7.9) and XNP (6.9), whose noise
   is common to every VBP source, then XMN (6.8), the folded source XJN1 (6.5), the quiescent
   feed XPF1 (6.3), the rgc's XP1 (5.2) and the replica XQD (4.6).
-- Fix: none yet. Filtering the VBP line would take off about 2 pA/rtHz; the core terms need lower
-  current-source gm in the folded and feed branches, which comes with the corners work.
+- Fix: none yet. By estimate, not simulated, filtering the VBP line would take off about
+  2 pA/rtHz, because XPP and XNP together give 10.5 of the 29.9 pA/rtHz in quadrature. The core
+  terms need lower current-source gm in the folded and feed branches, which comes with the
+  corners work.
 
 ## 16. Range and supply apart from the budget
 - The gain range at tt is 28.9 dB against about 25.8 dB from the budget, because the loop gain
