@@ -84,7 +84,7 @@ is listed in signoff/pending.
 | tools/measure.py | line fit, THD, band noise and ramp measurements |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the sequencer testbench and the planted faults |
-| docs/failures.md, docs/review.md, doc/design_review.rst | design failures, review table, review cases |
+| doc/failures.md, doc/review.md, doc/design_review.rst | design failures, review table, review cases |
 
 Netlists are made by `make`; the kit's MOS models compute junction areas and perimeters from w
 and ng when none are given (sg13g2_moslv_mod.lib, subcircuit sg13_lv_nmos), so the schematics
