@@ -23,7 +23,11 @@ Vb5 d5 0 0
 Vp i2p 0 0.3
 Vn i2n 0 0.3
 
-Xdut vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n dac
+Xdut vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
+
+* a pair tail of 12 NMOS tail units on VTN, drain held at 0.25 V
+Vtail tail 0 0.25
+Xtail tail vtn 0 0 sg13_lv_nmos w=12u l=1u ng=12 m=1
 
 .control
 let ip = vector(64)
@@ -35,6 +39,9 @@ let sumdev = vector(2)
 let inl = vector(2)
 let dnlmin = vector(2)
 let idd = vector(2)
+let tail = vector(64)
+let itail = 0
+let tailspread = 0
 
 * Working vectors are made before any analysis, in the constant plot, so they
 * outlive each analysis's plot, which is destroyed after use.
@@ -83,6 +90,7 @@ foreach vout 0.30 0.45
     let ip[code] = i(vp)
     let in[code] = i(vn)
     let supply[code] = -i(vdd)
+    let tail[code] = i(vtail)
     let pin[pass] = (vddc - v(iref))/1e6 + iset
     destroy
     let code = code + 1
@@ -98,6 +106,10 @@ foreach vout 0.30 0.45
   let inl[pass] = vecmax(abs(ip - line))/lsb
   let dnlmin[pass] = vecmin(steps)
   let idd[pass] = vecmax(supply)
+  if pass = 0
+    let itail = mean(tail)
+    let tailspread = 100*(vecmax(tail) - vecmin(tail))/itail
+  end
   let pass = pass + 1
 end
 
@@ -114,6 +126,12 @@ echo "inl_lsb = $&inl_lsb"
 echo "dnl_min_lsb = $&dnl_min_lsb"
 echo "idd_ua = $&idd_ua"
 echo "iref_ua = $&iref_ua"
+
+* pair tail on VTN, 72 Iu = 43.2 uA by design
+let itail_ua = itail*1e6
+let itail_code_pct = tailspread
+echo "itail_ua = $&itail_ua"
+echo "itail_code_pct = $&itail_code_pct"
 
 * outputs at 0.45 V, the top of the tail window
 let iu_045_ua = iu[1]*1e6

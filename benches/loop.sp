@@ -10,9 +10,9 @@ loop: positive-feedback loop gain over frequency and all 64 codes
 .include spice/core.spice
 .include benches/env.inc
 xbias vdd 0 ib vbn vbp vbt vbtp bias
-xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n dac
-xrgc  vdd 0 sig sig vs vbn vbtp is1 outn is3 rgc
-xcore vdd 0 is1 is3 fb i2p i2n outp outn vbn vbp core
+xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
+xrgc  vdd 0 sig sig vs vbn vbtp is1 outn rgc
+xcore vdd 0 is1 fb i2p i2n outp outn vbn vbp vtn core
 VRET fb sig 0
 IIN vs src dc 0 ac 1
 VD0 d0 0 0

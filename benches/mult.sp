@@ -2,15 +2,17 @@ mult: multiplier gain x against code, the translinear law
 * ---------------------------------------------------------------------------
 * mult.sp  x(c) of the multiplier with the real DAC and bias
 * ---------------------------------------------------------------------------
-* XD1's quiescent feed is the cell's own, so IS1 takes only the test signal,
-* and the pair drains are held at the folded-node level.
+* IS1 is fed IB by six PMOS bias units, as the rgc's half copy feeds it, and
+* takes the test signal beside it. The pair drains are held at the
+* folded-node level.
 * x = (dI3N - dI3P)/(2 dI_IS1) with the sign of the loop; it should read
 * 0.01 (2c - 63). x_dev_pct is the largest |x - 0.01 (2c - 63)| as a share
 * of 0.63, the value at code 63.
 .include benches/env.inc
 xbias vdd 0 ib vbn vbp vbt vbtp bias
-xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n dac
-xmult vdd 0 is1 vbn vbp i2p i2n i3p i3n mult
+xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
+xmult vdd 0 is1 vbn vbp vtn i2p i2n i3p i3n pd mult
+XFEED is1 vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=6 m=1
 IFEED vdd is1 dc 0 ac 1
 VI3P i3p 0 {vdd - 0.4}
 VI3N i3n 0 {vdd - 0.4}

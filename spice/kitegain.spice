@@ -5,7 +5,7 @@
 
 .subckt kitegain VDD VSS IIN VS OUTP OUTN IB IREF D0 D1 D2 D3 D4 D5
 xbias VDD VSS IB VBN VBP VBT VBTP bias
-xdac  VDD VSS IREF D0 D1 D2 D3 D4 D5 I2P I2N dac
-xrgc  VDD VSS IIN IIN VS VBN VBTP IS1 OUTN IS3 rgc
-xcore VDD VSS IS1 IS3 IIN I2P I2N OUTP OUTN VBN VBP core
+xdac  VDD VSS IREF D0 D1 D2 D3 D4 D5 I2P I2N VTN dac
+xrgc  VDD VSS IIN IIN VS VBN VBTP IS1 OUTN rgc
+xcore VDD VSS IS1 IIN I2P I2N OUTP OUTN VBN VBP VTN core
 .ends kitegain

@@ -9,7 +9,11 @@
 * Unit stack at ss_cold, 1.08 V, output 0.45 V: PG 0.53, C 0.61, unit VSD 0.47.
 * Unit stack at ff_hot, 1.08 V, output 0.45 V: PG 0.66, C 0.52, unit VSD 0.56.
 * Iu moves under 0.1% as the outputs go from 0.30 to 0.45 V, at every corner.
-.subckt dac VDD VSS IREF D0 D1 D2 D3 D4 D5 I2P I2N
+* VTN is the gate line of the multiplier's pair tails: an NMOS tail unit
+* (w=1u l=1u) on it sinks 6 Iu, so a tail of 12 units carries I_T0 = 72 Iu.
+* The diode's noise and mismatch reach both tails alike, which the differential
+* readout cancels, so it is small; its line is filtered at 80 kHz.
+.subckt dac VDD VSS IREF D0 D1 D2 D3 D4 D5 I2P I2N VTN
 * reference
 XNR  NX  IREF VSS VSS sg13_lv_nmos w=75u l=9u ng=50 m=1    ; 50 units of 0.6 uA, 13.5 um2 each for ratio matching
 XNRC IREF IREF NX VSS sg13_lv_nmos w=400u l=2u ng=50 m=1   ; upper self-cascode, 24 times the W/L of the lower
@@ -88,9 +92,17 @@ XDN5P GP5 A5  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
 XDP5P GP5 A5  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
 XDN5N GN5 B5  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; as bit 0
 XDP5N GN5 B5  VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1  ; as bit 0
+* tail line
+XUT  CT  PG  VDD VDD sg13_lv_pmos w=24u l=4u ng=12 m=1     ; 12 units, 12 Iu into the tail diode
+XST  TD  VSS CT  VDD sg13_lv_pmos w=6u l=0.5u ng=3 m=1     ; an on switch of 12 units, so CT sits where the array's C nodes do
+XNT  TD  TD  VSS VSS sg13_lv_nmos w=2u l=1u ng=2 m=1       ; two tail units at 6 Iu each; 2.8 mV sigma, common to both tails
+XRT  TD  VTN VSS rppd w=0.5u l=960u m=1 b=0                ; 490 kohm, with XCT an 80 kHz corner
+XCT  VTN VSS cap_cmim w=52u l=52u m=1                      ; 4.1 pF
 * wire loads
-XW1  PG  VSS cparasitic C=50f                              ; gate line across 68 units
+XW1  PG  VSS cparasitic C=50f                              ; gate line across 80 units
 XW2  I2P VSS cparasitic C=20f                              ; output line to tail A
 XW3  I2N VSS cparasitic C=20f                              ; output line to tail B
 XW4  IREF VSS cparasitic C=10f                             ; reference pin line
+XW5  TD  VSS cparasitic C=5f                               ; tail diode
+XW6  VTN VSS cparasitic C=50f                              ; tail line to the core
 .ends

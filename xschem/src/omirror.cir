@@ -1,68 +1,53 @@
 * ---------------------------------------------------------------------------
-* omirror.cir  Folded feedback and feed-forward output mirrors
+* omirror.cir  Folded differential feedback and feed-forward mirrors
 * ---------------------------------------------------------------------------
-* Folded inputs: J = I_T0 + 20 uA, so XMN and XMP each carry 20 uA + 31.5 Iu,
-* set by the pins alone. I3P + I3N carries no signal, so a 2:1 copy of one side
-* is the whole difference: the feedback copy into S and the OUTP copy come from
-* XMN, the OUTN copy from XMP, all on one mirror ratio.
-* The NMOS mirrors run at the density of the rgc amplifier XMA, so their diodes
-* sit at the voltage of S and the feedback copy sees the diode's VDS. Output
-* copies are cascoded from VK = VGS(mirror) + VGS(cascode) for the same VDS.
-* OUTP = +(i_s + i3): XQR mirrors the half copy IS3 1:2 and XJO restores the level.
-* OUTN = -(i_s + i3): the rgc's copy, wired to OUTN above, less the copy of XMP.
-.subckt omirror VDD VSS I3P I3N S IS1 IS3 OUTP OUTN VBN VBP
+* The pair drains fold into FN = J - I3N and FP = J - I3P, so FP - FN = x i_s.
+* Every copy is of the difference. The feedback into S is a sink of FN and a
+* source of FP turned by XTN/XTP, at 1:1. Each output takes a 1:2 sink of one
+* side, so OUTP - OUTN holds 2 (FP - FN) and the common part of FN and FP
+* (tail common mode, bias-line noise, even-order terms) cancels. The 2 IB
+* sources at the outputs, XP2 in rgc at OUTN and XOP here at OUTP, carry
+* +i_s and -i_s and balance the 2 FN and 2 FP sinks by symmetry.
+* Mirrors run in strong inversion, where matched area costs the least speed.
+* Stack at ss_cold, 1.08 V: I3N 0.72, GN 0.55, S 0.33, OUTP 0.6 over FQ 0.3.
+* Stack at ff_hot, 1.08 V: I3N 0.80, GN 0.45, S 0.27.
+.subckt omirror VDD VSS I3P I3N S PD OUTP OUTN VBN VBP
 * folded inputs
-XJN1 I3N VBP  VDD VDD sg13_lv_pmos w=20u l=1u ng=10 m=1  ; I_T0 replica, ten PMOS units
-XJN2 I3N VBP  VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1    ; 20 uA from IB
-XJP1 I3P VBP  VDD VDD sg13_lv_pmos w=20u l=1u ng=10 m=1    ; as XJN1
-XJP2 I3P VBP  VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1      ; as XJN2
+XJN  I3N VBP  VDD VDD sg13_lv_pmos w=22u l=1u ng=11 m=1   ; J = 55 uA, eleven PMOS units: FN 30 uA with the pair's 24.3
+XJP  I3P VBP  VDD VDD sg13_lv_pmos w=22u l=1u ng=11 m=1   ; as XJN
 XCN  GN  GCN  I3N VDD sg13_lv_pmos w=20u l=0.13u ng=4 m=1 ; common gate, boosted below
-XCP  GP  GCP  I3P VDD sg13_lv_pmos w=20u l=0.13u ng=4 m=1  ; as XCN
+XCP  GP  GCP  I3P VDD sg13_lv_pmos w=20u l=0.13u ng=4 m=1 ; as XCN
 * gain boost
 * The pair devices have gm/gds near 12; a plain common gate would let the folded
-* nodes swing enough to cost a fifth of x. Each node is held by a PMOS amplifier,
-* which also sets it at VDD less one VSG.
+* nodes swing enough to cost a fifth of x.
 XAN  GCN I3N VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1   ; sense, 5 uA, VSG about 0.35 V
-XAP  GCP I3P VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1    ; as XAN
+XAP  GCP I3P VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1   ; as XAN
 XLN  GCN VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1      ; load, one NMOS unit
-XLP  GCP VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1       ; as XLN
-* mirrors, 1:2.45
-* The ratio is 2.45, not 2: the single-sided copy loses about a sixth of i3 to the
-* common mode of the pair tails and to moderate inversion; the extra 0.45 restores x.
-XMN  GN  GN  VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4 m=1   ; 39 uA diode, 2.4 uA/um like XMA
-XFB  S   GN  VSS VSS sg13_lv_nmos w=39.2u l=0.5u ng=8 m=1   ; feedback copy into S, 112 uA
-XFP  FP  GN  VSS VSS sg13_lv_nmos w=39.2u l=0.5u ng=8 m=1   ; feed-forward copy to OUTP
-XKP  OUTP VK FP  VSS sg13_lv_nmos w=39.2u l=0.13u ng=8 m=1  ; cascode
-XMP  GP  GP  VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4 m=1   ; 39 uA diode
-XFN  FN  GP  VSS VSS sg13_lv_nmos w=39.2u l=0.5u ng=8 m=1   ; feed-forward copy to OUTN
-XKN  OUTN VK FN  VSS sg13_lv_nmos w=39.2u l=0.13u ng=8 m=1  ; cascode
-* OUTP inverter of the rgc copy
-XQR  IS3 IS3 VSS VSS sg13_lv_nmos w=19.6u l=0.5u ng=4 m=1   ; 56 uA diode, half copy in, 1:2 out
-XQO  FQ  IS3 VSS VSS sg13_lv_nmos w=39.2u l=0.5u ng=8 m=1   ; sinks 112 uA - i_s at OUTP
-XKQ  OUTP VK FQ  VSS sg13_lv_nmos w=39.2u l=0.13u ng=8 m=1  ; cascode
-XJO  OUTP VBP VDD VDD sg13_lv_pmos w=84u l=1u ng=42 m=1   ; 224 uA, forty-two PMOS units, balances OUTP
-* quiescent part of the half copy at IS1
-* XQD copies XMN at 1.225, half of the feedback ratio, through a 10 kHz low-pass,
-* so it takes from IS1 the quiescent current that the rgc's half copy brings,
-* and a tenth or less of the signal from 100 kHz up. The loop then has no gain
-* at DC and its DC errors are not multiplied by 1/(1 - x). The corner is not
-* lower because the multiplier's DC output moves with the code, and the replica
-* must follow the ramp bench's 0.5 us steps.
-XRL  GN  GL  VSS rhigh w=0.5u l=250u m=1 b=0               ; 740 kohm, short so GN carries little substrate capacitance
-XCL  GL  VSS cap_cmim w=115u l=115u m=1                   ; 20 pF, 10 kHz with XRL
-XQD  FD  GL  VSS VSS sg13_lv_nmos w=19.6u l=0.5u ng=4 m=1  ; 1.225 times XMN
-XKD  IS1 VK  FD  VSS sg13_lv_nmos w=19.6u l=0.13u ng=4 m=1 ; cascode, so XQD sees the VDS of XMN
+XLP  GCP VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1      ; as XLN
+* feedback into S
+XMN  GN  GN  VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=1      ; FN diode, 30 uA, 5 um2 for a 1.2% copy at gm/I near 7
+XFN  S   GN  VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=1      ; sinks FN from S
+XMP  GP  GP  VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=1      ; FP diode, as XMN
+XTN  TP  GP  VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=1      ; turns FP
+XTP  TP  TP  VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1 m=1    ; PMOS diode of FP, 3 um2: PMOS matches twice as well
+XFP  S   TP  VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1 m=1    ; sources FP into S
+* feed-forward to the outputs
+XON  FON GN  VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1     ; 2 FN, two fingers of the diode's size
+XKN  OUTP VK FON VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1  ; cascode
+XOP  FOP GP  VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1     ; 2 FP
+XKP  OUTN VK FOP VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1  ; cascode
+XQP  OUTP PD VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 m=1   ; 2 IB - i_s, twice XPD in mult
 * cascode gate
 XPK  VK  VBP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1      ; 5 uA, one PMOS unit
-XKC  VK  VK  KM  VSS sg13_lv_nmos w=1.75u l=0.13u ng=1 m=1   ; cascode density
-XKM  KM  KM  VSS VSS sg13_lv_nmos w=1.75u l=0.5u ng=1 m=1    ; mirror density
+XKC  VK  VK  KM  VSS sg13_lv_nmos w=3.3u l=0.13u ng=1 m=1 ; cascode density
+XKM  KM  KM  VSS VSS sg13_lv_nmos w=0.83u l=1u ng=1 m=1   ; mirror density
 * wire loads
-XW1  GN  VSS cparasitic C=20f                             ; mirror gate line N
-XW2  GP  VSS cparasitic C=20f                             ; mirror gate line P
+XW1  GN  VSS cparasitic C=15f                             ; mirror gate line N
+XW2  GP  VSS cparasitic C=15f                             ; mirror gate line P
 XW3  I3N VSS cparasitic C=15f                             ; folded node N
 XW4  I3P VSS cparasitic C=15f                             ; folded node P
 XW5  OUTP VSS cparasitic C=30f                            ; output line
 XW6  OUTN VSS cparasitic C=30f                            ; output line
-XW7  IS3 VSS cparasitic C=10f                             ; inverter gate line
+XW7  TP  VSS cparasitic C=10f                             ; turning gate line
 XW8  VK  VSS cparasitic C=10f                             ; cascode gate line
 .ends
