@@ -7,20 +7,27 @@
 * tails in the same ratio, so I3N - I3P = (TB - TA) i_s/(2 IB) with
 * TB - TA = I2N - I2P set by the DAC. The six translinear devices share one
 * length and one finger width and stay at IC <= 0.2 at the peak of the cycle.
-* XPD carries IB - i_s/2 and holds the XD2 drain near V(IS1); its gate line PD
-* gives the complementary copy of i_s for OUTP.
-* IS1 node: about 0.35 pF (three gates of 0.3 um, the D1 drain, the rgc copy).
-* Stack at ss_cold, 1.08 V: IS1 0.62, L and tails 0.26, PD 0.58.
-* Stack at ff_hot, 1.08 V: IS1 0.44, L and tails 0.18, PD 0.70.
+* In weak inversion a drain pulls the current by 30 to 50 mV/V. XD1's drain
+* sits at its gate and XD2's at PD, a PMOS diode's level that drifts from
+* V(IS1) by -90 to +400 mV over the corners, so the splitter's ratio came out
+* 15 % off and broke the translinear law. XC1 and XC2, copies of XD1 and XD2
+* stacked on them with the same gate, hold both lower drains a few UT above L
+* whatever IS1 and PD do; each stack acts as one long device whose drain pull
+* is small.
+* XPD carries IB - i_s/2; its gate line PD gives the complementary copy of
+* i_s for OUTP.
 .subckt mult VDD VSS IS1 VBN VBP VTN I2P I2N I3P I3N PD
 * splitter
-XD1  IS1 IS1 L   VSS sg13_lv_nmos w=108u l=0.3u ng=18 m=1 ; IC 0.18 at 43.5 uA, the peak of IB + i_s/2
-XD2  PD  V2  L   VSS sg13_lv_nmos w=108u l=0.3u ng=18 m=1 ; as XD1
-XPD  PD  PD  VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2 m=1   ; IB - i_s/2, VSG near VDD - V(IS1) so XD2 sees XD1's VDS
+XD1  D1D IS1 L   VSS sg13_lv_nmos w=108u l=0.3u ng=18 m=1 ; IC 0.18 at 43.5 uA, the peak of IB + i_s/2
+XC1  IS1 IS1 D1D VSS sg13_lv_nmos w=216u l=0.3u ng=36 m=1 ; stacked on XD1 at twice its width, holds its drain near L + 60 mV
+XD2  D2D V2  L   VSS sg13_lv_nmos w=108u l=0.3u ng=18 m=1 ; as XD1
+XC2  PD  V2  D2D VSS sg13_lv_nmos w=216u l=0.3u ng=36 m=1 ; as XC1, takes the drift of PD
+XPD  PD  PD  VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2 m=1   ; IB - i_s/2
 XML  L   VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12 m=1    ; 2 IB = 60 uA, twelve NMOS units
 * V2 replica
 XPV  V2  VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=2 m=1      ; 10 uA, two PMOS units
-XDR  V2  V2  LR  VSS sg13_lv_nmos w=36u l=0.3u ng=6 m=1   ; a third of XD1 at a third of its current
+XDR  DRD V2  LR  VSS sg13_lv_nmos w=36u l=0.3u ng=6 m=1   ; a third of XD1 at a third of its current
+XCR  V2  V2  DRD VSS sg13_lv_nmos w=72u l=0.3u ng=12 m=1  ; stacked as XC1
 XLR  LR  LR  VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1   ; lifts L, and with it the tails, to about 0.25 V
 * gain cell
 XA1  I3N IS1 I2P VSS sg13_lv_nmos w=72u l=0.3u ng=12 m=1  ; pair A; IC 0.19 at 31 uA, the largest device current
