@@ -74,5 +74,10 @@ pending:
 overload: netlists cosim
 	signoff sim sweeps/overload.toml overload --corner tt --samples 0 --out build/signoff/overload
 
+# own checks of LU.b and the wide-line spacing on the drawn core
+.PHONY: rules
+rules:
+	$(PYTHON) tools/rules.py build/gds/core.gds --top core
+
 clean:
 	rm -rf build

@@ -67,7 +67,7 @@ Two commands do all the work on a fresh machine:
 `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
 
 The project needs these tools, as installed on the design machine: ngspice 45, xschem, Icarus
-Verilog, Python 3 (standard library only), GNU make, patch, the IHP SG13G2 kit under `PDK_ROOT`,
+Verilog, Python 3 (standard library, and KLayout's klayout module for tools/rules.py), GNU make, patch, the IHP SG13G2 kit under `PDK_ROOT`,
 and `signoff`, the sign-off command. `signoff run` ends in one verdict line, and only
 SIGNOFF PASS is signed off. While rows stay open the verdict is SIGNOFF OPEN, and every open item
 is listed in signoff/pending.
@@ -82,6 +82,7 @@ is listed in signoff/pending.
 | rtl/tgc_seq.sv | time-gain sequencer |
 | benches/*.sp | ngspice benches, one per figure group |
 | tools/measure.py | line fit, THD, band noise and ramp measurements |
+| tools/rules.py, doc/rules.md | own checks of LU.b and the wide-line spacing on a GDS, and their datasheet |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the sequencer testbench and the planted faults |
 | doc/failures.md, doc/review.md, doc/design_review.rst | design failures, review table, review cases |

@@ -139,3 +139,16 @@ come from `signoff sim` runs of the schematic netlists.
   1:1; the 1:2.45 copies (failure 6), the OUTP inverter (failure 8) and the gain-boost amplifiers
   (failure 3) came later. The supply current has not been split by block.
 
+
+## 17. Wide-line spacing check too slow
+- Symptom: the first draft of tools/rules.py took 31 s on a 200 um field of about 24,000 line
+  pieces on Metal1 to Metal5.
+- Cause: for each side of a wide line, Python looked through every shape of the layer.
+- Fix: KLayout's separation check between the layer and its wide parts, with the projection
+  metric and the parallel run as minimum projection. The same field takes 1.1 s.
+
+## 18. Round tie reach too slow over many ties
+- Symptom: 15 s and 570 MB for LU.b on a 200 um field with 5,000 ties on a 2 um grid.
+- Cause: every tie was grown by a 256-gon of 20 um radius, and the 5,000 sums were merged.
+- Fix: N+ within the ties sized by 14 um, which reaches at most 19.8 um, is taken off first. Only what is left goes through the round reach, with the ties near it. The
+  same field takes 0.9 s.
