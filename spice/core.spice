@@ -3,5 +3,5 @@
 * ---------------------------------------------------------------------------
 .subckt core VDD VSS IS1 S I2P I2N OUTP OUTN VBN VBP VTN
 xmult    VDD VSS IS1 VBN VBP VTN I2P I2N I3P I3N PD mult
-xomirror VDD VSS I3P I3N S PD OUTP OUTN VBN VBP omirror
+xomirror VDD VSS I3P I3N S PD OUTP OUTN VBP omirror
 .ends core

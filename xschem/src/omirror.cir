@@ -6,41 +6,50 @@
 * source of FP turned by XTN/XTP, at 1:1. Each output takes a 1:2 sink of one
 * side, so OUTP - OUTN holds 2 (FP - FN) and the common part of FN and FP
 * (tail common mode, bias-line noise, even-order terms) cancels. The 2 IB
-* sources at the outputs, XP2 in rgc at OUTN and XOP here at OUTP, carry
+* sources at the outputs, XP2 in rgc at OUTN and XQP here at OUTP, carry
 * +i_s and -i_s and balance the 2 FN and 2 FP sinks by symmetry.
-* Mirrors run in strong inversion, where matched area costs the least speed.
-* Stack at ss_cold, 1.08 V: I3N 0.72, GN 0.55, S 0.33, OUTP 0.6 over FQ 0.3.
-* Stack at ff_hot, 1.08 V: I3N 0.80, GN 0.45, S 0.27.
-.subckt omirror VDD VSS I3P I3N S PD OUTP OUTN VBN VBP
+* A diode's drain follows its gate while a copy's drain sits still, which
+* cost a copy 4 to 10 % at 1 kHz (gm/gds near 27), and more where the copy's
+* drain moved with the turning diode. XMN and XMP therefore sit under
+* cascodes on VK, and so do all their copies except XFN, whose drain is S.
+* VK is one cascode VGS above a resistor drop, so the copies' drains sit at
+* about 0.25 V, near S, at every corner.
+* The gain boost has a resistor load: a current-source load ran out of room
+* at ss_cold, where the sense VSG and the common gate's VSG leave the load
+* under 0.1 V.
+.subckt omirror VDD VSS I3P I3N S PD OUTP OUTN VBP
 * folded inputs
 XJN  I3N VBP  VDD VDD sg13_lv_pmos w=22u l=1u ng=11 m=1   ; J = 55 uA, eleven PMOS units: FN 30 uA with the pair's 24.3
 XJP  I3P VBP  VDD VDD sg13_lv_pmos w=22u l=1u ng=11 m=1   ; as XJN
-XCN  GN  GCN  I3N VDD sg13_lv_pmos w=20u l=0.13u ng=4 m=1 ; common gate, boosted below
-XCP  GP  GCP  I3P VDD sg13_lv_pmos w=20u l=0.13u ng=4 m=1 ; as XCN
+XCN  GN  GCN  I3N VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1  ; common gate, boosted below; wide and 0.3 um for a low VSG at ss_cold
+XCP  GP  GCP  I3P VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1  ; as XCN
 * gain boost
-* The pair devices have gm/gds near 12; a plain common gate would let the folded
-* nodes swing enough to cost a fifth of x.
-XAN  GCN I3N VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1   ; sense, 5 uA, VSG about 0.35 V
+* The pair devices have gm/gds near 15, so the folded nodes must stay still
+* to keep both devices of a pair at one drain voltage.
+XAN  GCN I3N VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1   ; sense, 2 to 6 uA over the corners
 XAP  GCP I3P VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1   ; as XAN
-XLN  GCN VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1      ; load, one NMOS unit
-XLP  GCP VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1      ; as XLN
+XLN  GCN VSS VSS rppd w=0.5u l=118u m=1 b=0               ; 60 kohm load, gain 3 to 10
+XLP  GCP VSS VSS rppd w=0.5u l=118u m=1 b=0               ; as XLN
 * feedback into S
-XMN  GN  GN  VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=1      ; FN diode, 30 uA, 5 um2 for a 1.2% copy at gm/I near 7
-XFN  S   GN  VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=1      ; sinks FN from S
-XMP  GP  GP  VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=1      ; FP diode, as XMN
-XTN  TP  GP  VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=1      ; turns FP
-XTP  TP  TP  VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1 m=1    ; PMOS diode of FP, 3 um2: PMOS matches twice as well
-XFP  S   TP  VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1 m=1    ; sources FP into S
+XMNC GN  VK   MN  VSS sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ; cascode of the diode, the density of XKN
+XMN  MN  GN   VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1    ; FN diode, 30 uA, 10 um2 for a 0.9 % copy
+XFN  S   GN   VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1    ; sinks FN from S
+XMPC GP  VK   MP  VSS sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ; as XMNC
+XMP  MP  GP   VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1    ; FP diode, as XMN
+XTNC TP  VK   TNC VSS sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ; keeps the turning diode's swing off XTN
+XTN  TNC GP   VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1    ; turns FP
+XTP  TP  TP   VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1 m=1   ; PMOS diode of FP, 3 um2: PMOS matches twice as well
+XFP  S   TP   VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1 m=1   ; sources FP into S
 * feed-forward to the outputs
-XON  FON GN  VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1     ; 2 FN, two fingers of the diode's size
-XKN  OUTP VK FON VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1  ; cascode
-XOP  FOP GP  VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1     ; 2 FP
-XKP  OUTN VK FOP VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1  ; cascode
-XQP  OUTP PD VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 m=1   ; 2 IB - i_s, twice XPD in mult
+XON  FON GN   VSS VSS sg13_lv_nmos w=20u l=1u ng=4 m=1    ; 2 FN, two of the diode
+XKN  OUTP VK  FON VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1 ; cascode
+XOP  FOP GP   VSS VSS sg13_lv_nmos w=20u l=1u ng=4 m=1    ; 2 FP
+XKP  OUTN VK  FOP VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1 ; cascode
+XQP  OUTP PD  VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6 m=1  ; 2 IB - i_s, twice XPD in mult
 * cascode gate
 XPK  VK  VBP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1      ; 5 uA, one PMOS unit
-XKC  VK  VK  KM  VSS sg13_lv_nmos w=3.3u l=0.13u ng=1 m=1 ; cascode density
-XKM  KM  KM  VSS VSS sg13_lv_nmos w=0.83u l=1u ng=1 m=1   ; mirror density
+XKC  VK  VK  KM  VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1 ; the density of XKN, so its VGS matches
+XKM  KM  VSS VSS rppd w=0.5u l=138u m=1 b=0               ; 70 kohm, 0.25 V under the cascodes' sources at 5 uA
 * wire loads
 XW1  GN  VSS cparasitic C=15f                             ; mirror gate line N
 XW2  GP  VSS cparasitic C=15f                             ; mirror gate line P

@@ -12,21 +12,24 @@
 * Stack at ff_hot, 1.08 V: S 0.26, XMC drain 0.62 (VSG of XPR 0.46), gate of XMC 0.55.
 .subckt rgc VDD VSS S SA VS VBN VBTP IS1 IS2
 * cascode and error amplifier
-XMC  DC  GC  S   VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1  ; 60 uA, wide for gm near 1.5 mS and low VDsat
+XMC  DC  GC  S   VSS sg13_lv_nmos w=40u l=0.3u ng=8 m=1   ; 60 uA; wide and 0.3 um for a low VGS, so XMAL keeps 0.2 V at ss_cold
 XMA  GC  SA  VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1    ; 2.5 uA/um, sets S
 XMAL GC  VBTP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1     ; 5 uA load, one PMOS unit
 XCC  GC  VSS cap_cmim w=6u l=6u m=1                       ; dominant pole of the local loop
 XSS  S   VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12 m=1    ; 2 IB, twelve NMOS units
 * VS replica
-XRC  VDD GR  VS  VSS sg13_lv_nmos w=10u l=0.13u ng=2 m=1  ; half of XMC at half its current
+XRC  VDD GR  VS  VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1   ; half of XMC at half its current
 XRA  GR  VS  VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1    ; equal to XMA, so VS equals S
 XRL  GR  VBTP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1     ; 5 uA load, one PMOS unit
 XRCC GR  VSS cap_cmim w=6u l=6u m=1                       ; same compensation as the main loop
 XRS  VS  VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=6 m=1      ; 30 uA, six NMOS units
 * signal mirror
-XPR  DC  DC  VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 m=1   ; diode, 2 IB + i_s
-XP1  IS1 DC  VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2 m=1   ; half copy, IB + i_s/2 into the splitter
-XP2  IS2 DC  VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 m=1   ; full copy to OUTN
+* XP1's drain sits 0.2 to 0.3 V above the diode's, which took 4 % off the
+* half copy at ss_cold; XRPR drops 80 mV of the diode's VSD to meet it.
+XPR  PRD DC  VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6 m=1   ; diode, 2 IB + i_s; 36 um for a VSG that leaves XMC 0.15 V at ss_cold
+XRPR PRD DC  VSS rppd w=1u l=5u m=1 b=0                   ; 1.3 kohm in the diode's drain
+XP1  IS1 DC  VDD VDD sg13_lv_pmos w=18u l=0.5u ng=3 m=1   ; half copy, IB + i_s/2 into the splitter
+XP2  IS2 DC  VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6 m=1   ; full copy to OUTN
 * wire loads
 XW1  S   VSS cparasitic C=30f                             ; summing-node wiring
 XW2  DC  VSS cparasitic C=20f                             ; mirror gate line
