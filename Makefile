@@ -14,7 +14,7 @@ TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult 
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \
-        signoff pending overload clean
+        signoff pending overload layout core-signoff clean
 
 all: netlists cosim results
 
@@ -30,6 +30,18 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# drawn core: layout, its picture, and the netlist that LVS reads
+KLAYOUT_PATH    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/gds/core.gds build/netlist/core_lvs.spice
+build/gds/core.gds: layout/core.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=$@ -rd png=doc/core_layout.png
+	@test -s $@ || { echo "layout/core.py wrote no GDS"; exit 1; }
+# The wire loads stand for wiring that the layout now holds, so LVS drops them.
+build/netlist/core_lvs.spice: spice/core.spice build/netlist/mult.spice build/netlist/omirror.spice
+	{ echo "* core_lvs.spice  written by make from spice/core.spice and the block netlists, without wire loads"; \
+	  cat $^ | grep -v -i ' cparasitic '; } > $@
 
 # sequencer for d_cosim
 cosim: build/cosim/tgc_seq.vvp
@@ -49,7 +61,7 @@ results: benches
 	@cat build/results/table.md
 
 # tests
-test: unit seq-test schematic-test signoff
+test: unit seq-test schematic-test signoff core-signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 seq-test: build/seq/tb_tgc_seq.vvp
@@ -67,6 +79,8 @@ schematic-test:
 # the sign-off, whole
 signoff: netlists cosim
 	signoff run $(CONFIG)
+core-signoff: netlists layout
+	signoff run signoff/core.toml
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 

@@ -1,0 +1,412 @@
+# ---------------------------------------------------------------------------
+# core.py  Drawn core: multiplier and output mirrors
+# ---------------------------------------------------------------------------
+# Run: klayout -zz -r layout/core.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png
+# with KLAYOUT_PATH set to the kit's klayout folder, so that SG13_dev loads.
+import sys
+
+import pya
+
+# ---- Devices ---------------------------------------------------------------
+# Sizes as in xschem/src/mult.cir and omirror.cir; w is the total width.
+DEVICES = {
+    #  name    type    drain  gate   source  w      l     ng
+    # mult
+    "XD1":  ("nmos", "IS1", "IS1", "L",    108,   0.3,  18),
+    "XD2":  ("nmos", "PD",  "V2",  "L",    108,   0.3,  18),
+    "XPD":  ("pmos", "PD",  "PD",  "VDD",  12,    0.5,  2),
+    "XML":  ("nmos", "L",   "VBN", "VSS",  12,    1,    12),
+    "XPV":  ("pmos", "V2",  "VBP", "VDD",  4,     1,    2),
+    "XDR":  ("nmos", "V2",  "V2",  "LR",   36,    0.3,  6),
+    "XLR":  ("nmos", "LR",  "LR",  "VSS",  10,    0.5,  2),
+    "XA1":  ("nmos", "I3N", "IS1", "I2P",  72,    0.3,  12),
+    "XA2":  ("nmos", "I3P", "V2",  "I2P",  72,    0.3,  12),
+    "XB1":  ("nmos", "I3P", "IS1", "I2N",  72,    0.3,  12),
+    "XB2":  ("nmos", "I3N", "V2",  "I2N",  72,    0.3,  12),
+    "XTA":  ("nmos", "I2P", "VTN", "VSS",  12,    1,    12),
+    "XTB":  ("nmos", "I2N", "VTN", "VSS",  12,    1,    12),
+    # omirror
+    "XJN":  ("pmos", "I3N", "VBP", "VDD",  22,    1,    11),
+    "XJP":  ("pmos", "I3P", "VBP", "VDD",  22,    1,    11),
+    "XCN":  ("pmos", "GN",  "GCN", "I3N",  20,    0.13, 4),
+    "XCP":  ("pmos", "GP",  "GCP", "I3P",  20,    0.13, 4),
+    "XAN":  ("pmos", "GCN", "I3N", "VDD",  10,    0.5,  2),
+    "XAP":  ("pmos", "GCP", "I3P", "VDD",  10,    0.5,  2),
+    "XLN":  ("nmos", "GCN", "VBN", "VSS",  1,     1,    1),
+    "XLP":  ("nmos", "GCP", "VBN", "VSS",  1,     1,    1),
+    "XMN":  ("nmos", "GN",  "GN",  "VSS",  5,     1,    1),
+    "XFN":  ("nmos", "S",   "GN",  "VSS",  5,     1,    1),
+    "XMP":  ("nmos", "GP",  "GP",  "VSS",  5,     1,    1),
+    "XTN":  ("nmos", "TP",  "GP",  "VSS",  5,     1,    1),
+    "XTP":  ("pmos", "TP",  "TP",  "VDD",  6,     0.5,  1),
+    "XFP":  ("pmos", "S",   "TP",  "VDD",  6,     0.5,  1),
+    "XON":  ("nmos", "FON", "GN",  "VSS",  10,    1,    2),
+    "XKN":  ("nmos", "OUTP", "VK", "FON",  20,    0.13, 4),
+    "XOP":  ("nmos", "FOP", "GP",  "VSS",  10,    1,    2),
+    "XKP":  ("nmos", "OUTN", "VK", "FOP",  20,    0.13, 4),
+    "XQP":  ("pmos", "OUTP", "PD", "VDD",  24,    0.5,  4),
+    "XPK":  ("pmos", "VK",  "VBP", "VDD",  2,     1,    1),
+    "XKC":  ("nmos", "VK",  "VK",  "KM",   3.3,   0.13, 1),
+    "XKM":  ("nmos", "KM",  "KM",  "VSS",  0.83,  1,    1),
+}
+PORTS = ["VDD", "VSS", "IS1", "S", "I2P", "I2N", "OUTP", "OUTN", "VBN", "VBP", "VTN"]
+
+# ---- Rows ------------------------------------------------------------------
+# An island is its diffusion strips and gate fingers in turn, left to right;
+# "*" is a dummy finger, tied with its gate to the strips on either side.
+# Islands of a row share their bottom edge. Stacks are listed bottom to top.
+QUAD_A = "XA1 I3N XB2 I2N XB1 I3P XA2 I2P "
+QUAD_B = "XA2 I3P XB1 I2N XB2 I3N XA1 I2P "
+DIODE_1 = "XD1 IS1 XD1 L "
+DIODE_2 = "XD2 PD XD2 L "
+TAIL_A = "XTA I2P XTA VSS "
+TAIL_B = "XTB I2N XTB VSS "
+LOAD_N = "XJN I3N XJN VDD "
+LOAD_P = "XJP I3P XJP VDD "
+
+LEFT = [
+    ("nmos", ["I2P * I2P " + QUAD_A * 3 + "* I2P"]),
+    ("nmos", ["I2P * I2P " + QUAD_B * 3 + "* I2P"]),
+    ("nmos", ["I2P * I2P " + QUAD_B * 3 + "* I2P"]),
+    ("nmos", ["I2P * I2P " + QUAD_A * 3 + "* I2P"]),
+    ("nmos", ["L * L " + (DIODE_1 + DIODE_2) * 4 + DIODE_1 + "* L"]),
+    ("nmos", ["L * L " + (DIODE_2 + DIODE_1) * 4 + DIODE_2 + "* L"]),
+    ("pmos", ["VDD * VDD XQP OUTP XQP VDD XPD PD XPD VDD XQP OUTP XQP VDD * VDD",
+              "TP XTP VDD XFP S"]),
+]
+RIGHT = [
+    ("nmos", ["VSS * VSS " + (TAIL_A + TAIL_B) * 3 + "* VSS"]),
+    ("nmos", ["VSS * VSS " + (TAIL_B + TAIL_A) * 3 + "* VSS"]),
+    ("nmos", ["VSS * VSS " + "XML L XML VSS " * 6 + "* VSS",
+              "GCN XLN VSS XLP GCP"]),
+    ("nmos", ["LR * LR " + "XDR V2 XDR LR " * 3 + "* LR",
+              "VSS XLR LR XLR VSS", "VK XKC KM", "KM XKM VSS"]),
+    ("nmos", ["GN * GN XMN VSS XON FON XON VSS XFN S",
+              "TP XTN VSS XOP FOP XOP VSS XMP GP * GP"]),
+    ("nmos", ["FON * FON XKN OUTP XKN FON XKN OUTP XKN FON",
+              "FOP XKP OUTN XKP FOP XKP OUTN XKP FOP * FOP"]),
+    ("pmos", ["VDD * VDD " + LOAD_N + LOAD_P * 2 + LOAD_N * 2 + LOAD_P + "* VDD",
+              "VDD XPV V2 XPV VDD", "VK XPK VDD"]),
+    ("pmos", ["VDD * VDD " + LOAD_P + LOAD_N, "I3P XJP VDD XJN I3N",
+              "VDD " + LOAD_N + LOAD_P + "* VDD"]),
+    ("pmos", ["I3N XCN GN XCN I3N XCN GN XCN I3N", "I3P XCP GP XCP I3P XCP GP XCP I3P",
+              "VDD * VDD XAN GCN XAN VDD XAP GCP XAP VDD * VDD"]),
+]
+
+# ---- Rules and pitches (um) ------------------------------------------------
+GRID = 0.005
+STRIP = 0.30           # PCell Activ beyond the gate pitch: contact row and enclosures
+ISLAND_GAP = 0.8
+TRACK = 0.5            # Metal2 tracks in a row
+COLUMN = 0.7           # Metal3 columns, spaced to keep coupling down
+WIRE = 0.26
+VIA = 0.19
+CUT = 0.16
+SD_TRACK0 = -0.75      # first source/drain track below the diffusion
+GATE_TRACK0 = 0.95     # first gate track above the tallest island
+HEAD = 0.30            # gate contact head
+RING = 0.36            # tap ring diffusion
+RING_METAL = 0.26
+RING_MARGIN = 0.45
+ROW_GAP = 0.6
+WELL_MARGIN = 0.5
+WELL_GAP = 1.2
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "NWell": (31, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("core")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pcells = {}
+
+
+def fail(message):
+    # klayout -r exits 0 on SystemExit with a message, so leave through sys.exit(1)
+    sys.stderr.write(f"core.py: {message}\n")
+    sys.exit(1)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(name, x1, y1, x2, y2):
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layer[name]).insert(box)
+    return box
+
+
+def square(name, x, y, size):
+    return rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def finger(kind, width, length, x, y):
+    key = (kind, width, length)
+    if key not in pcells:
+        params = {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"}
+        pcells[key] = layout.create_cell(kind, "SG13_dev", params)
+        if pcells[key] is None:
+            fail("the kit's PCell library SG13_dev is not loaded: set KLAYOUT_PATH")
+    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(x, y)))
+    return pcells[key].dbbox().moved(x, y)
+
+
+def region(box):
+    return pya.Region(pya.Box.from_dbox(box * (1 / layout.dbu)))
+
+
+def pitch(length):
+    # a contact strip and its spaces to the gates on both sides
+    return length + 0.38
+
+
+def via1(x, y):
+    square("Via1", x, y, VIA)
+    rect("Metal1", x - WIRE / 2, y - VIA / 2 - 0.05, x + WIRE / 2, y + VIA / 2 + 0.05)
+
+
+def via2(x, y):
+    square("Via2", x, y, VIA)
+
+
+def via3(x, y):
+    square("Via3", x, y, VIA)
+
+
+# ---- Islands ---------------------------------------------------------------
+
+def parse(text):
+    tokens = text.split()
+    strips, fingers = tokens[0::2], tokens[1::2]
+    if len(strips) != len(fingers) + 1:
+        fail(f"island '{text}' must start and end on a strip")
+    if unknown := [name for name in fingers if name != "*" and name not in DEVICES]:
+        fail(f"island '{text}' names {', '.join(unknown)}, which the device table lacks")
+    sizes = {(round(DEVICES[name][4] / DEVICES[name][6], 4), DEVICES[name][5]) for name in fingers if name != "*"}
+    if len(sizes) != 1:
+        fail(f"island '{text}' mixes finger sizes")
+    width, length = sizes.pop()
+    for n, name in enumerate(fingers):
+        ends = {strips[n], strips[n + 1]}
+        if name == "*":
+            if len(ends) != 1:
+                fail(f"a dummy in '{text}' lies between two nets")
+        elif ends != {DEVICES[name][1], DEVICES[name][3]} or strips[n] == strips[n + 1]:
+            fail(f"{name} in '{text}' does not lie between its drain and source")
+    return strips, fingers, width, length
+
+
+def draw_row(kind, islands, x0, y0):
+    """Draw one row of islands from (x0, y0) at the diffusion's bottom left; return its tracks."""
+    parsed = [parse(text) for text in islands]
+    height = max(width for _, _, width, _ in parsed)
+    strips_at, gates_at, boxes, x = [], [], [], x0
+
+    # fingers
+    for strips, fingers, width, length in parsed:
+        step = pitch(length)
+        for n, name in enumerate(fingers):
+            boxes.append(finger(kind, width, length, x + n * step, y0))
+            gate_x = x + n * step + 0.34 + length / 2
+            gates_at.append((gate_x, width, length, strips[n] if name == "*" else DEVICES[name][2]))
+        strips_at += [(x + n * step + 0.15, net) for n, net in enumerate(strips)]
+        x += len(fingers) * step + STRIP + ISLAND_GAP
+
+    # tracks
+    sd_nets = list(dict.fromkeys(net for _, net in strips_at))
+    gate_nets = list(dict.fromkeys(net for *_, net in gates_at))
+    track_y = {("sd", net): y0 + SD_TRACK0 - k * TRACK for k, net in enumerate(sd_nets)}
+    track_y |= {("gate", net): y0 + height + GATE_TRACK0 + k * TRACK for k, net in enumerate(gate_nets)}
+    reach = {key: [] for key in track_y}
+
+    # strips down to their tracks
+    for strip_x, net in strips_at:
+        y = track_y["sd", net]
+        rect("Metal1", strip_x - 0.08, y0 + 0.2, strip_x + 0.08, y)
+        via1(strip_x, y)
+        reach["sd", net].append(strip_x)
+
+    # gate heads up to their tracks
+    for gate_x, width, length, net in gates_at:
+        top_y, y = y0 + width, track_y["gate", net]
+        rect("GatPoly", gate_x - length / 2, top_y, gate_x + length / 2, top_y + 0.2)
+        rect("GatPoly", gate_x - max(length, HEAD) / 2, top_y + 0.2, gate_x + max(length, HEAD) / 2, top_y + 0.2 + HEAD)
+        square("Cont", gate_x, top_y + 0.2 + HEAD / 2, CUT)
+        rect("Metal1", gate_x - WIRE / 2, top_y + 0.22, gate_x + WIRE / 2, y)
+        via1(gate_x, y)
+        reach["gate", net].append(gate_x)
+
+    content = pya.DBox()
+    for box in boxes:
+        content += box
+
+    # one pSD over the islands and their gate heads
+    if kind == "pmos":
+        rect("pSD", content.left, y0 - 0.3, content.right, y0 + height + 0.2 + HEAD + 0.3)
+
+    # outline with the tracks
+    low = min(track_y.values()) - WIRE / 2
+    high = max(track_y.values()) + WIRE / 2
+    content += pya.DBox(content.left, low, content.right, high)
+    return content, track_y, reach
+
+
+def tap_ring(kind, box):
+    """A substrate or well tie around box: diffusion, contacts and Metal1."""
+    outer = box.enlarged(RING_MARGIN + RING, RING_MARGIN + RING)
+    inner = box.enlarged(RING_MARGIN, RING_MARGIN)
+    middle = outer.enlarged(-RING / 2, -RING / 2)
+    top.shapes(layer["Activ"]).insert(region(outer) - region(inner))
+    top.shapes(layer["Metal1"]).insert(region(middle.enlarged(RING_METAL / 2, RING_METAL / 2))
+                                       - region(middle.enlarged(-RING_METAL / 2, -RING_METAL / 2)))
+    if kind == "nmos":
+        top.shapes(layer["pSD"]).insert(region(outer.enlarged(0.1, 0.1)) - region(inner.enlarged(-0.1, -0.1)))
+    for y in (middle.bottom, middle.top):
+        x = middle.left + 0.4
+        while x < middle.right - 0.4:
+            square("Cont", x, y, CUT)
+            x += 0.5
+    for x in (middle.left, middle.right):
+        y = middle.bottom + 0.4
+        while y < middle.top - 0.4:
+            square("Cont", x, y, CUT)
+            y += 0.5
+    return outer, middle
+
+
+# ---- Stacks ----------------------------------------------------------------
+
+def draw_stack(rows, side, edge):
+    """Rows bottom to top against the channel edge; side 'left' lies left of it."""
+    y, connections, wells, previous = 0.0, [], [], None
+    for kind, islands in rows:
+        if previous and previous != kind:
+            y += WELL_GAP
+        previous = kind
+        widths = [len(fingers) * pitch(length) + STRIP for _, fingers, _, length in map(parse, islands)]
+        row_width = sum(widths) + ISLAND_GAP * (len(widths) - 1)
+        x0 = edge - row_width - RING_MARGIN - RING if side == "left" else edge + RING_MARGIN + RING
+        sd_count = len({net for text in islands for net in parse(text)[0]})
+        y0 = y + RING + RING_MARGIN - SD_TRACK0 + (sd_count - 1) * TRACK + WIRE / 2
+        content, track_y, reach = draw_row(kind, islands, x0, y0)
+        outer, middle = tap_ring(kind, content)
+        supply = "VSS" if kind == "nmos" else "VDD"
+        ring_x = middle.right if side == "left" else middle.left
+        via1(ring_x, middle.bottom)
+        connections.append((supply, middle.bottom, ring_x))
+        for (use, net), track in track_y.items():
+            xs = reach[use, net]
+            connections.append((net, track, min(xs) if side == "left" else max(xs)))
+        if kind == "pmos":
+            wells.append(outer.enlarged(WELL_MARGIN, WELL_MARGIN))
+        y = outer.top + ROW_GAP + (WELL_GAP if kind == "pmos" else 0)
+    return connections, wells, y
+
+
+def draw_channel(connections, side, x0):
+    """One Metal3 column for each net; Metal2 from each row out to its net's column."""
+    nets = sorted({net for net, *_ in connections}, key=lambda net: (net not in ("VSS", "VDD"), net))
+    if side == "right":
+        nets.reverse()
+    column_x = {net: x0 + n * COLUMN for n, net in enumerate(nets)}
+    span = {}
+    for net, y, inner_x in connections:
+        x = column_x[net]
+        rect("Metal2", min(inner_x, x) - 0.15, y - WIRE / 2, max(inner_x, x) + 0.15, y + WIRE / 2)
+        via2(x, y)
+        low, high = span.get(net, (y, y))
+        span[net] = (min(low, y), max(high, y))
+    return column_x, span
+
+
+def stack_nets(rows):
+    nets = set()
+    for kind, islands in rows:
+        nets.add("VSS" if kind == "nmos" else "VDD")
+        for strips, fingers, _, _ in map(parse, islands):
+            nets |= set(strips) | {strips[n] if name == "*" else DEVICES[name][2] for n, name in enumerate(fingers)}
+    return nets
+
+
+def build():
+    left_nets, right_nets = stack_nets(LEFT), stack_nets(RIGHT)
+    if missing := set(PORTS) - left_nets - right_nets:
+        fail(f"no row reaches the ports {', '.join(sorted(missing))}")
+    left_connections, left_wells, left_top = draw_stack(LEFT, "left", 0.0)
+    channel_left = 0.6
+    channel_right = channel_left + len(left_nets) * COLUMN + 0.6
+    right_edge = channel_right + len(right_nets) * COLUMN + 0.6
+    right_connections, right_wells, right_top = draw_stack(RIGHT, "right", right_edge)
+    left_x, left_span = draw_channel(left_connections, "left", channel_left)
+    right_x, right_span = draw_channel(right_connections, "right", channel_right)
+
+    # bridges over the channel on Metal4, each where its two columns come closest
+    wanted = {}
+    for net in left_nets & right_nets:
+        (low_a, high_a), (low_b, high_b) = left_span[net], right_span[net]
+        wanted[net] = min(max(low_a, low_b), min(high_a, high_b))
+    bridge_y = -1e9
+    for net in sorted(wanted, key=lambda net: (wanted[net], net)):
+        bridge_y = max(wanted[net], bridge_y + TRACK)
+        for column_x, span in ((left_x, left_span), (right_x, right_span)):
+            low, high = span[net]
+            span[net] = (min(low, bridge_y), max(high, bridge_y))
+            via3(column_x[net], bridge_y)
+        rect("Metal4", left_x[net] - 0.15, bridge_y - WIRE / 2, right_x[net] + 0.15, bridge_y + WIRE / 2)
+
+    # columns; a port's reaches at least 2 um, to hold its pin
+    for net in PORTS:
+        span = left_span if net in left_x else right_span
+        low, high = span[net]
+        span[net] = (low, max(high, low + 2))
+    for column_x, span in ((left_x, left_span), (right_x, right_span)):
+        for net, (low, high) in span.items():
+            x = column_x[net]
+            rect("Metal3", x - WIRE / 2, low - 0.15, x + WIRE / 2, max(high, low + 0.3) + 0.15)
+
+    # wells
+    for well in left_wells + right_wells:
+        rect("NWell", well.left, well.bottom, well.right, well.top)
+
+    # port labels on Metal3
+    for net in PORTS:
+        column_x, span = (left_x, left_span) if net in left_x else (right_x, right_span)
+        x, (low, high) = column_x[net], span[net]
+        rect("Metal3.pin", x - WIRE / 2, high - 1, x + WIRE / 2, high)
+        top.shapes(layer["Metal3.text"]).insert(pya.DText(net, x, high - 0.5))
+
+
+def check_fingers():
+    counted = dict.fromkeys(DEVICES, 0)
+    for kind, islands in LEFT + RIGHT:
+        for text in islands:
+            for name in parse(text)[1]:
+                if name != "*":
+                    if DEVICES[name][0] != kind:
+                        fail(f"{name} is a {DEVICES[name][0]} in a {kind} row")
+                    counted[name] += 1
+    wrong = [f"{name} {count} of {DEVICES[name][6]}" for name, count in counted.items() if count != DEVICES[name][6]]
+    if wrong:
+        fail("fingers drawn do not match the device table: " + ", ".join(wrong))
+
+
+if "gds" not in globals():
+    fail("name the output with -rd gds=PATH")
+check_fingers()
+build()
+box = top.dbbox()
+print(f"core: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+layout.write(gds)
+
+if "png" in globals():
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 900, int(900 * box.height() / box.width()))
