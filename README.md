@@ -57,18 +57,19 @@ in signoff/pending.
 
 ## 3. Use
 
-Two commands do all the work on a fresh machine:
+These commands do the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, compiles the sequencer for co-simulation, runs every bench at tt and prints the results table |
-| `make test` | unit tests of the measurement code, the sequencer testbench, the schematic check, then `signoff run signoff/kitegain.toml` |
+| `make test` | unit tests of the measurement code, the sequencer testbench, the schematic check, then `signoff run` on signoff/kitegain.toml and signoff/core.toml |
+| `make layout` | draws the core into build/gds/core.gds and doc/core_layout.png |
 
 `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
 
 The project needs these tools, as installed on the design machine: ngspice 45, xschem, Icarus
-Verilog, Python 3 (standard library only), GNU make, patch, the IHP SG13G2 kit under `PDK_ROOT`,
-and `signoff`, the sign-off command. `signoff run` ends in one verdict line, and only
+Verilog, KLayout, Magic, Python 3 (standard library only), GNU make, patch, the IHP SG13G2 kit
+under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends in one verdict line, and only
 SIGNOFF PASS is signed off. While rows stay open the verdict is SIGNOFF OPEN, and every open item
 is listed in signoff/pending.
 
@@ -79,12 +80,14 @@ is listed in signoff/pending.
 | xschem/src/*.cir | device lists of the leaf cells, with the reason for each size |
 | xschem/*.sch | xschem schematics, typed out from the device lists by tools/spice2sch.py |
 | spice/core.spice, spice/kitegain.spice | hand-written hierarchy above the leaf cells |
+| layout/core.py | KLayout script that draws the core (mult and omirror) from the kit's PCells |
 | rtl/tgc_seq.sv | time-gain sequencer |
 | benches/*.sp | ngspice benches, one per figure group |
 | tools/measure.py | line fit, THD, band noise and ramp measurements |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the sequencer testbench and the planted faults |
 | doc/failures.md, doc/review.md, doc/design_review.rst | design failures, review table, review cases |
+| doc/core_layout.md, doc/core_layout.png | the drawn core's datasheet and its picture (written by `make layout`) |
 
 Netlists are made by `make`; the kit's MOS models compute junction areas and perimeters from w
 and ng when none are given (sg13g2_moslv_mod.lib, subcircuit sg13_lv_nmos), so the schematics

@@ -139,3 +139,20 @@ come from `signoff sim` runs of the schematic netlists.
   1:1; the 1:2.45 copies (failure 6), the OUTP inverter (failure 8) and the gain-boost amplifiers
   (failure 3) came later. The supply current has not been split by block.
 
+
+## 17. Port labels off their metal in the first core layout
+- Symptom: the first LVS of the drawn core found VBN and OUTN open, their gates and drain on nets
+  of their own, and KLayout's DRC flagged two Metal3 areas under 0.144 um2.
+- Cause: VBN and OUTN reach one row each, so their Metal3 columns were no longer than a via's
+  landing, and the labels sat on the pin shape beyond the drawn metal.
+- Fix: a port's column is drawn at least 2 um long, with its pin and label inside it, and every
+  column at least 0.6 um.
+
+## 18. Core's x short of 0.63 at S (open)
+- Symptom: the core alone (benches/core.sp, extracted) reads x = 0.591 at code 63 at tt and 0.547
+  at ss_cold, against 0.611 to 0.649; the multiplier alone (benches/mult.sp) reads 0.626 at tt.
+- Diagnosis: a copy of the bench with probes between mult and omirror, run once on the schematic
+  and not kept, reads x = 0.623 at the pair drains at tt, and the feedback copy brings 0.944 of it
+  to S (0.603 and 0.913 at ss_cold). Holding S at 0.42 V in place of 0.3 V recovers little.
+- Fix: none yet. The loss lies in omirror between the folded inputs and S, not in the layout,
+  because the schematic and the extracted core agree at 100 kHz.
