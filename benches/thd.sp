@@ -20,7 +20,8 @@ set wr_vecnames
 * 1 us to settle, 10 cycles of signal, the last 5 judged
 tran 0.2n 3u 0 0.2n
 let iout = (i(vop) - i(von))/2
-linearize iout
-wrdata thd.txt iout
+linearize iout v(vs)
+let vsnode = v(vs)
+wrdata thd.txt iout vsnode
 .endc
 .end

@@ -194,6 +194,34 @@ class ThdTest(Case):
         self.assertAlmostEqual(figures["thd_dbc"], -40.0, delta=0.05)
         self.fails("thd", path, "--signal", "i(vout)", "--f0", "5e6", "--cycles", "13", says="cycles")
 
+    def test_h2_and_h3_apart(self):
+        path = self.thd_file({1: 1e-5, 2: 1e-7, 3: 1e-8})
+        figures = self.figures("thd", path, "--signal", "i(vout)", "--f0", "5e6", "--cycles", "10")
+        self.assertAlmostEqual(figures["h2_dbc"], -40.0, delta=0.05)
+        self.assertAlmostEqual(figures["h3_dbc"], -60.0, delta=0.05)
+        path = self.thd_file({1: 1e-5, 2: 1e-8, 3: 1e-7})
+        figures = self.figures("thd", path, "--signal", "i(vout)", "--f0", "5e6", "--cycles", "10")
+        self.assertAlmostEqual(figures["h2_dbc"], -60.0, delta=0.05)
+        self.assertAlmostEqual(figures["h3_dbc"], -40.0, delta=0.05)
+
+    def test_swing_of_a_second_column(self):
+        rows = []
+        for time in uneven_times(12 / F0):
+            node = 0.33 + 1.5e-3 * math.sin(2 * math.pi * F0 * time) + 0.4e-3 * math.sin(4 * math.pi * F0 * time)
+            if time < 1.5 / F0:
+                node += 0.1
+            rows.append([time, wave(time, {1: 1e-5, 2: 1e-7}), node])
+        write_table(self.path("swing.txt"), ["time", "i(vout)", "v(vs)"], rows)
+        figures = self.figures("thd", self.path("swing.txt"), "--signal", "i(vout)", "--f0", "5e6",
+                               "--cycles", "10", "--swing", "v(vs)")
+        peak = max(abs(1.5e-3 * math.sin(a) + 0.4e-3 * math.sin(2 * a))
+                   for a in [2 * math.pi * k / 10000 for k in range(10000)])
+        self.assertAlmostEqual(figures["swing_mv"], peak * 1e3, delta=0.01)
+        self.assertNotIn("swing_mv", self.figures("thd", self.path("swing.txt"), "--signal", "i(vout)",
+                                                  "--f0", "5e6", "--cycles", "10"))
+        self.fails("thd", self.path("swing.txt"), "--signal", "i(vout)", "--f0", "5e6", "--cycles", "10",
+                   "--swing", "v(vx)", says="v(vx)")
+
 
 # ---------------------------------------------------------------------------
 # noise

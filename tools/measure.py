@@ -219,22 +219,48 @@ def gain_figures(codes, gains_db):
     return {"range_db": max(gains_db) - min(gains_db), "line_dev_db": deviation, "min_step_db": min(steps)}
 
 
-def thd_dbc(times, values, frequency, cycles, harmonics):
-    """THD of the last whole cycles, resampled onto a uniform grid."""
+def last_cycles(times, values, frequency, cycles, points_per_cycle):
+    """The last whole cycles of a record, resampled onto a uniform grid."""
     period = 1 / frequency
     end = times[-1]
     start = end - cycles * period
     if start < times[0] - 1e-6 * period:
         raise MeasureError(f"the record holds {(end - times[0]) / period:.2f} cycles, fewer than {cycles}")
-    points = cycles * max(256, 16 * harmonics)
-    grid = [interpolate(times, values, start + index * (end - start) / points) for index in range(points)]
+    points = cycles * points_per_cycle
+    return [interpolate(times, values, start + index * (end - start) / points) for index in range(points)]
+
+
+def harmonic_amplitudes(times, values, frequency, cycles, harmonics):
+    """Amplitudes of the fundamental and its harmonics up to the given order."""
+    grid = last_cycles(times, values, frequency, cycles, max(256, 16 * harmonics))
     amplitudes = [dft_amplitude(grid, cycles * order) for order in range(1, harmonics + 1)]
     if amplitudes[0] == 0:
         raise MeasureError("the fundamental is zero")
+    return amplitudes
+
+
+def thd_dbc(times, values, frequency, cycles, harmonics):
+    """THD of the last whole cycles."""
+    amplitudes = harmonic_amplitudes(times, values, frequency, cycles, harmonics)
     rest = math.sqrt(sum(value ** 2 for value in amplitudes[1:]))
     if rest == 0:
         raise MeasureError("no harmonic content at all, so the THD is minus infinity")
     return 20 * math.log10(rest / amplitudes[0])
+
+
+def harmonic_dbc(times, values, frequency, cycles, order):
+    """One harmonic against the fundamental, in dBc."""
+    amplitudes = harmonic_amplitudes(times, values, frequency, cycles, order)
+    if amplitudes[-1] == 0:
+        raise MeasureError(f"harmonic {order} is exactly zero")
+    return 20 * math.log10(amplitudes[-1] / amplitudes[0])
+
+
+def peak_swing(times, values, frequency, cycles):
+    """Largest distance from the mean over the last whole cycles."""
+    grid = last_cycles(times, values, frequency, cycles, 256)
+    mean = sum(grid) / len(grid)
+    return max(abs(value - mean) for value in grid)
 
 
 def noise_average(frequencies, density, low, high):
@@ -332,7 +358,13 @@ def command_gain(args):
 
 def command_thd(args):
     table = read_table(args.file)
-    show("thd_dbc", thd_dbc(scale(table), column(table, args.signal), args.f0, args.cycles, args.harmonics))
+    times, signal = scale(table), column(table, args.signal)
+    show("thd_dbc", thd_dbc(times, signal, args.f0, args.cycles, args.harmonics))
+    show("h2_dbc", harmonic_dbc(times, signal, args.f0, args.cycles, 2))
+    show("h3_dbc", harmonic_dbc(times, signal, args.f0, args.cycles, 3))
+    if args.swing:
+        swing = peak_swing(times, column(table, args.swing), args.f0, args.cycles)
+        show("swing_mv", swing * 1e3)
 
 
 def command_noise(args):
@@ -420,6 +452,7 @@ def parser():
     thd.add_argument("--f0", type=positive, required=True)
     thd.add_argument("--cycles", type=whole(1), required=True)
     thd.add_argument("--harmonics", type=whole(2), default=9)
+    thd.add_argument("--swing", help="a voltage column whose peak swing is printed in mV")
     thd.set_defaults(run=command_thd)
 
     noise = commands.add_parser("noise", help="RMS average of a noise density over a band")

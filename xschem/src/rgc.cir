@@ -21,7 +21,7 @@ XSS  S   VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12 m=1    ; 2 IB, twelve NMOS un
 XRC  VDD GR  VS  VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1   ; half of XMC at half its current
 XRA  GR  VS  VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1    ; equal to XMA, so VS equals S
 XRL  GR  VBTP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1     ; 5 uA load, one PMOS unit
-XRCC GR  VSS cap_cmim w=6u l=6u m=1                       ; same compensation as the main loop
+XRCC GR  VSS cap_cmim w=20u l=20u m=1                     ; eleven times the main loop's: the replica drives the source's 1 pF
 XRS  VS  VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=6 m=1      ; 30 uA, six NMOS units
 * signal mirror
 * XP1's drain sits 0.2 to 0.3 V above the diode's, which took 4 % off the

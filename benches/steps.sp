@@ -1,0 +1,99 @@
+steps: step overshoot of the VS replica loop and the gain-boost loops
+* ---------------------------------------------------------------------------
+* steps.sp  Closed-loop step response of the local loops with no single break
+* ---------------------------------------------------------------------------
+* The VS replica's loop closes inside rgc at a gate tied to VS, and each gain
+* boost closes inside omirror, so neither can be opened at a port. Each is
+* judged by its closed-loop step: 1 uA into VS through the source, and 1 uA
+* into both folded nodes at once, a common step that the differential
+* feedback into S does not pass. The overshoot of the current that each loop
+* delivers (the replica cascode, the two mirror diodes) is printed in percent
+* of the step's settled change; a loop with 45 degrees of phase margin
+* overshoots 23 %.
+.include benches/env.inc
+xbias    vdd 0 ib vbn vbp vbt vbtp bias
+xdac     vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
+xrgc     vdd 0 sig sig vs vbn vbtp is1 outn rgc
+xmult    vdd 0 is1 vbn vbp vtn i2p i2n i3p i3n pd mult
+xomirror vdd 0 i3p i3n sig pd outp outn vbp omirror
+IIN vs src dc 0 pulse(0 1u 1u 1n 1n 10u 20u)
+IFN i3n 0 dc 0 pulse(0 1u 3u 1n 1n 10u 20u)
+IFP i3p 0 dc 0 pulse(0 1u 3u 1n 1n 10u 20u)
+VD0 d0 0 0
+VD1 d1 0 0
+VD2 d2 0 0
+VD3 d3 0 0
+VD4 d4 0 0
+VD5 d5 0 0
+.option method=gear
+.save v(vdd) @n.xrgc.xrc.nsg13_lv_nmos[ids] @n.xomirror.xmn.nsg13_lv_nmos[ids] @n.xomirror.xmp.nsg13_lv_nmos[ids]
+
+.control
+let supply = 0
+let vsworst = 0
+let boostworst = 0
+op
+let supply = v(vdd)
+destroy
+foreach code 0 63
+  let b = $code/63*supply
+  alter vd0 dc = $&b
+  alter vd1 dc = $&b
+  alter vd2 dc = $&b
+  alter vd3 dc = $&b
+  alter vd4 dc = $&b
+  alter vd5 dc = $&b
+  tran 0.5n 5u 0 0.5n
+  let rc = @n.xrgc.xrc.nsg13_lv_nmos[ids]
+  let mn = @n.xomirror.xmn.nsg13_lv_nmos[ids]
+  let mp = @n.xomirror.xmp.nsg13_lv_nmos[ids]
+  meas tran rc0 avg rc from=0.8u to=1u
+  meas tran rc1 avg rc from=2.6u to=2.9u
+  meas tran rcmax max rc from=1u to=2.9u
+  meas tran rcmin min rc from=1u to=2.9u
+  meas tran mn0 avg mn from=2.8u to=3u
+  meas tran mn1 avg mn from=4.6u to=4.9u
+  meas tran mnmax max mn from=3u to=4.9u
+  meas tran mnmin min mn from=3u to=4.9u
+  meas tran mp0 avg mp from=2.8u to=3u
+  meas tran mp1 avg mp from=4.6u to=4.9u
+  meas tran mpmax max mp from=3u to=4.9u
+  meas tran mpmin min mp from=3u to=4.9u
+  * overshoot beyond the settled value, in the step's own direction
+  let rcstep = rc1 - rc0
+  let rcover = 100*(rcmax - rc1)/abs(rcstep)
+  if rcstep < 0
+    let rcover = 100*(rc1 - rcmin)/abs(rcstep)
+  end
+  let mnstep = mn1 - mn0
+  let mnover = 100*(mnmax - mn1)/abs(mnstep)
+  if mnstep < 0
+    let mnover = 100*(mn1 - mnmin)/abs(mnstep)
+  end
+  let mpstep = mp1 - mp0
+  let mpover = 100*(mpmax - mp1)/abs(mpstep)
+  if mpstep < 0
+    let mpover = 100*(mp1 - mpmin)/abs(mpstep)
+  end
+  let rcstep_ua = rcstep*1e6
+  let mnstep_ua = mnstep*1e6
+  echo "vs_step_ua_code$code = $&rcstep_ua"
+  echo "vs_overshoot_code$code = $&rcover"
+  echo "boost_step_ua_code$code = $&mnstep_ua"
+  echo "boost_overshoot_n_code$code = $&mnover"
+  echo "boost_overshoot_p_code$code = $&mpover"
+  if rcover > vsworst
+    let vsworst = rcover
+  end
+  if mnover > boostworst
+    let boostworst = mnover
+  end
+  if mpover > boostworst
+    let boostworst = mpover
+  end
+  destroy
+end
+echo "vs_overshoot_pct = $&vsworst"
+echo "boost_overshoot_pct = $&boostworst"
+.endc
+.end
