@@ -15,7 +15,7 @@
 XMC  DC  GC  S   VSS sg13_lv_nmos w=40u l=0.3u ng=8 m=1   ; 60 uA; wide and 0.3 um for a low VGS, so XMAL keeps 0.2 V at ss_cold
 XMA  GC  SA  VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1    ; 2.5 uA/um, sets S
 XMAL GC  VBTP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1     ; 5 uA load, one PMOS unit
-XCC  GC  VSS cap_cmim w=6u l=6u m=1                       ; dominant pole of the local loop
+XCC  GC  VSS cap_cmim w=9u l=9u m=1                       ; dominant pole of the local loop; 6 um left 44 degrees at ff_cold
 XSS  S   VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12 m=1    ; 2 IB, twelve NMOS units
 * VS replica
 XRC  VDD GR  VS  VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1   ; half of XMC at half its current
