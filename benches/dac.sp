@@ -39,12 +39,14 @@ let sumdev = vector(2)
 let inl = vector(2)
 let dnlmin = vector(2)
 let idd = vector(2)
-let tail = vector(64)
+let tailcurrent = vector(64)
 let itail = 0
 let tailspread = 0
 
 * Working vectors are made before any analysis, in the constant plot, so they
-* outlive each analysis's plot, which is destroyed after use.
+* outlive each analysis's plot, which is destroyed after use. A name is looked
+* up in the analysis's plot first, so no working vector may share a node's name
+* (a vector named after the node TAIL was once written past its end).
 let pass = 0
 let code = 0
 let iset = 0
@@ -90,7 +92,7 @@ foreach vout 0.30 0.45
     let ip[code] = i(vp)
     let in[code] = i(vn)
     let supply[code] = -i(vdd)
-    let tail[code] = i(vtail)
+    let tailcurrent[code] = -i(vtail)
     let pin[pass] = (vddc - v(iref))/1e6 + iset
     destroy
     let code = code + 1
@@ -107,8 +109,8 @@ foreach vout 0.30 0.45
   let dnlmin[pass] = vecmin(steps)
   let idd[pass] = vecmax(supply)
   if pass = 0
-    let itail = mean(tail)
-    let tailspread = 100*(vecmax(tail) - vecmin(tail))/itail
+    let itail = mean(tailcurrent)
+    let tailspread = 100*(vecmax(tailcurrent) - vecmin(tailcurrent))/itail
   end
   let pass = pass + 1
 end

@@ -139,3 +139,12 @@ come from `signoff sim` runs of the schematic netlists.
   1:1; the 1:2.45 copies (failure 6), the OUTP inverter (failure 8) and the gain-boost amplifiers
   (failure 3) came later. The supply current has not been split by block.
 
+
+## 17. DAC bench crashing ngspice
+- Symptom: benches/dac.sp ended with a segmentation fault (exit -11) at tt after the fourth code.
+- Cause: the working vector TAIL, made in the constant plot, shares its name with the bench's
+  node TAIL. Inside each operating point `let tail[code]` found the node's one-point vector
+  first and wrote past its end, and the `destroy` that followed freed the damaged heap.
+- Fix: the vector is named TAILCURRENT and holds the sink's current with its sign turned, so
+  itail_ua reads positive. The bench's note on working vectors now says that no working vector
+  may share a node's name.
