@@ -14,7 +14,7 @@ TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult 
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \
-        signoff pending overload clean
+        signoff pending overload noise-split clean
 
 all: netlists cosim results
 
@@ -73,6 +73,15 @@ pending:
 # overload recovery: 100 uA, 200 ns burst at code 63, then the ramp
 overload: netlists cosim
 	signoff sim sweeps/overload.toml overload --corner tt --samples 0 --out build/signoff/overload
+
+# noise of every device at 3 MHz, code 63, tt
+NOISE_RUN    := build/signoff/noise_split
+NOISE_BLOCKS := --block bias=xdut.xbias --block dac=xdut.xdac --block rgc=xdut.xrgc \
+                --block mult=xdut.xcore.xmult --block omirror=xdut.xcore.xomirror
+noise-split: netlists
+	signoff sim sweeps/noise_split.toml noise_split --corner tt --samples 0 --out $(NOISE_RUN)
+	$(PYTHON) tools/noise_split.py $(NOISE_RUN)/spec/noise_split/tt/noise_split.raw \
+	  --gain current_gain $(NOISE_BLOCKS)
 
 clean:
 	rm -rf build

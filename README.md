@@ -63,6 +63,7 @@ Two commands do all the work on a fresh machine:
 |---|---|
 | `make` | netlists the schematics, compiles the sequencer for co-simulation, runs every bench at tt and prints the results table |
 | `make test` | unit tests of the measurement code, the sequencer testbench, the schematic check, then `signoff run signoff/kitegain.toml` |
+| `make noise-split` | input-referred noise of every device and block at 3 MHz, code 63, tt (not part of `make test`) |
 
 `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
 
@@ -82,9 +83,12 @@ is listed in signoff/pending.
 | rtl/tgc_seq.sv | time-gain sequencer |
 | benches/*.sp | ngspice benches, one per figure group |
 | tools/measure.py | line fit, THD, band noise and ramp measurements |
+| tools/noise_split.py | input-referred noise by device and block from an ngspice noise plot |
+| sweeps/ | runs outside sign-off: overload recovery, noise split |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the sequencer testbench and the planted faults |
 | doc/failures.md, doc/review.md, doc/design_review.rst | design failures, review table, review cases |
+| doc/noise.md | noise split by device and block at tt |
 
 Netlists are made by `make`; the kit's MOS models compute junction areas and perimeters from w
 and ng when none are given (sg13g2_moslv_mod.lib, subcircuit sg13_lv_nmos), so the schematics
