@@ -137,7 +137,8 @@ come from `signoff sim` runs of the schematic netlists.
   at ss_hot, is close to its 1.5 dB limit for the same reason.
 - The supply current is 0.99 mA at tt against about 0.77 mA budgeted. The plan's omirror copied
   1:1; the 1:2.45 copies (failure 6), the OUTP inverter (failure 8) and the gain-boost amplifiers
-  (failure 3) came later. The supply current has not been split by block.
+  (failure 3) came later. The idd bench now prints the supply current of each block (bias,
+  dac, rgc, core) and of the two pin sources at codes 0 and 63.
 
 
 ## 17. DAC bench crashing ngspice
