@@ -1,20 +1,24 @@
 * ---------------------------------------------------------------------------
-* startup.sp  Cold start of the channel from supply ramps
+* startup.sp  Bias start-up: supply ramps and a held zero state
 * ---------------------------------------------------------------------------
-* Nothing is preset: every transient starts from zero with uic. IB, IREF and
-* the load level ramp with the supply.
+* In the ramps nothing is preset: every transient starts from zero with uic.
+* IB, IREF and the load level ramp with the supply. In the held runs (up = 1)
+* the supply is up from the start, and the operating point is solved with the
+* constant-gm cell's gate lines held at their zero state (PG at VDD, N1 at
+* VSS) by .ic; the transient then releases them. With up = 0 the .ic lines
+* set the two nodes to the 0 V that uic gives every node anyway.
 
-.param tramp=1u
+.param tramp=1u up=0
 
 * supply, pins and loads ramp together
-VDD vdd 0 pwl(0 0 {tramp} {vdd})
-VCM cm  0 pwl(0 0 {tramp} 0.6)
+VDD vdd 0 pwl(0 {up*vdd} {tramp} {vdd})
+VCM cm  0 pwl(0 {up*0.6} {tramp} 0.6)
 
 * IB and IREF, 10 Mohm || 0.2 pF sources, enabled with the supply
-IIB   vdd ib pwl(0 0 {tramp} 30u)
+IIB   vdd ib pwl(0 {up*30u} {tramp} 30u)
 RIB   ib 0 10meg
 CIB   ib 0 0.2p
-IIREF vdd iref pwl(0 0 {tramp} 30u)
+IIREF vdd iref pwl(0 {up*30u} {tramp} 30u)
 RIREF iref 0 10meg
 CIREF iref 0 0.2p
 
@@ -36,6 +40,9 @@ VD3 d3 0 0
 VD4 d4 0 0
 VD5 d5 0 0
 
+* zero state of the constant-gm cell
+.ic v(xdut.xbias.pg)={up*vdd} v(xdut.xbias.n1)=0
+
 * The constant-gm branch current is that of the VBT unit diode XN3.
 .control
 * constant-gm design current: one NMOS unit at VBT
@@ -46,6 +53,13 @@ let start_fast = 0
 let start_slow = 0
 let settle_fast = 0
 let settle_slow = 0
+let zero_held = 0
+let ratio_held = 0
+let start_held = 0
+let settle_held = 0
+let zero_open = 0
+let ratio_open = 0
+let settle_open = 0
 
 * 1 us ramp
 alterparam tramp=1u
@@ -80,6 +94,43 @@ if ratio_slow > 0.1
   let error = abs(ibias/ifinal_slow - 1)
   meas tran tlast_slow when error=0.05 cross=last
   let settle_slow = tlast_slow - 1m
+end
+destroy all
+
+* supply up, constant-gm cell held in its zero state
+alterparam up=1
+reset
+save @n.xdut.xbias.xn3.nsg13_lv_nmos[ids] @n.xdut.xbias.xsu.nsg13_lv_nmos[ids]
+tran 10n 41u 0 20n
+let ibias = abs(@n.xdut.xbias.xn3.nsg13_lv_nmos[ids])
+let istart = abs(@n.xdut.xbias.xsu.nsg13_lv_nmos[ids])
+let zero_held = ibias[0]/idesign
+meas tran ifinal_held avg ibias from=40u to=41u
+meas tran istart_end_held avg istart from=40u to=41u
+let ratio_held = ifinal_held/idesign
+let start_held = 100*istart_end_held/abs(ifinal_held)
+if ratio_held > 0.1
+  let error = abs(ibias/ifinal_held - 1)
+  meas tran tlast_held when error=0.05 cross=last
+  let settle_held = tlast_held
+end
+destroy all
+
+* The same without the start-up device. XSU is scaled to 1e-9 of itself, not
+* to 0, which leaves its internal gate node floating; the time matches a copy
+* with XSU's drain disconnected (the planted fault bias_startup_open).
+reset
+alter @n.xdut.xbias.xsu.nsg13_lv_nmos[mult] = 1e-9
+save @n.xdut.xbias.xn3.nsg13_lv_nmos[ids]
+tran 10n 41u 0 20n
+let ibias = abs(@n.xdut.xbias.xn3.nsg13_lv_nmos[ids])
+let zero_open = ibias[0]/idesign
+meas tran ifinal_open avg ibias from=40u to=41u
+let ratio_open = ifinal_open/idesign
+if ratio_open > 0.1
+  let error = abs(ibias/ifinal_open - 1)
+  meas tran tlast_open when error=0.05 cross=last
+  let settle_open = tlast_open
 end
 destroy all
 
@@ -127,6 +178,48 @@ if good > 0
   echo "t_start_us = $&t_start"
 else
   echo "start_fail = 1"
+end
+
+* Held start: a figure only if the run began in the zero state (under 1% of
+* the design current) and ended as a live bias whose start-up leg let go.
+let held_good = 1
+if zero_held > 0.01
+  let held_good = 0
+end
+if ratio_held < 0.7
+  let held_good = 0
+end
+if ratio_held > 1.4
+  let held_good = 0
+end
+if start_held > 1
+  let held_good = 0
+end
+let settle_held = 1e6*settle_held
+echo "ibias_ratio_held = $&ratio_held"
+echo "istart_pct_held = $&start_held"
+if held_good > 0
+  echo "t_start_held_us = $&settle_held"
+else
+  echo "start_held_fail = 1"
+end
+
+* Held start without XSU: the time is printed only if the cell left its zero
+* state on its own.
+let open_left = 1
+if zero_open > 0.01
+  let open_left = 0
+end
+if ratio_open < 0.7
+  let open_left = 0
+end
+if ratio_open > 1.4
+  let open_left = 0
+end
+let settle_open = 1e6*settle_open
+echo "ibias_ratio_held_open = $&ratio_open"
+if open_left > 0
+  echo "t_start_held_open_us = $&settle_open"
 end
 .endc
 

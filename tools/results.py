@@ -23,6 +23,7 @@ ROWS = [
     ("DC current into S", "offset", "s_dc_ua", "uA", "<= 1 (own row)"),
     ("rgc phase margin", "rgc_loop", "pm_deg", "deg", ">= 45"),
     ("Start-up time", "startup", "t_start_us", "us", "<= 10"),
+    ("Start-up time from the held zero state", "startup", "t_start_held_us", "us", "<= 10 (own row)"),
     ("Ramp range, sequencer in the loop", "ramp", "range_db", "dB", ">= 24"),
     ("Ramp smallest step, sequencer in the loop", "ramp", "min_step_db", "dB", ">= 0 (own row)"),
     ("Multiplier law error", "mult", "x_dev_pct", "%", "<= 3 (own row)"),

@@ -81,13 +81,24 @@ come from `signoff sim` runs of the schematic netlists.
 - VBTP was 19% off VBT when copied from the weak-inversion core; it is now fed from an NMOS unit.
 - The start-up pull-up drew up to 0.9 uA with its gate at VSS; it is now 30 nA, gated from VBP.
 
-## 12. Start-up fault not caught (open)
+## 12. Start-up fault not caught by the supply ramps
 - Symptom: with the start-up device XSU disconnected, the bias still starts in 0.07 us (tt) to
   1.2 us (ss_cold) from either supply ramp.
 - Cause: the core leaves its zero state on subthreshold current during the ramp in these models.
-- Fix: none in the design, which is not weakened to catch the fault. The planted fault stays in
-  and is listed as a miss; a second fault, the sense gate wired to VSS so the start-up leg never
-  lets go, is caught.
+- Fix: the design is not weakened to catch the fault. The startup bench also starts with the
+  supply up and the constant-gm cell held in its zero state by .ic on PG and N1, and row
+  startup_held asks for a live bias within 10 us of the release. With XSU the held cell starts in
+  0.13 to 0.17 us at every corner. Without it the cell leaves the zero state on its own in 0.54 us
+  (ff_hot) to 4.67 us (tt), but at ss_cold it is still there at the end of the 41 us run, so the
+  fault bias_startup_open_held (the same patch, judged on startup_held) is caught at ss_cold. On
+  row startup the fault stays a listed miss. A second fault, the sense gate wired to VSS so the
+  start-up leg never lets go, is caught.
+- The bench prints the held time without XSU as t_start_held_open_us, from a run with XSU scaled
+  to 1e-9 of itself. It agreed with a patched copy to 0.1 ns at tt (4.671 us), and both stayed in
+  the zero state at ss_cold.
+- The .ic lines stay in the netlist during the ramps, where they set the two nodes to the 0 V that
+  uic gives every node. They still move t_start_us at tt from 0.0702 to 0.0711 us, through a
+  different first time step.
 
 ## 13. Ramp at ss_cold collapsing above code 58
 - Symptom: in the ramp bench at ss_cold the gain rose to 6.95 dB at code 58 and fell to 0.35 dB

@@ -14,4 +14,4 @@ build/signoff/kitegain/spec/table.md.
 | R5: rgc budget and a bench inside the closed channel | row rgc_stability (bench rgc_loop: local loop opened at the amplifier input SA, codes 0 and 63) | met at every corner, 87 deg at worst (tt) |
 | R6: the loop bench could not be built as planned | rows loop_gain and loop_gain_mismatch (bench loop: blocks placed in the deck, return ratio at the feedback wire, T at DC printed signed) | met: peak 0.758 at ff_hot, 0.778 over mismatch; T at DC reads -0.72 at code 0 and +0.65 at code 63 at tt |
 | R7: idle at maximum gain; overload never tried | sequencer bench tests/seq/tb_tgc_seq.sv (idle, ramp, hold, return to 0, restart), in `make test` and as row seq_restart with the planted fault seq_start_ignored_when_busy; make target overload | the bench passes and the fault is caught; overload recovery 0.25 us at tt (doc/overload.md) |
-| R8: the start-up figure passed a dead bias | row startup (bench startup: whole channel, 1 us and 1 ms supply ramps, no figure unless the bias lies within 0.7 to 1.4 of design and the start-up leg carries at most 1%); planted faults | row met at every corner; the fault that opens the start-up device is not caught (doc/failures.md 12) and is listed; the fault that holds the start-up leg on is caught |
+| R8: the start-up figure passed a dead bias | rows startup and startup_held (bench startup: whole channel, 1 us and 1 ms supply ramps, and the supply up with the cell held in its zero state; no figure unless the bias lies within 0.7 to 1.4 of design and the start-up leg carries at most 1%); planted faults | row met at every corner; the fault that opens the start-up device passes row startup (doc/failures.md 12, listed) and is caught at ss_cold by row startup_held (held zero state, supply up); the fault that holds the start-up leg on is caught |
