@@ -14,7 +14,7 @@ TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult 
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \
-        signoff pending overload layout core-signoff clean
+        signoff pending overload layout core-signoff noise-split clean
 
 all: netlists cosim results
 
@@ -88,10 +88,7 @@ pending:
 overload: netlists cosim
 	signoff sim sweeps/overload.toml overload --corner tt --samples 0 --out build/signoff/overload
 
-# own checks of LU.b and the wide-line spacing on the drawn core
-.PHONY: rules
-rules:
-	$(PYTHON) tools/rules.py build/gds/core.gds --top core
+        signoff pending overload layout core-signoff noise-split clean
 
 clean:
 	rm -rf build

@@ -64,6 +64,7 @@ These commands do the work on a fresh machine:
 | `make` | netlists the schematics, compiles the sequencer for co-simulation, runs every bench at tt and prints the results table |
 | `make test` | unit tests of the measurement code, the sequencer testbench, the schematic check, then `signoff run` on signoff/kitegain.toml and signoff/core.toml |
 | `make layout` | draws the core into build/gds/core.gds and doc/core_layout.png |
+| `make noise-split` | input-referred noise of every device and block at 3 MHz, code 63, tt (not part of `make test`) |
 
 `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
 
@@ -90,6 +91,9 @@ is listed in signoff/pending.
 | tests/ | unit tests, the sequencer testbench and the planted faults |
 | doc/failures.md, doc/review.md, doc/design_review.rst | design failures, review table, review cases |
 | doc/core_layout.md, doc/core_layout.png | the drawn core's datasheet and its picture (written by `make layout`) |
+| tools/noise_split.py | input-referred noise by device and block from an ngspice noise plot |
+| sweeps/ | runs outside sign-off: overload recovery, noise split |
+| doc/noise.md | noise split by device and block at tt |
 
 Netlists are made by `make`; the kit's MOS models compute junction areas and perimeters from w
 and ng when none are given (sg13g2_moslv_mod.lib, subcircuit sg13_lv_nmos), so the schematics
