@@ -88,7 +88,19 @@ pending:
 overload: netlists cosim
 	signoff sim sweeps/overload.toml overload --corner tt --samples 0 --out build/signoff/overload
 
-        signoff pending overload layout core-signoff noise-split clean
+# own checks of LU.b and the wide-line spacing on the drawn core
+.PHONY: rules
+rules:
+	$(PYTHON) tools/rules.py build/gds/core.gds --top core
+
+# noise of every device at 3 MHz, code 63, tt
+NOISE_RUN    := build/signoff/noise_split
+NOISE_BLOCKS := --block bias=xdut.xbias --block dac=xdut.xdac --block rgc=xdut.xrgc \
+                --block mult=xdut.xcore.xmult --block omirror=xdut.xcore.xomirror
+noise-split: netlists
+	signoff sim sweeps/noise_split.toml noise_split --corner tt --samples 0 --out $(NOISE_RUN)
+	$(PYTHON) tools/noise_split.py $(NOISE_RUN)/spec/noise_split/tt/noise_split.raw \
+	  --gain current_gain $(NOISE_BLOCKS)
 
 clean:
 	rm -rf build
