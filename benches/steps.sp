@@ -4,8 +4,9 @@ steps: step overshoot of the VS replica loop and the gain-boost loops
 * ---------------------------------------------------------------------------
 * The VS replica's loop closes inside rgc at a gate tied to VS, and each gain
 * boost closes inside omirror, so neither can be opened at a port. Each is
-* judged by its closed-loop step: 1 uA into VS through the source, and 1 uA
-* into both folded nodes at once, a common step that the differential
+* judged by its closed-loop step: 1 uA drawn from VS alone, so the channel's
+* own loop sees only what the source's 1 pF couples into S, and 1 uA into
+* both folded nodes at once, a common step that the differential
 * feedback into S does not pass. The overshoot of the current that each loop
 * delivers (the replica cascode, the two mirror diodes) is printed in percent
 * of the step's settled change; a loop with 45 degrees of phase margin
@@ -16,7 +17,8 @@ xdac     vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
 xrgc     vdd 0 sig sig vs vbn vbtp is1 outn rgc
 xmult    vdd 0 is1 vbn vbp vtn i2p i2n i3p i3n pd mult
 xomirror vdd 0 i3p i3n sig pd outp outn vbp omirror
-IIN vs src dc 0 pulse(0 1u 1u 1n 1n 10u 20u)
+IIN vs src dc 0
+IVS vs 0 dc 0 pulse(0 1u 1u 1n 1n 10u 20u)
 IFN i3n 0 dc 0 pulse(0 1u 3u 1n 1n 10u 20u)
 IFP i3p 0 dc 0 pulse(0 1u 3u 1n 1n 10u 20u)
 VD0 d0 0 0

@@ -5,7 +5,7 @@
 * 2 IB, since the differential feedback brings no DC to S. VS is the input of
 * a half-size replica of the same regulated cascode, so it sits at the level
 * of S. The source's whole current returns through VS, so the replica runs
-* class A at 30 uA, three times the 10 uA peak.
+* class A at 60 uA, six times the 10 uA peak.
 * SA, the amplifier's input, is joined to S above, so a bench can open the
 * local loop there.
 * Stack at ss_cold, 1.08 V: S 0.33, XMC drain 0.50 (VSG of XPR 0.58), gate of XMC 0.68.
@@ -18,11 +18,11 @@ XMAL GC  VBTP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1     ; 5 uA load, one PMOS 
 XCC  GC  VSS cap_cmim w=9u l=9u m=1                       ; dominant pole of the local loop; 6 um left 44 degrees at ff_cold
 XSS  S   VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12 m=1    ; 2 IB, twelve NMOS units
 * VS replica
-XRC  VDD GR  VS  VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1   ; half of XMC at half its current
+XRC  VDD GR  VS  VSS sg13_lv_nmos w=40u l=0.3u ng=8 m=1   ; as XMC at its current; half of it left 6 mV of VS swing at ss_hot
 XRA  GR  VS  VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1    ; equal to XMA, so VS equals S
 XRL  GR  VBTP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1     ; 5 uA load, one PMOS unit
-XRCC GR  VSS cap_cmim w=20u l=20u m=1                     ; eleven times the main loop's: the replica drives the source's 1 pF
-XRS  VS  VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=6 m=1      ; 30 uA, six NMOS units
+XRCC GR  VSS cap_cmim w=10u l=10u m=1                     ; puts the loop's unity gain near 100 MHz, below the VS pole with the source's 1 pF
+XRS  VS  VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12 m=1    ; 60 uA, twelve NMOS units
 * signal mirror
 * XP1's drain sits 0.2 to 0.3 V above the diode's, which took 4 % off the
 * half copy at ss_cold; XRPR drops 80 mV of the diode's VSD to meet it.
