@@ -14,7 +14,7 @@ TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult 
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \
-        signoff pending overload layout core-signoff noise-split clean
+        signoff pending overload crossings layout core-signoff noise-split clean
 
 all: netlists cosim results
 
@@ -86,7 +86,18 @@ pending:
 
 # overload recovery: 100 uA, 200 ns burst at code 63, then the ramp
 overload: netlists cosim
-	signoff sim sweeps/overload.toml overload --corner tt --samples 0 --out build/signoff/overload
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim sweeps/overload.toml overload --corner $$corner --samples 0 \
+	    --out build/signoff/overload_$$corner || exit 1; \
+	done
+
+# each block's shortest bench at ss_cold with best-case passives, ff_hot with worst-case
+CROSSING_BENCHES := bias dac mult rgc_loop steps thd
+crossings: netlists
+	for corner in ss_cold_bcs ff_hot_wcs; do \
+	  signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    --out build/signoff/crossings_$$corner | tee build/signoff/crossings_$$corner.txt || exit 1; \
+	done
 
 # own checks of LU.b and the wide-line spacing on the drawn core
 .PHONY: rules

@@ -117,7 +117,7 @@ come from `signoff sim` runs of the schematic netlists.
   34.5 to 38.8 MHz at tt (29.7 to 33.1 MHz at ss_hot). Row function stays missed at ss_cold
   until the DC balance of failure 7 is fixed.
 
-## 14. THD far from the budget (open)
+## 14. THD far from the budget
 - Symptom: -26 dBc at tt and -21.7 dBc at ff_cold for 10 uA at 5 MHz, where the budget gave
   about -40 dBc.
 - Diagnosis, run at tt on the schematic with one-off copies of the thd bench (frequency and
@@ -126,10 +126,10 @@ come from `signoff sim` runs of the schematic netlists.
   -45.8 dBc. From 5 to 10 uA the THD rises by 11.8 dB, twice the 6 dB of a second-order term,
   which points to a branch nearing the end of its range. At code 63 the loop sets i_s = i_in/(1 - x), 27 uA peak, and the splitter diodes
   take half of it on 28 uA each, a modulation near 0.5 where the plan allowed 0.45.
-- Fix: none yet. More splitter current has no room in the 1 mA supply (0.99 mA now); a
-  differential feedback copy that lowers the mirror ratio back to 1:2 comes with the corners work.
+- Fix: the core was rebuilt with a differential readout at nominal ratios and the splitter of
+  failure 22; THD is -38.4 dBc at tt and -35.1 dBc at ff_cold, the worst corner (failure 23).
 
-## 15. Noise far from the budget (open)
+## 15. Noise far from the budget
 - Symptom: 28.8 pA/rtHz at tt and 29.5 at ff_cold averaged over 1 to 10 MHz, where the budget gave
   about 10.
 - Diagnosis: a one-off copy of the noise bench at 3 MHz, tt, with the contribution of every device
@@ -193,3 +193,67 @@ come from `signoff sim` runs of the schematic netlists.
 - Fix: the vector is named TAILCURRENT and holds the sink's current with its sign turned, so
   itail_ua reads positive. The bench's note on working vectors now says that no working vector
   may share a node's name.
+
+## 22. Splitter ratio off with the drain voltage
+- Symptom: after the rebuild the thd bench read H2 -29.7 dBc at tt and -22.7 at ff_cold, every
+  branch carrying the same H2, and the multiplier's x fell from 0.626 (tt) to 0.564 (ff_cold).
+  The pair B currents stood at 1.17 : 1 where the diodes stood at 1.02 : 1.
+- Cause: in weak inversion at l = 0.3 um the drain pulls the current by 30 to 50 mV/V, and
+  no longer length does much better (32 mV/V at 1 um). XD1's drain sat at its gate and XD2's at
+  PD, a PMOS diode's level, 90 mV above IS1 at tt, 90 mV below at ss_cold and 400 mV above at
+  ff_cold. A ratio error k between the diodes and the pairs makes the pairs' sum depend on the
+  signal, which is H2. An ideal source holding XD2's drain at V(IS1) gave x = 0.613 to 0.637
+  over the corners and -35 dBc at tt.
+- Attempts: (1) a narrower PMOS diode at PD, -34.2 dBc at tt but the level follows VDD;
+  (2) both splitter devices as diodes fed by a complementary fold, x 8 % short (the diode's own
+  drain pull) and a 7 % loss in the fold; (3) cascodes on a fixed gate, x 9 % long.
+- Fix: each splitter device sits under a copy of itself on the same gate, three times as wide,
+  which holds its drain a few UT above L; the stack acts as one long device with a small drain
+  pull. XK2 takes PD's rise at high VDD off the second stack. x is within 1.5 % of the law at
+  every corner.
+
+## 23. Stacks out of room at ss_cold and ff_hot
+- Symptom: with the splitter fixed the loop gain at code 63 read 0.54 at ss_cold and 0.66 at
+  ff_cold, and the gain range 22.1 dB at ss_cold. An operating-point listing of every device
+  showed the gain-boost loads, the rgc amplifier's load and the VK source in triode at ss_cold,
+  and XML, XFN and the S sinks with under 50 mV to spare at ff_hot.
+- Cause: at 1.08 V the gain boost's sense VSG and the common gate's VSG left its current-source
+  load under 0.1 V at ss_cold, so the boost railed; the rgc cascode and the VK stack were sized
+  at tt; L sat at 0.22 V at ff_hot where XML needs the same.
+- Fix: resistor loads on the gain boosts, wide 0.3 um common gates and rgc cascode, VK one
+  cascode VGS above a resistor drop, L lifted to 0.26 V at ff_hot, the rgc diode widened. Every
+  device keeps 50 mV over its saturation voltage at the four corners but the splitter's lower
+  devices, which work a few UT above L by design.
+
+## 24. Mirror copies short by their diodes' drain
+- Symptom: probes in a copy of the loop bench (not kept) read the feedback copy of FN at 0.957
+  and of FP at 0.89 (ss_cold) to 1.02 (ff_cold) of the folded currents.
+- Cause: a diode's drain follows its gate while its copy's drain stays put; at gm/gds near 27 a
+  copy loses about 4 %. The turning copy XTN lost 6 % more, its drain following the PMOS diode's
+  swing, and at ff_cold its 0.39 V of extra drain voltage added 17 % of DC.
+- Fix: XMN and XMP sit under cascodes on VK, and so do XTN and the output copies; VK sits one
+  cascode VGS above a 0.25 V resistor drop, near the level of S. The copies read 0.98 to 1.03 at
+  every corner, and the loop gain at code 63 0.61 to 0.66. The rgc's half copy still reads 0.467
+  (ss_cold) to 0.504 (ff_cold) of its diode: XP1's drain is 0.2 to 0.3 V above the diode's at
+  ss_cold, and a 1.3 kohm drop in the diode's drain halves that.
+
+## 25. A false operating point in one mismatch sample
+- Symptom: row monotonic_mismatch read -340 dB at ss_cold, sample 3: the gain bench's operating
+  point at code 34 had VBN at -1.3e16 V and the channel's gain at 1e-17. Codes 33 and 35 were
+  normal, and the same point solved from a fresh start gave the same false answer.
+- Cause: the solver's gmin stepping ended on a false solution through the bias cell's rppd
+  resistor XRB, whose model warned that its voltage passed its limit; nothing in the circuit
+  holds VBN there.
+- Fix: the sign-off's simulator options add rshunt = 1e12, 1 Tohm from every node to ground,
+  about 1 pA at 1 V against the channel's smallest branch of 0.6 uA. The point then solves to
+  VBN = 0.484 V, as at the neighbouring codes.
+
+## 26. THD over mismatch: one sample past the limit (open)
+- Symptom: row thd_mismatch reads -32.97 dBc at tt, sample 1, against -34; the other seven lie
+  from -36.0 to -41.3 dBc. H2 is -33.1 dBc in that sample, H3 -39.
+- Attempt 1: a slow DC servo (an integrating pair on V(IS1) - V(V2), trimming up to 5 uA into S,
+  unity gain near 2.6 kHz) took the splitter's DC out; sample 1 still read -32.7 dBc, and the
+  output offset at tt rose from 2.1 to 7.8 uA because the copies' own ratio errors then show in
+  full. The servo was taken out again.
+- Cause, as far as measured: not the loop's DC but a ratio error inside the translinear loop,
+  where a pair's or a diode's threshold mismatch acts as the drain error of failure 22 did.
