@@ -14,7 +14,7 @@ TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult 
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \
-        signoff pending overload crossings layout core-signoff noise-split clean
+        signoff corners pending overload crossings layout core-signoff noise-split clean
 
 all: netlists cosim results
 
@@ -81,6 +81,11 @@ signoff: netlists cosim
 	signoff run $(CONFIG)
 core-signoff: netlists layout
 	signoff run signoff/core.toml
+# corner and mismatch table from the last whole sign-off run
+corners:
+	@mkdir -p build/results
+	$(PYTHON) tools/corners.py build/signoff/kitegain/spec/values.csv $(CONFIG) > build/results/corners.md
+	@cat build/results/corners.md
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 

@@ -255,5 +255,8 @@ come from `signoff sim` runs of the schematic netlists.
   unity gain near 2.6 kHz) took the splitter's DC out; sample 1 still read -32.7 dBc, and the
   output offset at tt rose from 2.1 to 7.8 uA because the copies' own ratio errors then show in
   full. The servo was taken out again.
-- Cause, as far as measured: not the loop's DC but a ratio error inside the translinear loop,
-  where a pair's or a diode's threshold mismatch acts as the drain error of failure 22 did.
+- Attempt 2: the four pair devices at twice their width (144 um, IC halved), run once on a copy
+  of sample 1 (not kept): -31.5 dBc, worse, with H3 up from -42.6 to -38.6 dBc. The pairs'
+  own threshold spread is not what sets this sample.
+- Cause, as far as measured: not the loop's DC (attempt 1) and not the pairs' area (attempt 2);
+  which device's draw sets the sample is not yet found.
