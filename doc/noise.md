@@ -20,24 +20,25 @@ The table lists every device above 1 pA/rtHz, largest first. `make noise-split` 
 
 | Device | Block   | Role                                  | pA/rtHz |
 |--------|---------|---------------------------------------|--------:|
-| XP1    | rgc     | half copy of i_s into the splitter    |   5.637 |
-| XPR    | rgc     | PMOS diode of the i_s copies          |   4.532 |
-| XJP    | omirror | fold source on I3P                    |   4.324 |
-| XJN    | omirror | fold source on I3N                    |   4.253 |
-| XFP    | omirror | sources FP into S                     |   3.363 |
-| XML    | mult    | level-shift sink, 2 IB                |   3.318 |
-| XTP    | omirror | PMOS diode of FP                      |   3.207 |
+| XP1    | rgc     | half copy of i_s into the splitter    |   5.786 |
+| XPR    | rgc     | PMOS diode of the i_s copies          |   4.591 |
+| XJN    | omirror | fold source on I3N                    |   4.352 |
+| XJP    | omirror | fold source on I3P                    |   4.284 |
+| XFP    | omirror | sources FP into S                     |   3.348 |
+| XTP    | omirror | PMOS diode of FP                      |   3.302 |
 | XSS    | rgc     | 2 IB sink at S                        |   3.154 |
-| XB2    | mult    | pair B                                |   3.134 |
-| XB1    | mult    | pair B                                |   2.918 |
-| XMN    | omirror | FN diode                              |   2.853 |
-| XMP    | omirror | FP diode                              |   2.784 |
-| XFN    | omirror | sinks FN from S                       |   2.367 |
-| XTN    | omirror | turns FP                              |   2.289 |
-| XD1    | mult    | input diode                           |   2.102 |
-| XD2    | mult    | second diode                          |   2.049 |
-| XPD    | mult    | feed of XD2                           |   1.151 |
-| XA2    | mult    | pair A                                |   1.063 |
+| XML    | mult    | common-source sink, 2 IB              |   3.122 |
+| XB2    | mult    | pair B                                |   3.116 |
+| XB1    | mult    | pair B                                |   3.066 |
+| XMN    | omirror | FN diode                              |   3.027 |
+| XMP    | omirror | FP diode                              |   2.953 |
+| XFN    | omirror | sinks FN from S                       |   2.530 |
+| XTN    | omirror | turns FP                              |   2.459 |
+| XD1    | mult    | splitter, lower device                |   2.158 |
+| XD2    | mult    | splitter, lower device                |   2.124 |
+| XPK    | omirror | VK line source                        |   1.160 |
+| XA2    | mult    | pair A                                |   1.105 |
+| XA1    | mult    | pair A                                |   1.085 |
 
 ## 3. Split by block
 
@@ -46,20 +47,19 @@ The block sums below are quadrature sums of their devices. The bench's own resis
 
 | Block   | pA/rtHz |
 |---------|--------:|
-| omirror |   9.343 |
-| rgc     |   8.022 |
-| mult    |   6.521 |
-| bias    |   1.565 |
+| omirror |   9.642 |
+| rgc     |   8.164 |
+| mult    |   6.451 |
+| bias    |   1.591 |
 | bench   |   0.576 |
-| dac     |   0.555 |
-| Total   |  14.045 |
+| dac     |   0.196 |
+| Total   |  14.287 |
 
-The total agrees with the noise bench, which reads 14.0 pA/rtHz at 3 MHz and 13.64 pA/rtHz
-averaged over 1 to 10 MHz at tt. The plan allows no single device above 3 pA/rtHz, and nine
-devices exceed it, led by the rgc's half copy XP1 and its diode XPR and by the fold sources XJP
-and XJN.
+The total is 14.3 pA/rtHz at 3 MHz, as the noise bench reads at tt. The plan allows no single
+device above 3 pA/rtHz, and 11 devices exceed it, led by the rgc's half copy XP1 and its diode XPR
+and by the fold sources XJN and XJP; the cap is listed in signoff/pending.
 
 ## 4. Run
 
-The figures come from `make noise-split` on the cells of commit 695d3b5 (the differential
-readout). Any change to a cell needs a new run, and only tt was run.
+The figures come from `make noise-split` on the cells with the stacked splitter and the
+cascoded mirror diodes. Any change to a cell needs a new run, and only tt was run.

@@ -7,15 +7,16 @@ cycle of the tone, up to 4 us, has the amplitude and offset of the cycles before
 5% of that amplitude (tools/measure.py recovery).
 
 The run was `make overload` (sweeps/overload.toml, bench sweeps/overload.sp), on the schematic
-netlists at tt, 1.2 V, 27 C, with the 10 kHz DC replica in omirror. It is not part of CI. The
+netlists of the repaired channel (class-A VS replica at 60 uA) at tt, ss_cold and ff_hot. It is
+not part of CI. The
 tone figures were fitted from the same record with tools/measure.py's window fit.
 
 | Figure | Value | Run |
 |---|---|---|
-| Recovery time after the burst | 0.25 us, every cycle matching from the second after the burst | `make overload`, schematic, tt |
-| Tone at the output before the burst | 9.42 uA amplitude, -7.73 uA offset | same run |
-| Tone in the cycle of the burst's end | 30.4 uA amplitude, -23.4 uA offset | same run |
+| Recovery time after the burst, tt | 0.25 us, every cycle matching from the second after the burst | `make overload`, schematic, tt |
+| Recovery time after the burst, ss_cold | 0.25 us | `make overload`, schematic, ss_cold |
+| Recovery time after the burst, ff_hot | 0.25 us | `make overload`, schematic, ff_hot |
 
 The figure has the resolution of one tone cycle (0.25 us at 4 MHz): the cycle that starts at the
-burst's end does not yet match, and every cycle from the next one on does. Other corners were not
-run.
+burst's end does not yet match, and every cycle from the next one on does, at all three corners.
+The tone figures of the first cut are not repeated here; the other two corners were not run.
