@@ -18,8 +18,9 @@ a feed-forward copy of its output is added at the output, so no exponential gene
         rgc: regulated cascode holds S, replica drives VS      │
           │ copies of i_s                                      │
           ▼                                                    │
-   mult: splitter + cross-coupled translinear pairs ──► omirror: gain-boosted folded inputs,
-          ▲  tails I_T0 less the DAC currents                  cascoded 1:2.45 copies ──► OUTP, OUTN
+   mult: stacked splitter + cross-coupled translinear pairs ──► omirror: gain-boosted folded
+          ▲  tails I_T0 less the DAC currents      inputs, cascoded 1:1 feedback and 1:2 output
+          │                                        copies of I3P - I3N ──► OUTP, OUTN
           │ I2P, I2N
    dac: 63 PMOS units, binary groups ◄── D0..D5 ◄── tgc_seq ◄── CLK, RST_N, START, RATE, HOLD
    bias: IB mirrors, constant-gm cell with start-up ──► VBN, VBP, VBT, VBTP

@@ -258,5 +258,9 @@ come from `signoff sim` runs of the schematic netlists.
 - Attempt 2: the four pair devices at twice their width (144 um, IC halved), run once on a copy
   of sample 1 (not kept): -31.5 dBc, worse, with H3 up from -42.6 to -38.6 dBc. The pairs'
   own threshold spread is not what sets this sample.
-- Cause, as far as measured: not the loop's DC (attempt 1) and not the pairs' area (attempt 2);
-  which device's draw sets the sample is not yet found.
+- Diagnosis: copies of sample 1 with the mismatch switched off (mm_ok = 0) in one block at a time
+  read -37.8 dBc with the six translinear devices clean, -38.5 with the rgc clean, -36.6 with the
+  DAC clean and -33.5 with omirror clean. Switching a block off may change the other devices'
+  draws as well, so these runs point at the splitter and the rgc's copies but do not prove it.
+- Cause, as far as measured: not the loop's DC (attempt 1) and not the pairs' area (attempt 2).
+  Two attempts are recorded; the row stays listed.
