@@ -12,13 +12,19 @@ import pya
 DEVICES = {
     #  name    type    drain  gate   source  w      l     ng
     # mult
-    "XD1":  ("nmos", "IS1", "IS1", "L",    108,   0.3,  18),
-    "XD2":  ("nmos", "PD",  "V2",  "L",    108,   0.3,  18),
-    "XPD":  ("pmos", "PD",  "PD",  "VDD",  12,    0.5,  2),
+    "XD1":  ("nmos", "D1D", "IS1", "L",    108,   0.3,  18),
+    "XC1":  ("nmos", "IS1", "IS1", "D1D",  324,   0.3,  54),
+    "XD2":  ("nmos", "D2D", "V2",  "L",    108,   0.3,  18),
+    "XC2":  ("nmos", "T2",  "V2",  "D2D",  324,   0.3,  54),
+    "XK2":  ("nmos", "PD",  "VT2", "T2",   10,    0.13, 2),
+    "XPD":  ("pmos", "PD",  "PD",  "VDD",  18,    0.5,  3),
     "XML":  ("nmos", "L",   "VBN", "VSS",  12,    1,    12),
     "XPV":  ("pmos", "V2",  "VBP", "VDD",  4,     1,    2),
-    "XDR":  ("nmos", "V2",  "V2",  "LR",   36,    0.3,  6),
-    "XLR":  ("nmos", "LR",  "LR",  "VSS",  10,    0.5,  2),
+    "XDR":  ("nmos", "DRD", "V2",  "LR",   54,    0.3,  9),
+    "XCR":  ("nmos", "V2",  "V2",  "DRD",  162,   0.3,  27),
+    "XLR":  ("nmos", "LR",  "LR",  "VSS",  7.5,   1,    1),
+    "XPV2": ("pmos", "VT2", "VBP", "VDD",  2,     1,    1),
+    "XK2R": ("nmos", "VT2", "VT2", "V2",   1.7,   0.13, 1),
     "XA1":  ("nmos", "I3N", "IS1", "I2P",  72,    0.3,  12),
     "XA2":  ("nmos", "I3P", "V2",  "I2P",  72,    0.3,  12),
     "XB1":  ("nmos", "I3P", "IS1", "I2N",  72,    0.3,  12),
@@ -28,26 +34,32 @@ DEVICES = {
     # omirror
     "XJN":  ("pmos", "I3N", "VBP", "VDD",  22,    1,    11),
     "XJP":  ("pmos", "I3P", "VBP", "VDD",  22,    1,    11),
-    "XCN":  ("pmos", "GN",  "GCN", "I3N",  20,    0.13, 4),
-    "XCP":  ("pmos", "GP",  "GCP", "I3P",  20,    0.13, 4),
+    "XCN":  ("pmos", "GN",  "GCN", "I3N",  40,    0.3,  8),
+    "XCP":  ("pmos", "GP",  "GCP", "I3P",  40,    0.3,  8),
     "XAN":  ("pmos", "GCN", "I3N", "VDD",  10,    0.5,  2),
     "XAP":  ("pmos", "GCP", "I3P", "VDD",  10,    0.5,  2),
-    "XLN":  ("nmos", "GCN", "VBN", "VSS",  1,     1,    1),
-    "XLP":  ("nmos", "GCP", "VBN", "VSS",  1,     1,    1),
-    "XMN":  ("nmos", "GN",  "GN",  "VSS",  5,     1,    1),
-    "XFN":  ("nmos", "S",   "GN",  "VSS",  5,     1,    1),
-    "XMP":  ("nmos", "GP",  "GP",  "VSS",  5,     1,    1),
-    "XTN":  ("nmos", "TP",  "GP",  "VSS",  5,     1,    1),
+    "XMNC": ("nmos", "GN",  "VK",  "MN",   10,    0.13, 2),
+    "XMN":  ("nmos", "MN",  "GN",  "VSS",  10,    1,    2),
+    "XFN":  ("nmos", "S",   "GN",  "VSS",  10,    1,    2),
+    "XMPC": ("nmos", "GP",  "VK",  "MP",   10,    0.13, 2),
+    "XMP":  ("nmos", "MP",  "GP",  "VSS",  10,    1,    2),
+    "XTNC": ("nmos", "TP",  "VK",  "TNC",  10,    0.13, 2),
+    "XTN":  ("nmos", "TNC", "GP",  "VSS",  10,    1,    2),
     "XTP":  ("pmos", "TP",  "TP",  "VDD",  6,     0.5,  1),
     "XFP":  ("pmos", "S",   "TP",  "VDD",  6,     0.5,  1),
-    "XON":  ("nmos", "FON", "GN",  "VSS",  10,    1,    2),
+    "XON":  ("nmos", "FON", "GN",  "VSS",  20,    1,    4),
     "XKN":  ("nmos", "OUTP", "VK", "FON",  20,    0.13, 4),
-    "XOP":  ("nmos", "FOP", "GP",  "VSS",  10,    1,    2),
+    "XOP":  ("nmos", "FOP", "GP",  "VSS",  20,    1,    4),
     "XKP":  ("nmos", "OUTN", "VK", "FOP",  20,    0.13, 4),
-    "XQP":  ("pmos", "OUTP", "PD", "VDD",  24,    0.5,  4),
+    "XQP":  ("pmos", "OUTP", "PD", "VDD",  36,    0.5,  6),
     "XPK":  ("pmos", "VK",  "VBP", "VDD",  2,     1,    1),
-    "XKC":  ("nmos", "VK",  "VK",  "KM",   3.3,   0.13, 1),
-    "XKM":  ("nmos", "KM",  "KM",  "VSS",  0.83,  1,    1),
+    "XKC":  ("nmos", "VK",  "VK",  "KM",   1.6,   0.13, 1),
+}
+RESISTORS = {
+    #  name    plus   minus  body   w     l
+    "XLN":  ("GCN", "VSS", "VSS", 0.5,  118),
+    "XLP":  ("GCP", "VSS", "VSS", 0.5,  118),
+    "XKM":  ("KM",  "VSS", "VSS", 0.5,  138),
 }
 PORTS = ["VDD", "VSS", "IS1", "S", "I2P", "I2N", "OUTP", "OUTN", "VBN", "VBP", "VTN"]
 
@@ -55,41 +67,47 @@ PORTS = ["VDD", "VSS", "IS1", "S", "I2P", "I2N", "OUTP", "OUTN", "VBN", "VBP", "
 # An island is its diffusion strips and gate fingers in turn, left to right;
 # "*" is a dummy finger, tied with its gate to the strips on either side.
 # Islands of a row share their bottom edge. Stacks are listed bottom to top.
+# A row of kind "rppd" names resistors, drawn one above the other.
 QUAD_A = "XA1 I3N XB2 I2N XB1 I3P XA2 I2P "
 QUAD_B = "XA2 I3P XB1 I2N XB2 I3N XA1 I2P "
-DIODE_1 = "XD1 IS1 XD1 L "
-DIODE_2 = "XD2 PD XD2 L "
+STACK_1 = "XD1 D1D XC1 IS1 XC1 D1D XC1 IS1 XC1 D1D XC1 IS1 XC1 D1D XD1 L "
+STACK_2 = "XD2 D2D XC2 T2 XC2 D2D XC2 T2 XC2 D2D XC2 T2 XC2 D2D XD2 L "
+SPLIT_A = STACK_1 + STACK_2 * 2 + STACK_1 * 2 + STACK_2
+SPLIT_B = STACK_2 + STACK_1 * 2 + STACK_2 * 2 + STACK_1
+REPLICA = "XDR DRD XCR V2 XCR DRD XCR V2 XCR DRD XCR V2 XCR DRD XDR LR "
+REPLICA_HALF = "XDR DRD XCR V2 XCR DRD XCR V2 "
 TAIL_A = "XTA I2P XTA VSS "
 TAIL_B = "XTB I2N XTB VSS "
 LOAD_N = "XJN I3N XJN VDD "
 LOAD_P = "XJP I3P XJP VDD "
+COMMON_N = "XCN GN XCN I3N "
+COMMON_P = "XCP GP XCP I3P "
 
 LEFT = [
-    ("nmos", ["I2P * I2P " + QUAD_A * 3 + "* I2P"]),
-    ("nmos", ["I2P * I2P " + QUAD_B * 3 + "* I2P"]),
-    ("nmos", ["I2P * I2P " + QUAD_B * 3 + "* I2P"]),
-    ("nmos", ["I2P * I2P " + QUAD_A * 3 + "* I2P"]),
-    ("nmos", ["L * L " + (DIODE_1 + DIODE_2) * 4 + DIODE_1 + "* L"]),
-    ("nmos", ["L * L " + (DIODE_2 + DIODE_1) * 4 + DIODE_2 + "* L"]),
-    ("pmos", ["VDD * VDD XQP OUTP XQP VDD XPD PD XPD VDD XQP OUTP XQP VDD * VDD",
-              "TP XTP VDD XFP S"]),
+    ("nmos", ["I2P * I2P " + QUAD_A * 6 + QUAD_B * 6 + "* I2P"]),
+    ("nmos", ["VSS * VSS " + "XML L XML VSS " * 6 + "* VSS"]),
+    ("nmos", ["L * L " + SPLIT_A + "* L"]),
+    ("nmos", ["L * L " + SPLIT_B + "* L"]),
+    ("nmos", ["L * L " + SPLIT_A + "* L"]),
+    ("nmos", ["LR * LR " + REPLICA * 4 + REPLICA_HALF + "* V2",
+              "T2 XK2 PD XK2 T2", "VT2 XK2R V2", "LR XLR VSS"]),
+    ("pmos", ["PD * PD XPD VDD XQP OUTP XQP VDD XQP OUTP XQP VDD XPD PD XPD VDD XQP OUTP XQP VDD * VDD",
+              "TP XTP VDD XFP S", "V2 XPV VDD XPV V2", "VT2 XPV2 VDD"]),
 ]
 RIGHT = [
-    ("nmos", ["VSS * VSS " + (TAIL_A + TAIL_B) * 3 + "* VSS"]),
-    ("nmos", ["VSS * VSS " + (TAIL_B + TAIL_A) * 3 + "* VSS"]),
-    ("nmos", ["VSS * VSS " + "XML L XML VSS " * 6 + "* VSS",
-              "GCN XLN VSS XLP GCP"]),
-    ("nmos", ["LR * LR " + "XDR V2 XDR LR " * 3 + "* LR",
-              "VSS XLR LR XLR VSS", "VK XKC KM", "KM XKM VSS"]),
-    ("nmos", ["GN * GN XMN VSS XON FON XON VSS XFN S",
-              "TP XTN VSS XOP FOP XOP VSS XMP GP * GP"]),
-    ("nmos", ["FON * FON XKN OUTP XKN FON XKN OUTP XKN FON",
-              "FOP XKP OUTN XKP FOP XKP OUTN XKP FOP * FOP"]),
-    ("pmos", ["VDD * VDD " + LOAD_N + LOAD_P * 2 + LOAD_N * 2 + LOAD_P + "* VDD",
-              "VDD XPV V2 XPV VDD", "VK XPK VDD"]),
+    ("nmos", ["VSS * VSS " + (TAIL_A + TAIL_B) * 3 + (TAIL_B + TAIL_A) * 3 + "* VSS"]),
+    ("rppd", ["XLN", "XLP", "XKM"]),
+    ("nmos", ["FON * FON XON VSS XON FON", "MN * MN XMN VSS XFN S XFN VSS XMN MN * MN",
+              "FON XON VSS XON FON * FON"]),
+    ("nmos", ["FOP * FOP XOP VSS XOP FOP", "MP * MP XMP VSS XTN TNC XTN VSS XMP MP * MP",
+              "FOP XOP VSS XOP FOP * FOP"]),
+    ("nmos", ["OUTP * OUTP XKN FON XKN OUTP XKN FON XKN OUTP", "GN XMNC MN XMNC GN",
+              "TP XTNC TNC XTNC TP", "GP XMPC MP XMPC GP",
+              "OUTN XKP FOP XKP OUTN XKP FOP XKP OUTN * OUTN", "VK XKC KM"]),
+    ("pmos", ["VDD * VDD " + LOAD_N + LOAD_P * 2 + LOAD_N * 2 + LOAD_P + "* VDD", "VK XPK VDD"]),
     ("pmos", ["VDD * VDD " + LOAD_P + LOAD_N, "I3P XJP VDD XJN I3N",
               "VDD " + LOAD_N + LOAD_P + "* VDD"]),
-    ("pmos", ["I3N XCN GN XCN I3N XCN GN XCN I3N", "I3P XCP GP XCP I3P XCP GP XCP I3P",
+    ("pmos", ["I3N " + COMMON_N * 4, "I3P " + COMMON_P * 4,
               "VDD * VDD XAN GCN XAN VDD XAP GCP XAP VDD * VDD"]),
 ]
 
@@ -111,6 +129,10 @@ RING_MARGIN = 0.45
 ROW_GAP = 0.6
 WELL_MARGIN = 0.5
 WELL_GAP = 1.2
+BENDS = 3              # rppd stripes fold three times
+STRIPE_SPACE = 0.18    # the PCell's ps
+KAPPA = 1.85           # the rppd model's bend factor
+RESISTOR_GAP = 0.6
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
@@ -279,29 +301,96 @@ def tap_ring(kind, box):
     return outer, middle
 
 
+# ---- Resistors -------------------------------------------------------------
+
+def stripe(width, length):
+    """PCell l of one stripe. Magic's centre line, which LVS reads, and the
+    model's length, which counts a bend shorter, straddle the schematic's l."""
+    return snap((length - BENDS * (width + width / KAPPA + STRIPE_SPACE)) / (BENDS + 1))
+
+
+def draw_bank(names, side, x_edge, y0):
+    """Resistors one above the other, stripes along the row, pads towards the channel."""
+    rotation = pya.DTrans.R270 if side == "right" else pya.DTrans.R90
+    pin = layout.layer(8, 2)
+    pads, boxes, y = [], [], y0
+    for name in names:
+        plus, minus, _, width, length = RESISTORS[name]
+        params = {"w": f"{width:g}u", "l": f"{stripe(width, length):g}u", "b": str(BENDS), "ps": f"{STRIPE_SPACE:g}u"}
+        cell = layout.create_cell("rppd", "SG13_dev", params)
+        if cell is None:
+            fail("the kit's PCell library SG13_dev is not loaded: set KLAYOUT_PATH")
+        turned = cell.dbbox().transformed(pya.DTrans(rotation))
+        dx = x_edge - turned.left if side == "right" else x_edge - turned.right
+        place = pya.DTrans(rotation, dx, y - turned.bottom)
+        top.insert(pya.DCellInstArray(cell.cell_index(), place))
+        boxes.append(cell.dbbox().transformed(place))
+        ends = sorted((shape.dbbox() for shape in cell.shapes(pin).each()), key=lambda box: box.left)
+        if len(ends) != 2:
+            fail(f"the rppd PCell of {name} has {len(ends)} pins, not 2")
+        for net, end in zip((plus, minus), ends):
+            centre = end.transformed(place).center()
+            via1(centre.x, centre.y)
+            pads.append((net, centre.y, centre.x))
+        y = boxes[-1].top + RESISTOR_GAP
+    content = pya.DBox()
+    for box in boxes:
+        content += box
+    return content, pads
+
+
 # ---- Stacks ----------------------------------------------------------------
 
-def draw_stack(rows, side, edge):
-    """Rows bottom to top against the channel edge; side 'left' lies left of it."""
+def row_nets(kind, islands):
+    """The (use, net) tracks that a row holds."""
+    if kind == "rppd":
+        return {("pad", net) for name in islands for net in RESISTORS[name][:2]}
+    tracks = set()
+    for strips, fingers, _, _ in map(parse, islands):
+        tracks |= {("sd", net) for net in strips}
+        tracks |= {("gate", strips[n] if name == "*" else DEVICES[name][2]) for n, name in enumerate(fingers)}
+    return tracks
+
+
+def row_width(kind, islands):
+    if kind == "rppd":
+        return max(RESISTORS[name][4] for name in islands) / (BENDS + 1) + 1.5
+    widths = [len(fingers) * pitch(length) + STRIP for _, fingers, _, length in map(parse, islands)]
+    return sum(widths) + ISLAND_GAP * (len(widths) - 1)
+
+
+def draw_stack(rows, side, edge, channel_nets):
+    """Rows bottom to top against the channel edge; side 'left' lies left of it.
+    A net of one track alone stays in its row; the others go out to the channel."""
     y, connections, wells, previous = 0.0, [], [], None
     for kind, islands in rows:
-        if previous and previous != kind:
+        if previous and (previous == "pmos") != (kind == "pmos"):
             y += WELL_GAP
         previous = kind
-        widths = [len(fingers) * pitch(length) + STRIP for _, fingers, _, length in map(parse, islands)]
-        row_width = sum(widths) + ISLAND_GAP * (len(widths) - 1)
-        x0 = edge - row_width - RING_MARGIN - RING if side == "left" else edge + RING_MARGIN + RING
-        sd_count = len({net for text in islands for net in parse(text)[0]})
-        y0 = y + RING + RING_MARGIN - SD_TRACK0 + (sd_count - 1) * TRACK + WIRE / 2
-        content, track_y, reach = draw_row(kind, islands, x0, y0)
-        outer, middle = tap_ring(kind, content)
-        supply = "VSS" if kind == "nmos" else "VDD"
+        inner = edge - RING_MARGIN - RING if side == "left" else edge + RING_MARGIN + RING
+        if kind == "rppd":
+            if any(RESISTORS[name][2] != "VSS" for name in islands):
+                fail("a resistor body other than VSS has no tie here")
+            content, pads = draw_bank(islands, side, inner, y + RING + RING_MARGIN)
+            connections += pads
+        else:
+            x0 = inner - row_width(kind, islands) if side == "left" else inner
+            sd_count = len({net for text in islands for net in parse(text)[0]})
+            y0 = y + RING + RING_MARGIN - SD_TRACK0 + (sd_count - 1) * TRACK + WIRE / 2
+            content, track_y, reach = draw_row(kind, islands, x0, y0)
+            for (use, net), track in track_y.items():
+                xs = reach[use, net]
+                if net in channel_nets:
+                    connections.append((net, track, min(xs) if side == "left" else max(xs)))
+                else:
+                    middle = (min(xs) + max(xs)) / 2
+                    half = max((max(xs) - min(xs)) / 2, 0.3)
+                    rect("Metal2", middle - half - 0.15, track - WIRE / 2, middle + half + 0.15, track + WIRE / 2)
+        outer, middle = tap_ring("pmos" if kind == "pmos" else "nmos", content)
+        supply = "VDD" if kind == "pmos" else "VSS"
         ring_x = middle.right if side == "left" else middle.left
         via1(ring_x, middle.bottom)
         connections.append((supply, middle.bottom, ring_x))
-        for (use, net), track in track_y.items():
-            xs = reach[use, net]
-            connections.append((net, track, min(xs) if side == "left" else max(xs)))
         if kind == "pmos":
             wells.append(outer.enlarged(WELL_MARGIN, WELL_MARGIN))
         y = outer.top + ROW_GAP + (WELL_GAP if kind == "pmos" else 0)
@@ -324,30 +413,32 @@ def draw_channel(connections, side, x0):
     return column_x, span
 
 
-def stack_nets(rows):
-    nets = set()
-    for kind, islands in rows:
-        nets.add("VSS" if kind == "nmos" else "VDD")
-        for strips, fingers, _, _ in map(parse, islands):
-            nets |= set(strips) | {strips[n] if name == "*" else DEVICES[name][2] for n, name in enumerate(fingers)}
-    return nets
-
-
 def build():
-    left_nets, right_nets = stack_nets(LEFT), stack_nets(RIGHT)
-    if missing := set(PORTS) - left_nets - right_nets:
+    # nets that leave their row: ports, supplies, and any net of two tracks or more
+    tracks = {}
+    for side, rows in (("left", LEFT), ("right", RIGHT)):
+        for n, (kind, islands) in enumerate(rows):
+            for use, net in row_nets(kind, islands):
+                tracks.setdefault(net, set()).add((side, n, use))
+    if missing := set(PORTS) - set(tracks):
         fail(f"no row reaches the ports {', '.join(sorted(missing))}")
-    left_connections, left_wells, left_top = draw_stack(LEFT, "left", 0.0)
+    channel_nets = set(PORTS) | {net for net, held in tracks.items() if len(held) > 1}
+    left_nets = {net for net in channel_nets if any(side == "left" for side, *_ in tracks.get(net, ()))} | {"VSS"}
+    right_nets = {net for net in channel_nets if any(side == "right" for side, *_ in tracks.get(net, ()))} | {"VSS"}
+    left_nets |= {"VDD"} if any(kind == "pmos" for kind, _ in LEFT) else set()
+    right_nets |= {"VDD"} if any(kind == "pmos" for kind, _ in RIGHT) else set()
+
+    left_connections, left_wells, left_top = draw_stack(LEFT, "left", 0.0, channel_nets)
     channel_left = 0.6
     channel_right = channel_left + len(left_nets) * COLUMN + 0.6
     right_edge = channel_right + len(right_nets) * COLUMN + 0.6
-    right_connections, right_wells, right_top = draw_stack(RIGHT, "right", right_edge)
+    right_connections, right_wells, right_top = draw_stack(RIGHT, "right", right_edge, channel_nets)
     left_x, left_span = draw_channel(left_connections, "left", channel_left)
     right_x, right_span = draw_channel(right_connections, "right", channel_right)
 
     # bridges over the channel on Metal4, each where its two columns come closest
     wanted = {}
-    for net in left_nets & right_nets:
+    for net in set(left_x) & set(right_x):
         (low_a, high_a), (low_b, high_b) = left_span[net], right_span[net]
         wanted[net] = min(max(low_a, low_b), min(high_a, high_b))
     bridge_y = -1e9
@@ -381,9 +472,16 @@ def build():
         top.shapes(layer["Metal3.text"]).insert(pya.DText(net, x, high - 0.5))
 
 
-def check_fingers():
+def check_devices():
     counted = dict.fromkeys(DEVICES, 0)
+    placed = dict.fromkeys(RESISTORS, 0)
     for kind, islands in LEFT + RIGHT:
+        if kind == "rppd":
+            for name in islands:
+                if name not in RESISTORS:
+                    fail(f"the resistor row names {name}, which the resistor table lacks")
+                placed[name] += 1
+            continue
         for text in islands:
             for name in parse(text)[1]:
                 if name != "*":
@@ -391,13 +489,14 @@ def check_fingers():
                         fail(f"{name} is a {DEVICES[name][0]} in a {kind} row")
                     counted[name] += 1
     wrong = [f"{name} {count} of {DEVICES[name][6]}" for name, count in counted.items() if count != DEVICES[name][6]]
+    wrong += [f"{name} {count} of 1" for name, count in placed.items() if count != 1]
     if wrong:
-        fail("fingers drawn do not match the device table: " + ", ".join(wrong))
+        fail("devices drawn do not match the device tables: " + ", ".join(wrong))
 
 
 if "gds" not in globals():
     fail("name the output with -rd gds=PATH")
-check_fingers()
+check_devices()
 build()
 box = top.dbbox()
 print(f"core: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
