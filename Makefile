@@ -61,7 +61,7 @@ results: benches
 	@cat build/results/table.md
 
 # tests
-test: unit seq-test schematic-test signoff core-signoff
+test: unit seq-test schematic-test signoff core-signoff rules
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 seq-test: build/seq/tb_tgc_seq.vvp
@@ -90,7 +90,7 @@ overload: netlists cosim
 
 # own checks of LU.b and the wide-line spacing on the drawn core
 .PHONY: rules
-rules:
+rules: build/gds/core.gds
 	$(PYTHON) tools/rules.py build/gds/core.gds --top core
 
 clean:
