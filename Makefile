@@ -9,7 +9,7 @@ PYTHON          ?= python3
 XSCHEMRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG          := signoff/kitegain.toml
 CELLS           := rgc mult omirror dac bias
-NETLISTS        := $(CELLS:%=build/netlist/%.spice)
+NETLISTS        := $(CELLS:%=build/netlist/%.spice) build/netlist/core.spice
 TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult dac seq_rtl
 JOBS            ?= $(shell nproc)
 
@@ -31,6 +31,11 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# The core's schematic for the channel, wire loads and all. Where the core runs
+# extracted, this file is not read, so the loads are not added to the wiring.
+build/netlist/core.spice: spice/core.spice build/netlist/mult.spice build/netlist/omirror.spice
+	{ echo "* core.spice  written by make from spice/core.spice and the block netlists"; cat $^; } > $@
+
 # drawn core: layout, its picture, and the netlist that LVS reads
 KLAYOUT_PATH    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout: build/gds/core.gds build/netlist/core_lvs.spice
@@ -50,7 +55,7 @@ build/cosim/tgc_seq.vvp: rtl/tgc_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # typical-corner benches and the results table
-benches: netlists cosim
+benches: netlists cosim layout
 	@rm -rf build/results && mkdir -p build/results
 	@# signoff sim exits non-zero when a row is missed; a bench that gave no
 	@# figure makes results.py fail instead.
@@ -77,7 +82,7 @@ schematic-test:
 	done; echo "schematics: $(words $(CELLS)) match their device lists"
 
 # the sign-off, whole
-signoff: netlists cosim
+signoff: netlists cosim layout
 	signoff run $(CONFIG)
 core-signoff: netlists layout
 	signoff run signoff/core.toml

@@ -8,6 +8,9 @@ mult: multiplier gain x against code, the translinear law
 * x = (dI3N - dI3P)/(2 dI_IS1) with the sign of the loop; it should read
 * 0.01 (2c - 63). x_dev_pct is the largest |x - 0.01 (2c - 63)| as a share
 * of 0.63, the value at code 63.
+* mult is drawn inside the core, which the configuration lists in its place,
+* so the block's own netlist comes in here.
+.include build/netlist/mult.spice
 .include benches/env.inc
 xbias vdd 0 ib vbn vbp vbt vbtp bias
 xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac

@@ -62,7 +62,7 @@ These commands do the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, compiles the sequencer for co-simulation, runs every bench at tt and prints the results table |
-| `make test` | unit tests of the measurement code, the sequencer testbench, the schematic check, then `signoff run` on signoff/kitegain.toml and signoff/core.toml |
+| `make test` | unit tests of the measurement code, the sequencer testbench, the schematic check, then `signoff run` on signoff/kitegain.toml and signoff/core.toml, and the own rule checks on the drawn core |
 | `make layout` | draws the core into build/gds/core.gds and doc/core_layout.png |
 
 `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
@@ -93,4 +93,6 @@ is listed in signoff/pending.
 
 Netlists are made by `make`; the kit's MOS models compute junction areas and perimeters from w
 and ng when none are given (sg13g2_moslv_mod.lib, subcircuit sg13_lv_nmos), so the schematics
-give w, l and ng only. Wire loads are the kit's cparasitic on the main nodes.
+give w, l and ng only. Wire loads are the kit's cparasitic on the main nodes. The channel's
+configuration runs the core as its extraction, without the wire loads of mult and omirror, and
+reads build/netlist/core.spice, loads included, only with --schematic.
