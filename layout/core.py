@@ -137,7 +137,8 @@ RESISTOR_GAP = 0.6
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "NWell": (31, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Metal4": (50, 0), "NWell": (31, 0), "Metal1.pin": (8, 2), "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
 }
 
 layout = pya.Layout()
@@ -312,7 +313,6 @@ def stripe(width, length):
 def draw_bank(names, side, x_edge, y0):
     """Resistors one above the other, stripes along the row, pads towards the channel."""
     rotation = pya.DTrans.R270 if side == "right" else pya.DTrans.R90
-    pin = layout.layer(8, 2)
     pads, boxes, y = [], [], y0
     for name in names:
         plus, minus, _, width, length = RESISTORS[name]
@@ -325,7 +325,7 @@ def draw_bank(names, side, x_edge, y0):
         place = pya.DTrans(rotation, dx, y - turned.bottom)
         top.insert(pya.DCellInstArray(cell.cell_index(), place))
         boxes.append(cell.dbbox().transformed(place))
-        ends = sorted((shape.dbbox() for shape in cell.shapes(pin).each()), key=lambda box: box.left)
+        ends = sorted((shape.dbbox() for shape in cell.shapes(layer["Metal1.pin"]).each()), key=lambda box: box.left)
         if len(ends) != 2:
             fail(f"the rppd PCell of {name} has {len(ends)} pins, not 2")
         for net, end in zip((plus, minus), ends):
@@ -352,9 +352,7 @@ def row_nets(kind, islands):
     return tracks
 
 
-def row_width(kind, islands):
-    if kind == "rppd":
-        return max(RESISTORS[name][4] for name in islands) / (BENDS + 1) + 1.5
+def row_width(islands):
     widths = [len(fingers) * pitch(length) + STRIP for _, fingers, _, length in map(parse, islands)]
     return sum(widths) + ISLAND_GAP * (len(widths) - 1)
 
@@ -374,7 +372,7 @@ def draw_stack(rows, side, edge, channel_nets):
             content, pads = draw_bank(islands, side, inner, y + RING + RING_MARGIN)
             connections += pads
         else:
-            x0 = inner - row_width(kind, islands) if side == "left" else inner
+            x0 = inner - row_width(islands) if side == "left" else inner
             sd_count = len({net for text in islands for net in parse(text)[0]})
             y0 = y + RING + RING_MARGIN - SD_TRACK0 + (sd_count - 1) * TRACK + WIRE / 2
             content, track_y, reach = draw_row(kind, islands, x0, y0)
