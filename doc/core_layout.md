@@ -1,131 +1,216 @@
 # Drawn core
 
 The core is the multiplier and its output mirrors (subcircuit `core` in spice/core.spice, blocks
-`mult` and `omirror`), drawn by layout/core.py in KLayout from the kit's sg13_lv_nmos and
-sg13_lv_pmos PCells, one gate finger to an instance. `make layout` writes build/gds/core.gds and
-the picture doc/core_layout.png. The cell measures 71.7 um by 92.7 um (6649 um2).
+`mult` and `omirror`), drawn by layout/core.py in KLayout from the kit's sg13_lv_nmos,
+sg13_lv_pmos and rppd PCells, one gate finger to a transistor instance. `make layout` writes
+build/gds/core.gds and the picture doc/core_layout.png. The cell measures 105.8 um by 91.6 um
+(9693 um2).
 
 ![core layout](core_layout.png)
 
 ## 1. Floor plan
 
 Device rows stand in two stacks on either side of a routing channel: the multiplier's translinear
-devices on the left, the tails, mirrors and cascodes on the right, with the PMOS rows at the top
-of each stack. In a row, fingers that share a net share their diffusion. Sources and drains drop
-on Metal1 to Metal2 tracks below the row, and gates rise through a contacted poly head to Metal2
-tracks above it. The tracks run out into the channel, where each net has one vertical Metal3 column
-for each stack. A net that both stacks use is joined across the channel on Metal4, at the height
-where its two columns come closest.
+devices and their bias on the left, the tails, resistors, mirrors and cascodes on the right, with
+the PMOS rows at the top of each stack. In a row, fingers that share a net share their diffusion.
+Sources and drains drop on Metal1 to Metal2 tracks below the row, and gates rise through a
+contacted poly head to Metal2 tracks above it. A net with a single track in the whole cell (only
+DRD, the replica's inner node) is joined on that track and stays in its row. Every other track runs
+out into the channel, where each net has one vertical Metal3 column for each stack. A net that both
+stacks use is joined across the channel on Metal4, at the height where its two columns come
+closest.
 
-Every row lies in its own tap ring. NMOS rows have a P+ ring to VSS, and PMOS rows an N+ ring to
-VDD inside an NWell that covers the row. Each ring joins its supply column through a Metal2 stub at
-its lower corner on the channel side. The ports are labelled on Metal3, on their columns.
+Every row lies in its own tap ring. NMOS rows and the resistor row have a P+ ring to VSS, and PMOS
+rows an N+ ring to VDD inside an NWell that covers the row. Each ring joins its supply column
+through a Metal2 stub at its lower corner on the channel side. The ports are labelled on Metal3, on
+their columns.
 
 The rows are listed below from the bottom of each stack.
 
 | Stack | Row | Devices | Arrangement |
 |---|---|---|---|
-| left | 1 to 4 | XA1, XA2, XB1, XB2 | quad, see section 2 |
-| left | 5, 6 | XD1, XD2 | two-finger units in a checkerboard |
-| left | 7 | XPD, XQP; XTP, XFP | QP PD QP; TP and FP about a shared VDD strip |
-| right | 1, 2 | XTA, XTB | units alternate, the second row reversed |
-| right | 3 | XML; XLN, XLP | XML alone; XLN and XLP about a shared VSS strip |
-| right | 4 | XDR; XLR; XKC; XKM | one island each |
-| right | 5 | XMN, XON, XFN; XTN, XOP, XMP | each diode and its copies in one island, the two islands mirrored |
-| right | 6 | XKN; XKP | one island each |
-| right | 7, 8 | XJN, XJP; XPV; XPK | interleaved two-finger units, see section 2 |
-| right | 9 | XCN; XCP; XAN, XAP | one island each for the common gates, one for both amplifiers |
+| left | 1 | XA1, XA2, XB1, XB2 | quad in one row of 48 fingers, see section 2 |
+| left | 2 | XML | two-finger units |
+| left | 3 to 5 | XD1 with XC1, XD2 with XC2 | eight-finger stack units, see section 2 |
+| left | 6 | XDR with XCR; XK2; XK2R; XLR | replica units beside the splitter, then one island each |
+| left | 7 | XPD, XQP; XTP, XFP; XPV; XPV2 | one island for the PD mirror, TP and FP about a shared VDD strip |
+| right | 1 | XTA, XTB | two-finger units, the second half in reverse order |
+| right | 2 | XLN, XLP, XKM | rppd, one above the other, see section 3 |
+| right | 3 | XON, XMN, XFN | XMN and XFN interleaved between two XON islands |
+| right | 4 | XOP, XMP, XTN | as row 3 |
+| right | 5 | XKN; XMNC; XTNC; XMPC; XKP; XKC | one island each |
+| right | 6, 7 | XJN, XJP; XPK | interleaved two-finger units, see section 2 |
+| right | 8 | XCN; XCP; XAN, XAP | one island each for the common gates, one for both amplifiers |
 
 ## 2. Matching
 
-The six translinear devices share one finger (6 um by 0.3 um) and one row height. The pair quad
-takes four rows of twelve fingers. Rows 1 and 4 repeat XA1 XB2 XB1 XA2 and rows 2 and 3 the
-reverse, so that the centroid of every pair device lies at the centre of the quad. XA1 and XB2
-share their I3N drains, and XB1 and XA2 their I3P drains. The diodes take two rows of nine
-two-finger units in a checkerboard. Their centroids coincide across the rows; along the height they
-lie one ninth of a row pitch apart, because nine units do not split evenly between two rows.
+The ten devices of the translinear loop and its replica (XD1, XC1, XD2, XC2, XDR, XCR and the
+four pair devices) share one finger, 6 um by 0.3 um, and one row height. The pair quad is one row of 48 fingers. Its
+first half repeats XA1 XB2 XB1 XA2 six times and its second half the reverse, so the centroid of
+every pair device lies at the centre of the row. XA1 and XB2 share their I3N drains, and XB1 and
+XA2 their I3P drains.
 
+Each splitter unit holds one stack: an XD finger at each end on the shared L strip and six XC
+fingers between them, in the order XD XC XC XC XC XC XC XD. A unit is symmetric, so its centroid
+is its centre. The nine units of each stack fill three rows of six, ordered 1 2 2 1 1 2, then
+2 1 1 2 2 1, then 1 2 2 1 1 2 (1 for XD1 with XC1, 2 for XD2 with XC2). Each stack has three units
+in every row, so the centroids coincide along the height. Along the row they lie 0.60 um apart,
+because three of six places in a row can't balance exactly. The replica XDR with XCR takes four
+and a half units of the same kind in the row above the splitter.
+
+The PD mirror is one island, XPD XQP XQP XQP XQP XPD XPD XQP XQP, with centroids 0.44 um apart.
+The tails alternate XTA and XTB in two-finger units, and the second half of the row reverses the
+order, so their centroids coincide. In the mirror rows, XMN and XFN (and XMP and XTN) sit in one
+island in the order XMN XFN XFN XMN, between two islands of XON (XOP) that share the row's centre.
 The folded sources XJN and XJP (eleven fingers each) take two rows of two-finger units, ordered
-N P P N N P in the lower row and P N, a single P N pair, N P in the upper one. Their centroids
-lie 0.38 um apart along the width.
+N P P N N P in the lower row and P N, a single P N pair, N P in the upper one. Their centroids lie
+0.38 um apart along the width.
 
-Dummy fingers close the islands of the quad, the diodes, the tails, XML, XDR, the two mirror
-islands of row 5, the cascodes XKN and XKP, the folded sources, the gain-boost pair and XPD with
-XQP. A dummy's gate and both strips are tied to the net of the island's end strip, so it carries
-no current, and LVS drops it as a shorted device.
+Dummy fingers close the islands of the quad, XML, the splitter, the replica, the tails, the mirror
+rows, the cascodes XKN and XKP, the folded sources, the gain-boost pair and the PD mirror. A
+dummy's gate and both strips are tied to the net of the island's end strip, so it carries no
+current, and LVS drops it as a shorted device.
 
-## 3. Verification
+## 3. Resistors
+
+XLN, XLP and XKM are the kit's rppd PCell, 0.5 um wide and folded three times, with their stripes
+along the row and both contacts on the channel side. They lie in a P+ ring to VSS, which ties their
+body to VSS as the netlist does. The schematics give the straight lengths (118 um, 118 um and
+138 um). Magic reads the centre line of the folded resistor, while the kit's model counts a bend
+shorter, so each stripe is drawn long enough that the two straddle the schematic's length. The
+table gives the lengths that result.
+
+| Device | Schematic l (um) | Stripe l (um) | Centre line, as LVS reads it (um) | Model length (um) |
+|---|---|---|---|---|
+| XLN, XLP | 118 | 28.785 | 118.68 | 117.32 |
+| XKM | 138 | 33.785 | 138.68 | 137.32 |
+
+Magic gives each resistor body a node of its own, which carries 9.6 to 11.9 fF to the substrate
+and is tied off through 1e15 ohm in the extracted netlist. That capacitance is therefore missing
+from GCN, GCP and KM in the extracted simulations.
+
+## 4. Verification
 
 The figures below come from `signoff run signoff/core.toml -j 2`, which judged the GDS that
-`make layout` wrote.
+`make layout` wrote, and from `make rules`.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks (main and maximal) | no violation; density and antenna rules not run |
-| LVS, Magic extraction against build/netlist/core_lvs.spice | 35 devices and 11 ports match |
-| Extraction, capacitance only | 604.7 fF of wiring |
+| LVS, Magic extraction against build/netlist/core_lvs.spice | 44 devices and 11 ports match |
+| Extraction, capacitance only | 1011 fF of wiring |
 | Planted fault tests/faults/core_layout_via.patch | caught by LVS |
-| Rows core_x63 and core_x0 | open, section 5 |
+| tools/rules.py, LU.b and the wide-line spacing rules | every count 0 |
+| Rows core_x63 and core_x0 | open, section 6 |
 
 The schematic that LVS reads is written by make from spice/core.spice and the two block netlists,
 without the cparasitic wire loads. Those loads stand for the wiring that the extraction now gives,
 and an ideal element can't be drawn.
 
-## 4. Wiring loads
+## 5. Wiring loads
 
-The table compares the wiring capacitance of the main nodes, as extracted, with the wire loads that
-the schematics estimate. Each extracted value is the net's total, coupling to other nets included.
+The table compares the wiring capacitance of the signal nets, as extracted, with the wire loads
+that the schematics estimate. Each extracted value is the net's total from
+build/signoff/core/netlists/core.spice, coupling to other nets included. D1D, D2D and T2 have no
+estimate.
 
 | Net | Estimate (fF) | Extracted (fF) |
 |---|---|---|
-| IS1 | 20 | 88 |
-| V2 | 20 | 104 |
-| L | 10 | 63 |
-| PD | 10 | 44 |
-| I2P | 10 | 72 |
-| I2N | 10 | 60 |
-| I3N | 15 | 77 |
-| I3P | 15 | 83 |
-| GN | 15 | 25 |
-| GP | 15 | 28 |
-| TP | 10 | 28 |
-| VK | 10 | 38 |
-| OUTP | 30 | 20 |
-| OUTN | 30 | 7 |
+| IS1 | 20 | 178 |
+| V2 | 20 | 169 |
+| L | 10 | 97 |
+| D1D | | 92 |
+| D2D | | 91 |
+| T2 | | 85 |
+| PD | 10 | 29 |
+| I2P | 10 | 60 |
+| I2N | 10 | 49 |
+| I3N | 15 | 82 |
+| I3P | 15 | 89 |
+| GN | 15 | 42 |
+| GP | 15 | 44 |
+| TP | 10 | 33 |
+| VK | 10 | 33 |
+| OUTP | 30 | 27 |
+| OUTN | 30 | 22 |
 
-On the multiplier's nodes the extracted loads are three to seven times the estimates. Spreading
-the channel's columns from 0.5 um to 0.7 um took off about 5% of the total, and moving the diode
-rows below the quad changed it by under 1%, so most of the load is likely in the rows' own
-tracks, strips and gate stubs. The channel's configuration still simulates the schematic estimates
-(signoff/pending, core_in_channel).
+The multiplier's nodes carry five to nine times their estimates. IS1 and V2 reach the gates of 72
+stack fingers and 24 pair fingers each, and IS1 is also the drain of XC1. Of the 178 fF on IS1,
+53 fF couples to D1D, the source of XC1 whose gate is IS1, 38 fF to V2, whose gate tracks run
+beside those of IS1, and 35 fF to VSS.
 
-## 5. Core alone
+## 6. Core alone
 
 benches/core.sp feeds IS1 from six PMOS units at VBP with the test current beside it, and I2P and
 I2N from long PMOS mirrors that stand in for the DAC. S is held at 0.3 V and the outputs drive their
 1 kohm loads. x is read at S, where the feedback copy delivers I3N - I3P, with the sign and scale of
 benches/mult.sp. The rows ask for 0.63 within 3% at code 63 and -0.63 within 3% at code 0.
 
-The table gives x of the extracted core at each corner, from the run of section 3.
+The table gives x of the extracted core at each corner, from the run of section 4.
 
 | Corner | x at code 0 | x at code 63 |
 |---|---|---|
-| tt | -0.588 | 0.591 |
-| ss_hot | -0.574 | 0.573 |
-| ss_cold | -0.550 | 0.547 |
-| ff_cold | -0.570 | 0.579 |
-| ff_hot | -0.554 | 0.559 |
+| tt | -0.6208 | 0.6212 |
+| ss_hot | -0.6085 | 0.6083 |
+| ss_cold | -0.6159 | 0.6149 |
+| ff_cold | -0.6365 | 0.6374 |
+| ff_hot | -0.6074 | 0.6077 |
 
-Both rows are open. A copy of the bench with probes between the blocks, run once on the
-schematic and not kept, shows where x is lost. At tt the pairs hand over 0.623 and the feedback
-copy brings 0.944 of it to S. At ss_cold the figures are 0.603 and 0.913. Holding S at 0.42 V in
-place of 0.3 V moved x at code 0 only from -0.588 to -0.596, so the drain voltage of the copy
-device is not the main loss.
-At 100 kHz the schematic and the extracted core give the same x to five digits.
+Both rows are open at ss_hot and ff_hot. The schematic gives the same x within 0.1%, so the
+wiring is not the cause. A copy of the bench with probes between the blocks and inside them, run
+once on the schematic and not kept, shows where x is lost at ff_hot, code 0.
 
-## 6. Changing a device
+| Step | x or ratio at ff_hot |
+|---|---|
+| multiplier bench, pair drains held at VDD - 0.4 V | 0.626 |
+| pairs, drains held, this bench's bias lines and DAC stand-in | 0.619 |
+| pairs into the folded inputs (I3N - I3P) | 0.616 |
+| copy to S over I3N - I3P | 0.986 |
+| x at S | 0.607 |
 
-The device table at the top of layout/core.py holds each device's nets, total width, length and
-finger count, as in the block's .cir file. The rows name every finger. After a change the script
-stops, without writing a GDS, when the fingers drawn for a device differ from its count or when a
-finger does not lie between its own drain and source.
+With the channel's bias and DAC in place of the stand-ins the pairs hand over 0.622 and x at S is
+0.610, still under 0.611, so the feedback copy is the larger loss. The diode cascodes XMNC and
+XMPC run in triode, because a diode's gate stands only 30 mV (ff_hot) to 67 mV (ss_hot) above its
+cascoded drain. XMP's drain MP then swings by 0.49 kV per ampere of test current at ff_hot, while
+XTN's drain TNC, the source of the saturated cascode XTNC, follows its current by 1.08 kV/A. XTN
+copies XMP at 0.974 at ff_hot (0.983 at tt). XFN, whose drain is S, copies XMN at 0.991 (0.988 at
+tt), with XMN's drain swinging by 0.80 kV/A.
+
+## 7. In the channel
+
+signoff/kitegain.toml lists the core with its layout, so every channel bench runs the Magic
+extraction of the core (capacitance only) in place of mult and omirror. Its schematic,
+build/netlist/core.spice, still holds the blocks' wire loads and is read only with --schematic.
+The table gives the channel at tt from
+`signoff sim signoff/kitegain.toml gain ac thd --corner tt --samples 0`, on the extracted core and
+on the schematic.
+
+| Figure | Extracted core | Schematic with wire loads | Unit |
+|---|---|---|---|
+| Gain range | 26.03 | 26.01 | dB |
+| dB-line deviation (least squares) | 0.874 | 0.871 | dB |
+| Smallest gain step | 0.351 | 0.351 | dB |
+| -3 dB bandwidth, code 63 | 18.34 | 20.75 | MHz |
+| THD, 10 uA at 5 MHz, code 63 | -38.4 | -38.9 | dBc |
+
+The wiring takes 12% off the bandwidth at tt and moves the other figures by 0.5 dB or less. The
+next table gives the same rows at every corner on the extracted core, from
+`signoff sim signoff/kitegain.toml gain ac thd --samples 0`. Every binding row is met, and the
+bandwidth at ss_hot leaves 0.7 MHz to its limit. The 40 MHz stretch row of the bandwidth is missed.
+
+| Corner | Range (dB) | dB-line deviation (dB) | Smallest step (dB) | Bandwidth (MHz) | THD (dBc) |
+|---|---|---|---|---|---|
+| tt | 26.03 | 0.874 | 0.351 | 18.34 | -38.4 |
+| ss_hot | 25.49 | 0.881 | 0.346 | 15.72 | -40.8 |
+| ss_cold | 25.13 | 0.898 | 0.342 | 19.43 | -41.7 |
+| ff_cold | 26.87 | 1.123 | 0.359 | 18.79 | -35.2 |
+| ff_hot | 25.70 | 0.801 | 0.349 | 16.01 | -36.6 |
+| limit | >= 24 | <= 1.5 | >= 0 | >= 15 | <= -34 |
+
+## 8. Changing a device
+
+The device tables at the top of layout/core.py hold each transistor's nets, total width, length
+and finger count, and each resistor's nets, width and length, as in the block's .cir file. The
+rows name every finger and resistor. After a change the script stops, without writing a GDS, when
+the fingers drawn for a device differ from its count, when a resistor is not drawn exactly once,
+or when a finger does not lie between its own drain and source.

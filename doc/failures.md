@@ -172,3 +172,18 @@ come from `signoff sim` runs of the schematic netlists.
   while its copies' drains sit still, so at gm/gds near 27 every copy lost about 4 %, and the
   turning copy XTN lost 10 % more at ss_cold, where its drain followed the PMOS diode's swing.
 - Fix: see failure 24; the core was redrawn after it.
+
+## 25. Core's x short at the hot corners after the cascoded mirrors
+- Symptom: the redrawn core alone (benches/core.sp, extracted) reads x = 0.621 at tt but 0.608 at
+  ss_hot and ff_hot, against 0.611 to 0.649; the multiplier bench reads 0.626 at ff_hot.
+- Diagnosis: a copy of the bench with probes inside omirror and between the blocks, run once on
+  the schematic and not kept, reads 0.619 at the pairs with their drains held and 0.616 into the
+  folded inputs at ff_hot; the feedback copy brings 0.986 of that to S. With the channel's bias
+  and DAC in place of the bench's stand-ins, x at S is still 0.610.
+- Cause: the 1:1 copies into S see other drain swings than their diodes. XMNC and XMPC run in
+  triode, since a diode's gate stands only 30 to 67 mV above its cascoded drain at tt, ss_hot and
+  ff_hot, so XMP's drain MP swings by 0.02 to 0.49 kV per ampere of test current.
+  XTN's drain TNC is the source of the saturated XTNC and follows its current, 1.0 to 1.3 kV/A.
+  XTN copies XMP at 0.983 (tt), 0.976 (ss_hot) and 0.974 (ff_hot). XFN's drain is S, held, while
+  XMN's swings by 0.16 to 0.80 kV/A, and XFN copies at 0.988, 0.997 and 0.991.
+- Open: the rows core_x63 and core_x0 stay in signoff/pending; the mirror is not changed here.
