@@ -83,9 +83,9 @@ schematic-test:
 
 # the sign-off, whole
 signoff: netlists cosim layout
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 core-signoff: netlists layout
-	signoff run signoff/core.toml
+	signoff run signoff/core.toml -j $(JOBS)
 # corner and mismatch table from the last whole sign-off run
 corners:
 	@mkdir -p build/results
