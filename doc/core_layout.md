@@ -44,11 +44,11 @@ The rows are listed below from the bottom of each stack.
 
 ## 2. Matching
 
-The ten devices of the translinear loop and its replica (XD1, XC1, XD2, XC2, XDR, XCR and the
-four pair devices) share one finger, 6 um by 0.3 um, and one row height. The pair quad is one row of 48 fingers. Its
-first half repeats XA1 XB2 XB1 XA2 six times and its second half the reverse, so the centroid of
-every pair device lies at the centre of the row. XA1 and XB2 share their I3N drains, and XB1 and
-XA2 their I3P drains.
+The ten devices of the translinear loop and its replica (XD1, XC1, XD2, XC2, XDR, XCR and the four
+pair devices) share one finger, 6 um by 0.3 um, and one row height. The pair quad is one row of 48
+fingers. Its first half repeats XA1 XB2 XB1 XA2 six times and its second half the reverse, so the
+centroid of every pair device lies at the centre of the row. XA1 and XB2 share their I3N drains,
+and XB1 and XA2 their I3P drains.
 
 Each splitter unit holds one stack: an XD finger at each end on the shared L strip and six XC
 fingers between them, in the order XD XC XC XC XC XC XC XD. A unit is symmetric, so its centroid
