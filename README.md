@@ -26,35 +26,48 @@ a feed-forward copy of its output is added at the output, so no exponential gene
    bias: IB mirrors, constant-gm cell with start-up ──► VBN, VBP, VBT, VBTP
 ```
 
-## 2. Results at the typical corner
+## 2. Results over the corners
 
-The table lists the figures of the first cut at tt (1.2 V, 27 C). Every analog figure comes from
-the schematic netlists (no layout is drawn yet) and the sequencer's from its RTL in Icarus, each
-from the run named beside it; `make` reproduces the
-table in build/results/table.md. The figures at the other corners, and the rows not yet met, are
-in signoff/pending.
+The table below gives every row of the sign-off that has a limit, over the five corners of the
+specification (tt; ss at 1.08 V, 0 and 85 C; ff at 1.32 V, 0 C and 1.08 V, 85 C) and, for the
+rows named mismatch, over eight fixed-seed mismatch samples. It comes from one run of `signoff run
+signoff/kitegain.toml`, tabulated by `make corners` (tools/corners.py). In that run the core
+(mult and omirror) is its Magic extraction with wiring capacitance, drawn by layout/core.py, and
+the other blocks are their schematic netlists; the sign-off labels such a run schematic, which
+the Netlist column repeats. The sequencer's row comes from its RTL in Icarus. The core alone is
+judged by signoff/core.toml (DRC, LVS, extraction and its own x rows, doc/core_layout.md). Rows
+not yet met are listed, with their reasons, in signoff/pending. `make` writes the typical-corner
+figures to build/results/table.md.
 
-| Figure | Value at tt | Unit | Limit | Run | Source |
-|---|---|---|---|---|---|
-| Gain range | 28.94 | dB | >= 24 | `signoff sim signoff/kitegain.toml gain --corner tt` | schematic |
-| dB-line deviation (least squares) | 1.413 | dB | <= 1.5 | `signoff sim signoff/kitegain.toml gain --corner tt` | schematic |
-| Smallest gain step | 0.3796 | dB | >= 0 | `signoff sim signoff/kitegain.toml gain --corner tt` | schematic |
-| -3 dB bandwidth, code 63 | 38.81 | MHz | >= 15 (40 stretch) | `signoff sim signoff/kitegain.toml ac --corner tt` | schematic |
-| THD, 10 uA at 5 MHz, code 63 | -25.8 | dBc | <= -34 | `signoff sim signoff/kitegain.toml thd --corner tt` | schematic |
-| Input noise, 1 to 10 MHz, code 63 | 28.76 | pA/rtHz | <= 20 | `signoff sim signoff/kitegain.toml noise --corner tt` | schematic |
-| Loop-gain peak, all codes | 0.7251 |  | <= 0.8 | `signoff sim signoff/kitegain.toml loop --corner tt` | schematic |
-| Loop gain at DC, code 0 | -0.7233 |  | about -0.63 | `signoff sim signoff/kitegain.toml loop --corner tt` | schematic |
-| Loop gain at DC, code 63 | 0.6538 |  | about +0.63 | `signoff sim signoff/kitegain.toml loop --corner tt` | schematic |
-| Supply current | 0.9859 | mA | <= 1 | `signoff sim signoff/kitegain.toml idd --corner tt` | schematic |
-| Output offset, code 63 | 7.743 | uA | <= 1 (stretch) | `signoff sim signoff/kitegain.toml offset --corner tt` | schematic |
-| DC current into S | 0.07269 | uA | <= 1 (own row) | `signoff sim signoff/kitegain.toml offset --corner tt` | schematic |
-| rgc phase margin | 87.02 | deg | >= 45 | `signoff sim signoff/kitegain.toml rgc_loop --corner tt` | schematic |
-| Start-up time | 0.07153 | us | <= 10 | `signoff sim signoff/kitegain.toml startup --corner tt` | schematic |
-| Ramp range, sequencer in the loop | 29.3 | dB | >= 24 | `signoff sim signoff/kitegain.toml ramp --corner tt` | schematic |
-| Ramp smallest step, sequencer in the loop | 0.3798 | dB | >= 0 (own row) | `signoff sim signoff/kitegain.toml ramp --corner tt` | schematic |
-| Multiplier law error | 5.981 | % | <= 3 (own row) | `signoff sim signoff/kitegain.toml mult --corner tt` | schematic |
-| DAC smallest step | 0.9996 | LSB | >= 0 (own row) | `signoff sim signoff/kitegain.toml dac --corner tt` | schematic |
-| Sequencer START cases, failed checks | 0 |  | 0 (own row) | `signoff sim signoff/kitegain.toml seq_rtl --corner tt` | RTL |
+| Row | Limit | Least | Greatest | Worst | Where | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| gain_range | >= 24 | 25.13 | 26.87 | 25.13 | ss_cold | dB | schematic |
+| bandwidth | >= 15 | 15.54 | 19.19 | 15.54 | ss_hot | MHz | schematic |
+| db_line | <= 1.5 | 0.8005 | 1.123 | 1.123 | ff_cold | dB | schematic |
+| monotonic | >= 0 | 0.3424 | 0.3593 | 0.3424 | ss_cold | dB | schematic |
+| monotonic_mismatch | >= 0 | 0.2996 | 0.3621 | 0.2996 | ss_cold sample 8 | dB | schematic |
+| thd | <= -34 | -41.79 | -35.01 | -35.01 | ff_cold | dBc | schematic |
+| noise | <= 20 | 13.67 | 14.17 | 14.17 | ff_hot | pA/rtHz | schematic |
+| loop_gain | <= 0.8 | 0.6123 | 0.6698 | 0.6698 | ff_cold |  | schematic |
+| loop_gain_mismatch | <= 0.8 | 0.6124 | 0.6855 | 0.6855 | tt sample 1 |  | schematic |
+| supply_current | <= 1 | 0.6645 | 0.6645 | 0.6645 | tt | mA | schematic |
+| bandwidth_stretch | >= 40 | 15.54 | 19.19 | 15.54 | ss_hot | MHz | schematic |
+| offset_stretch | <= 1 | 1.076 | 15.65 | 15.65 | tt sample 3 | uA | schematic |
+| function_tt | >= 24 | 25.85 | 25.85 | 25.85 | tt | dB | schematic |
+| function | >= 24 | 24.98 | 26.69 | 24.98 | ss_cold | dB | schematic |
+| rgc_stability | >= 45 | 59.2 | 75.56 | 59.2 | ff_cold | deg | schematic |
+| startup | <= 10 | 0 | 0.7003 | 0.7003 | ss_cold | us | schematic |
+| mult_law | <= 3 | 0.6829 | 1.448 | 1.448 | ff_cold | % | schematic |
+| s_dc | <= 1 | 0.0113 | 0.03032 | 0.03032 | ss_hot | uA | schematic |
+| s_dc_mismatch | <= 1 | 0.01888 | 0.2014 | 0.2014 | tt sample 6 | uA | schematic |
+| dac_monotonic | >= 0 | 0.9993 | 0.9996 | 0.9993 | ff_hot | LSB | schematic |
+| bias_live | 3.5 to 7 | 3.794 | 6.592 | 3.794 | ss_cold | uA | schematic |
+| startup_held | <= 10 | 0.1336 | 0.172 | 0.172 | tt | us | schematic |
+| ramp_monotonic | >= 0 | 0.3419 | 0.3589 | 0.3419 | ss_cold | dB | schematic |
+| seq_restart | <= 0 | 0 | 0 | 0 | tt |  | configured |
+| vs_swing | <= 2 | 0.5298 | 1.079 | 1.079 | ss_hot | mV | schematic |
+| thd_mismatch | <= -34 | -42.78 | -31.56 | -31.56 | tt sample 5 | dBc | schematic |
+| rgc_peak | <= 1.15 | 1 | 1 | 1 | tt |  | schematic |
 
 ## 3. Use
 
@@ -93,8 +106,9 @@ is listed in signoff/pending.
 | doc/failures.md, doc/review.md, doc/design_review.rst | design failures, review table, review cases |
 | doc/core_layout.md, doc/core_layout.png | the drawn core's datasheet and its picture (written by `make layout`) |
 | tools/noise_split.py | input-referred noise by device and block from an ngspice noise plot |
-| sweeps/ | runs outside sign-off: overload recovery, noise split |
-| doc/noise.md | noise split by device and block at tt |
+| tools/corners.py | the corner table above, from a sign-off run's values and the rows' limits |
+| sweeps/ | runs outside sign-off: overload recovery (`make overload`), noise split, crossings of transistors and passives (`make crossings`) |
+| doc/noise.md, doc/overload.md, doc/crossings.md | noise split at tt, overload recovery, crossings |
 
 Netlists are made by `make`; the kit's MOS models compute junction areas and perimeters from w
 and ng when none are given (sg13g2_moslv_mod.lib, subcircuit sg13_lv_nmos), so the schematics

@@ -249,8 +249,10 @@ come from `signoff sim` runs of the schematic netlists.
   VBN = 0.484 V, as at the neighbouring codes.
 
 ## 26. THD over mismatch: one sample past the limit (open)
-- Symptom: row thd_mismatch reads -32.97 dBc at tt, sample 1, against -34; the other seven lie
-  from -36.0 to -41.3 dBc. H2 is -33.1 dBc in that sample, H3 -39.
+- Symptom: row thd_mismatch read -32.97 dBc at tt, sample 1, against -34 on the schematic core;
+  the other seven lay from -36.0 to -41.3 dBc. H2 is -33.1 dBc in that sample, H3 -39. On the
+  extracted core, whose wiring and device order change the draws, sample 5 reads -31.56 dBc and
+  the rest -35.9 to -42.8.
 - Attempt 1: a slow DC servo (an integrating pair on V(IS1) - V(V2), trimming up to 5 uA into S,
   unity gain near 2.6 kHz) took the splitter's DC out; sample 1 still read -32.7 dBc, and the
   output offset at tt rose from 2.1 to 7.8 uA because the copies' own ratio errors then show in
