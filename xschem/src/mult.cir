@@ -15,6 +15,8 @@
 * its gate runs into the rail and it is only a switch.
 * XPD carries IB - i_s/2; its gate line PD gives the complementary copy of
 * i_s for OUTP.
+* Stack at ss_cold, 1.08 V: IS1 0.72, V2 0.73, L 0.34, PD 0.53, tails 0.35 to 0.41.
+* Stack at ff_hot, 1.08 V: IS1 0.47, V2 0.47, L 0.26, PD 0.67, tails 0.29 to 0.36.
 .subckt mult VDD VSS IS1 VBN VBP VTN I2P I2N I3P I3N PD
 * splitter
 XD1  D1D IS1 L   VSS sg13_lv_nmos w=108u l=0.3u ng=18 m=1 ; IC 0.18 at 43.5 uA, the peak of IB + i_s/2

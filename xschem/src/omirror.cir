@@ -17,6 +17,8 @@
 * The gain boost has a resistor load: a current-source load ran out of room
 * at ss_cold, where the sense VSG and the common gate's VSG leave the load
 * under 0.1 V.
+* Stack at ss_cold, 1.08 V: I3N 0.66, GCN 0.11, GN 0.41, MN 0.32, VK 0.91, FON 0.34, TP 0.41.
+* Stack at ff_hot, 1.08 V: I3N 0.74, GCN 0.34, GN 0.31, MN 0.27, VK 0.75, FON 0.33, TP 0.53.
 .subckt omirror VDD VSS I3P I3N S PD OUTP OUTN VBP
 * folded inputs
 XJN  I3N VBP  VDD VDD sg13_lv_pmos w=22u l=1u ng=11 m=1   ; J = 55 uA, eleven PMOS units: FN 30 uA with the pair's 24.3

@@ -8,8 +8,8 @@
 * class A at 60 uA, six times the 10 uA peak.
 * SA, the amplifier's input, is joined to S above, so a bench can open the
 * local loop there.
-* Stack at ss_cold, 1.08 V: S 0.33, XMC drain 0.50 (VSG of XPR 0.58), gate of XMC 0.68.
-* Stack at ff_hot, 1.08 V: S 0.26, XMC drain 0.62 (VSG of XPR 0.46), gate of XMC 0.55.
+* Stack at ss_cold, 1.08 V: S 0.38, VS 0.38, XMC drain 0.54, gate of XMC 0.83.
+* Stack at ff_hot, 1.08 V: S 0.28, VS 0.28, XMC drain 0.66, gate of XMC 0.54.
 .subckt rgc VDD VSS S SA VS VBN VBTP IS1 IS2
 * cascode and error amplifier
 XMC  DC  GC  S   VSS sg13_lv_nmos w=40u l=0.3u ng=8 m=1   ; 60 uA; wide and 0.3 um for a low VGS, so XMAL keeps 0.2 V at ss_cold
