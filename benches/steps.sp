@@ -11,6 +11,11 @@ steps: step overshoot of the VS replica loop and the gain-boost loops
 * delivers (the replica cascode, the two mirror diodes) is printed in percent
 * of the step's settled change; a loop with 45 degrees of phase margin
 * overshoots 23 %.
+* mult and omirror are placed apart so the folded nodes are the deck's own;
+* the core is listed as one drawn cell, so the blocks' schematic netlists come
+* in here, with their wire loads.
+.include build/netlist/mult.spice
+.include build/netlist/omirror.spice
 .include benches/env.inc
 xbias    vdd 0 ib vbn vbp vbt vbtp bias
 xdac     vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
