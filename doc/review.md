@@ -19,7 +19,7 @@ build/signoff/kitegain/spec/table.md.
 | R9: VS is a signal node, and its driver cuts off | row vs_swing (bench thd prints the peak VS swing), every corner; rows vs_stability (bench steps: 1 uA step drawn from VS, codes 0 and 63); `make overload` at tt, ss_cold and ff_hot | met: the replica runs class A at 60 uA, six times the peak; VS swings 1.08 mV at worst (ss_hot); step overshoot 12.5 % at worst (ff_cold); recovery 0.25 us at all three corners (doc/overload.md) |
 | R10: the law is compressed and its even-order terms reach S | rows thd, mult_law and function at every corner; the thd bench prints h2_dbc and h3_dbc | met: the six translinear devices share l = 0.3 um and 6 um fingers at IC <= 0.2; every copy is of I3P - I3N at nominal ratios; mult_law 1.45 % at worst (ff_cold), THD -35.0 dBc at worst on the extracted core (ff_cold); the splitter's drain error (doc/failures.md 22) and the copies' (24) were the causes found |
 | R11: noise from quiescent sources on signal nodes | row noise at every corner; `make noise-split` (tools/noise_split.py, tests/test_noise_split.py) | row met, 14.2 pA/rtHz at worst (ff_hot); the 3 pA/rtHz cap per device is not met by 11 devices (doc/noise.md), listed in signoff/pending as noise_cap |
-| R12: supply spent on balancing currents | supply_current; the idd bench prints each block's current; offset_stretch | met: 0.664 mA at tt (bias 46, dac 49, rgc 217 to 237, core 276 to 296 uA, pins 60); OUTP and OUTN built alike; offset_stretch (a stretch goal) missed at 8.6 uA over mismatch |
+| R12: supply spent on balancing currents | supply_current; the idd bench prints each block's current; offset_stretch | met: 0.664 mA at tt (bias 46, dac 49, rgc 212 to 215, core 295 to 298 uA, pins 60); OUTP and OUTN built alike; offset_stretch (a stretch goal) missed at 8.6 uA over mismatch |
 | R13: the start-up is never tested | rows startup and startup_held; faults bias_startup_open and bias_startup_open_held | startup_held met, 0.17 us at worst; the open fault passes startup (listed) and is caught by startup_held at ss_cold |
 | R14: differential copies at 60 uA do not fit 1 mA | supply_current; the idd split | met, 0.664 mA at tt with each branch sized from its swing |
 | R15: matched mirror areas pull the bandwidth down | bandwidth at every corner; loop_gain_mismatch | bandwidth met on the extracted core, 15.5 MHz at worst (ss_hot); loop_gain_mismatch met, 0.686 at worst; the 2 % feed-forward-to-feedback check has no bench yet and GN and GP carry three gates each (listed as ff_fb_match) |
