@@ -89,7 +89,8 @@ core-signoff: netlists layout
 # corner and mismatch table from the last whole sign-off run
 corners:
 	@mkdir -p build/results
-	$(PYTHON) tools/corners.py build/signoff/kitegain/spec/values.csv $(CONFIG) > build/results/corners.md
+	$(PYTHON) tools/corners.py build/signoff/kitegain/spec/values.csv $(CONFIG) \
+	  --netlist "schematic=schematic, core extracted where held" > build/results/corners.md
 	@cat build/results/corners.md
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -6,16 +6,16 @@ core: x of the drawn core at codes 0 and 63, read at S
 * there: x = -dI(S)/(2 dI(IS1)), the sign and scale of benches/mult.sp.
 * The bias lines come from unit diodes, IS1 from six PMOS units at VBP, and
 * I2P and I2N from long PMOS mirrors that stand in for the DAC's units.
-.param iu = 0.6u
+.param iu = 0.9u
 
 VDD vdd 0 {vdd}
 XDUT vdd 0 is1 s i2p i2n outp outn vbn vbp vtn core
 
 * bias lines
 IBN  vdd vbn 30u
-XNB  vbn vbn 0 0 sg13_lv_nmos w=6u l=1u ng=6 m=1
+XNB  vbn vbn 0 0 sg13_lv_nmos w=4u l=1u ng=4 m=1
 IBP  vbp 0 30u
-XPB  vbp vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=6 m=1
+XPB  vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 m=1
 ITN  vdd vtn {12*iu}
 XNT  vtn vtn 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
 
@@ -47,7 +47,8 @@ let x63 = 0
 ac lin 1 100k 100k
 let x0 = -real(i(vsh))/2
 destroy
-alter irp dc = 37.8u
+* code 63: 63 iu through the other side
+alter irp dc = 56.7u
 alter irn dc = 0
 ac lin 1 100k 100k
 let x63 = -real(i(vsh))/2

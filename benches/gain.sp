@@ -13,6 +13,14 @@ VD3 d3 0 0
 VD4 d4 0 0
 VD5 d5 0 0
 
+.option gminsteps=-1
+* Source stepping, not gmin stepping, for the 64 operating points: each one
+* of the extracted channel failed its direct Newton start, and gmin stepping
+* took about 2.6 s a point against 0.5 s. Run once over this bench and the
+* other 64-code bench at every corner and mismatch sample, it gave the same
+* gains within 4e-5 and the same row figures. The start-up bench keeps gmin
+* stepping: its held start failed to solve by source stepping at ss_cold.
+
 .control
 * Working vectors live in the constant plot, made before any analysis.
 let supply = 0

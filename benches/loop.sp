@@ -7,6 +7,14 @@ loop: positive-feedback loop gain over frequency and all 64 codes
 * current, and its driver is a current source (the feedback copy), so the
 * return ratio is T = i_ret/(i_in + i_ret), with i_in the current injected
 * at S through the source impedance.
+* The same runs split the output at 100 kHz (review R15). With i_s = i_in +
+* i_ret, the current through the rgc, the output is iout = a i_s + b i_ret:
+* a is the feed-forward of i_s through the rgc's copies, b the feed-forward
+* copy of the multiplier's output against the feedback copy that makes i_ret.
+* Both are fixed over the code, so codes 0 and 63, where T = i_ret/i_s has
+* opposite signs, give b = (g63 - g0)/(T63 - T0) and a = g63 - b T63, with
+* g = iout/i_s. The two points go to ffmatch.txt; tools/measure.py ffmatch
+* prints ff_fb_err_pct, |b - 1| in percent with the output's sign from a.
 .include spice/core.spice
 .include benches/env.inc
 xbias vdd 0 ib vbn vbp vbt vbtp bias
@@ -22,12 +30,22 @@ VD3 d3 0 0
 VD4 d4 0 0
 VD5 d5 0 0
 
+.option gminsteps=-1
+* Source stepping, not gmin stepping, for the 64 operating points: each one
+* of the extracted channel failed its direct Newton start, and gmin stepping
+* took about 2.6 s a point against 0.5 s. Run once over this bench and the
+* other 64-code bench at every corner and mismatch sample, it gave the same
+* gains within 4e-5 and the same row figures. The start-up bench keeps gmin
+* stepping: its held start failed to solve by source stepping at ss_cold.
+
 .control
 let supply = 0
 let code = 0
 let peak = 0
 let tdc0 = 0
 let tdc63 = 0
+let g0 = 0
+let g63 = 0
 let here = 0
 let b0 = 0
 let b1 = 0
@@ -57,11 +75,14 @@ while code < 64
   if here > peak
     let peak = here
   end
+  let g = ((i(vop) - i(von))/2)/(i(viin) + i(vret))
   if code = 0
     let tdc0 = real(t[0])
+    let g0 = real(g[0])
   end
   if code = 63
     let tdc63 = real(t[0])
+    let g63 = real(g[0])
   end
   destroy
   let code = code + 1
@@ -69,5 +90,8 @@ end
 echo "t_dc_c0 = $&tdc0"
 echo "t_dc_c63 = $&tdc63"
 echo "peak_mag = $&peak"
+echo "code t g" > ffmatch.txt
+echo "0 $&tdc0 $&g0" >> ffmatch.txt
+echo "63 $&tdc63 $&g63" >> ffmatch.txt
 .endc
 .end

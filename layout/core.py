@@ -12,23 +12,23 @@ import pya
 DEVICES = {
     #  name    type    drain  gate   source  w      l     ng
     # mult
-    "XD1":  ("nmos", "D1D", "IS1", "L",    108,   0.3,  18),
-    "XC1":  ("nmos", "IS1", "IS1", "D1D",  324,   0.3,  54),
-    "XD2":  ("nmos", "D2D", "V2",  "L",    108,   0.3,  18),
-    "XC2":  ("nmos", "T2",  "V2",  "D2D",  324,   0.3,  54),
+    "XD1":  ("nmos", "D1D", "IS1", "L",    162,   0.3,  18),
+    "XC1":  ("nmos", "IS1", "IS1", "D1D",  486,   0.3,  54),
+    "XD2":  ("nmos", "D2D", "V2",  "L",    162,   0.3,  18),
+    "XC2":  ("nmos", "T2",  "V2",  "D2D",  486,   0.3,  54),
     "XK2":  ("nmos", "PD",  "VT2", "T2",   10,    0.13, 2),
     "XPD":  ("pmos", "PD",  "PD",  "VDD",  18,    0.5,  3),
     "XML":  ("nmos", "L",   "VBN", "VSS",  12,    1,    12),
     "XPV":  ("pmos", "V2",  "VBP", "VDD",  4,     1,    2),
-    "XDR":  ("nmos", "DRD", "V2",  "LR",   54,    0.3,  9),
-    "XCR":  ("nmos", "V2",  "V2",  "DRD",  162,   0.3,  27),
+    "XDR":  ("nmos", "DRD", "V2",  "LR",   81,    0.3,  9),
+    "XCR":  ("nmos", "V2",  "V2",  "DRD",  243,   0.3,  27),
     "XLR":  ("nmos", "LR",  "LR",  "VSS",  7.5,   1,    1),
     "XPV2": ("pmos", "VT2", "VBP", "VDD",  2,     1,    1),
     "XK2R": ("nmos", "VT2", "VT2", "V2",   1.7,   0.13, 1),
-    "XA1":  ("nmos", "I3N", "IS1", "I2P",  72,    0.3,  12),
-    "XA2":  ("nmos", "I3P", "V2",  "I2P",  72,    0.3,  12),
-    "XB1":  ("nmos", "I3P", "IS1", "I2N",  72,    0.3,  12),
-    "XB2":  ("nmos", "I3N", "V2",  "I2N",  72,    0.3,  12),
+    "XA1":  ("nmos", "I3N", "IS1", "I2P",  108,    0.3,  12),
+    "XA2":  ("nmos", "I3P", "V2",  "I2P",  108,    0.3,  12),
+    "XB1":  ("nmos", "I3P", "IS1", "I2N",  108,    0.3,  12),
+    "XB2":  ("nmos", "I3N", "V2",  "I2N",  108,    0.3,  12),
     "XTA":  ("nmos", "I2P", "VTN", "VSS",  12,    1,    12),
     "XTB":  ("nmos", "I2N", "VTN", "VSS",  12,    1,    12),
     # omirror
@@ -48,9 +48,9 @@ DEVICES = {
     "XTP":  ("pmos", "TP",  "TP",  "VDD",  6,     0.5,  1),
     "XFP":  ("pmos", "S",   "TP",  "VDD",  6,     0.5,  1),
     "XON":  ("nmos", "FON", "GN",  "VSS",  20,    1,    4),
-    "XKN":  ("nmos", "OUTP", "VK", "FON",  20,    0.13, 4),
+    "XKN":  ("nmos", "OUTP", "VK", "FON",  40,    0.13, 4),
     "XOP":  ("nmos", "FOP", "GP",  "VSS",  20,    1,    4),
-    "XKP":  ("nmos", "OUTN", "VK", "FOP",  20,    0.13, 4),
+    "XKP":  ("nmos", "OUTN", "VK", "FOP",  40,    0.13, 4),
     "XQP":  ("pmos", "OUTP", "PD", "VDD",  36,    0.5,  6),
     "XPK":  ("pmos", "VK",  "VBP", "VDD",  2,     1,    1),
     "XKC":  ("nmos", "VK",  "VK",  "KM",   1.6,   0.13, 1),
@@ -59,7 +59,7 @@ RESISTORS = {
     #  name    plus   minus  body   w     l
     "XLN":  ("GCN", "VSS", "VSS", 0.5,  118),
     "XLP":  ("GCP", "VSS", "VSS", 0.5,  118),
-    "XKM":  ("KM",  "VSS", "VSS", 0.5,  138),
+    "XKM":  ("KM",  "VSS", "VSS", 0.5,  78),
 }
 PORTS = ["VDD", "VSS", "IS1", "S", "I2P", "I2N", "OUTP", "OUTN", "VBN", "VBP", "VTN"]
 

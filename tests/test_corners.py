@@ -40,13 +40,13 @@ class CornersTest(unittest.TestCase):
         (self.folder / "limits.toml").write_text(LIMITS)
         (self.folder / "kitegain.toml").write_text(CONFIG)
 
-    def run_tool(self, values):
+    def run_tool(self, values, *extra):
         (self.folder / "values.csv").write_text(values)
-        return subprocess.run([sys.executable, str(TOOL), "values.csv", "kitegain.toml"],
+        return subprocess.run([sys.executable, str(TOOL), "values.csv", "kitegain.toml", *extra],
                               cwd=self.folder, capture_output=True, text=True)
 
-    def rows(self, values):
-        result = self.run_tool(values)
+    def rows(self, values, *extra):
+        result = self.run_tool(values, *extra)
         self.assertEqual(result.returncode, 0, result.stderr)
         found = {}
         for line in result.stdout.splitlines()[2:]:
@@ -72,6 +72,15 @@ class CornersTest(unittest.TestCase):
         rows = self.rows("row,where,value,unit,netlist\nwindow,tt,5,uA,extracted\nfloor,tt,25,dB,schematic\n")
         self.assertEqual(list(rows), ["floor", "window"])
         self.assertEqual(rows["window"][7], "extracted")
+
+    def test_netlist_label_replaced(self):
+        values = "row,where,value,unit,netlist\nwindow,tt,5,uA,schematic\nwindow,ff_hot,6,uA,schematic\n"
+        found = self.rows(values, "--netlist", "schematic=core extracted")
+        self.assertEqual(found["window"][7], "core extracted")
+        self.assertEqual(self.rows(values)["window"][7], "schematic")
+        result = self.run_tool(values, "--netlist", "schematic")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("LABEL=TEXT", result.stderr)
 
     def test_bad_inputs_fail(self):
         self.assertNotEqual(self.run_tool("row,where,value\nfloor,tt,25\n").returncode, 0)

@@ -299,6 +299,52 @@ def ramp_rows(segments, swap=False):
     return rows
 
 
+class FfmatchTest(Case):
+    """Known splits of g = a + b T: the copy error is |b - 1| with the sign of a."""
+
+    def table(self, rows, names=("code", "t", "g")):
+        write_table(self.path("ffmatch.txt"), list(names), rows)
+        return self.path("ffmatch.txt")
+
+    def split(self, a, b, order=(0, 63)):
+        t = {0: -0.62, 63: 0.63}
+        path = self.table([[code, t[code], a + b * t[code]] for code in order])
+        return self.figures("ffmatch", path, "--loop", "t", "--output", "g")
+
+    def test_known_copy_error(self):
+        figures = self.split(1.0, 0.97)
+        self.assertAlmostEqual(figures["ff_is_ratio"], 1.0, places=9)
+        self.assertAlmostEqual(figures["ff_fb_ratio"], 0.97, places=9)
+        self.assertAlmostEqual(figures["ff_fb_err_pct"], 3.0, places=7)
+
+    def test_excess_reads_as_error_too(self):
+        self.assertAlmostEqual(self.split(1.0, 1.03)["ff_fb_err_pct"], 3.0, places=7)
+
+    def test_half_copy_and_swapped_sign(self):
+        self.assertAlmostEqual(self.split(1.0, 0.5)["ff_fb_err_pct"], 50.0, places=7)
+        # an output read with the other sign flips a and b alike
+        figures = self.split(-0.99, -0.98)
+        self.assertAlmostEqual(figures["ff_is_ratio"], 0.99, places=9)
+        self.assertAlmostEqual(figures["ff_fb_ratio"], 0.98, places=9)
+        # a copy of the wrong sign against the feedback is a 200 % error, not 0
+        self.assertAlmostEqual(self.split(1.0, -1.0)["ff_fb_err_pct"], 200.0, places=7)
+
+    def test_row_order(self):
+        self.assertAlmostEqual(self.split(1.0, 0.97, order=(63, 0))["ff_fb_err_pct"], 3.0, places=7)
+
+    def test_one_code_fails(self):
+        path = self.table([[63, 0.63, 1.6]])
+        self.fails("ffmatch", path, "--loop", "t", "--output", "g", says="two codes")
+
+    def test_codes_on_one_side_fail(self):
+        path = self.table([[62, 0.61, 1.6], [63, 0.63, 1.62]])
+        self.fails("ffmatch", path, "--loop", "t", "--output", "g", says="both sides")
+
+    def test_missing_column_fails(self):
+        path = self.table([[0, -0.62, 0.4], [63, 0.63, 1.6]], names=("code", "t", "gout"))
+        self.fails("ffmatch", path, "--loop", "t", "--output", "g", says="no column 'g'")
+
+
 class RampTest(Case):
     def ramp_file(self, segments, swap=False):
         write_table(self.path("ramp.txt"), ["time", *BITS, "i(vin)", "i(vout)"], ramp_rows(segments, swap))

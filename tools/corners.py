@@ -83,7 +83,7 @@ def limit_text(low, high):
     return f">= {low:g}" if low is not None else f"<= {high:g}"
 
 
-def table(rows, values):
+def table(rows, values, relabel=None):
     lines = ["| Row | Limit | Least | Greatest | Worst | Where | Unit | Netlist |",
              "|---|---|---|---|---|---|---|---|"]
     for name, (low, high, unit) in rows.items():
@@ -91,7 +91,7 @@ def table(rows, values):
             continue
         entries = values[name]
         bad = worst(entries, low, high)
-        nets = sorted({entry[2] for entry in entries})
+        nets = sorted({(relabel or {}).get(entry[2], entry[2]) for entry in entries})
         lines.append(f"| {name} | {limit_text(low, high)} | {min(e[1] for e in entries):.4g} | "
                      f"{max(e[1] for e in entries):.4g} | {bad[1]:.4g} | {bad[0]} | {unit} | {', '.join(nets)} |")
     return "\n".join(lines) + "\n"
@@ -101,9 +101,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="values.csv of a signoff run")
     parser.add_argument("config", help="the run's configuration, for the rows' limits")
+    parser.add_argument("--netlist", action="append", default=[], metavar="LABEL=TEXT",
+                        help="print TEXT for the sign-off's netlist LABEL, for example where a drawn cell ran extracted")
     args = parser.parse_args(argv)
     try:
-        sys.stdout.write(table(load_rows(args.config), load_values(args.values)))
+        relabel = {}
+        for item in args.netlist:
+            label, sep, text = item.partition("=")
+            if not sep or not label or not text:
+                raise CornersError(f"--netlist takes LABEL=TEXT, not {item!r}")
+            relabel[label] = text
+        sys.stdout.write(table(load_rows(args.config), load_values(args.values), relabel))
     except CornersError as error:
         print(f"corners.py: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# measure.py  Gain, THD, noise and ramp figures from wrdata tables
+# measure.py  Gain, THD, noise, ramp and copy-match figures from bench tables
 # ---------------------------------------------------------------------------
 """Figures from the tables that ngspice's wrdata writes.
 
@@ -219,6 +219,26 @@ def gain_figures(codes, gains_db):
     return {"range_db": max(gains_db) - min(gains_db), "line_dev_db": deviation, "min_step_db": min(steps)}
 
 
+def copy_match(loop_gains, output_gains):
+    """Split g = iout/i_s into a + b T over the codes given (review R15).
+
+    T is the loop's return ratio i_ret/i_s and g the output over i_s, both the
+    real part at one low frequency, at codes where T differs. a is the
+    feed-forward of i_s, b the feed-forward copy against the feedback copy;
+    the output's sign is taken from a, so b reads 1 for a perfect match.
+    """
+    if len(loop_gains) < 2:
+        raise MeasureError(f"needs at least two codes, got {len(loop_gains)}")
+    if max(loop_gains) - min(loop_gains) < 0.1:
+        raise MeasureError(f"the return ratios span only {max(loop_gains) - min(loop_gains):.3g}; "
+                           "the codes must put T on both sides of zero")
+    b, a = fit_line(loop_gains, output_gains)
+    if abs(a) < 1e-3:
+        raise MeasureError(f"the feed-forward of i_s is {a:.3g}: no output")
+    sign = 1 if a > 0 else -1
+    return {"ff_is_ratio": abs(a), "ff_fb_ratio": sign * b, "ff_fb_err_pct": 100 * abs(sign * b - 1)}
+
+
 def last_cycles(times, values, frequency, cycles, points_per_cycle):
     """The last whole cycles of a record, resampled onto a uniform grid."""
     period = 1 / frequency
@@ -367,6 +387,12 @@ def command_thd(args):
         show("swing_mv", swing * 1e3)
 
 
+def command_ffmatch(args):
+    table = read_table(args.file)
+    for name, value in copy_match(column(table, args.loop), column(table, args.output)).items():
+        show(name, value)
+
+
 def command_noise(args):
     table = read_table(args.file)
     average = noise_average(scale(table), column(table, args.density), args.f1, args.f2)
@@ -462,6 +488,12 @@ def parser():
     noise.add_argument("--f2", type=positive, required=True)
     noise.add_argument("--scale", type=positive, default=1e12)
     noise.set_defaults(run=command_noise)
+
+    ffmatch = commands.add_parser("ffmatch", help="feed-forward copy against feedback copy from codes 0 and 63")
+    ffmatch.add_argument("file")
+    ffmatch.add_argument("--loop", required=True, help="the return ratio T = i_ret/i_s at each code")
+    ffmatch.add_argument("--output", required=True, help="the output over i_s at each code")
+    ffmatch.set_defaults(run=command_ffmatch)
 
     ramp = commands.add_parser("ramp", help="gain at each step of a 64-code ramp")
     ramp.add_argument("file")

@@ -1,7 +1,8 @@
 * ---------------------------------------------------------------------------
 * dac.cir  6-bit PMOS current-steering DAC for the multiplier tails
 * ---------------------------------------------------------------------------
-* IREF (30 uA in) sets Iu = 0.6 uA through 10:1 NMOS and 5:1 PMOS unit ratios.
+* IREF (30 uA in) sets Iu = 0.9 uA through 50:6 NMOS and 4:1 PMOS unit ratios,
+* 1.5 IREF/50, so x = I2/(2 IB) holds with the bias cell's 1.5 IB (failure 28).
 * The NMOS mirror is a self-cascode: the wide upper device holds the long lower
 * one at a fixed drain voltage, so the ratio stays within 1% while PG moves with
 * the supply. Each group's switch pair works as its cascode, and the skewed
@@ -17,9 +18,9 @@
 * reference
 XNR  NX  IREF VSS VSS sg13_lv_nmos w=75u l=9u ng=50 m=1    ; 50 units of 0.6 uA, 13.5 um2 each for ratio matching
 XNRC IREF IREF NX VSS sg13_lv_nmos w=400u l=2u ng=50 m=1   ; upper self-cascode, 24 times the W/L of the lower
-XNM  NY  IREF VSS VSS sg13_lv_nmos w=7.5u l=9u ng=5 m=1    ; 5 units: 3 uA into the PMOS diode
-XNMC PG  IREF NY  VSS sg13_lv_nmos w=40u l=2u ng=5 m=1     ; holds NY at NX over a 0.5 to 0.9 V swing of PG
-XPD  PG  PG  VDD VDD sg13_lv_pmos w=10u l=4u ng=5 m=1      ; 5 units like the array's, sets the shared gate line
+XNM  NY  IREF VSS VSS sg13_lv_nmos w=9u l=9u ng=6 m=1      ; 6 units: 3.6 uA into the PMOS diode, 0.9 uA a PMOS unit
+XNMC PG  IREF NY  VSS sg13_lv_nmos w=48u l=2u ng=6 m=1     ; holds NY at NX over a 0.5 to 0.9 V swing of PG; 8 um a unit, as XNM's
+XPD  PG  PG  VDD VDD sg13_lv_pmos w=8u l=4u ng=4 m=1      ; 4 units like the array's, sets the shared gate line
 * bit 0, 1 unit
 XU0  C0  PG  VDD VDD sg13_lv_pmos w=2u l=4u ng=1 m=1       ; unit 2u/4u: sigma 0.9%, 7% of an LSB at the 31 to 32 step
 XSP0 I2P GP0 C0 VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1    ; 0.5u/0.5u a unit: the pair cascodes its group alike

@@ -33,41 +33,47 @@ specification (tt; ss at 1.08 V, 0 and 85 C; ff at 1.32 V, 0 C and 1.08 V, 85 C)
 rows named mismatch, over eight fixed-seed mismatch samples. It comes from one run of `signoff run
 signoff/kitegain.toml`, tabulated by `make corners` (tools/corners.py). In that run the core
 (mult and omirror) is its Magic extraction with wiring capacitance, drawn by layout/core.py, and
-the other blocks are their schematic netlists; the sign-off labels such a run schematic, which
-the Netlist column repeats. The sequencer's row comes from its RTL in Icarus. The core alone is
+the other blocks are their schematic netlists. The sign-off labels such a run schematic; the
+Netlist column marks the rows whose bench can hold the extracted core. The channel benches do;
+the mult and steps benches simulate mult and omirror from their schematics, and the dac and bias
+benches hold no core. The sequencer's row comes from its RTL in Icarus. The core alone is
 judged by signoff/core.toml (DRC, LVS, extraction and its own x rows, doc/core_layout.md). Rows
 not yet met are listed, with their reasons, in signoff/pending. `make` writes the typical-corner
 figures to build/results/table.md.
 
 | Row | Limit | Least | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| gain_range | >= 24 | 25.13 | 26.87 | 25.13 | ss_cold | dB | schematic |
-| bandwidth | >= 15 | 15.54 | 19.19 | 15.54 | ss_hot | MHz | schematic |
-| db_line | <= 1.5 | 0.8005 | 1.123 | 1.123 | ff_cold | dB | schematic |
-| monotonic | >= 0 | 0.3424 | 0.3593 | 0.3424 | ss_cold | dB | schematic |
-| monotonic_mismatch | >= 0 | 0.2996 | 0.3621 | 0.2996 | ss_cold sample 8 | dB | schematic |
-| thd | <= -34 | -41.79 | -35.01 | -35.01 | ff_cold | dBc | schematic |
-| noise | <= 20 | 13.67 | 14.17 | 14.17 | ff_hot | pA/rtHz | schematic |
-| loop_gain | <= 0.8 | 0.6123 | 0.6698 | 0.6698 | ff_cold |  | schematic |
-| loop_gain_mismatch | <= 0.8 | 0.6124 | 0.6855 | 0.6855 | tt sample 1 |  | schematic |
-| supply_current | <= 1 | 0.6645 | 0.6645 | 0.6645 | tt | mA | schematic |
-| bandwidth_stretch | >= 40 | 15.54 | 19.19 | 15.54 | ss_hot | MHz | schematic |
-| offset_stretch | <= 1 | 1.076 | 15.65 | 15.65 | tt sample 3 | uA | schematic |
-| function_tt | >= 24 | 25.85 | 25.85 | 25.85 | tt | dB | schematic |
-| function | >= 24 | 24.98 | 26.69 | 24.98 | ss_cold | dB | schematic |
-| rgc_stability | >= 45 | 59.2 | 75.56 | 59.2 | ff_cold | deg | schematic |
-| startup | <= 10 | 0 | 0.7003 | 0.7003 | ss_cold | us | schematic |
-| mult_law | <= 3 | 0.6829 | 1.448 | 1.448 | ff_cold | % | schematic |
-| s_dc | <= 1 | 0.0113 | 0.03032 | 0.03032 | ss_hot | uA | schematic |
-| s_dc_mismatch | <= 1 | 0.01888 | 0.2014 | 0.2014 | tt sample 6 | uA | schematic |
-| dac_monotonic | >= 0 | 0.9993 | 0.9996 | 0.9993 | ff_hot | LSB | schematic |
-| bias_live | 3.5 to 7 | 3.794 | 6.592 | 3.794 | ss_cold | uA | schematic |
-| startup_held | <= 10 | 0.1336 | 0.172 | 0.172 | tt | us | schematic |
-| ramp_monotonic | >= 0 | 0.3419 | 0.3589 | 0.3419 | ss_cold | dB | schematic |
+| gain_range | >= 24 | 25.6 | 27.27 | 25.6 | ss_cold | dB | schematic, core extracted where held |
+| bandwidth | >= 15 | 16.51 | 21.12 | 16.51 | ss_hot | MHz | schematic, core extracted where held |
+| db_line | <= 1.5 | 0.8683 | 1.107 | 1.107 | ff_cold | dB | schematic, core extracted where held |
+| monotonic | >= 0 | 0.3467 | 0.3626 | 0.3467 | ss_cold | dB | schematic, core extracted where held |
+| monotonic_mismatch | >= 0 | 0.3205 | 0.3564 | 0.3205 | ss_cold sample 7 | dB | schematic, core extracted where held |
+| thd | <= -34 | -46.49 | -41.67 | -41.67 | ff_cold | dBc | schematic, core extracted where held |
+| noise | <= 20 | 16.23 | 16.85 | 16.85 | ff_hot | pA/rtHz | schematic, core extracted where held |
+| loop_gain | <= 0.8 | 0.6164 | 0.6763 | 0.6763 | ff_cold |  | schematic, core extracted where held |
+| loop_gain_mismatch | <= 0.8 | 0.6343 | 0.657 | 0.657 | tt sample 7 |  | schematic, core extracted where held |
+| supply_current | <= 1 | 0.9475 | 0.9475 | 0.9475 | tt | mA | schematic, core extracted where held |
+| bandwidth_stretch | >= 40 | 16.51 | 21.12 | 16.51 | ss_hot | MHz | schematic, core extracted where held |
+| offset_stretch | <= 1 | 0.719 | 19.37 | 19.37 | tt sample 7 | uA | schematic, core extracted where held |
+| function_tt | >= 24 | 26.27 | 26.27 | 26.27 | tt | dB | schematic, core extracted where held |
+| function | >= 24 | 25.42 | 27.14 | 25.42 | ss_cold | dB | schematic, core extracted where held |
+| rgc_stability | >= 45 | 65.98 | 80.81 | 65.98 | ff_cold | deg | schematic, core extracted where held |
+| startup | <= 10 | 0 | 0.486 | 0.486 | ss_cold | us | schematic, core extracted where held |
+| mult_law | <= 3 | 0.2056 | 1.532 | 1.532 | ss_cold | % | schematic, core extracted where held |
+| s_dc | <= 1 | 0.01465 | 0.03479 | 0.03479 | ss_hot | uA | schematic, core extracted where held |
+| s_dc_mismatch | <= 1 | 0.02018 | 0.2826 | 0.2826 | tt sample 8 | uA | schematic, core extracted where held |
+| dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9992 | ff_hot | LSB | schematic, core extracted where held |
+| bias_live | 3.5 to 7 | 3.794 | 6.592 | 3.794 | ss_cold | uA | schematic, core extracted where held |
+| startup_held | <= 10 | 0.1351 | 0.1713 | 0.1713 | tt | us | schematic, core extracted where held |
+| ramp_monotonic | >= 0 | 0.3459 | 0.3624 | 0.3459 | ss_cold | dB | schematic, core extracted where held |
 | seq_restart | <= 0 | 0 | 0 | 0 | tt |  | configured |
-| vs_swing | <= 2 | 0.5298 | 1.079 | 1.079 | ss_hot | mV | schematic |
-| thd_mismatch | <= -34 | -42.78 | -31.56 | -31.56 | tt sample 5 | dBc | schematic |
-| rgc_peak | <= 1.15 | 1 | 1 | 1 | tt |  | schematic |
+| vs_swing | <= 2 | 0.3957 | 0.813 | 0.813 | ss_hot | mV | schematic, core extracted where held |
+| thd_mismatch | <= -34 | -50.02 | -37.76 | -37.76 | tt sample 8 | dBc | schematic, core extracted where held |
+| ff_fb_match | <= 2 | 0.3858 | 0.9969 | 0.9969 | ff_cold | % | schematic, core extracted where held |
+| ff_fb_match_mismatch | <= 2 | 0.05443 | 1.36 | 1.36 | tt sample 3 | % | schematic, core extracted where held |
+| rgc_peak | <= 1.15 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
+| vs_stability | <= 23 | 7.76 | 10.85 | 10.85 | ff_cold | % | schematic, core extracted where held |
+| boost_stability | <= 23 | 6.444 | 13.45 | 13.45 | ss_cold | % | schematic, core extracted where held |
 
 ## 3. Use
 

@@ -3,8 +3,8 @@
 The core is the multiplier and its output mirrors (subcircuit `core` in spice/core.spice, blocks
 `mult` and `omirror`), drawn by layout/core.py in KLayout from the kit's sg13_lv_nmos,
 sg13_lv_pmos and rppd PCells, one gate finger to a transistor instance. `make layout` writes
-build/gds/core.gds and the picture doc/core_layout.png. The cell measures 105.8 um by 91.6 um
-(9693 um2).
+build/gds/core.gds and the picture doc/core_layout.png. The cell measures 105.8 um by 103.5 um
+(10948 um2).
 
 ![core layout](core_layout.png)
 
@@ -98,10 +98,10 @@ The figures below come from `signoff run signoff/core.toml -j 2`, which judged t
 |---|---|
 | DRC, the kit's KLayout decks (main and maximal) | no violation; density and antenna rules not run |
 | LVS, Magic extraction against build/netlist/core_lvs.spice | 44 devices and 11 ports match |
-| Extraction, capacitance only | 1011 fF of wiring |
+| Extraction, capacitance only | 1108 fF of wiring |
 | Planted fault tests/faults/core_layout_via.patch | caught by LVS |
 | tools/rules.py, LU.b and the wide-line spacing rules | every count 0 |
-| Rows core_x63 and core_x0 | open, section 6 |
+| Rows core_x63 and core_x0 | met, section 6 |
 
 The schematic that LVS reads is written by make from spice/core.spice and the two block netlists,
 without the cparasitic wire loads. Those loads stand for the wiring that the extraction now gives,
@@ -112,7 +112,8 @@ and an ideal element can't be drawn.
 The table compares the wiring capacitance of the signal nets, as extracted, with the wire loads
 that the schematics estimate. Each extracted value is the net's total from
 build/signoff/core/netlists/core.spice, coupling to other nets included. D1D, D2D and T2 have no
-estimate.
+estimate. The extracted values are of the drawing before the translinear devices went to 9 um
+fingers and the class-A currents to 1.5 IB (doc/failures.md 28); they were not measured again.
 
 | Net | Estimate (fF) | Extracted (fF) |
 |---|---|---|
@@ -150,61 +151,40 @@ The table gives x of the extracted core at each corner, from the run of section 
 
 | Corner | x at code 0 | x at code 63 |
 |---|---|---|
-| tt | -0.6208 | 0.6212 |
-| ss_hot | -0.6085 | 0.6083 |
-| ss_cold | -0.6159 | 0.6149 |
-| ff_cold | -0.6365 | 0.6374 |
-| ff_hot | -0.6074 | 0.6077 |
+| tt | -0.6324 | 0.6322 |
+| ss_hot | -0.6156 | 0.6145 |
+| ss_cold | -0.6299 | 0.6276 |
+| ff_cold | -0.6476 | 0.6478 |
+| ff_hot | -0.6211 | 0.6212 |
 
-Both rows are open at ss_hot and ff_hot. The schematic gives the same x within 0.1%, so the
-wiring is not the cause. A copy of the bench with probes between the blocks and inside them, run
-once on the schematic and not kept, shows where x is lost at ff_hot, code 0.
+Both rows are met, 0.0035 inside the limit at ss_hot and 0.0011 at ff_cold. They were short at
+ss_hot and ff_hot (0.608) while the class-A currents ran at IB: the diode cascodes XMNC and XMPC
+ran in triode and the copies into S lost 1.4 to 2.6 %. At 1.5 IB the diodes' VGS is higher, and
+XKM, 78 um, sets VK, and with it the copies' drains, so that x is centred over the corners
+(doc/failures.md 27). XMNC and XMPC still run in triode at ss_cold.
 
-| Step | x or ratio at ff_hot |
-|---|---|
-| multiplier bench, pair drains held at VDD - 0.4 V | 0.626 |
-| pairs, drains held, this bench's bias lines and DAC stand-in | 0.619 |
-| pairs into the folded inputs (I3N - I3P) | 0.616 |
-| copy to S over I3N - I3P | 0.986 |
-| x at S | 0.607 |
-
-With the channel's bias and DAC in place of the stand-ins the pairs hand over 0.622 and x at S is
-0.610, still under 0.611, so the feedback copy is the larger loss. The diode cascodes XMNC and
-XMPC run in triode, because a diode's gate stands only 30 mV (ff_hot) to 67 mV (ss_hot) above its
-cascoded drain. XMP's drain MP then swings by 0.49 kV per ampere of test current at ff_hot, while
-XTN's drain TNC, the source of the saturated cascode XTNC, follows its current by 1.08 kV/A. XTN
-copies XMP at 0.974 at ff_hot (0.983 at tt). XFN, whose drain is S, copies XMN at 0.991 (0.988 at
-tt), with XMN's drain swinging by 0.80 kV/A.
+The figures of the earlier drawing, and the probes that found the triode cascodes, are in
+doc/failures.md 27.
 
 ## 7. In the channel
 
 signoff/kitegain.toml lists the core with its layout, so every channel bench runs the Magic
 extraction of the core (capacitance only) in place of mult and omirror. Its schematic,
 build/netlist/core.spice, still holds the blocks' wire loads and is read only with --schematic.
-The table gives the channel at tt from
-`signoff sim signoff/kitegain.toml gain ac thd --corner tt --samples 0`, on the extracted core and
-on the schematic.
-
-| Figure | Extracted core | Schematic with wire loads | Unit |
-|---|---|---|---|
-| Gain range | 26.03 | 26.01 | dB |
-| dB-line deviation (least squares) | 0.874 | 0.871 | dB |
-| Smallest gain step | 0.351 | 0.351 | dB |
-| -3 dB bandwidth, code 63 | 18.34 | 20.75 | MHz |
-| THD, 10 uA at 5 MHz, code 63 | -38.4 | -38.9 | dBc |
-
-The wiring takes 12% off the bandwidth at tt and moves the other figures by 0.5 dB or less. The
-next table gives the same rows at every corner on the extracted core, from
-`signoff sim signoff/kitegain.toml gain ac thd --samples 0`. Every binding row is met, and the
-bandwidth at ss_hot leaves 0.7 MHz to its limit. The 40 MHz stretch row of the bandwidth is missed.
+The table gives the channel at every corner on the extracted core, from the sign-off run
+`signoff run signoff/kitegain.toml` with the class-A currents at 1.5 IB. Every binding row is met,
+and the bandwidth at ss_hot leaves 1.5 MHz to its limit. The 40 MHz stretch row of the bandwidth
+is missed. Before that change, the wiring took 12 % off the bandwidth at tt against the
+schematic with its wire loads and moved the other figures by 0.5 dB or less; that comparison was
+not run again.
 
 | Corner | Range (dB) | dB-line deviation (dB) | Smallest step (dB) | Bandwidth (MHz) | THD (dBc) |
 |---|---|---|---|---|---|
-| tt | 26.03 | 0.874 | 0.351 | 18.34 | -38.4 |
-| ss_hot | 25.49 | 0.881 | 0.346 | 15.72 | -40.8 |
-| ss_cold | 25.13 | 0.898 | 0.342 | 19.43 | -41.7 |
-| ff_cold | 26.87 | 1.123 | 0.359 | 18.79 | -35.2 |
-| ff_hot | 25.70 | 0.801 | 0.349 | 16.01 | -36.6 |
+| tt | 26.40 | 0.868 | 0.355 | 20.10 | -46.5 |
+| ss_hot | 25.74 | 0.992 | 0.348 | 16.51 | -45.8 |
+| ss_cold | 25.60 | 1.019 | 0.347 | 19.00 | -41.9 |
+| ff_cold | 27.27 | 1.107 | 0.363 | 21.12 | -41.7 |
+| ff_hot | 26.33 | 0.939 | 0.354 | 17.41 | -43.9 |
 | limit | >= 24 | <= 1.5 | >= 0 | >= 15 | <= -34 |
 
 ## 8. Changing a device

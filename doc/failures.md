@@ -248,7 +248,7 @@ come from `signoff sim` runs of the schematic netlists.
   about 1 pA at 1 V against the channel's smallest branch of 0.6 uA. The point then solves to
   VBN = 0.484 V, as at the neighbouring codes.
 
-## 26. THD over mismatch: one sample past the limit (open)
+## 26. THD over mismatch: one sample past the limit (closed by 28)
 - Symptom: row thd_mismatch read -32.97 dBc at tt, sample 1, against -34 on the schematic core;
   the other seven lay from -36.0 to -41.3 dBc. H2 is -33.1 dBc in that sample, H3 -39. On the
   extracted core, whose wiring and device order change the draws, sample 5 reads -31.56 dBc and
@@ -258,16 +258,18 @@ come from `signoff sim` runs of the schematic netlists.
   output offset at tt rose from 2.1 to 7.8 uA because the copies' own ratio errors then show in
   full. The servo was taken out again.
 - Attempt 2: the four pair devices at twice their width (144 um, IC halved), run once on a copy
-  of sample 1 (not kept): -31.5 dBc, worse, with H3 up from -42.6 to -38.6 dBc. The pairs'
-  own threshold spread is not what sets this sample.
-- Diagnosis: copies of sample 1 with the mismatch switched off (mm_ok = 0) in one block at a time
-  read -37.8 dBc with the six translinear devices clean, -38.5 with the rgc clean, -36.6 with the
-  DAC clean and -33.5 with omirror clean. Switching a block off may change the other devices'
-  draws as well, so these runs point at the splitter and the rgc's copies but do not prove it.
-- Cause, as far as measured: not the loop's DC (attempt 1) and not the pairs' area (attempt 2).
-  Two attempts are recorded; the row stays listed.
+  of sample 1 (not kept): -31.5 dBc, worse, with H3 up from -42.6 to -38.6 dBc.
+- A block-by-block diagnosis with the mismatch switched off (mm_ok = 0) pointed at the splitter
+  and the rgc's copies. Failure 29 shows that those runs compared different samples, so it is
+  withdrawn.
+- Attempt 3: a copy of sample 1 with device currents probed (not kept) showed the H2 growing
+  through the pairs (D1 - D2 at 2.0 % H2 of i_s, I3N - I3P at 2.7 %), as a translinear loop
+  with unequal thresholds does: its even term goes with the splitter's modulation
+  U = i_s/(2 IB). With both pin currents raised on the copy, so every class-A current scales
+  and x stays, sample 1 read -36.9 dBc at 1.2 times and -42.4 dBc at 1.5 times (-48.5 at tt
+  without mismatch). Failure 28 builds that in.
 
-## 27. Core's x short at the hot corners after the cascoded mirrors
+## 27. Core's x short at the hot corners after the cascoded mirrors (closed)
 - Symptom: the redrawn core alone (benches/core.sp, extracted) reads x = 0.621 at tt but 0.608 at
   ss_hot and ff_hot, against 0.611 to 0.649; the multiplier bench reads 0.626 at ff_hot.
 - Diagnosis: a copy of the bench with probes inside omirror and between the blocks, run once on
@@ -280,4 +282,60 @@ come from `signoff sim` runs of the schematic netlists.
   XTN's drain TNC is the source of the saturated XTNC and follows its current, 1.0 to 1.3 kV/A.
   XTN copies XMP at 0.983 (tt), 0.976 (ss_hot) and 0.974 (ff_hot). XFN's drain is S, held, while
   XMN's swings by 0.16 to 0.80 kV/A, and XFN copies at 0.988, 0.997 and 0.991.
-- Open: the rows core_x63 and core_x0 stay in signoff/pending; the mirror is not changed here.
+- Attempt 1: XMNC and XMPC at twice their width (20 um): 0.597 at ff_hot, worse, since a lower
+  cascode VGS lifts MN.
+- Attempt 2: VK lowered through XKM (138 to 120 um): 0.615 to 0.647 over the corners on the
+  schematic, but XTNC lost its window at ss_cold (-5 mV) and XMNC still ran in triode at
+  ff_hot. Not kept.
+- Attempt 3: the mirror devices at half width with XKM at 120 um: 0.614 to 0.647, with XMN,
+  XMP and XTN at 31 to 48 mV over saturation at ff_hot and XPK out at ss_cold. Not kept.
+- Fix: with the class-A currents at 1.5 IB (failure 28) the diodes carry 45 uA and their VGS
+  rises, so XMNC and XMPC gain room. XKM then sets VK for x: 78 um, 0.29 V at 7.5 uA, gives
+  the drawn core 0.615 to 0.648 over the corners. At 66 um the resistor extracted 0.68 um
+  longer than drawn and failed LVS, so lengths near there are avoided.
+
+
+## 28. Class-A currents at 1.5 IB
+- Symptom: THD over mismatch missed its limit (failure 26), and the first step, the currents at
+  1.2 IB, left the extracted core's sample 2 at -33.85 dBc.
+- Cause: the pairs' even-order term under threshold mismatch grows with the splitter's
+  modulation U = i_s/(2 IB). Every class-A current that carries i_s also runs at a higher m.
+- Fix: a unit on VBN or VBP carries IB/4 = 7.5 uA (the IB diode has four units), and the DAC's
+  unit is 0.9 uA (six NMOS units into a four-unit PMOS diode), so x = I2/(2 IB) holds. The six
+  translinear devices have 9 um fingers to stay at IC <= 0.2 at the larger peak. Row
+  thd_mismatch now reads -37.8 dBc at its worst sample on the extracted core (tt, sample 8).
+- Cost: the supply is 0.947 mA at tt, within the 1 mA limit and above the plan's 0.85 mA aim;
+  the noise at ff_hot rose from 14.2 to 16.9 pA/rtHz. At ss_cold XMC in the rgc keeps only
+  7 mV over saturation and XPK is 35 mV short (listed as windows in signoff/pending).
+- Side effect: the IB diode's VGS rose to 0.52 V at ss_cold, 0.15 V over its copies' drains,
+  and x read 3.4 % high (row mult_law). XRD, 2.3 kohm in the diode's drain, brings its drain
+  to 0.45 V and the law back to 1.5 %.
+
+## 29. Switching mismatch off in some devices redraws the rest
+- Symptom: a copy of the extracted sample 2 with mm_ok = 0 on the start-up devices XSP and XSN,
+  which carry no signal, read -45.0 dBc against -33.8 dBc.
+- Cause: with mm_ok = 0 the kit's mismatch expressions draw differently, and every device after
+  them gets other numbers, so the copy is another sample.
+- Fix: no diagnosis here switches mismatch off by block. Failure 26's block-by-block result is
+  withdrawn.
+
+## 30. Feed-forward copy short of the feedback copy (closed)
+- Symptom: row ff_fb_match, the review's R15 check built into the loop bench, read 1.6 to 2.9 %
+  over the corners (ff_cold worst) and 3.2 % at the worst mismatch sample, against 2 %.
+- Diagnosis: the operating point at ff_cold shows the feedback copies high against their diodes,
+  XFN by 1.6 % (drain at S, 34 mV above MN), XTN by 1.2 % and XFP by 2.8 % (VSD 1.0 V against
+  the diode's 0.65 V), where the output copies XON and XOP are 0.9 % high, their drains FON
+  14 mV under S.
+- Attempt 1: XTP and XFP at 12 um by 1 um, twice their gm/gds: 2.59 % at tt against 2.49 %, no
+  better. Not kept.
+- Attempt 2, kept: the output cascodes XKN and XKP at twice their width (40 um, 10 um fingers).
+  Their lower VGS lifts FON and FOP toward S, so the output copies see the feedback copy's drain.
+  On the extracted core the row reads 1.0 % at worst (ff_cold) and 1.36 % over the mismatch
+  samples.
+
+## 31. Held start-up unsolved under source stepping
+- Symptom: with source stepping in place of gmin stepping for every bench, the start-up bench's
+  held start at ss_cold had no operating point ("source stepping failed"), and its measure
+  found nothing.
+- Fix: only the two 64-code benches (gain, loop) set gminsteps = -1 in their decks; the others
+  keep the simulator's default.
