@@ -8,7 +8,7 @@ fast transistors at 85 C and 1.08 V with worst-case passives (ff_hot_wcs).
 ## 1. Run
 
 The run was `make crossings` (sweeps/crossings.toml, the benches of signoff/kitegain.toml), on the
-schematic netlists, outside CI. The configuration holds no rows, so each figure below is set
+schematic netlists with the class-A currents at 1.5 IB, outside CI. The configuration holds no rows, so each figure below is set
 against the limit of the row that judges it at the sign-off corners.
 
 ## 2. Results
@@ -18,15 +18,15 @@ The table gives each figure at the two crossings.
 | Figure | Bench | ss_cold_bcs | ff_hot_wcs | Limit (row) |
 |---|---|---|---|---|
 | Unit current at VBT | bias | 4.62 uA | 5.43 uA | 3.5 to 7 (bias_live) |
-| Smallest DAC step | dac | 0.9996 LSB | 0.9993 LSB | >= 0 (dac_monotonic) |
-| Pair tail current | dac | 39.3 uA | 42.3 uA | about 43.2 by design |
-| Multiplier law error | mult | 1.25 % | 0.68 % | <= 3 (mult_law) |
-| rgc phase margin | rgc_loop | 70.0 deg | 70.8 deg | >= 45 (rgc_stability) |
+| Smallest DAC step | dac | 0.9995 LSB | 0.9992 LSB | >= 0 (dac_monotonic) |
+| Pair tail current | dac | 58.6 uA | 62.4 uA | about 64.8 by design |
+| Multiplier law error | mult | 1.86 % | 1.92 % | <= 3 (mult_law) |
+| rgc phase margin | rgc_loop | 77.3 deg | 76.4 deg | >= 45 (rgc_stability) |
 | rgc current-transfer peak | rgc_loop | 1.00 | 1.00 | <= 1.15 (rgc_peak) |
-| VS replica step overshoot | steps | 10.9 % | 10.5 % | <= 23 (vs_stability) |
-| Gain-boost step overshoot | steps | 10.0 % | 6.3 % | <= 23 (boost_stability) |
-| THD, 10 uA at 5 MHz, code 63 | thd | -44.4 dBc | -37.5 dBc | <= -34 (thd) |
-| Peak VS swing | thd | 0.67 mV | 0.99 mV | <= 2 (vs_swing) |
+| VS replica step overshoot | steps | 8.8 % | 8.6 % | <= 23 (vs_stability) |
+| Gain-boost step overshoot | steps | 14.7 % | 7.4 % | <= 23 (boost_stability) |
+| THD, 10 uA at 5 MHz, code 63 | thd | -45.3 dBc | -50.4 dBc | <= -34 (thd) |
+| Peak VS swing | thd | 0.51 mV | 0.73 mV | <= 2 (vs_swing) |
 
 ## 3. Findings
 
