@@ -14,7 +14,7 @@ TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult 
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \
-        signoff corners pending overload crossings layout core-signoff noise-split clean
+        signoff corners pending overload crossings layout core-signoff noise-split plots clean
 
 all: netlists cosim results
 
@@ -123,6 +123,17 @@ noise-split: netlists
 	signoff sim sweeps/noise_split.toml noise_split --corner tt --samples 0 --out $(NOISE_RUN)
 	$(PYTHON) tools/noise_split.py $(NOISE_RUN)/spec/noise_split/tt/noise_split.raw \
 	  --gain current_gain $(NOISE_BLOCKS)
+
+# datasheet plots: gain at every corner, THD and noise at tt, the response at
+# codes 0, 32 and 63; matplotlib from the system's Python
+PLOT_PYTHON ?= /usr/bin/python3
+PLOT_RUN    := build/signoff/plots
+plots: netlists cosim layout
+	-signoff sim $(CONFIG) gain --samples 0 -j $(JOBS) --out $(PLOT_RUN)_gain
+	-signoff sim $(CONFIG) thd noise --corner tt --samples 0 -j 2 --out $(PLOT_RUN)_tt
+	-signoff sim sweeps/plots.toml response --corner tt --samples 0 --out $(PLOT_RUN)_response
+	$(PLOT_PYTHON) tools/plots.py --gain $(PLOT_RUN)_gain/spec --typical $(PLOT_RUN)_tt/spec \
+	  --response $(PLOT_RUN)_response/spec/response/tt --out doc/plots
 
 clean:
 	rm -rf build

@@ -38,9 +38,8 @@ let v2 = 0
 let v3 = 0
 let v4 = 0
 let v5 = 0
-op
-let supply = v(vdd)
-destroy
+* the supply from its source, with no operating point of its own
+let supply = @vdd[dc]
 echo "code gain" > gain.txt
 while code < 64
   * code bits, LSB first

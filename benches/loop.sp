@@ -53,9 +53,8 @@ let b2 = 0
 let b3 = 0
 let b4 = 0
 let b5 = 0
-op
-let supply = v(vdd)
-destroy
+* the supply from its source, with no operating point of its own
+let supply = @vdd[dc]
 while code < 64
   let b0 = (floor(code/1)  - 2*floor(code/2))*supply
   let b1 = (floor(code/2)  - 2*floor(code/4))*supply

@@ -82,6 +82,13 @@ class CornersTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("LABEL=TEXT", result.stderr)
 
+    def test_typical_column(self):
+        values = ("row,where,value,unit,netlist\nwindow,ff_hot,6,uA,schematic\n"
+                  "window,tt,5,uA,schematic\nwindow,ss_cold,4,uA,schematic\n")
+        found = self.rows(values, "--typical")
+        self.assertEqual(found["window"][2:5], ["4", "5", "6"])
+        self.assertEqual(len(self.rows(values)["window"]), 8)
+
     def test_bad_inputs_fail(self):
         self.assertNotEqual(self.run_tool("row,where,value\nfloor,tt,25\n").returncode, 0)
         self.assertNotEqual(self.run_tool("row,where,value,unit,netlist\nfloor,tt,abc,dB,schematic\n").returncode, 0)

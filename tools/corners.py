@@ -83,16 +83,29 @@ def limit_text(low, high):
     return f">= {low:g}" if low is not None else f"<= {high:g}"
 
 
-def table(rows, values, relabel=None):
-    lines = ["| Row | Limit | Least | Greatest | Worst | Where | Unit | Netlist |",
-             "|---|---|---|---|---|---|---|---|"]
+def typical(entries):
+    """The value at tt, blank for a row run only over mismatch samples."""
+    for where, value, _ in entries:
+        if where == "tt":
+            return f"{value:.4g}"
+    return ""
+
+
+def table(rows, values, relabel=None, with_typical=False):
+    if with_typical:
+        lines = ["| Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |",
+                 "|---|---|---|---|---|---|---|---|---|"]
+    else:
+        lines = ["| Row | Limit | Least | Greatest | Worst | Where | Unit | Netlist |",
+                 "|---|---|---|---|---|---|---|---|"]
     for name, (low, high, unit) in rows.items():
         if name not in values or (low is None and high is None):
             continue
         entries = values[name]
         bad = worst(entries, low, high)
         nets = sorted({(relabel or {}).get(entry[2], entry[2]) for entry in entries})
-        lines.append(f"| {name} | {limit_text(low, high)} | {min(e[1] for e in entries):.4g} | "
+        middle = f" {typical(entries)} |" if with_typical else ""
+        lines.append(f"| {name} | {limit_text(low, high)} | {min(e[1] for e in entries):.4g} |{middle} "
                      f"{max(e[1] for e in entries):.4g} | {bad[1]:.4g} | {bad[0]} | {unit} | {', '.join(nets)} |")
     return "\n".join(lines) + "\n"
 
@@ -101,6 +114,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="values.csv of a signoff run")
     parser.add_argument("config", help="the run's configuration, for the rows' limits")
+    parser.add_argument("--typical", action="store_true", help="add the value at tt as a column")
     parser.add_argument("--netlist", action="append", default=[], metavar="LABEL=TEXT",
                         help="print TEXT for the sign-off's netlist LABEL, for example where a drawn cell ran extracted")
     args = parser.parse_args(argv)
@@ -111,7 +125,7 @@ def main(argv=None):
             if not sep or not label or not text:
                 raise CornersError(f"--netlist takes LABEL=TEXT, not {item!r}")
             relabel[label] = text
-        sys.stdout.write(table(load_rows(args.config), load_values(args.values), relabel))
+        sys.stdout.write(table(load_rows(args.config), load_values(args.values), relabel, args.typical))
     except CornersError as error:
         print(f"corners.py: {error}", file=sys.stderr)
         return 1

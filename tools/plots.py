@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# plots.py  Datasheet plots from bench records
+# ---------------------------------------------------------------------------
+"""Write the datasheet's PNG plots from the records of `make plots`.
+
+The gain, THD and noise records come from the sign-off benches run by
+`signoff sim`; the frequency response from sweeps/response.sp. Any missing
+record stops the script with an error.
+"""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+SIZE = (6.0, 3.6)
+DPI = 100
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# ---- Gain against code -----------------------------------------------------
+
+def plot_gain(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = measure.read_table(runs / "gain" / corner / "gain.txt")
+        codes = measure.column(table, "code")
+        gains = [measure.db(value) for value in measure.column(table, "gain")]
+        slope, intercept = measure.fit_line(codes, gains)
+        line = axes.plot(codes, gains, ".", markersize=3, label=corner)[0]
+        axes.plot(codes, [slope * code + intercept for code in codes], "-", linewidth=0.8,
+                  color=line.get_color())
+    axes.set_xlabel("code")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("Gain against code, each corner with its best-fit line")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=5)
+    save(figure, out / "gain_code.png")
+
+
+# ---- Frequency response ----------------------------------------------------
+
+def plot_response(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for code in (0, 32, 63):
+        table = measure.read_table(runs / f"response{code}.txt")
+        axes.semilogx(measure.scale(table), measure.column(table, "gain_db"), label=f"code {code}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("Frequency response at tt")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "response.png")
+
+
+# ---- THD spectrum ----------------------------------------------------------
+
+def plot_spectrum(path, out, frequency=5e6, cycles=5, points=512):
+    table = measure.read_table(path)
+    grid = measure.last_cycles(measure.scale(table), measure.column(table, "iout"), frequency, cycles, points)
+    bins = len(grid) // 2
+    amplitudes = [measure.dft_amplitude(grid, index) for index in range(1, bins)]
+    fundamental = amplitudes[cycles - 1]
+    figure, axes = plt.subplots(figsize=SIZE)
+    orders = [index / cycles for index in range(1, bins)]
+    levels = [20 * math.log10(max(value, 1e-12 * fundamental) / fundamental) for value in amplitudes]
+    axes.plot(orders, levels, linewidth=0.8)
+    axes.set_xlim(0, 10)
+    axes.set_ylim(-100, 5)
+    axes.set_xlabel("frequency / 5 MHz")
+    axes.set_ylabel("dBc")
+    axes.set_title("Output spectrum, 10 uA at 5 MHz, code 63, tt")
+    axes.grid(True, linewidth=0.3)
+    save(figure, out / "thd_spectrum.png")
+
+
+# ---- Input noise -----------------------------------------------------------
+
+def plot_noise(path, out):
+    table = measure.read_table(path)
+    density = [value * 1e12 for value in measure.column(table, "density")]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.semilogx(measure.scale(table), density)
+    axes.axvspan(1e6, 10e6, alpha=0.1)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/rtHz)")
+    axes.set_title("Input-referred current noise, code 63, tt (.noise estimate)")
+    axes.grid(True, which="both", linewidth=0.3)
+    save(figure, out / "noise.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--gain", required=True, help="spec folder of the gain runs at every corner")
+    parser.add_argument("--typical", required=True, help="spec folder of the thd and noise runs at tt")
+    parser.add_argument("--response", required=True, help="folder of response0.txt, response32.txt and response63.txt")
+    parser.add_argument("--out", required=True, help="folder for the PNG files")
+    args = parser.parse_args(argv)
+    typical, out = Path(args.typical), Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        plot_gain(Path(args.gain), out)
+        plot_response(Path(args.response), out)
+        plot_spectrum(typical / "thd" / "tt" / "thd.txt", out)
+        plot_noise(typical / "noise" / "tt" / "noise.txt", out)
+    except measure.MeasureError as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
