@@ -14,7 +14,8 @@ TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult 
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \
-        signoff corners pending overload crossings layout core-signoff noise-split clean
+        signoff corners pending overload crossings layout core-signoff noise-split clean \
+        seq-bench seq-reset seq-flow
 
 all: netlists cosim results
 
@@ -74,6 +75,23 @@ seq-test: build/seq/tb_tgc_seq.vvp
 build/seq/tb_tgc_seq.vvp: rtl/tgc_seq.sv tests/seq/tb_tgc_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -Wall -o $@ $^
+
+# sequencer around the channel model, its reset, its stock flow
+seq-bench: build/seq/tb_seq_model.vvp
+	vvp -n $<
+build/seq/tb_seq_model.vvp: rtl/tgc_seq.sv model/kitegain_model.sv tests/seq/tb_seq_model.sv \
+                            tests/cases/model_ideal.tab
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $(filter %.sv,$^)
+tests/cases/model_ideal.tab: tests/cases/make_model_ideal.py
+	$(PYTHON) $< $@
+seq-reset: build/seq/tb_reset.vvp
+	vvp -n $<
+build/seq/tb_reset.vvp: rtl/tgc_seq.sv tests/seq/tb_reset.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $^
+seq-flow:
+	flow/seq_flow.sh build/seq_flow
 schematic-test:
 	@mkdir -p build/sch
 	@for c in $(CELLS); do \
