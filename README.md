@@ -41,6 +41,12 @@ judged by signoff/core.toml (DRC, LVS, extraction and its own x rows, doc/core_l
 not yet met are listed, with their reasons, in signoff/pending. `make` writes the typical-corner
 figures to build/results/table.md.
 
+The table predates the sequencer's reset test and stock flow. Run alone (`signoff sim
+signoff/kitegain.toml seq_reset seq_flow --corner tt`), they gave no unknown output bit after
+reset, a worst setup slack of 13.32 ns (slow corner), a worst hold slack of 0.146 ns (fast corner),
+both with 5 % derates at 50 MHz, and no routing violation. The bench around the channel model
+(seq_bench) waits for the model itself.
+
 | Row | Limit | Least | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
 | gain_range | >= 24 | 25.6 | 27.27 | 25.6 | ss_cold | dB | schematic, core extracted where held |
@@ -85,12 +91,16 @@ These commands do the work on a fresh machine:
 | `make test` | unit tests of the measurement code, the sequencer testbench, the schematic check, then `signoff run` on signoff/kitegain.toml and signoff/core.toml, and the own rule checks on the drawn core |
 | `make layout` | draws the core into build/gds/core.gds and doc/core_layout.png |
 | `make noise-split` | input-referred noise of every device and block at 3 MHz, code 63, tt (not part of `make test`) |
+| `make seq-bench` | the sequencer driving the channel's model on the ideal-law table, self-checking (needs model/kitegain_model.sv) |
+| `make seq-reset` | the sequencer's reset test, reset applied with unknown inputs |
+| `make seq-flow` | the stock OpenROAD flow of the sequencer at 50 MHz into build/seq_flow, with its slack at the slow and fast corners and its routing violations (not part of `make test`; `signoff run` runs it as bench seq_flow) |
 
 `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
 
 The project needs these tools, as installed on the design machine: ngspice 45, xschem, Icarus
 Verilog, KLayout (and its Python module klayout, for tools/rules.py), Magic, Python 3, GNU make,
-patch, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends
+patch, the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` (with its
+Yosys and OpenROAD), and `signoff`, the sign-off command. `signoff run` ends
 in one verdict line, and only
 SIGNOFF PASS is signed off. While rows stay open the verdict is SIGNOFF OPEN, and every open item
 is listed in signoff/pending.
@@ -109,6 +119,9 @@ is listed in signoff/pending.
 | tools/rules.py, doc/rules.md | own checks of LU.b and the wide-line spacing on a GDS, and their datasheet |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the sequencer testbench and the planted faults |
+| tests/seq/ | sequencer testbenches: its own, the one around the channel model, the reset test, and a stand-in model for their unit tests |
+| tests/cases/ | the model's ideal-law table and the script that writes it |
+| flow/ | the sequencer's stock OpenROAD flow: design configuration, SDC, track and routing scripts, and flow_figures.py, which reads slack and violations from the reports |
 | doc/failures.md, doc/review.md, doc/design_review.rst | design failures, review table, review cases |
 | doc/core_layout.md, doc/core_layout.png | the drawn core's datasheet and its picture (written by `make layout`) |
 | tools/noise_split.py | input-referred noise by device and block from an ngspice noise plot |
