@@ -10,6 +10,11 @@ work=$(realpath -m "${1:-$root/build/seq_flow}")
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 
 # ---- flow ----
+# Only an earlier run's folder is emptied, never a folder given by mistake.
+if [ -d "$work" ] && [ -n "$(ls -A "$work")" ] && [ ! -f "$work/flow.log" ]; then
+    echo "seq_flow: $work holds files of no earlier run; not emptied" >&2
+    exit 1
+fi
 rm -rf "$work"
 mkdir -p "$work"
 log="$work/flow.log"
