@@ -14,7 +14,7 @@ TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult 
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \
-        signoff corners pending overload crossings layout core-signoff noise-split clean
+        signoff corners pending overload crossings layout core-signoff noise-split linearity clean
 
 all: netlists cosim results
 
@@ -123,6 +123,22 @@ noise-split: netlists
 	signoff sim sweeps/noise_split.toml noise_split --corner tt --samples 0 --out $(NOISE_RUN)
 	$(PYTHON) tools/noise_split.py $(NOISE_RUN)/spec/noise_split/tt/noise_split.raw \
 	  --gain current_gain $(NOISE_BLOCKS)
+
+# dB-line deviation of the model by source: law, loop, DAC and mismatch.
+# signoff sim exits non-zero when a row is missed; linearity.py fails on any
+# run that left no table.
+LINEARITY_RUN := build/signoff/linearity
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+LINEARITY_JOBS ?= 2
+linearity: netlists layout
+	-signoff sim $(CONFIG) model --samples 0 -j $(LINEARITY_JOBS) --out $(LINEARITY_RUN)/corners
+	-signoff sim sweeps/linearity.toml model_x -j $(LINEARITY_JOBS) --out $(LINEARITY_RUN)/samples
+	$(PYTHON) tools/linearity.py --work $(LINEARITY_RUN)/model \
+	  $(foreach corner,$(MODEL_CORNERS),--corner $(corner)=$(LINEARITY_RUN)/corners/spec/model/$(corner)) \
+	  $(foreach sample,1 2 3 4 5 6 7 8,--sample $(sample)=$(LINEARITY_RUN)/samples/spec/model_x/tt_sample_$(sample)) \
+	  > $(LINEARITY_RUN)/linearity.md
+	cp $(LINEARITY_RUN)/linearity.md doc/linearity.md
+	@cat doc/linearity.md
 
 clean:
 	rm -rf build

@@ -85,6 +85,9 @@ module kitegain_model #(
                 continue;
             end
 
+            if (!(key == "x" || key == "noise" || key == "k" || key == "a" || key == "b" || key == "pole_hz"))
+                $fatal(1, "kitegain_model: %s: unknown key '%s'", TABLE, key);
+
             if (key == "x" || key == "noise")
                 count = $fscanf(fd, "%d %f", c, value) - 1;
             else
@@ -122,7 +125,7 @@ module kitegain_model #(
                 pole_hz   = value;
                 seen_pole = 1'b1;
             end else
-                $fatal(1, "kitegain_model: %s: unknown or repeated key '%s'", TABLE, key);
+                $fatal(1, "kitegain_model: %s: %s repeated", TABLE, key);
         end
         $fclose(fd);
 
@@ -152,17 +155,13 @@ module kitegain_model #(
 
     // ---- Static figures -----------------------------------------------------
 
-    real target;
-
     always @(code, loaded) begin
         if (!loaded || $isunknown(code)) begin
-            target   = 0.0;
             gain_db  = not_a_number();
             bw_hz    = not_a_number();
             noise_pa = not_a_number();
         end else begin
-            target   = gain(code);
-            gain_db  = 20.0 * $log10(target < 0.0 ? -target : target);
+            gain_db  = 20.0 * $log10(gain(code) < 0.0 ? -gain(code) : gain(code));
             bw_hz    = bandwidth(code);
             noise_pa = noise_density(code);
         end
@@ -170,8 +169,10 @@ module kitegain_model #(
 
     // ---- Output current -----------------------------------------------------
 
-    // First-order low-pass at the code's bandwidth, exact for an input held over the step.
-    // An unknown code gives no output.
+    // First-order low-pass at the code's bandwidth, exact for an input held over
+    // the step. It reads the equations, not the outputs above, which may not yet
+    // have seen a code change made in the same time step. An unknown code gives
+    // no output.
     localparam real STEP_NS = STEP_S * 1.0e9;
 
     initial iout = 0.0;
@@ -181,7 +182,7 @@ module kitegain_model #(
         if (!loaded || $isunknown(code))
             iout = 0.0;
         else
-            iout = iout + (target * iin - iout) * (1.0 - $exp(-2.0 * PI * bw_hz * STEP_S));
+            iout = iout + (gain(code) * iin - iout) * (1.0 - $exp(-2.0 * PI * bandwidth(code) * STEP_S));
     end
 
 endmodule

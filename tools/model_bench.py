@@ -86,6 +86,7 @@ IFEED vdd is1 dc 0 ac 1
 ESH sh 0 vs 0 1
 VSH s sh 0
 {CODE_SOURCES}
+{SOURCE_STEPPING}
 .control
 set num_threads=1
 let code = 0
@@ -219,7 +220,7 @@ def run_deck(name, text, folder):
 
 
 def run_model(folder):
-    """Compile the model and its testbench, run it on folder/model.tab, return its gain in dB by code."""
+    """Compile the model and its testbench, run it on folder/model.tab, return its figures by code."""
     image = folder / "model.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, MODEL_SOURCES)],
                               capture_output=True, text=True)
@@ -229,32 +230,34 @@ def run_model(folder):
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise MeasureError(f"the model stopped: {(done.stdout + done.stderr).strip()[-300:]}")
-    return model_gains(done.stdout)
+    return model_figures(done.stdout)
 
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
-def model_gains(text):
-    """Gain in dB by code from the testbench's table, codes 0..63 each once."""
+def model_figures(text):
+    """Columns gain_db, bw_hz and noise_pa by code from the testbench's table, codes 0..63 each once."""
+    names = ["gain_db", "bw_hz", "noise_pa"]
     lines = [line.split() for line in text.splitlines()]
     try:
-        start = next(index for index, words in enumerate(lines) if words[:2] == ["code", "gain_db"])
+        start = next(index for index, words in enumerate(lines) if words == ["code", *names])
     except StopIteration:
-        raise MeasureError("the model printed no 'code gain_db' table") from None
-    gains = {}
+        raise MeasureError("the model printed no 'code gain_db bw_hz noise_pa' table") from None
+    rows = {}
     for words in lines[start + 1:start + 1 + CODES]:
         try:
-            code, gain = int(words[0]), float(words[1])
-        except (ValueError, IndexError):
+            code, values = int(words[0]), [float(word) for word in words[1:]]
+        except ValueError:
             raise MeasureError(f"the model's table holds a garbled line: {' '.join(words)[:60]}") from None
-        if not math.isfinite(gain) or code in gains or not 0 <= code < CODES:
+        if len(values) != len(names) or not all(map(math.isfinite, values)) \
+                or code in rows or not 0 <= code < CODES:
             raise MeasureError(f"the model's table holds a bad line: {' '.join(words)[:60]}")
-        gains[code] = gain
-    if sorted(gains) != list(range(CODES)):
-        raise MeasureError(f"the model's table holds {len(gains)} codes, not 0..{CODES - 1}")
-    return [gains[code] for code in range(CODES)]
+        rows[code] = values
+    if sorted(rows) != list(range(CODES)):
+        raise MeasureError(f"the model's table holds {len(rows)} codes, not 0..{CODES - 1}")
+    return {name: [rows[code][index] for code in range(CODES)] for index, name in enumerate(names)}
 
 
 def by_code(table, name):
@@ -378,7 +381,8 @@ def bench(x_only):
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     text = table_text(x_values, scale, split["ff_is_ratio"], split["ff_fb_ratio"], pole_hz, noise_pa, corner)
     (folder / "model.tab").write_text(text)
-    model_db = run_model(folder)
+    model = run_model(folder)
+    model_db = model["gain_db"]
 
     # transistors
     run_deck("gain", gain_deck(header, netlist, supply), folder)
@@ -387,6 +391,7 @@ def bench(x_only):
     line = measure.gain_figures(list(range(CODES)), model_db)
     show("range_db", line["range_db"])
     show("transistor_range_db", max(transistor_db) - min(transistor_db))
+    show("bw_c63_mhz", model["bw_hz"][63] / 1e6)
     show("agree_db", largest_difference(model_db, transistor_db))
     show("line_dev_db", line["line_dev_db"])
 

@@ -1,0 +1,325 @@
+# ---------------------------------------------------------------------------
+# test_model_bench.py  Known-answer and fault tests of the model and its bench
+# ---------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import model_bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+MODEL = ROOT / "model" / "kitegain_model.sv"
+STEP_BENCH = ROOT / "tests" / "model" / "tb_model_step.sv"
+
+
+# ---------------------------------------------------------------------------
+# Reference answers, worked out here without the tool's own functions
+# ---------------------------------------------------------------------------
+
+def ideal_x(code):
+    return 0.01 * (2 * code - 63)
+
+
+def law_db(code, scale=1.0, ff_is=1.0, ff_fb=1.0):
+    t = scale * ideal_x(code)
+    return 20 * math.log10((ff_is + ff_fb * t) / (1 - t))
+
+
+def table(x_values=None, scale=1.0, ff_is=1.0, ff_fb=1.0, pole_hz=100e6, noise=(10.0, 12.0, 16.0)):
+    x_values = x_values or [ideal_x(code) for code in range(64)]
+    return model_bench.table_text(x_values, scale, ff_is, ff_fb, pole_hz, dict(zip((0, 32, 63), noise)), "test")
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.path = Path(self.folder.name)
+
+    def write(self, name, text):
+        (self.path / name).write_text(text)
+
+
+# ---------------------------------------------------------------------------
+# Model in Icarus
+# ---------------------------------------------------------------------------
+
+class ModelTest(Folder):
+    def gains(self, text):
+        self.write("model.tab", text)
+        return model_bench.run_model(self.path)["gain_db"]
+
+    def test_ideal_law(self):
+        gains = self.gains(table())
+        for code in (0, 17, 31, 32, 63):
+            self.assertAlmostEqual(gains[code], law_db(code), places=6)
+        self.assertAlmostEqual(gains[63], 12.8797, places=3)
+
+    def test_loop_scale_and_split(self):
+        gains = self.gains(table(scale=1.1, ff_is=0.9, ff_fb=1.2))
+        for code in (0, 20, 63):
+            self.assertAlmostEqual(gains[code], law_db(code, 1.1, 0.9, 1.2), places=6)
+
+    def test_measured_x_per_code(self):
+        x_values = [ideal_x(code) * (1.05 if code % 2 else 1.0) for code in range(64)]
+        gains = self.gains(table(x_values=x_values))
+        t = 1.05 * ideal_x(41)
+        self.assertAlmostEqual(gains[41], 20 * math.log10((1 + t) / (1 - t)), places=6)
+        self.assertAlmostEqual(gains[40], law_db(40), places=6)
+
+    def test_comments_anywhere(self):
+        text = "# heading\n" + table().replace("k 1.000000000e+00", "k 1.0 # loop scale\n# spare line\n#")
+        self.assertAlmostEqual(self.gains(text)[63], law_db(63), places=6)
+
+    def fails(self, text, word):
+        self.write("model.tab", text)
+        with self.assertRaises(MeasureError) as caught:
+            model_bench.run_model(self.path)
+        self.assertIn(word, str(caught.exception))
+
+    def test_missing_table(self):
+        with self.assertRaises(MeasureError) as caught:
+            model_bench.run_model(self.path)
+        self.assertIn("cannot open", str(caught.exception))
+
+    def test_garbled_value(self):
+        self.fails(table().replace("a 1.000000000e+00", "a one"), "unreadable")
+
+    def test_trailing_junk(self):
+        self.fails(table().replace("pole_hz 1.000000000e+08", "pole_hz 1.0e8q"), "unknown")
+
+    def test_missing_code(self):
+        lines = [line for line in table().splitlines() if not line.startswith("x 40 ")]
+        self.fails("\n".join(lines) + "\n", "code 40")
+
+    def test_repeated_code(self):
+        self.fails(table() + "x 5 0.1\n", "repeated")
+
+    def test_repeated_key(self):
+        self.fails(table() + "k 1\n", "repeated")
+
+    def test_missing_key(self):
+        lines = [line for line in table().splitlines() if not line.startswith("b ")]
+        self.fails("\n".join(lines) + "\n", "each needed")
+
+    def test_noise_off_its_codes(self):
+        self.fails(table().replace("noise 32", "noise 31"), "noise")
+
+    def test_latching_loop(self):
+        self.fails(table(scale=1.6), "latches")
+
+    def test_empty_table(self):
+        self.fails("", "no x line")
+
+
+class ModelStepTest(Folder):
+    def run_step(self, code, wait_ns):
+        self.write("model.tab", table(pole_hz=100e6))
+        image = self.path / "step.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(MODEL), str(STEP_BENCH)], check=True)
+        done = subprocess.run(["vvp", "-n", image.name, f"+code={code}", f"+wait_ns={wait_ns}"],
+                              cwd=self.path, capture_output=True, text=True, check=True)
+        figures = {}
+        for line in done.stdout.splitlines():
+            words = line.split()
+            if len(words) == 2:
+                figures[words[0]] = float(words[1])
+            elif words and words[0] == "unknown":
+                figures["unknown_gain_db"] = float(words[2])
+                figures["unknown_iout"] = float(words[4])
+        return figures
+
+    def test_step_at_code_63(self):
+        figures = self.run_step(63, 4)
+        gain = (1 + 0.63) / (1 - 0.63)
+        bandwidth = 100e6 * (1 - 0.63)
+        # forty updates of 0.1 ns after the step
+        expected = gain * 1e-6 * (1 - math.exp(-2 * math.pi * bandwidth * 4e-9))
+        self.assertAlmostEqual(figures["bw_hz"], bandwidth, delta=1)
+        self.assertAlmostEqual(figures["iout"] / expected, 1, places=6)
+        self.assertAlmostEqual(figures["noise_pa"], 16.0, places=9)
+
+    def test_low_code_is_faster_and_settles(self):
+        figures = self.run_step(0, 200)
+        self.assertAlmostEqual(figures["bw_hz"], 163e6, delta=1)
+        self.assertAlmostEqual(figures["iout"], 1e-6 * 0.37 / 1.63, delta=1e-15)
+        self.assertLess(figures["gain_db"], 0)
+
+    def test_noise_between_codes(self):
+        self.assertAlmostEqual(self.run_step(16, 1)["noise_pa"], 11.0, places=7)
+        self.assertAlmostEqual(self.run_step(47, 1)["noise_pa"], 12.0 + 4.0 * 15 / 31, places=7)
+
+    def test_unknown_code(self):
+        figures = self.run_step(63, 1)
+        self.assertTrue(math.isnan(figures["unknown_gain_db"]))
+        self.assertEqual(figures["unknown_iout"], 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+class LoopScaleTest(unittest.TestCase):
+    def test_known_scale(self):
+        self.assertAlmostEqual(model_bench.loop_scale([-0.6, 0.6], [-0.66, 0.66]), 1.1)
+
+    def test_least_squares_through_origin(self):
+        # (0.5 * 0.6 + 1 * 0.9) / (0.25 + 1)
+        self.assertAlmostEqual(model_bench.loop_scale([0.5, 1.0], [0.6, 0.9]), 0.96)
+
+    def test_half_scale(self):
+        self.assertAlmostEqual(model_bench.loop_scale([-0.6, 0.6], [-0.3, 0.3]), 0.5)
+
+    def test_swapped_sign_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.loop_scale([-0.6, 0.6], [0.6, -0.6])
+
+    def test_unequal_lengths_fail(self):
+        with self.assertRaises(MeasureError):
+            model_bench.loop_scale([-0.6, 0.6], [0.6])
+
+    def test_zero_x_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.loop_scale([0.0, 0.0], [0.1, 0.2])
+
+
+class LoopPoleTest(unittest.TestCase):
+    @staticmethod
+    def first_order(pole, low=0.64, points=40):
+        frequencies = [1e5 * 10 ** (index / points) for index in range(4 * points + 1)]
+        return frequencies, [low / math.sqrt(1 + (f / pole) ** 2) for f in frequencies]
+
+    def test_first_order_pole(self):
+        for pole in (90e6, 180e6):
+            self.assertAlmostEqual(model_bench.loop_pole(*self.first_order(pole)) / pole, 1, delta=0.005)
+
+    def test_peaking_then_roll_off(self):
+        frequencies, magnitudes = self.first_order(100e6)
+        magnitudes = [m * (1.3 if 10e6 < f < 50e6 else 1) for f, m in zip(frequencies, magnitudes)]
+        self.assertAlmostEqual(model_bench.loop_pole(frequencies, magnitudes) / 100e6, 1, delta=0.005)
+
+    def test_no_roll_off_fails(self):
+        frequencies, magnitudes = self.first_order(1e12)
+        with self.assertRaises(MeasureError):
+            model_bench.loop_pole(frequencies, magnitudes)
+
+    def test_zero_loop_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.loop_pole([1e5, 1e6], [0.0, 0.0])
+
+    def test_one_point_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.loop_pole([1e5], [0.6])
+
+
+class DifferenceTest(unittest.TestCase):
+    def test_largest_either_order(self):
+        model = [0.0] * 64
+        early = [0.0] * 64
+        early[0] = -0.4
+        early[63] = 0.2
+        late = list(reversed(early))
+        self.assertAlmostEqual(model_bench.largest_difference(model, early), 0.4)
+        self.assertAlmostEqual(model_bench.largest_difference(model, late), 0.4)
+        self.assertAlmostEqual(model_bench.largest_difference(early, model), 0.4)
+
+    def test_unequal_lengths_fail(self):
+        with self.assertRaises(MeasureError):
+            model_bench.largest_difference([0.0] * 64, [0.0] * 63)
+
+
+class ModelOutputTest(unittest.TestCase):
+    @staticmethod
+    def output(rows):
+        return "code gain_db bw_hz noise_pa\n" + "".join(f"{c} {g} 1e8 10\n" for c, g in rows) + "$finish\n"
+
+    def test_known_table_any_order(self):
+        rows = [(code, code * 0.5) for code in reversed(range(64))]
+        figures = model_bench.model_figures(self.output(rows))
+        self.assertEqual(figures["gain_db"][10], 5.0)
+        self.assertEqual(figures["bw_hz"][10], 1e8)
+        self.assertEqual(len(figures["gain_db"]), 64)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.model_figures(self.output([(code, 0.0) for code in range(63)]))
+
+    def test_repeated_code_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.model_figures(self.output([(code, 0.0) for code in range(63)] + [(5, 0.0)]))
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.model_figures(self.output([(code, "x" if code == 7 else 0.0) for code in range(64)]))
+
+    def test_nan_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.model_figures(self.output([(code, "nan" if code == 7 else 0.0) for code in range(64)]))
+
+    def test_short_line_fails(self):
+        text = self.output([(code, 0.0) for code in range(64)]).replace("\n7 0.0 1e8 10\n", "\n7 0.0 1e8\n")
+        with self.assertRaises(MeasureError):
+            model_bench.model_figures(text)
+
+    def test_no_table_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.model_figures("FATAL: no table\n")
+
+
+class ByCodeTest(Folder):
+    def read(self, rows):
+        self.write("t.txt", "code x\n" + "".join(f"{c} {v}\n" for c, v in rows))
+        return model_bench.by_code(model_bench.measure.read_table(self.path / "t.txt"), "x")
+
+    def test_rows_in_any_order(self):
+        values = self.read([(code, code / 100) for code in reversed(range(64))])
+        self.assertEqual(values[0], 0.0)
+        self.assertEqual(values[63], 0.63)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(MeasureError):
+            self.read([(code, 0.0) for code in range(1, 64)])
+
+    def test_fractional_code_fails(self):
+        with self.assertRaises(MeasureError):
+            self.read([(code + (0.5 if code == 3 else 0), 0.0) for code in range(64)])
+
+    def test_garbled_file_fails(self):
+        self.write("t.txt", "code x\n0 0.1\n1 abc\n")
+        with self.assertRaises(MeasureError):
+            model_bench.by_code(model_bench.measure.read_table(self.path / "t.txt"), "x")
+
+
+class DeckTest(unittest.TestCase):
+    def test_fixed_code_bits(self):
+        text = model_bench.fixed_code(37, 1.2)
+        # 37 = 100101: bits 0, 2 and 5 high
+        for bit, level in enumerate(("1.2", "0", "1.2", "0", "0", "1.2")):
+            self.assertIn(f"alter vd{bit} dc = {level}\n", text)
+
+    def test_channel_drops_includes(self):
+        text = model_bench.channel()
+        self.assertNotIn(".include", text.lower())
+        self.assertIn(".subckt kitegain", text)
+
+    def test_log_errors(self):
+        self.assertEqual(model_bench.log_errors("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 1\n"), [])
+        self.assertEqual(len(model_bench.log_errors("Error: no such vector t\nok\n")), 1)
+        self.assertEqual(len(model_bench.log_errors("doAnalyses: TRAN:  Timestep too small\n")), 1)
+
+    def test_outside_signoff_fails(self):
+        env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        done = subprocess.run([sys.executable, str(ROOT / "tools" / "model_bench.py")], capture_output=True,
+                              text=True, env=env)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("not run by signoff", done.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
