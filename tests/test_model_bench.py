@@ -189,7 +189,7 @@ class LoopScaleTest(unittest.TestCase):
             model_bench.loop_scale([0.0, 0.0], [0.1, 0.2])
 
 
-class LoopPoleTest(unittest.TestCase):
+class FallTest(unittest.TestCase):
     @staticmethod
     def first_order(pole, low=0.64, points=40):
         frequencies = [1e5 * 10 ** (index / points) for index in range(4 * points + 1)]
@@ -197,25 +197,62 @@ class LoopPoleTest(unittest.TestCase):
 
     def test_first_order_pole(self):
         for pole in (90e6, 180e6):
-            self.assertAlmostEqual(model_bench.loop_pole(*self.first_order(pole)) / pole, 1, delta=0.005)
+            self.assertAlmostEqual(model_bench.fall_3db(*self.first_order(pole)) / pole, 1, delta=0.005)
 
     def test_peaking_then_roll_off(self):
         frequencies, magnitudes = self.first_order(100e6)
         magnitudes = [m * (1.3 if 10e6 < f < 50e6 else 1) for f, m in zip(frequencies, magnitudes)]
-        self.assertAlmostEqual(model_bench.loop_pole(frequencies, magnitudes) / 100e6, 1, delta=0.005)
+        self.assertAlmostEqual(model_bench.fall_3db(frequencies, magnitudes) / 100e6, 1, delta=0.005)
 
     def test_no_roll_off_fails(self):
         frequencies, magnitudes = self.first_order(1e12)
         with self.assertRaises(MeasureError):
-            model_bench.loop_pole(frequencies, magnitudes)
+            model_bench.fall_3db(frequencies, magnitudes)
 
-    def test_zero_loop_fails(self):
+    def test_zero_first_point_fails(self):
         with self.assertRaises(MeasureError):
-            model_bench.loop_pole([1e5, 1e6], [0.0, 0.0])
+            model_bench.fall_3db([1e5, 1e6], [0.0, 0.0])
 
     def test_one_point_fails(self):
         with self.assertRaises(MeasureError):
-            model_bench.loop_pole([1e5], [0.6])
+            model_bench.fall_3db([1e5], [0.6])
+
+
+class LoopPoleTest(unittest.TestCase):
+    @staticmethod
+    def loop(pole, low):
+        frequencies = [1e5 * 10 ** (index / 200) for index in range(4 * 200 + 1)]
+        return frequencies, [low / complex(1, f / pole) for f in frequencies]
+
+    @staticmethod
+    def closed_3db(pole, low, ff_is=1.0, ff_fb=1.0):
+        """f where |(a + b T)/(1 - T)| is 3 dB down, T = low/(1 + j f/p): the zero at p (a + b low)/a
+        and the pole at p (1 - low), solved for u = f/p."""
+        zero, pole_share = (ff_is + ff_fb * low) / ff_is, 1 - low
+        ratio = (zero / pole_share) ** 2 / 2
+        u2 = (zero ** 2 - ratio * pole_share ** 2) / (ratio - 1)
+        return pole * math.sqrt(u2)
+
+    def test_single_pole_loop(self):
+        for pole in (80e6, 160e6):
+            expected = self.closed_3db(pole, 0.64) / (1 - 0.64)
+            found = model_bench.loop_pole(*self.loop(pole, 0.64), 1.0, 1.0)
+            self.assertAlmostEqual(found / expected, 1, delta=1e-3)
+        # the zero of the feed-forward path puts p 5 % above the loop's own pole
+        self.assertAlmostEqual(self.closed_3db(100e6, 0.64) / 0.36 / 100e6, 1.052, delta=0.001)
+
+    def test_split_moves_the_zero(self):
+        expected = self.closed_3db(100e6, 0.6, 0.9, 1.1) / 0.4
+        found = model_bench.loop_pole(*self.loop(100e6, 0.6), 0.9, 1.1)
+        self.assertAlmostEqual(found / expected, 1, delta=1e-3)
+
+    def test_negative_loop_fails(self):
+        with self.assertRaises(MeasureError):
+            model_bench.loop_pole(*self.loop(100e6, -0.6), 1.0, 1.0)
+
+    def test_no_points_fail(self):
+        with self.assertRaises(MeasureError):
+            model_bench.loop_pole([], [], 1.0, 1.0)
 
 
 class DifferenceTest(unittest.TestCase):

@@ -134,8 +134,9 @@ let t = i(vret)/(i(viin) + i(vret))
 let g = ((i(vop) - i(von))/2)/(i(viin) + i(vret))
 let tc63 = real(t[0])
 let gc63 = real(g[0])
-let tmag = mag(t)
-wrdata rolloff.txt tmag
+let tre = real(t)
+let tim = imag(t)
+wrdata rolloff.txt tre tim
 echo "code t g" > loop.txt
 echo "0 $&tc0 $&gc0" >> loop.txt
 echo "63 $&tc63 $&gc63" >> loop.txt
@@ -287,19 +288,36 @@ def loop_scale(x_values, loop_gains):
     return scale
 
 
-def loop_pole(frequencies, magnitudes):
-    """Frequency where |T| first falls 3 dB under its value at the first point, log-interpolated."""
+def fall_3db(frequencies, magnitudes):
+    """Frequency where a magnitude first falls 3 dB under its value at the first point, log-interpolated."""
     if len(frequencies) < 2 or len(frequencies) != len(magnitudes):
-        raise MeasureError("the roll-off needs at least two points")
+        raise MeasureError("a roll-off needs at least two points")
     if magnitudes[0] <= 0:
-        raise MeasureError("the loop gain is zero at the first point")
+        raise MeasureError("the magnitude is zero at the first point")
     level = magnitudes[0] / math.sqrt(2)
     for index in range(1, len(frequencies)):
         if magnitudes[index] <= level:
             f0, f1 = math.log(frequencies[index - 1]), math.log(frequencies[index])
             m0, m1 = magnitudes[index - 1], magnitudes[index]
             return math.exp(f0 + (f1 - f0) * (m0 - level) / (m0 - m1))
-    raise MeasureError(f"|T| stays above 3 dB under its low-frequency value up to {frequencies[-1]:g} Hz")
+    raise MeasureError(f"the magnitude stays above 3 dB under its first value up to {frequencies[-1]:g} Hz")
+
+
+def closed_gains(loop_gains, ff_is, ff_fb):
+    """|G| = |(a + b T)/(1 - T)| at each complex T."""
+    return [abs((ff_is + ff_fb * t) / (1 - t)) for t in loop_gains]
+
+
+def loop_pole(frequencies, loop_gains, ff_is, ff_fb):
+    """Pole p of the single-pole loop whose p (1 - T) is the closed channel's bandwidth at this code.
+
+    The channel's bandwidth is read from the measured complex T(f) through
+    G = (a + b T)/(1 - T), and T at the first point stands for its DC value.
+    """
+    low = loop_gains[0].real if loop_gains else 0.0
+    if not 0 < low < 1:
+        raise MeasureError(f"the loop gain at the first point is {low:.3g}; the pole is read where 0 < T < 1")
+    return fall_3db(frequencies, closed_gains(loop_gains, ff_is, ff_fb)) / (1 - low)
 
 
 def largest_difference(first, second):
@@ -360,7 +378,10 @@ def bench(x_only):
     split = measure.copy_match(loop_gains, measure.column(loop, "g"))
     scale = loop_scale([x_values[0], x_values[63]], loop_gains)
     rolloff = measure.read_table(folder / "rolloff.txt")
-    pole_hz = loop_pole(measure.scale(rolloff), measure.column(rolloff, "tmag"))
+    frequencies = measure.scale(rolloff)
+    loop_63 = [complex(re, im) for re, im in zip(measure.column(rolloff, "tre"), measure.column(rolloff, "tim"))]
+    pole_hz = loop_pole(frequencies, loop_63, split["ff_is_ratio"], split["ff_fb_ratio"])
+    show("t_3db_mhz", fall_3db(frequencies, [abs(t) for t in loop_63]) / 1e6)
     show("t_c0", loop_gains[0])
     show("t_c63", loop_gains[1])
     show("k", scale)

@@ -85,6 +85,7 @@ These commands do the work on a fresh machine:
 | `make test` | unit tests of the measurement code, the sequencer testbench, the schematic check, then `signoff run` on signoff/kitegain.toml and signoff/core.toml, and the own rule checks on the drawn core |
 | `make layout` | draws the core into build/gds/core.gds and doc/core_layout.png |
 | `make noise-split` | input-referred noise of every device and block at 3 MHz, code 63, tt (not part of `make test`) |
+| `make linearity` | the real-number model at the five corners and on the eight mismatch samples' x(c) at tt, with the dB-line deviation split into law, loop, DAC and mismatch, written to doc/linearity.md (not part of `make test`) |
 
 `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
 
@@ -104,6 +105,9 @@ is listed in signoff/pending.
 | spice/core.spice, spice/kitegain.spice | hand-written hierarchy above the leaf cells |
 | layout/core.py | KLayout script that draws the core (mult and omirror) from the kit's PCells |
 | rtl/tgc_seq.sv | time-gain sequencer |
+| model/kitegain_model.sv, model/tb_kitegain_model.sv | real-number model of gain, bandwidth and noise against code, and its per-code testbench |
+| tools/model_bench.py | the model bench: block decks at the run's corner, the model's table, the model in Icarus and the channel's own 64-code gain |
+| tools/linearity.py, doc/linearity.md | dB-line deviation by source from the model (written by `make linearity`) |
 | benches/*.sp | ngspice benches, one per figure group |
 | tools/measure.py | line fit, THD, band noise and ramp measurements |
 | tools/rules.py, doc/rules.md | own checks of LU.b and the wide-line spacing on a GDS, and their datasheet |
