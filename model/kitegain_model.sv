@@ -24,7 +24,7 @@ module kitegain_model #(
     real k;                  // loop gain per unit of x
     real a;                  // feed-forward of i_s
     real b;                  // feed-forward copy over feedback copy
-    real pole_hz;            // open-loop pole
+    real pole_hz;            // single-pole equivalent of the loop
     real noise_c0;           // input noise, pA/rtHz
     real noise_c32;
     real noise_c63;
@@ -41,8 +41,8 @@ module kitegain_model #(
         return (a + b * t) / (1.0 - t);
     endfunction
 
-    // A first-order loop pole p gives the closed channel its pole at p (1 - T);
-    // the zero of the feed-forward path is left out.
+    // The loop is taken as one pole p, so the channel's pole sits at p (1 - T).
+    // The table's p is fitted to the channel's bandwidth at code 63.
     function automatic real bandwidth(input int c);
         return pole_hz * (1.0 - loop_gain(c));
     endfunction

@@ -117,7 +117,7 @@ def sample_split(parameters, sample_x, nominal, folder, corner):
 # Report
 # ---------------------------------------------------------------------------
 
-def report(corners, samples, command):
+def report(corners, samples, command, nominal):
     lines = [
         "# Kitegain dB-line deviation by source",
         "",
@@ -163,15 +163,24 @@ def report(corners, samples, command):
     for name, split in samples.items():
         lines.append(f"| {name} | {split['mismatch_part']:.3f} | {split['total']:.3f} |")
     worst = max(samples.values(), key=lambda split: split["total"])
+    law = corners[next(iter(corners))]["law"]
+    largest_corner = max(split["total"] for split in corners.values())
     lines += [
         "",
         "## 4. Summary",
         "",
-        f"The law alone lies {corners[next(iter(corners))]['law']:.3f} dB from its line. The largest "
-        f"deviation of the model over the corners is {max(s['total'] for s in corners.values()):.3f} dB, "
-        f"and over the mismatch samples {worst['total']:.3f} dB, against the specification's 1.5 dB. "
-        "The loop and copies act at every code through k, a and b, the DAC through the steps of x, "
-        "and the mismatch only through x, since k, a and b are not drawn per sample here.",
+        f"The law alone lies {law:.3f} dB from its line. The model's largest deviation is",
+        f"{largest_corner:.3f} dB over the corners and {worst['total']:.3f} dB over the mismatch samples,",
+        "against the specification's 1.5 dB. The loop and copies act at every code through k, a",
+        "and b, the DAC and multiplier through the shape of x(c), and mismatch here only through",
+        "x(c), since k, a and b are not drawn per sample.",
+        "",
+        "## 5. Run",
+        "",
+        f"`{command}` ran the model bench (tools/model_bench.py) through `signoff sim` at the",
+        f"corners {', '.join(corners)}, and its x deck alone at {nominal} on the fixed-seed mismatch",
+        "samples of sweeps/linearity.toml. Both took the core as its Magic extraction and the",
+        "bias, DAC and rgc as schematics. No other corner, sample or crossing was run for this page.",
         "",
     ]
     return "\n".join(lines)
@@ -208,7 +217,7 @@ def main(argv=None):
                                          args.work / name, args.nominal)
         if not samples:
             raise MeasureError("no mismatch samples given")
-        print(report(corners, samples, args.command))
+        print(report(corners, samples, args.command, args.nominal))
     except MeasureError as error:
         print(f"linearity.py: {error}", file=sys.stderr)
         return 1

@@ -105,7 +105,7 @@ is listed in signoff/pending.
 | spice/core.spice, spice/kitegain.spice | hand-written hierarchy above the leaf cells |
 | layout/core.py | KLayout script that draws the core (mult and omirror) from the kit's PCells |
 | rtl/tgc_seq.sv | time-gain sequencer |
-| model/kitegain_model.sv, model/tb_kitegain_model.sv | real-number model of gain, bandwidth and noise against code, and its per-code testbench |
+| model/kitegain_model.sv, model/tb_kitegain_model.sv, doc/model.md | real-number model of gain, bandwidth and noise against code, its per-code testbench and its datasheet |
 | tools/model_bench.py | the model bench: block decks at the run's corner, the model's table, the model in Icarus and the channel's own 64-code gain |
 | tools/linearity.py, doc/linearity.md | dB-line deviation by source from the model (written by `make linearity`) |
 | benches/*.sp | ngspice benches, one per figure group |

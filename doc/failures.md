@@ -339,3 +339,14 @@ come from `signoff sim` runs of the schematic netlists.
   found nothing.
 - Fix: only the two 64-code benches (gain, loop) set gminsteps = -1 in their decks; the others
   keep the simulator's default.
+
+## 32. Model bandwidth half as much again as the channel's
+- Symptom: the first model bench took p where |T| at code 63 falls 3 dB (84.9 MHz at tt) and
+  gave the channel 30.4 MHz at code 63, where the ac bench reads 20.1 MHz (25.6 against
+  16.5 MHz at ss_hot).
+- Cause: T is not single-pole. Its magnitude stays flat to 25 MHz, but its phase passes -45
+  degrees near 34 MHz, and 1/(1 - T) follows the phase: with the measured complex T(f) and the
+  bench's a and b, (a + b T)/(1 - T) falls 3 dB at 20.0 MHz at tt.
+- Fix: the bench reads p as the single pole that gives that closed-loop bandwidth at code 63,
+  its 3 dB point over 1 - T. The model now gives 19.9 MHz at tt and 16.5 MHz at ss_hot. At other
+  codes it still scales by 1 - T, which is not checked against the transistors.

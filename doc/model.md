@@ -1,0 +1,124 @@
+# Kitegain real-number model
+
+The model (model/kitegain_model.sv, module kitegain_model) gives the channel's gain, bandwidth
+and input noise against the 6-bit code, and an output current for a real input current. Its
+parameters come from block simulations at the corner in hand, which the model bench
+(tools/model_bench.py) runs before it compares the model with the transistors.
+
+## 1. Equations
+
+The multiplier's gain x(c) is taken at every code, and the loop and output are scaled from it:
+
+| Quantity | Equation |
+|---|---|
+| Loop gain | T(c) = k x(c) |
+| Gain | G(c) = (a + b T(c))/(1 - T(c)) |
+| Bandwidth | BW(c) = p (1 - T(c)) |
+| Input noise | linear in the code between codes 0, 32 and 63 |
+| Output | first-order low-pass of G(c) iin at BW(c) |
+
+Here k is the loop gain per unit x, a the feed-forward of the summing-node current i_s to the
+output, b the output copy of the multiplier against its feedback copy, and p the pole of the
+open loop. With a = b = k = 1 the gain is the law (1 + x)/(1 - x).
+
+The bandwidth rests on one assumption: the loop acts as a single pole p, so the closed channel's
+pole lies at p (1 - T). The measured T(f) is not single-pole. At tt its magnitude stays flat to
+25 MHz and falls 3 dB at 85 MHz, while its phase passes -45 degrees near 34 MHz, and the phase
+sets the closed loop's bandwidth. p is therefore read as the single pole that gives the channel's
+bandwidth at code 63: the bench computes |(a + b T(f))/(1 - T(f))| from the measured complex
+T(f), finds its 3 dB point and divides it by 1 - T. At code 63 the model then meets the ac
+bench; at lower codes it scales by 1 - T, which the transistors do not follow exactly, because
+at negative T the falling loop gain lifts the gain toward a at high frequency. Only the model's
+gain is judged against the transistors (row model_agreement).
+
+The output is updated every STEP_S (100 ps by default) with the exact step response of the pole
+for an input held over the step. An unknown code gives no output current and NaN figures.
+
+## 2. Ports and parameters
+
+The model has the ports and parameters below.
+
+| Name | Kind | Unit | Description |
+|---|---|---|---|
+| code | input logic [5:0] | | gain code |
+| iin | input real | A | input current sample |
+| iout | output real | A | output current, (OUTP - OUTN)/2 with the sign of a |
+| gain_db | output real | dB | 20 log10 of G(code) |
+| bw_hz | output real | Hz | BW(code) |
+| noise_pa | output real | pA/rtHz | input-referred noise, RMS average over 1 to 10 MHz |
+| TABLE | parameter string | | table file, read at time 0, default model.tab |
+| STEP_S | parameter real | s | update step of iout, default 100e-12 |
+
+Icarus Verilog 13 binds a string parameter only to a literal or a defparam, not to another
+module's parameter, so a testbench either names the table as a literal or runs in the table's
+folder with the default.
+
+## 3. Table
+
+The table is text, one entry a line, with comments from '#' to the end of a line. A missing,
+repeated, unreadable or unknown entry stops the simulation with $fatal, and so does a loop gain
+of 1 or more at any code.
+
+| Line | Count | Meaning |
+|---|---|---|
+| `x CODE VALUE` | 64, codes 0 to 63 | multiplier gain x at the code |
+| `k VALUE` | 1 | loop gain per unit x |
+| `a VALUE` | 1 | feed-forward of i_s |
+| `b VALUE` | 1 | output copy over feedback copy |
+| `pole_hz VALUE` | 1 | open-loop pole, Hz |
+| `noise CODE VALUE` | 3, codes 0, 32 and 63 | input noise, pA/rtHz |
+
+## 4. Model bench
+
+The bench runs as the sign-off's command bench `model` at each corner, on the blocks bias, dac,
+rgc and core as the sign-off hands them over (the core extracted). It writes four ngspice decks
+into its run folder, each reading the corner's header and the blocks' netlist, and runs them one
+after another on one thread.
+
+| Deck | Circuit and analysis | Result |
+|---|---|---|
+| x.sp | core, DAC and bias; IS1 fed IB by six PMOS units plus a test current; S held at VS; AC at 100 kHz, 64 codes | x(c) = -i(S)/(2 i_test), the sign and scale of the mult bench |
+| loop.sp | bias, DAC, rgc and core with the feedback wire cut, as the loop bench; AC from 100 kHz to 4 GHz at codes 0 and 63 | T and g = iout/i_s at 100 kHz; k, a, b and p |
+| noise.sp | the channel, .noise at codes 0, 32 and 63 (an estimate) | RMS density over 1 to 10 MHz |
+| gain.sp | the channel, AC at 100 kHz, 64 codes, as the gain bench | transistor gain |
+
+k is the least-squares fit of T = k x through the origin at codes 0 and 63; a and b are the
+split of g = a + b T that tools/measure.py uses for row ff_fb_match; p is read from T(f) at code
+63 as section 1 gives, and the plain 3 dB point of |T| is printed beside it as t_3db_mhz. The
+bench writes model.tab, compiles the model with model/tb_kitegain_model.sv in Icarus, and
+prints, among others:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| agree_db | largest \|model - transistors\| gain over the 64 codes | model_agreement, at most 0.5 dB |
+| line_dev_db | the model's largest deviation from its least-squares dB line | db_line_model, at most 1.5 dB |
+
+A failed simulation, an ngspice error in a log, a missing or garbled result or a stopped model
+ends the bench with a non-zero exit and no figure.
+
+## 5. Results
+
+The table below gives the model's parameters and figures at the five corners, from one run of
+`signoff sim signoff/kitegain.toml model` with the core extracted and the bias, DAC and rgc as
+schematics. Noise is the .noise estimate at code 63; at codes 0 and 32 it reads 60.4 to 62.4 and
+20.8 to 21.4 pA/rtHz.
+
+| Corner | x(63) | k | a | b | p, MHz | BW(63), MHz | Noise(63), pA/rtHz | agree_db | line_dev_db |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 0.6280 | 1.0218 | 0.9960 | 0.9938 | 55.5 | 19.90 | 16.53 | 0.029 | 0.882 |
+| ss_hot | 0.6143 | 1.0017 | 0.9651 | 1.0050 | 42.9 | 16.49 | 16.67 | 0.023 | 0.991 |
+| ss_cold | 0.6252 | 0.9780 | 0.9513 | 0.9939 | 48.8 | 18.97 | 16.23 | 0.053 | 1.006 |
+| ff_cold | 0.6373 | 1.0482 | 1.0273 | 0.9900 | 62.6 | 20.76 | 16.50 | 0.061 | 1.149 |
+| ff_hot | 0.6143 | 1.0342 | 0.9884 | 1.0039 | 47.0 | 17.16 | 16.85 | 0.053 | 0.910 |
+
+The model's gain agrees with the transistors within 0.061 dB at every code and corner, against
+the 0.5 dB of row model_agreement, and its dB line lies within 1.149 dB, against 1.5 dB. The ac
+bench, run at tt and ss_hot only, reads 20.10 and 16.51 MHz at code 63, where the model gives
+19.90 and 16.49 MHz. With p taken as the 3 dB point of |T| (84.9 MHz at tt) the model gave
+30.4 MHz, half as much again. doc/linearity.md splits the dB-line deviation by source.
+
+## 6. Planted fault
+
+The fault dac_msb_half (tests/faults/dac_msb_half.patch) writes the unit device of the DAC's bit
+5 group as bit 4's, 16 units in place of 32. x then falls by 0.30 from code 31 to 32, and the
+model follows the transistors into a saw-tooth. FAULT
