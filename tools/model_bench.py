@@ -25,7 +25,6 @@ CODES = 64
 NOISE_CODES = (0, 32, 63)
 NOISE_BAND = (1e6, 10e6)
 MODEL_SOURCES = [ROOT / "model" / "kitegain_model.sv", ROOT / "model" / "tb_kitegain_model.sv"]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 # ---------------------------------------------------------------------------
@@ -158,7 +157,7 @@ set wr_singlescale
 set wr_vecnames
 """
     # each noise analysis makes a spectrum plot and then an integral plot
-    for index, code in enumerate(NOISE_CODES):
+    for code in NOISE_CODES:
         text += fixed_code(code, supply)
         text += f"noise v(lp,ln) iin dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}\n"
     for index, code in enumerate(NOISE_CODES):
@@ -191,9 +190,6 @@ end
 .endc
 .end
 """
-
-
-DECKS = {"x": x_deck, "loop": loop_deck, "noise": noise_deck, "gain": gain_deck}
 
 
 # ---------------------------------------------------------------------------
@@ -336,10 +332,6 @@ def table_text(x_values, scale, ff_is, ff_fb, pole_hz, noise_pa, corner):
     return "\n".join(lines) + "\n"
 
 
-def show(name, value):
-    measure.show(name, value)
-
-
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -358,8 +350,8 @@ def environment():
 def measure_x(folder, header, netlist, supply):
     run_deck("x", x_deck(header, netlist, supply), folder)
     x_values = by_code(measure.read_table(folder / "x.txt"), "x")
-    show("x_c0", x_values[0])
-    show("x_c63", x_values[-1])
+    measure.show("x_c0", x_values[0])
+    measure.show("x_c63", x_values[-1])
     return x_values
 
 
@@ -381,13 +373,13 @@ def bench(x_only):
     frequencies = measure.scale(rolloff)
     loop_63 = [complex(re, im) for re, im in zip(measure.column(rolloff, "tre"), measure.column(rolloff, "tim"))]
     pole_hz = loop_pole(frequencies, loop_63, split["ff_is_ratio"], split["ff_fb_ratio"])
-    show("t_3db_mhz", fall_3db(frequencies, [abs(t) for t in loop_63]) / 1e6)
-    show("t_c0", loop_gains[0])
-    show("t_c63", loop_gains[1])
-    show("k", scale)
-    show("a", split["ff_is_ratio"])
-    show("b", split["ff_fb_ratio"])
-    show("pole_mhz", pole_hz / 1e6)
+    measure.show("t_3db_mhz", fall_3db(frequencies, [abs(t) for t in loop_63]) / 1e6)
+    measure.show("t_c0", loop_gains[0])
+    measure.show("t_c63", loop_gains[1])
+    measure.show("k", scale)
+    measure.show("a", split["ff_is_ratio"])
+    measure.show("b", split["ff_fb_ratio"])
+    measure.show("pole_mhz", pole_hz / 1e6)
 
     # noise
     run_deck("noise", noise_deck(header, netlist, supply), folder)
@@ -396,7 +388,7 @@ def bench(x_only):
         table = measure.read_table(folder / f"noise_c{code}.txt")
         noise_pa[code] = 1e12 * measure.noise_average(measure.scale(table), measure.column(table, "density"),
                                                       *NOISE_BAND)
-        show(f"noise_c{code}_pa", noise_pa[code])
+        measure.show(f"noise_c{code}_pa", noise_pa[code])
 
     # model
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
@@ -410,11 +402,11 @@ def bench(x_only):
     transistor_db = [measure.db(value) for value in by_code(measure.read_table(folder / "gain.txt"), "gain")]
 
     line = measure.gain_figures(list(range(CODES)), model_db)
-    show("range_db", line["range_db"])
-    show("transistor_range_db", max(transistor_db) - min(transistor_db))
-    show("bw_c63_mhz", model["bw_hz"][63] / 1e6)
-    show("agree_db", largest_difference(model_db, transistor_db))
-    show("line_dev_db", line["line_dev_db"])
+    measure.show("range_db", line["range_db"])
+    measure.show("transistor_range_db", max(transistor_db) - min(transistor_db))
+    measure.show("bw_c63_mhz", model["bw_hz"][63] / 1e6)
+    measure.show("agree_db", largest_difference(model_db, transistor_db))
+    measure.show("line_dev_db", line["line_dev_db"])
 
 
 def main(argv=None):
