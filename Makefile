@@ -14,7 +14,7 @@ TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult 
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \
-        signoff corners pending overload crossings layout core-signoff noise-split plots clean \
+        signoff corners pending overload crossings layout core-signoff noise-split plots linearity clean \
         seq-bench seq-reset seq-flow
 
 all: netlists cosim results
@@ -152,6 +152,22 @@ plots: netlists cosim layout
 	-signoff sim sweeps/plots.toml response --corner tt --samples 0 --out $(PLOT_RUN)_response
 	$(PLOT_PYTHON) tools/plots.py --gain $(PLOT_RUN)_gain/spec --typical $(PLOT_RUN)_tt/spec \
 	  --response $(PLOT_RUN)_response/spec/response/tt --out doc/plots
+
+# dB-line deviation of the model by source: law, loop, DAC and mismatch.
+# signoff sim exits non-zero when a row is missed; linearity.py fails on any
+# run that left no table.
+LINEARITY_RUN := build/signoff/linearity
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+LINEARITY_JOBS ?= 2
+linearity: netlists layout
+	-signoff sim $(CONFIG) model --samples 0 -j $(LINEARITY_JOBS) --out $(LINEARITY_RUN)/corners
+	-signoff sim sweeps/linearity.toml model_x -j $(LINEARITY_JOBS) --out $(LINEARITY_RUN)/samples
+	$(PYTHON) tools/linearity.py --work $(LINEARITY_RUN)/model \
+	  $(foreach corner,$(MODEL_CORNERS),--corner $(corner)=$(LINEARITY_RUN)/corners/spec/model/$(corner)) \
+	  $(foreach sample,1 2 3 4 5 6 7 8,--sample $(sample)=$(LINEARITY_RUN)/samples/spec/model_x/tt_sample_$(sample)) \
+	  > $(LINEARITY_RUN)/linearity.md
+	cp $(LINEARITY_RUN)/linearity.md doc/linearity.md
+	@cat doc/linearity.md
 
 clean:
 	rm -rf build

@@ -94,6 +94,7 @@ These commands do the work on a fresh machine:
 | `make seq-bench` | the sequencer driving the channel's model on the ideal-law table, self-checking (needs model/kitegain_model.sv) |
 | `make seq-reset` | the sequencer's reset test, reset applied with unknown inputs |
 | `make seq-flow` | the stock OpenROAD flow of the sequencer at 50 MHz into build/seq_flow, with its slack at the slow and fast corners and its routing violations (not part of `make test`; `signoff run` runs it as bench seq_flow) |
+| `make linearity` | the real-number model at the five corners and on the eight mismatch samples' x(c) at tt, with the dB-line deviation split into law, loop, DAC and mismatch, written to doc/linearity.md (not part of `make test`) |
 
 `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
 
@@ -114,6 +115,9 @@ is listed in signoff/pending.
 | spice/core.spice, spice/kitegain.spice | hand-written hierarchy above the leaf cells |
 | layout/core.py | KLayout script that draws the core (mult and omirror) from the kit's PCells |
 | rtl/tgc_seq.sv | time-gain sequencer |
+| model/kitegain_model.sv, model/tb_kitegain_model.sv, doc/model.md | real-number model of gain, bandwidth and noise against code, its per-code testbench and its datasheet |
+| tools/model_bench.py | the model bench: block decks at the run's corner, the model's table, the model in Icarus and the channel's own 64-code gain |
+| tools/linearity.py, doc/linearity.md | dB-line deviation by source from the model (written by `make linearity`) |
 | benches/*.sp | ngspice benches, one per figure group |
 | tools/measure.py | line fit, THD, band noise and ramp measurements |
 | tools/rules.py, doc/rules.md | own checks of LU.b and the wide-line spacing on a GDS, and their datasheet |
