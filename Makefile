@@ -6,30 +6,33 @@ SHELL           := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 PYTHON          ?= python3
-XSCHEMRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEMRC        := $(CURDIR)/xschem/xschemrc
 CONFIG          := signoff/kitegain.toml
 CELLS           := rgc mult omirror dac bias
 NETLISTS        := $(CELLS:%=build/netlist/%.spice) build/netlist/core.spice
 TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult dac seq_rtl
 JOBS            ?= $(shell nproc)
 
-.PHONY: all netlists schematics cosim benches results test unit seq-test schematic-test \
+.PHONY: all netlists dac-array netlist-refs cosim benches results test unit seq-test schematic-test \
         signoff corners pending overload crossings layout core-signoff noise-split clean
 
 all: netlists cosim results
 
-# schematics from their device lists
-schematics: $(CELLS:%=xschem/%.sch)
-xschem/%.sch: xschem/src/%.cir tools/spice2sch.py
-	$(PYTHON) tools/spice2sch.py $< $@
-
 # netlists from the schematics
+# xschem still writes a netlist when a symbol is missing, with a comment in
+# place of the instance, so that comment fails the rule.
 netlists: $(NETLISTS)
-build/netlist/%.spice: xschem/%.sch
+build/netlist/dac.spice: xschem/dac_array.sch xschem/dac_array.sym
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "$<: a symbol is missing"; rm -f $@; exit 1; }
+
+# the DAC's unit array, typed out by its script
+dac-array:
+	$(PYTHON) xschem/dac_array.py xschem
 
 # The core's schematic for the channel, wire loads and all. Where the core runs
 # extracted, this file is not read, so the loads are not added to the wiring.
@@ -74,12 +77,26 @@ seq-test: build/seq/tb_tgc_seq.vvp
 build/seq/tb_tgc_seq.vvp: rtl/tgc_seq.sv tests/seq/tb_tgc_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -Wall -o $@ $^
-schematic-test:
+# Each schematic's netlist must match its reviewed reference in tests/netlists,
+# devices, sizes, pins and net names alike; a drawn wire that lands on the
+# wrong pin shows up here.
+schematic-test: netlists
 	@mkdir -p build/sch
+	$(PYTHON) xschem/dac_array.py build/sch
+	@for f in dac_array.sch dac_array.sym; do \
+	  cmp -s build/sch/$$f xschem/$$f || { echo "xschem/$$f differs from xschem/dac_array.py's output"; exit 1; }; \
+	done
 	@for c in $(CELLS); do \
-	  $(PYTHON) tools/spice2sch.py xschem/src/$$c.cir build/sch/$$c.sch && \
-	  cmp -s build/sch/$$c.sch xschem/$$c.sch || { echo "xschem/$$c.sch is stale"; exit 1; }; \
-	done; echo "schematics: $(words $(CELLS)) match their device lists"
+	  $(PYTHON) tools/netcompare.py --flatten --names tests/netlists/$$c.spice build/netlist/$$c.spice || exit 1; \
+	done
+
+# After a reviewed schematic change, take its netlist as the new reference.
+netlist-refs: netlists
+	@mkdir -p tests/netlists
+	@for c in $(CELLS); do \
+	  { echo "* $$c.spice  reference netlist of xschem/$$c.sch, written by make netlist-refs"; \
+	    grep -v '^\*\*' build/netlist/$$c.spice; } > tests/netlists/$$c.spice; \
+	done
 
 # the sign-off, whole
 signoff: netlists cosim layout

@@ -8,7 +8,7 @@ import sys
 import pya
 
 # ---- Devices ---------------------------------------------------------------
-# Sizes as in xschem/src/mult.cir and omirror.cir; w is the total width.
+# Sizes as in xschem/mult.sch and omirror.sch; w is the total width.
 DEVICES = {
     #  name    type    drain  gate   source  w      l     ng
     # mult

@@ -82,7 +82,7 @@ These commands do the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, compiles the sequencer for co-simulation, runs every bench at tt and prints the results table |
-| `make test` | unit tests of the measurement code, the sequencer testbench, the schematic check, then `signoff run` on signoff/kitegain.toml and signoff/core.toml, and the own rule checks on the drawn core |
+| `make test` | unit tests of the measurement and check code, the sequencer testbench, the schematic check, then `signoff run` on signoff/kitegain.toml and signoff/core.toml, and the own rule checks on the drawn core |
 | `make layout` | draws the core into build/gds/core.gds and doc/core_layout.png |
 | `make noise-split` | input-referred noise of every device and block at 3 MHz, code 63, tt (not part of `make test`) |
 
@@ -99,8 +99,10 @@ is listed in signoff/pending.
 
 | Path | Contents |
 |---|---|
-| xschem/src/*.cir | device lists of the leaf cells, with the reason for each size |
-| xschem/*.sch | xschem schematics, typed out from the device lists by tools/spice2sch.py |
+| xschem/*.sch | drawn xschem schematics of the leaf cells, the reason for each size beside its device |
+| xschem/dac_array.py | writes the DAC's unit array, xschem/dac_array.sch and .sym (`make dac-array`) |
+| xschem/xschemrc | the kit's xschem settings, with this folder added for the array's symbol |
+| tools/netcompare.py, tests/netlists/ | comparison of each schematic's netlist with its reviewed reference |
 | spice/core.spice, spice/kitegain.spice | hand-written hierarchy above the leaf cells |
 | layout/core.py | KLayout script that draws the core (mult and omirror) from the kit's PCells |
 | rtl/tgc_seq.sv | time-gain sequencer |
@@ -115,6 +117,13 @@ is listed in signoff/pending.
 | tools/corners.py | the corner table above, from a sign-off run's values and the rows' limits |
 | sweeps/ | runs outside sign-off: overload recovery (`make overload`), noise split, crossings of transistors and passives (`make crossings`) |
 | doc/noise.md, doc/overload.md, doc/crossings.md | noise split at tt, overload recovery, crossings |
+
+The leaf cells are drawn in xschem, and each sheet carries the cell's operating stacks at ss_cold
+and ff_hot. Only the DAC's array of six binary groups is typed out by its script; the reference
+mirror and the tail line around it are drawn in dac.sch. The schematic check (`make
+schematic-test`) netlists every sheet and compares devices, sizes, pins and net names with
+tests/netlists; after a reviewed change, `make netlist-refs` takes the new netlists as the
+references.
 
 Netlists are made by `make`; the kit's MOS models compute junction areas and perimeters from w
 and ng when none are given (sg13g2_moslv_mod.lib, subcircuit sg13_lv_nmos), so the schematics

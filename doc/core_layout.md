@@ -190,7 +190,7 @@ not run again.
 ## 8. Changing a device
 
 The device tables at the top of layout/core.py hold each transistor's nets, total width, length
-and finger count, and each resistor's nets, width and length, as in the block's .cir file. The
+and finger count, and each resistor's nets, width and length, as in the block's schematic. The
 rows name every finger and resistor. After a change the script stops, without writing a GDS, when
 the fingers drawn for a device differ from its count, when a resistor is not drawn exactly once,
 or when a finger does not lie between its own drain and source.
