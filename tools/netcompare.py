@@ -5,11 +5,12 @@
 """Compare a schematic's netlist with its reference.
 
 Both files hold one .subckt, or with --flatten a top subcircuit and the
-subcircuits it places, which are expanded in place. They match when the ports are the same and in
-the same order, every device is in both with the same model and parameters,
-and the devices' pins join the same nets, where an internal net of one file
-may carry another name in the other. With --names the internal nets must
-keep their names too, because benches probe some of them.
+subcircuits it places, which are expanded in place. They match when the
+ports are the same and in the same order, every device is in both with the
+same model and parameters, and the devices' pins join the same nets, where
+an internal net of one file may carry another name in the other. With
+--names the internal nets must keep their names too, because benches probe
+some of them.
 """
 import argparse
 import re

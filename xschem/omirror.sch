@@ -238,7 +238,7 @@ C {sg13g2_pr/cap_cpara.sym} 80 -700 0 0 {name=W3 model=cparasitic spiceprefix=X 
 T {folded node N} 90 -640 0 0 0.2 0.2 {layer=8}
 N 80 -670 80 -260 {}
 C {sg13g2_pr/cap_cpara.sym} 1780 -700 0 0 {name=W4 model=cparasitic spiceprefix=X C=15f}
-T {folded node P} 1790 -640 0 0 0.2 0.2 {layer=8}
+T {folded node P} 1790 -590 0 0 0.2 0.2 {layer=8}
 N 1780 -670 1780 -260 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 -620 0 0 {name=W5 model=cparasitic spiceprefix=X C=30f}
 T {output line} 1510 -570 0 0 0.2 0.2 {layer=8}
