@@ -84,6 +84,8 @@ These commands do the work on a fresh machine:
 | `make` | netlists the schematics, compiles the sequencer for co-simulation, runs every bench at tt and prints the results table |
 | `make test` | unit tests of the measurement and check code, the sequencer testbench, the schematic check, then `signoff run` on signoff/kitegain.toml and signoff/core.toml, and the own rule checks on the drawn core |
 | `make layout` | draws the core into build/gds/core.gds and doc/core_layout.png |
+| `make dac-array` | types out the DAC's unit array, xschem/dac_array.sch and .sym, from xschem/dac_array.py |
+| `make netlist-refs` | takes the schematics' netlists as the references of the schematic check, after a reviewed change |
 | `make noise-split` | input-referred noise of every device and block at 3 MHz, code 63, tt (not part of `make test`) |
 
 `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
@@ -119,11 +121,10 @@ is listed in signoff/pending.
 | doc/noise.md, doc/overload.md, doc/crossings.md | noise split at tt, overload recovery, crossings |
 
 The leaf cells are drawn in xschem, and each sheet carries the cell's operating stacks at ss_cold
-and ff_hot. Only the DAC's array of six binary groups is typed out by its script; the reference
+and ff_hot. Only the DAC's array of six binary groups is typed out by its script, and the reference
 mirror and the tail line around it are drawn in dac.sch. The schematic check (`make
 schematic-test`) netlists every sheet and compares devices, sizes, pins and net names with
-tests/netlists; after a reviewed change, `make netlist-refs` takes the new netlists as the
-references.
+tests/netlists.
 
 Netlists are made by `make`; the kit's MOS models compute junction areas and perimeters from w
 and ng when none are given (sg13g2_moslv_mod.lib, subcircuit sg13_lv_nmos), so the schematics

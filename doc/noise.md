@@ -9,14 +9,15 @@ ngspice writes the output noise of every device, and its output is the different
 current (i(VOP) - i(VON))/2, sensed by two noiseless controlled sources at 1 V/A. Each device's
 output noise current divided by the channel's current gain at 3 MHz (4.471 from the source
 current) is its input-referred share. A device is one instance line of a leaf cell, so the
-elements inside one kit subcircuit count together.
+elements inside one kit subcircuit count together, and the DAC's unit array, one instance in
+dac.sch, counts as the single device XARRAY.
 
 Shares add in quadrature. The parser fails unless the devices make up ngspice's own output total
 and that total over the gain matches ngspice's input-referred density, both within 1%.
 
 ## 2. Split by device
 
-The table lists every device above 1 pA/rtHz, largest first. `make noise-split` prints all 146.
+The table lists every device above 1 pA/rtHz, largest first. `make noise-split` prints all 91.
 
 | Device | Block   | pA/rtHz |
 |---------|--------:|
