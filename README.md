@@ -10,6 +10,9 @@ The gain follows G = (1 + x)/(1 - x), with x = I2/(2 IB) set linearly by the cod
 current multiplier of gain x sits in a positive-feedback loop around the input summing node S, and
 a feed-forward copy of its output is added at the output, so no exponential generator is needed.
 
+The datasheet, doc/datasheet.md, gives the pins, the figures over the corners, the dB-line
+deviation by source, the real-number model and the sequencer's timing.
+
 ## 1. Block diagram
 
 ```
@@ -96,6 +99,7 @@ These commands do the work on a fresh machine:
 | `make seq-bench` | the sequencer driving the channel's model on the ideal-law table, self-checking (needs model/kitegain_model.sv) |
 | `make seq-reset` | the sequencer's reset test, reset applied with unknown inputs |
 | `make seq-flow` | the stock OpenROAD flow of the sequencer at 50 MHz into build/seq_flow, with its slack at the slow and fast corners and its routing violations (not part of `make test`; `signoff run` runs it as bench seq_flow) |
+| `make plots` | the datasheet's plots in doc/plots, from gain runs at every corner and THD, noise and response runs at tt; needs matplotlib in the system's Python (python3-matplotlib) |
 | `make linearity` | the real-number model at the five corners and on the eight mismatch samples' x(c) at tt, with the dB-line deviation split into law, loop, DAC and mismatch, written to doc/linearity.md (not part of `make test`) |
 
 `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
@@ -131,6 +135,7 @@ is listed in signoff/pending.
 | tests/cases/ | the model's ideal-law table and the script that writes it |
 | flow/ | the sequencer's stock OpenROAD flow: design configuration, SDC, track and routing scripts, and flow_figures.py, which reads slack and violations from the reports |
 | doc/failures.md, doc/review.md, doc/design_review.rst | design failures, review table, review cases |
+| doc/datasheet.md, doc/plots/*.png, tools/plots.py | the datasheet and its plots (written by `make plots`) |
 | doc/core_layout.md, doc/core_layout.png | the drawn core's datasheet and its picture (written by `make layout`) |
 | tools/noise_split.py | input-referred noise by device and block from an ngspice noise plot |
 | tools/corners.py | the corner table above, from a sign-off run's values and the rows' limits |

@@ -1,0 +1,219 @@
+# Kitegain datasheet
+
+## 1. Description
+
+Kitegain is a dB-linear current-mode variable-gain amplifier for the time-gain compensation of
+one ultrasound receive channel, on IHP SG13G2 with sg13_lv devices. A signal current from the
+transducer's transconductance stage enters at IIN, and a differential current leaves at OUTP and
+OUTN. A 6-bit code sets the gain over 25.6 dB or more in steps of about 0.4 dB, straight in dB to
+within 1.11 dB, with at least 16.5 MHz of bandwidth at maximum gain. A SystemVerilog time-gain
+sequencer ramps the code after each transmit pulse.
+
+The gain is G = (1 + x)/(1 - x). A four-quadrant translinear multiplier of gain x sits in a
+positive-feedback loop around the summing node S, and a feed-forward copy of its output is added
+at the output. The DAC sets x = I2/(2 IB) linearly in the code, x = 0.01 (2c - 63), so the loop
+gain reaches about 0.63 at the code's ends.
+
+```
+ IIN ──► S ◄──────────────── feedback copy x·i_s ◄──────────────┐
+ (source returned to VS)                                       │
+        rgc: regulated cascode holds S, replica drives VS      │
+          │ copies of i_s                                      │
+          ▼                                                    │
+   mult: stacked splitter + cross-coupled translinear pairs ──► omirror: gain-boosted folded
+          ▲  tails I_T0 less the DAC currents      inputs, cascoded 1:1 feedback and 1:2 output
+          │                                        copies of I3P - I3N ──► OUTP, OUTN
+          │ I2P, I2N
+   dac: 63 PMOS units, binary groups ◄── D0..D5 ◄── tgc_seq ◄── CLK, RST_N, START, RATE, HOLD
+   bias: IB mirrors, constant-gm cell with start-up ──► VBN, VBP, VBT, VBTP
+```
+
+## 2. Pins
+
+The channel's pins are listed below. The class-A currents inside run at 1.5 times IB.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IIN | input | signal current; the source's return goes to VS |
+| VS | output | reference for the source's return, held at the level of S |
+| OUTP, OUTN | output | differential output current into about 0.6 V |
+| IB | input | 30 uA bias current into the IP |
+| IREF | input | 30 uA reference current of the DAC |
+| D0 to D5 | input | gain code, D0 the least significant bit, CMOS levels |
+
+The sequencer tgc_seq has these ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz clock |
+| rst_n | input | asynchronous reset, active low; code 0 and idle |
+| start | input | a rising edge starts or restarts the ramp |
+| rate[15:0] | input | each code lasts rate + 1 clocks |
+| hold[15:0] | input | code 63 lasts hold + 1 clocks, then the code returns to 0 |
+| code[5:0] | output | gain code to D0..D5 |
+| busy | output | high while ramping or holding |
+
+## 3. Operating conditions
+
+The figures hold over the five corners of the sign-off: tt at 1.2 V and 27 C; slow transistors
+at 1.08 V and 0 C (ss_cold) and 85 C (ss_hot); fast transistors at 1.32 V and 0 C (ff_cold) and
+at 1.08 V and 85 C (ff_hot). The bench drives IIN from 50 kohm in parallel with 1 pF and loads
+each output with 1 kohm in parallel with 0.5 pF to 0.6 V. IB and IREF come from 10 Mohm sources.
+
+## 4. Electrical characteristics
+
+The table gives every row of the sign-off with a limit, from one run of `signoff run
+signoff/kitegain.toml` (the table of `make corners` with the tt column). Least, greatest and worst
+are over the five corners; rows named mismatch are over eight fixed-seed mismatch samples at tt
+(or at every corner for monotonic_mismatch). The core (mult and omirror) ran as its Magic
+extraction with wiring capacitance in every bench that holds it; the mult and steps benches use
+the blocks' schematics, and the DAC and bias benches hold no core. The sign-off labels every such
+row "schematic". The sequencer's row comes from its RTL.
+
+| Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| gain_range | >= 24 | 25.6 | 26.4 | 27.27 | 25.6 | ss_cold | dB | schematic, core extracted where held |
+| bandwidth | >= 15 | 16.51 | 20.1 | 21.12 | 16.51 | ss_hot | MHz | schematic, core extracted where held |
+| db_line | <= 1.5 | 0.8683 | 0.8683 | 1.107 | 1.107 | ff_cold | dB | schematic, core extracted where held |
+| monotonic | >= 0 | 0.3467 | 0.3545 | 0.3626 | 0.3467 | ss_cold | dB | schematic, core extracted where held |
+| monotonic_mismatch | >= 0 | 0.3205 |  | 0.3564 | 0.3205 | ss_cold sample 7 | dB | schematic, core extracted where held |
+| thd | <= -34 | -46.49 | -46.49 | -41.67 | -41.67 | ff_cold | dBc | schematic, core extracted where held |
+| noise | <= 20 | 16.23 | 16.53 | 16.85 | 16.85 | ff_hot | pA/rtHz | schematic, core extracted where held |
+| loop_gain | <= 0.8 | 0.6164 | 0.6477 | 0.6763 | 0.6763 | ff_cold |  | schematic, core extracted where held |
+| loop_gain_mismatch | <= 0.8 | 0.6343 |  | 0.657 | 0.657 | tt sample 7 |  | schematic, core extracted where held |
+| supply_current | <= 1 | 0.9475 | 0.9475 | 0.9475 | 0.9475 | tt | mA | schematic, core extracted where held |
+| bandwidth_stretch | >= 40 | 16.51 | 20.1 | 21.12 | 16.51 | ss_hot | MHz | schematic, core extracted where held |
+| offset_stretch | <= 1 | 0.719 |  | 19.37 | 19.37 | tt sample 7 | uA | schematic, core extracted where held |
+| function_tt | >= 24 | 26.27 | 26.27 | 26.27 | 26.27 | tt | dB | schematic, core extracted where held |
+| function | >= 24 | 25.42 | 26.27 | 27.14 | 25.42 | ss_cold | dB | schematic, core extracted where held |
+| rgc_stability | >= 45 | 65.98 | 72.73 | 80.81 | 65.98 | ff_cold | deg | schematic, core extracted where held |
+| startup | <= 10 | 0 | 0.07038 | 0.486 | 0.486 | ss_cold | us | schematic, core extracted where held |
+| mult_law | <= 3 | 0.2056 | 0.2056 | 1.532 | 1.532 | ss_cold | % | schematic, core extracted where held |
+| s_dc | <= 1 | 0.01465 | 0.02107 | 0.03479 | 0.03479 | ss_hot | uA | schematic, core extracted where held |
+| s_dc_mismatch | <= 1 | 0.02018 |  | 0.2826 | 0.2826 | tt sample 8 | uA | schematic, core extracted where held |
+| dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9995 | 0.9992 | ff_hot | LSB | schematic, core extracted where held |
+| bias_live | 3.5 to 7 | 3.794 | 4.986 | 6.592 | 3.794 | ss_cold | uA | schematic, core extracted where held |
+| startup_held | <= 10 | 0.1351 | 0.1713 | 0.1713 | 0.1713 | tt | us | schematic, core extracted where held |
+| ramp_monotonic | >= 0 | 0.3459 | 0.3543 | 0.3624 | 0.3459 | ss_cold | dB | schematic, core extracted where held |
+| seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL |
+| vs_swing | <= 2 | 0.3957 | 0.5367 | 0.813 | 0.813 | ss_hot | mV | schematic, core extracted where held |
+| thd_mismatch | <= -34 | -50.02 |  | -37.76 | -37.76 | tt sample 8 | dBc | schematic, core extracted where held |
+| ff_fb_match | <= 2 | 0.3858 | 0.6202 | 0.9969 | 0.9969 | ff_cold | % | schematic, core extracted where held |
+| ff_fb_match_mismatch | <= 2 | 0.05443 |  | 1.36 | 1.36 | tt sample 3 | % | schematic, core extracted where held |
+| rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
+| vs_stability | <= 23 | 7.76 | 9.692 | 10.85 | 10.85 | ff_cold | % | schematic, core extracted where held |
+| boost_stability | <= 23 | 6.444 | 9.696 | 13.45 | 13.45 | ss_cold | % | schematic, core extracted where held |
+
+The rows' limits are the specification's; the table gives the value at tt where the row runs
+there. The figures of the real-number model are in section 6.
+
+The plots below come from `make plots` (tools/plots.py) with the core extracted: gain against
+code at every corner with each corner's least-squares line, the response at codes 0, 32 and 63
+at tt, the output spectrum for 10 uA at 5 MHz at code 63, and the input noise density at code 63.
+
+![gain against code](plots/gain_code.png)
+
+![frequency response](plots/response.png)
+
+At code 0 the response rises by about 9 dB near 150 MHz, to -4 dB, where the loop's phase turns
+the negative loop gain of the low codes. It stays below the gain at code 63, and the loop-gain
+magnitude stays under 0.8 at every frequency (row loop_gain).
+
+![output spectrum](plots/thd_spectrum.png)
+
+![input noise](plots/noise.png)
+
+## 5. Gain law and dB-line deviation
+
+The gain G = (1 + x)/(1 - x) over x = 0.01 (2c - 63) lies 0.834 dB from its least-squares dB
+line by itself. `make linearity` (doc/linearity.md) runs the real-number model on variants of each
+corner's measured table and splits the deviation into shares from the law, from the loop's scale
+and the output copies (k, a and b), from the DAC and multiplier (the measured x(c)), and from
+mismatch (each of the eight samples' measured x(c) at tt). A share is the largest magnitude of
+its own part, so the shares need not add up.
+
+| Source | Share, dB | Where |
+|---|---|---|
+| Law | 0.834 | every corner |
+| Loop and copies | 0.082 to 0.275 | ff_cold largest |
+| DAC and multiplier | 0.040 to 0.152 | ff_hot largest |
+| Mismatch | 0.063 to 0.258 | tt, sample 1 largest |
+| Model total over the corners | 0.882 to 1.149 | ff_cold largest |
+| Model total over the mismatch samples | 0.783 to 1.141 | tt, sample 1 largest |
+
+On the transistors the deviation is 0.868 to 1.107 dB over the corners (row db_line), against
+1.5 dB.
+
+## 6. Real-number model
+
+model/kitegain_model.sv gives the gain G(c) = (a + b T)/(1 - T) with T = k x(c), a bandwidth
+p (1 - T) and the input noise at each code, with its parameters in a table that the model bench
+(tools/model_bench.py, sign-off bench model) writes at each corner from block simulations: x(c)
+at the 64 codes, the loop's T and the output split at codes 0 and 63, the loop pole, and the
+noise at codes 0, 32 and 63 (doc/model.md). The same bench runs the channel's gain at the 64
+codes and compares. The figures below come from its runs at the five corners (`signoff sim
+signoff/kitegain.toml model`, core extracted).
+
+| Corner | Agreement, dB | Model dB-line deviation, dB | k | p, MHz | Model bandwidth at code 63, MHz |
+|---|---|---|---|---|---|
+| tt | 0.029 | 0.882 | 1.022 | 55.5 | 19.90 |
+| ss_hot | 0.023 | 0.991 | 1.002 | 42.9 | 16.49 |
+| ss_cold | 0.053 | 1.006 | 0.978 | 48.8 | 18.97 |
+| ff_cold | 0.061 | 1.149 | 1.048 | 62.6 | 20.76 |
+| ff_hot | 0.053 | 0.910 | 1.034 | 47.0 | 17.16 |
+
+Rows model_agreement (0.5 dB) and db_line_model (1.5 dB) hold them. The planted fault dac_msb_half,
+bit 5's group drawn with bit 4's size, moves db_line_model to 2.7 dB and is caught. The
+bandwidth follows one assumption, a single-pole loop; its pole is read so that the model meets
+the transistors' bandwidth at code 63, and at other codes it is not compared.
+
+## 7. Sequencer
+
+tgc_seq holds the code at 0 while idle and after reset, so the channel sits at its least gain
+during the transmit pulse. A rising edge of start, sampled on clk, starts the ramp from any state.
+The code then stays at 0 for rate + 1 clocks, steps up by one every rate + 1 clocks to 63, holds
+63 for hold + 1 clocks and returns to 0. busy is high from the edge until the return. The ramp
+from the edge to the end of the hold lasts 63 (rate + 1) + hold + 1 clocks. A start already high
+when reset ends is not an edge.
+
+| rate, hold | Clock | Time a code | Ramp from 0 to 63 |
+|---|---|---|---|
+| 24, 24 | 50 MHz | 0.5 us | 31.5 us |
+
+The sequencer meets its own rows: its self-checking bench around the real-number model
+(seq_bench) passes 3381 checks with no failure over three rate and hold settings, the reset test
+(seq_reset) finds no unknown output bit, and the stock OpenROAD flow at 50 MHz (seq_flow, slow and
+fast corners with a 5 % derate) leaves 13.32 ns of setup slack, 0.146 ns of hold slack and no
+routing violation. Two planted logic faults (a start ignored while busy, a code register without
+its reset) are caught.
+
+The whole channel has run through the 64 codes in ngspice with the sequencer in Icarus through
+d_cosim (bench ramp, rows function and ramp_monotonic) at every corner.
+
+## 8. Layout
+
+The core, the multiplier and its output mirrors, is drawn by layout/core.py from the kit's
+PCells: a common-centroid splitter and pair quad, interdigitated mirrors with dummies, substrate
+ties and guard rings. It measures 105.8 um by 103.5 um (10948 um2). signoff/core.toml finds no
+DRC violation and an LVS match, extracts 1108 fF of wiring, and catches the planted missing via;
+the core's own x lies within 0.615 to 0.648 at the five corners (doc/core_layout.md).
+
+![core layout](core_layout.png)
+
+## 9. What is not met
+
+Every binding row of the specification is met on the transistors at every corner and over the
+mismatch samples. These items stay open, each with its reason in signoff/pending:
+
+| Item | Figure | Note |
+|---|---|---|
+| bandwidth_stretch | 16.5 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
+| offset_stretch | 19.4 uA at tt, sample 7, against 1 uA | stretch row; no DC servo is built |
+| noise_cap | 12 devices above 3 pA/rtHz at 3 MHz | the plan's per-device cap; the noise row is met |
+| windows | XMC keeps 7 mV over saturation at ss_cold, XPK is 35 mV short | the plan's 50 mV stack margin |
+| r15_gates | GN and GP carry three gates each | the plan allows two; the copy match is met |
+| bias_startup_open | the fault passes row startup | caught by row startup_held |
+
+The supply current, 0.947 mA at tt, meets the 1 mA row but exceeds the plan's 0.85 mA aim,
+because the class-A currents run at 1.5 IB to hold THD over mismatch (doc/failures.md 28).
