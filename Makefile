@@ -126,7 +126,8 @@ core-signoff: netlists layout
 corners:
 	@mkdir -p build/results
 	$(PYTHON) tools/corners.py build/signoff/kitegain/spec/values.csv $(CONFIG) \
-	  --netlist "schematic=schematic, core extracted where held" > build/results/corners.md
+	  --netlist "schematic=schematic, core extracted where held" --netlist "configured=RTL, flow" \
+	  > build/results/corners.md
 	@cat build/results/corners.md
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

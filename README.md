@@ -44,17 +44,15 @@ judged by signoff/core.toml (DRC, LVS, extraction and its own x rows, doc/core_l
 not yet met are listed, with their reasons, in signoff/pending. `make` writes the typical-corner
 figures to build/results/table.md.
 
-The table predates the sequencer's reset test and stock flow. Run alone (`signoff sim
-signoff/kitegain.toml seq_reset seq_flow --corner tt`), they gave no unknown output bit after
-reset, a worst setup slack of 13.32 ns (slow corner), a worst hold slack of 0.146 ns (fast corner),
-both with 5 % derates at 50 MHz, and no routing violation. The bench around the channel model
-(seq_bench) waits for the model itself.
+The model rows compare the real-number model with the transistors at each corner; the sequencer's
+rows come from Icarus and from the stock OpenROAD flow (slow and fast corners, 5 % derate).
 
 | Row | Limit | Least | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
 | gain_range | >= 24 | 25.6 | 27.27 | 25.6 | ss_cold | dB | schematic, core extracted where held |
 | bandwidth | >= 15 | 16.51 | 21.12 | 16.51 | ss_hot | MHz | schematic, core extracted where held |
 | db_line | <= 1.5 | 0.8683 | 1.107 | 1.107 | ff_cold | dB | schematic, core extracted where held |
+| db_line_model | <= 1.5 | 0.8824 | 1.149 | 1.149 | ff_cold | dB | model |
 | monotonic | >= 0 | 0.3467 | 0.3626 | 0.3467 | ss_cold | dB | schematic, core extracted where held |
 | monotonic_mismatch | >= 0 | 0.3205 | 0.3564 | 0.3205 | ss_cold sample 7 | dB | schematic, core extracted where held |
 | thd | <= -34 | -46.49 | -41.67 | -41.67 | ff_cold | dBc | schematic, core extracted where held |
@@ -68,6 +66,12 @@ both with 5 % derates at 50 MHz, and no routing violation. The bench around the 
 | function | >= 24 | 25.42 | 27.14 | 25.42 | ss_cold | dB | schematic, core extracted where held |
 | rgc_stability | >= 45 | 65.98 | 80.81 | 65.98 | ff_cold | deg | schematic, core extracted where held |
 | startup | <= 10 | 0 | 0.486 | 0.486 | ss_cold | us | schematic, core extracted where held |
+| model_agreement | <= 0.5 | 0.02349 | 0.06075 | 0.06075 | ff_cold | dB | model against the extracted core |
+| seq_bench | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
+| seq_reset | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
+| seq_setup_slack | >= 0 | 13.32 | 13.32 | 13.32 | tt | ns | RTL, flow |
+| seq_hold_slack | >= 0 | 0.1463 | 0.1463 | 0.1463 | tt | ns | RTL, flow |
+| seq_route | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | mult_law | <= 3 | 0.2056 | 1.532 | 1.532 | ss_cold | % | schematic, core extracted where held |
 | s_dc | <= 1 | 0.01465 | 0.03479 | 0.03479 | ss_hot | uA | schematic, core extracted where held |
 | s_dc_mismatch | <= 1 | 0.02018 | 0.2826 | 0.2826 | tt sample 8 | uA | schematic, core extracted where held |
@@ -75,11 +79,11 @@ both with 5 % derates at 50 MHz, and no routing violation. The bench around the 
 | bias_live | 3.5 to 7 | 3.794 | 6.592 | 3.794 | ss_cold | uA | schematic, core extracted where held |
 | startup_held | <= 10 | 0.1351 | 0.1713 | 0.1713 | tt | us | schematic, core extracted where held |
 | ramp_monotonic | >= 0 | 0.3459 | 0.3624 | 0.3459 | ss_cold | dB | schematic, core extracted where held |
-| seq_restart | <= 0 | 0 | 0 | 0 | tt |  | configured |
+| seq_restart | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | vs_swing | <= 2 | 0.3957 | 0.813 | 0.813 | ss_hot | mV | schematic, core extracted where held |
 | thd_mismatch | <= -34 | -50.02 | -37.76 | -37.76 | tt sample 8 | dBc | schematic, core extracted where held |
 | ff_fb_match | <= 2 | 0.3858 | 0.9969 | 0.9969 | ff_cold | % | schematic, core extracted where held |
-| ff_fb_match_mismatch | <= 2 | 0.05443 | 1.36 | 1.36 | tt sample 3 | % | schematic, core extracted where held |
+| ff_fb_match_mismatch | <= 2 | 0.05427 | 1.36 | 1.36 | tt sample 3 | % | schematic, core extracted where held |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
 | vs_stability | <= 23 | 7.76 | 10.85 | 10.85 | ff_cold | % | schematic, core extracted where held |
 | boost_stability | <= 23 | 6.444 | 13.45 | 13.45 | ss_cold | % | schematic, core extracted where held |

@@ -69,13 +69,15 @@ are over the five corners; rows named mismatch are over eight fixed-seed mismatc
 (or at every corner for monotonic_mismatch). The core (mult and omirror) ran as its Magic
 extraction with wiring capacitance in every bench that holds it; the mult and steps benches use
 the blocks' schematics, and the DAC and bias benches hold no core. The sign-off labels every such
-row "schematic". The sequencer's row comes from its RTL.
+row "schematic". The model rows compare the model with the transistors, and the sequencer's
+rows come from its RTL in Icarus and its stock flow.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | gain_range | >= 24 | 25.6 | 26.4 | 27.27 | 25.6 | ss_cold | dB | schematic, core extracted where held |
 | bandwidth | >= 15 | 16.51 | 20.1 | 21.12 | 16.51 | ss_hot | MHz | schematic, core extracted where held |
 | db_line | <= 1.5 | 0.8683 | 0.8683 | 1.107 | 1.107 | ff_cold | dB | schematic, core extracted where held |
+| db_line_model | <= 1.5 | 0.8824 | 0.8824 | 1.149 | 1.149 | ff_cold | dB | model |
 | monotonic | >= 0 | 0.3467 | 0.3545 | 0.3626 | 0.3467 | ss_cold | dB | schematic, core extracted where held |
 | monotonic_mismatch | >= 0 | 0.3205 |  | 0.3564 | 0.3205 | ss_cold sample 7 | dB | schematic, core extracted where held |
 | thd | <= -34 | -46.49 | -46.49 | -41.67 | -41.67 | ff_cold | dBc | schematic, core extracted where held |
@@ -89,6 +91,12 @@ row "schematic". The sequencer's row comes from its RTL.
 | function | >= 24 | 25.42 | 26.27 | 27.14 | 25.42 | ss_cold | dB | schematic, core extracted where held |
 | rgc_stability | >= 45 | 65.98 | 72.73 | 80.81 | 65.98 | ff_cold | deg | schematic, core extracted where held |
 | startup | <= 10 | 0 | 0.07038 | 0.486 | 0.486 | ss_cold | us | schematic, core extracted where held |
+| model_agreement | <= 0.5 | 0.02349 | 0.02875 | 0.06075 | 0.06075 | ff_cold | dB | model against the extracted core |
+| seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
+| seq_reset | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
+| seq_setup_slack | >= 0 | 13.32 | 13.32 | 13.32 | 13.32 | tt | ns | RTL, flow |
+| seq_hold_slack | >= 0 | 0.1463 | 0.1463 | 0.1463 | 0.1463 | tt | ns | RTL, flow |
+| seq_route | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | mult_law | <= 3 | 0.2056 | 0.2056 | 1.532 | 1.532 | ss_cold | % | schematic, core extracted where held |
 | s_dc | <= 1 | 0.01465 | 0.02107 | 0.03479 | 0.03479 | ss_hot | uA | schematic, core extracted where held |
 | s_dc_mismatch | <= 1 | 0.02018 |  | 0.2826 | 0.2826 | tt sample 8 | uA | schematic, core extracted where held |
@@ -96,11 +104,11 @@ row "schematic". The sequencer's row comes from its RTL.
 | bias_live | 3.5 to 7 | 3.794 | 4.986 | 6.592 | 3.794 | ss_cold | uA | schematic, core extracted where held |
 | startup_held | <= 10 | 0.1351 | 0.1713 | 0.1713 | 0.1713 | tt | us | schematic, core extracted where held |
 | ramp_monotonic | >= 0 | 0.3459 | 0.3543 | 0.3624 | 0.3459 | ss_cold | dB | schematic, core extracted where held |
-| seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL |
+| seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | vs_swing | <= 2 | 0.3957 | 0.5367 | 0.813 | 0.813 | ss_hot | mV | schematic, core extracted where held |
 | thd_mismatch | <= -34 | -50.02 |  | -37.76 | -37.76 | tt sample 8 | dBc | schematic, core extracted where held |
 | ff_fb_match | <= 2 | 0.3858 | 0.6202 | 0.9969 | 0.9969 | ff_cold | % | schematic, core extracted where held |
-| ff_fb_match_mismatch | <= 2 | 0.05443 |  | 1.36 | 1.36 | tt sample 3 | % | schematic, core extracted where held |
+| ff_fb_match_mismatch | <= 2 | 0.05427 |  | 1.36 | 1.36 | tt sample 3 | % | schematic, core extracted where held |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
 | vs_stability | <= 23 | 7.76 | 9.692 | 10.85 | 10.85 | ff_cold | % | schematic, core extracted where held |
 | boost_stability | <= 23 | 6.444 | 9.696 | 13.45 | 13.45 | ss_cold | % | schematic, core extracted where held |
