@@ -101,8 +101,8 @@ N 1180 460 720 460 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -520 0 1 {name=PR model=sg13_lv_pmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
 C {lab_pin.sym} 720 -520 0 0 {name=l17 sig_type=std_logic lab=VDD}
-T {diode, 2 IB + i_s; 36 um for a VSG
-that leaves XMC 0.15 V at ss_cold} 640 -545 0 1 0.2 0.2 {layer=8}
+T {diode, 2 IB + i_s; 36 um: at 1.5 IB XMC keeps
+0.13 V, 7 mV over saturation, at ss_cold} 640 -545 0 1 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 720 -440 0 0 {name=RPR model=rppd spiceprefix=X body=VSS w=1u l=5u m=1 b=0}
 T {1.3 kohm in the diode's drain. XP1's
 drain sits 0.2 to 0.3 V above the

@@ -34,7 +34,8 @@ deviation by source, the real-number model and the sequencer's timing.
 The table below gives every row of the sign-off that has a limit, over the five corners of the
 specification (tt; ss at 1.08 V, 0 and 85 C; ff at 1.32 V, 0 C and 1.08 V, 85 C) and, for the
 rows named mismatch, over eight fixed-seed mismatch samples. It comes from one run of `signoff run
-signoff/kitegain.toml`, tabulated by `make corners` (tools/corners.py). In that run the core
+signoff/kitegain.toml`, the one that `.ci/run` made on a fresh clone on 2026-12-25 (commit e99a3ec),
+tabulated by `make corners` (tools/corners.py). In that run the core
 (mult and omirror) is its Magic extraction with wiring capacitance, drawn by layout/core.py, and
 the other blocks are their schematic netlists. The sign-off labels such a run schematic; the
 Netlist column marks the rows whose bench can hold the extracted core. The channel benches do;
