@@ -16,7 +16,9 @@ The unit array is xschem/dac_array.sch, written by xschem/dac_array.py.
 
 Unit stack at ss_cold, 1.08 V, output 0.45 V: PG 0.53, C 0.61, unit VSD 0.47.
 Unit stack at ff_hot, 1.08 V, output 0.45 V: PG 0.66, C 0.52, unit VSD 0.56.
-Iu moves under 0.1% as the outputs go from 0.30 to 0.45 V, at every corner.} 0 -1240 0 0 0.25 0.25 {layer=8}
+Iu moves under 0.1% as the outputs go from 0.30 to 0.45 V, at every corner.
+XST, always on, runs 17 mV (ss_cold) and 43 mV (ff_hot) under vdss as a switch; XNR and XNM sit under their
+self-cascode by design (failure 35).} 0 -1240 0 0 0.25 0.25 {layer=8}
 T {reference} 300 -60 0 0 0.3 0.3 {layer=4}
 T {unit array} 1420 -60 0 0 0.3 0.3 {layer=4}
 T {tail line} 1500 740 0 0 0.3 0.3 {layer=4}

@@ -19,8 +19,9 @@ common gate's VSG leave the load under 0.1 V.
 
 Stack at ss_cold, 1.08 V: I3N 0.66, GCN 0.09, GN 0.44, MN 0.28, VK 0.87, FON 0.34, TP 0.35.
 Stack at ff_hot, 1.08 V: I3N 0.75, GCN 0.32, GN 0.35, MN 0.25, VK 0.71, FON 0.33, TP 0.47.
-At 1.5 IB, XMNC and XMPC still run in triode (VDS 0.05 to 0.09 V at ss_cold), and XPK, the VK source, is 35 mV
-short of saturation at ss_cold.} -400 -1440 0 0 0.25 0.25 {layer=8}
+Margins over vdss under 50 mV: at ss_cold XTNC -53 mV (TNC still within 12 mV of MP), XPK -37 mV, XMNC 29 mV;
+at ff_hot XMNC -80 and XMPC -87 mV (inside their diodes), XMN 40, XMP 45, XTNC 27, XJN and XJP 44 mV.
+Such a diode needs VGS above both devices' vdss, 0.35 against 0.39 V at ff_hot (failures 27 and 35).} -400 -1440 0 0 0.25 0.25 {layer=8}
 T {cascode gate} -320 -200 0 0 0.3 0.3 {layer=4}
 T {folded input and gain boost, N} 300 -200 0 0 0.3 0.3 {layer=4}
 T {feedback and feed-forward, N} 1050 -200 0 0 0.3 0.3 {layer=4}

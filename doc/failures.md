@@ -350,3 +350,59 @@ come from `signoff sim` runs of the schematic netlists.
 - Fix: the bench reads p as the single pole that gives that closed-loop bandwidth at code 63,
   its 3 dB point over 1 - T. The model now gives 19.9 MHz at tt and 16.5 MHz at ss_hot. At other
   codes it still scales by 1 - T, which is not checked against the transistors.
+
+## 34. Three gates on each diode line of the output mirrors (out of reach)
+- Symptom: the review's R15 allows two gates on a gate line inside the loop. GN and GP each
+  drive three (diode, feedback copy and the output copy at twice the size), so row
+  loop_gate_lines reads 3. The bandwidth that R15 protects is met (16.5 MHz at ss_hot on the
+  extracted core).
+- Cost of the third gate: with an ideal voltage buffer driving XON and XOP from GN and GP, the
+  schematic's bandwidth at ss_hot rises from 18.48 to 20.19 MHz. The output copies' area is a
+  real load, but the diode lines are not the loop's slowest node.
+- Attempts 1 to 3: XON and XOP behind a kit rppd from GN and GP (5, 10 and 20 kohm), which
+  leaves two gates on each diode line. Bandwidth at ss_hot on the schematic reads 18.12, 17.65
+  and 16.53 MHz. The resistor and the copies' 0.2 pF put a pole in the output path (145 MHz
+  at 5 kohm), and at the loop's frequencies the copies still load GN through the resistor.
+  None is kept.
+- Why out of reach: a transistor buffer in place of the resistor adds its offset to the copy
+  (1 mV is about 1 % at gm/I = 10, half the 2 % match of row ff_fb_match), a second set of
+  pairs for the feed-forward path needs its own tails and DAC share (above 100 uA against the
+  53 uA left in the supply), and taking the output from the rgc's copy less the input current
+  subtracts two currents of about the output's size at code 0, five times as sensitive to
+  their mismatch. The row stays unmet at 3 with these records.
+
+## 35. Stacks short of the 50 mV the cells were drawn for
+- Symptom: the cells were drawn to keep every saturated device 50 mV over the model's
+  saturation voltage (PSP's vdss) at ss_cold and ff_hot. The operating point of the offset
+  bench on the schematic (offset.sp, code 63, no mismatch) leaves these short:
+
+  | device | role | ss_cold (mV) | ff_hot (mV) |
+  |---|---|---|---|
+  | XTNC (omirror) | cascode of the turning copy | -53 | 27 |
+  | XPK (omirror) | VK source | -37 | 82 |
+  | XMNC, XMPC (omirror) | cascodes inside the diodes | 29, 52 | -80, -87 |
+  | XMN, XMP (omirror) | diodes | 122, 103 | 40, 45 |
+  | XJN, XJP (omirror) | fold sources | 171 | 44 |
+  | XMC (rgc) | input cascode | 5 | 197 |
+  | XSS, XRS (rgc) | S and VS sinks | 183 | 30 |
+  | XMAL (rgc) | amplifier load | 44 | 247 |
+  | XML (mult) | 2 IB sink | over 60 | 42 |
+  | XST (dac) | always-on tail switch | -17 | -43 |
+
+- Drawn to run under vdss: the translinear devices XD1, XD2 and XDR under their stacked
+  devices (the stack is one long device, mult.sch), XK2 and XPV2 (a switch at low VDD), and the
+  self-cascoded DAC reference XNR, XNRC and XNM, all in weak inversion where PSP's vdss of
+  0.10 to 0.20 V is above the 3 to 4 UT that the current needs.
+- Effect: every row is met at every corner, including the copy-sensitive ones (core_x at
+  0.0011 inside its band at ff_cold, ff_fb_match 1.0 %, mult_law 1.5 %). XTNC in triode still
+  holds XTN's drain within 12 mV of XMP's at ss_cold. XMNC and XMPC sit inside their diodes, so
+  their drop only lowers MN and MP, which the 40 to 45 mV of XMN and XMP at ff_hot include.
+- Attempts (schematic, before x is set again by XKM): XTP and XFP at 9 um lift TP and bring
+  XTNC to -1 mV at ss_cold, but x rises to 0.6506 at ff_cold (over 0.6489) and ff_fb_match to
+  1.41 %; all VK cascodes and XKC at twice their width bring XPK to -2 mV and leave XMNC at
+  -66 mV at ff_hot, with XTNC 12 mV worse at ss_cold. At ff_hot a diode with a cascode inside
+  needs VGS above the two devices' vdss, 0.35 V against 0.39 V at these sizes, and no VK opens
+  both (failure 27 records three earlier attempts on XMNC and XMPC).
+- Status: the stacks are written with these margins in each cell's notes. The 50 mV is the
+  team's drawing aim, not a limit of the plan, and no row measures it; it is not met by the
+  devices above.
