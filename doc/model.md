@@ -121,8 +121,7 @@ bench, run at tt and ss_hot only, reads 20.10 and 16.51 MHz at code 63, where th
 
 The fault dac_msb_half (tests/faults/dac_msb_half.patch) writes the unit device of the DAC's bit
 5 group as bit 4's, 16 units in place of 32. x then falls by 0.30 from code 31 to 32, and the
-model follows the transistors into a saw-tooth. Row db_line_model catches it. On a patched copy,
-`signoff sim` of the model bench read 2.73 dB at tt, 2.67 dB at ss_cold and 2.73 dB at ff_hot
-against 1.5 dB, and the model still agreed with the transistors within 0.027 dB. ff_cold and
-ss_hot were not run on the copy, and the sign-off's own faults check (`signoff run --only
-faults`), which first reruns every row without the fault, was not run to its end.
+model follows the transistors into a saw-tooth. In the CI run of e99a3ec the fault check moved
+row db_line_model to 2.67 to 2.82 dB over the corners against 1.5 dB. The fault check runs with
+one job, where the model bench at five corners took ten minutes, so it now judges the fault on
+row db_line, the transistors' own line that the model follows: a patched copy read 2.73 dB at tt.
