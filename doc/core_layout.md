@@ -110,35 +110,36 @@ and an ideal element can't be drawn.
 ## 5. Wiring loads
 
 The table compares the wiring capacitance of the signal nets, as extracted, with the wire loads
-that the schematics estimate. Each extracted value is the net's total from
-build/signoff/core/netlists/core.spice, coupling to other nets included. D1D, D2D and T2 have no
-estimate. The extracted values are of the drawing before the translinear devices went to 9 um
-fingers and the class-A currents to 1.5 IB (doc/failures.md 28); they were not measured again.
+that the schematics estimate. Each extracted value is the net's total in the core's extracted
+netlist (build/signoff/core/netlists/core.spice of the CI run at e99a3ec, the drawing of 9 um
+fingers and 1.5 IB, which has not changed since), coupling to other nets included. D1D, D2D and
+T2 have no estimate.
 
 | Net | Estimate (fF) | Extracted (fF) |
 |---|---|---|
-| IS1 | 20 | 178 |
-| V2 | 20 | 169 |
-| L | 10 | 97 |
-| D1D | | 92 |
-| D2D | | 91 |
-| T2 | | 85 |
+| IS1 | 20 | 203 |
+| V2 | 20 | 194 |
+| L | 10 | 110 |
+| D1D | | 111 |
+| D2D | | 109 |
+| T2 | | 99 |
 | PD | 10 | 29 |
-| I2P | 10 | 60 |
-| I2N | 10 | 49 |
-| I3N | 15 | 82 |
-| I3P | 15 | 89 |
-| GN | 15 | 42 |
+| I2P | 10 | 67 |
+| I2N | 10 | 54 |
+| I3N | 15 | 88 |
+| I3P | 15 | 95 |
+| GN | 15 | 43 |
 | GP | 15 | 44 |
-| TP | 10 | 33 |
-| VK | 10 | 33 |
-| OUTP | 30 | 27 |
-| OUTN | 30 | 22 |
+| TP | 10 | 36 |
+| VK | 10 | 36 |
+| OUTP | 30 | 31 |
+| OUTN | 30 | 25 |
 
-The multiplier's nodes carry five to nine times their estimates. IS1 and V2 reach the gates of 72
-stack fingers and 24 pair fingers each, and IS1 is also the drain of XC1. Of the 178 fF on IS1,
-53 fF couples to D1D, the source of XC1 whose gate is IS1, 38 fF to V2, whose gate tracks run
-beside those of IS1, and 35 fF to VSS.
+The multiplier's nodes carry five to ten times their estimates. IS1 and V2 reach the gates of the
+stack and pair fingers, and IS1 is also the drain of XC1. Of the 203 fF on IS1, 67 fF couples to
+D1D, the source of XC1 whose gate is IS1, 42 fF to VSS and 38 fF to V2, whose gate tracks run
+beside those of IS1. The rows judge the extracted core, so the low estimates only flatter runs
+made with --schematic (18.5 against 16.5 MHz of bandwidth at ss_hot).
 
 ## 6. Core alone
 
