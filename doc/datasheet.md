@@ -220,9 +220,12 @@ mismatch samples. These items stay open, each with its reason in signoff/pending
 | bandwidth_stretch | 16.5 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
 | offset_stretch | 19.4 uA at tt, sample 7, against 1 uA | stretch row; no DC servo is built |
 | noise_cap | 12 devices above 3 pA/rtHz at 3 MHz | the plan's per-device cap; the noise row is met |
-| windows | XMC keeps 7 mV over saturation at ss_cold, XPK is 35 mV short | the plan's 50 mV stack margin |
-| r15_gates | GN and GP carry three gates each | the plan allows two; the copy match is met |
+| loop_gate_lines | 3 gates on GN and GP against 2 | out of reach after three attempts (doc/failures.md 34); bandwidth and copy match are met |
 | bias_startup_open | the fault passes row startup | caught by row startup_held |
+
+The cells were drawn for 50 mV over each saturated device's vdss at ss_cold and ff_hot. That aim
+is missed by XTNC and XPK at ss_cold, XMNC and XMPC at ff_hot, and by thinner margins elsewhere
+(XMC 5 mV at ss_cold); doc/failures.md 35 lists them. No row measures it.
 
 The supply current, 0.947 mA at tt, meets the 1 mA row but exceeds the plan's 0.85 mA aim,
 because the class-A currents run at 1.5 IB to hold THD over mismatch (doc/failures.md 28).

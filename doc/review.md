@@ -9,7 +9,7 @@ build/signoff/kitegain/spec/table.md.
 | Finding | Test or run | Result now |
 |---|---|---|
 | R1: DC current into S is multiplied by the loop | rows s_dc and s_dc_mismatch (bench offset: DC through the 50 kohm source, code 63); every bench returns the source to VS | met: 0.035 uA at worst over the corners (ss_hot) and 0.28 uA over the mismatch samples; S tracks VS through the rgc's replica |
-| R2: the multiplier's stack breaks the translinear law | row mult_law (bench mult: x(c) of the multiplier with the real DAC and bias against 0.01 (2c - 63)) at every corner | met: 1.53 % at worst (ss_cold), with the stacked splitter (doc/failures.md 22) and the IB diode's drain resistor (28) |
+| R2: the multiplier's stack breaks the translinear law | row mult_law (bench mult: x(c) of the multiplier with the real DAC and bias against 0.01 (2c - 63)) at every corner | met: 1.53 % at worst (ss_cold), with the stacked splitter (doc/failures.md 22) and the IB diode's drain resistor (28); every cell's notes write its stack at ss_cold and ff_hot with the devices under 50 mV of margin, which doc/failures.md 35 lists (XTNC and XPK in triode at ss_cold, XMNC and XMPC at ff_hot) |
 | R3: THD set by dynamic distortion | row thd at every corner; the thd bench prints h2_dbc and h3_dbc | met: -41.7 dBc at worst (ff_cold) on the extracted core |
 | R4: class-A currents must follow the IB pin | row thd at ss_cold; the pair tails, folded branches and mirrors are mirrored from IB (1.5 IB, doc/failures.md 28) and IREF | met: every class-A branch is a unit copy of the VBN or VBP line or of the DAC's unit |
 | R5: rgc budget and a bench inside the closed channel | row rgc_stability (bench rgc_loop: local loop opened at the amplifier input SA, codes 0 and 63) | met: 66 deg at worst (ff_cold) |
@@ -22,7 +22,7 @@ build/signoff/kitegain/spec/table.md.
 | R12: supply spent on balancing currents | supply_current; the idd bench prints each block's current; offset_stretch | met: 0.947 mA at tt (bias 61, dac 72, rgc 321 to 326, core 428 to 434 uA, pins 60), above the plan's 0.85 mA aim since the class-A currents run at 1.5 IB (doc/failures.md 28); OUTP and OUTN built alike; offset_stretch (a stretch goal) missed at 19.4 uA over mismatch |
 | R13: the start-up is never tested | rows startup and startup_held; faults bias_startup_open and bias_startup_open_held | startup_held met, 0.17 us at worst; the open fault passes startup (listed) and is caught by startup_held at ss_cold |
 | R14: differential copies at 60 uA do not fit 1 mA | supply_current; the idd split | met, 0.947 mA at tt with each branch sized from its swing at 1.5 IB |
-| R15: matched mirror areas pull the bandwidth down | bandwidth at every corner; rows ff_fb_match and ff_fb_match_mismatch (bench loop: the output split into a i_s + b i_ret from codes 0 and 63, tools/measure.py ffmatch) | bandwidth met on the extracted core, 16.5 MHz at worst (ss_hot); the feed-forward copy is within 1.0 % of the feedback copy at every corner and 1.36 % over mismatch (doc/failures.md 30); GN and GP still carry three gates each, listed as r15_gates |
+| R15: matched mirror areas pull the bandwidth down | bandwidth at every corner; rows ff_fb_match and ff_fb_match_mismatch (bench loop: the output split into a i_s + b i_ret from codes 0 and 63, tools/measure.py ffmatch); row loop_gate_lines (bench gates, tools/gates.py: gates on GN, GP and TP) | bandwidth met on the extracted core, 16.5 MHz at worst (ss_hot); the feed-forward copy is within 1.0 % of the feedback copy at every corner and 1.36 % over mismatch (doc/failures.md 30); GN and GP carry three gates each, so loop_gate_lines reads 3 against 2, out of reach after three attempts that lowered the bandwidth (doc/failures.md 34) |
 | R16: pair tails that do not track the DAC | mult_law and gain_range at ss_cold and ff_hot | met: the tails come from IREF at 72 Iu; gain_range 25.6 dB at worst (ss_cold) |
 | R17: a 45 deg rgc can still lift the loop gain | rows rgc_peak (bench rgc_loop prints the current transfer's peak, loop closed) and rgc_stability; loop_gain | met: peak 1.00 at every corner, phase margin 66 deg at worst, loop gain 0.676 at worst |
 | R18: the loop multiplies the multiplier's offset | rows thd_mismatch, offset_stretch, s_dc_mismatch | thd_mismatch met at -37.8 dBc at its worst sample (tt, sample 8) after the currents went to 1.5 IB (doc/failures.md 26, 28); s_dc_mismatch met; offset_stretch missed |
