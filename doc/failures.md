@@ -306,7 +306,7 @@ come from `signoff sim` runs of the schematic netlists.
   thd_mismatch now reads -37.8 dBc at its worst sample on the extracted core (tt, sample 8).
 - Cost: the supply is 0.947 mA at tt, within the 1 mA limit and above the plan's 0.85 mA aim;
   the noise at ff_hot rose from 14.2 to 16.9 pA/rtHz. At ss_cold XMC in the rgc keeps only
-  7 mV over saturation and XPK is 35 mV short (listed as windows in signoff/pending).
+  7 mV over saturation and XPK is 35 mV short (failure 35).
 - Side effect: the IB diode's VGS rose to 0.52 V at ss_cold, 0.15 V over its copies' drains,
   and x read 3.4 % high (row mult_law). XRD, 2.3 kohm in the diode's drain, brings its drain
   to 0.45 V and the law back to 1.5 %.
