@@ -38,28 +38,28 @@ DEVICES = {
     "XCP":  ("pmos", "GP",  "GCP", "I3P",  40,    0.3,  8),
     "XAN":  ("pmos", "GCN", "I3N", "VDD",  10,    0.5,  2),
     "XAP":  ("pmos", "GCP", "I3P", "VDD",  10,    0.5,  2),
-    "XMNC": ("nmos", "GN",  "VK",  "MN",   10,    0.13, 2),
+    "XMNC": ("nmos", "GN",  "VK",  "MN",   20,    0.13, 4),
     "XMN":  ("nmos", "MN",  "GN",  "VSS",  10,    1,    2),
     "XFN":  ("nmos", "S",   "GN",  "VSS",  10,    1,    2),
-    "XMPC": ("nmos", "GP",  "VK",  "MP",   10,    0.13, 2),
+    "XMPC": ("nmos", "GP",  "VK",  "MP",   20,    0.13, 4),
     "XMP":  ("nmos", "MP",  "GP",  "VSS",  10,    1,    2),
     "XTNC": ("nmos", "TP",  "VK",  "TNC",  10,    0.13, 2),
     "XTN":  ("nmos", "TNC", "GP",  "VSS",  10,    1,    2),
-    "XTP":  ("pmos", "TP",  "TP",  "VDD",  6,     0.5,  1),
-    "XFP":  ("pmos", "S",   "TP",  "VDD",  6,     0.5,  1),
+    "XTP":  ("pmos", "TP",  "TP",  "VDD",  12,    0.5,  2),
+    "XFP":  ("pmos", "S",   "TP",  "VDD",  12,    0.5,  2),
     "XON":  ("nmos", "FON", "GN",  "VSS",  20,    1,    4),
-    "XKN":  ("nmos", "OUTP", "VK", "FON",  40,    0.13, 4),
+    "XKN":  ("nmos", "OUTP", "VK", "FON",  80,    0.13, 8),
     "XOP":  ("nmos", "FOP", "GP",  "VSS",  20,    1,    4),
-    "XKP":  ("nmos", "OUTN", "VK", "FOP",  40,    0.13, 4),
+    "XKP":  ("nmos", "OUTN", "VK", "FOP",  80,    0.13, 8),
     "XQP":  ("pmos", "OUTP", "PD", "VDD",  36,    0.5,  6),
     "XPK":  ("pmos", "VK",  "VBP", "VDD",  2,     1,    1),
-    "XKC":  ("nmos", "VK",  "VK",  "KM",   1.6,   0.13, 1),
+    "XKC":  ("nmos", "VK",  "VK",  "KM",   3.2,   0.13, 1),
 }
 RESISTORS = {
     #  name    plus   minus  body   w     l
     "XLN":  ("GCN", "VSS", "VSS", 0.5,  118),
     "XLP":  ("GCP", "VSS", "VSS", 0.5,  118),
-    "XKM":  ("KM",  "VSS", "VSS", 0.5,  78),
+    "XKM":  ("KM",  "VSS", "VSS", 0.5,  84),
 }
 PORTS = ["VDD", "VSS", "IS1", "S", "I2P", "I2N", "OUTP", "OUTN", "VBN", "VBP", "VTN"]
 
@@ -92,7 +92,7 @@ LEFT = [
     ("nmos", ["LR * LR " + REPLICA * 4 + REPLICA_HALF + "* V2",
               "T2 XK2 PD XK2 T2", "VT2 XK2R V2", "LR XLR VSS"]),
     ("pmos", ["PD * PD XPD VDD XQP OUTP XQP VDD XQP OUTP XQP VDD XPD PD XPD VDD XQP OUTP XQP VDD * VDD",
-              "TP XTP VDD XFP S", "V2 XPV VDD XPV V2", "VT2 XPV2 VDD"]),
+              "TP XTP VDD XFP S XFP VDD XTP TP", "V2 XPV VDD XPV V2", "VT2 XPV2 VDD"]),
 ]
 RIGHT = [
     ("nmos", ["VSS * VSS " + (TAIL_A + TAIL_B) * 3 + (TAIL_B + TAIL_A) * 3 + "* VSS"]),
@@ -101,9 +101,9 @@ RIGHT = [
               "FON XON VSS XON FON * FON"]),
     ("nmos", ["FOP * FOP XOP VSS XOP FOP", "MP * MP XMP VSS XTN TNC XTN VSS XMP MP * MP",
               "FOP XOP VSS XOP FOP * FOP"]),
-    ("nmos", ["OUTP * OUTP XKN FON XKN OUTP XKN FON XKN OUTP", "GN XMNC MN XMNC GN",
-              "TP XTNC TNC XTNC TP", "GP XMPC MP XMPC GP",
-              "OUTN XKP FOP XKP OUTN XKP FOP XKP OUTN * OUTN", "VK XKC KM"]),
+    ("nmos", ["OUTP * OUTP" + " XKN FON XKN OUTP" * 4, "GN XMNC MN XMNC GN XMNC MN XMNC GN",
+              "TP XTNC TNC XTNC TP", "GP XMPC MP XMPC GP XMPC MP XMPC GP",
+              "OUTN" + " XKP FOP XKP OUTN" * 4 + " * OUTN", "VK XKC KM"]),
     ("pmos", ["VDD * VDD " + LOAD_N + LOAD_P * 2 + LOAD_N * 2 + LOAD_P + "* VDD", "VK XPK VDD"]),
     ("pmos", ["VDD * VDD " + LOAD_P + LOAD_N, "I3P XJP VDD XJN I3N",
               "VDD " + LOAD_N + LOAD_P + "* VDD"]),

@@ -17,11 +17,11 @@ copies' drains sit at about 0.25 V, near S, at every corner.
 The gain boost has a resistor load: a current-source load ran out of room at ss_cold, where the sense VSG and the
 common gate's VSG leave the load under 0.1 V.
 
-Stack at ss_cold, 1.08 V: I3N 0.66, GCN 0.09, GN 0.44, MN 0.28, VK 0.87, FON 0.34, TP 0.35.
-Stack at ff_hot, 1.08 V: I3N 0.75, GCN 0.32, GN 0.35, MN 0.25, VK 0.71, FON 0.33, TP 0.47.
-Margins over vdss under 50 mV: at ss_cold XTNC -53 mV (TNC still within 12 mV of MP), XPK -37 mV, XMNC 29 mV;
-at ff_hot XMNC -80 and XMPC -87 mV (inside their diodes), XMN 40, XMP 45, XTNC 27, XJN and XJP 44 mV.
-Such a diode needs VGS above both devices' vdss, 0.35 against 0.39 V at ff_hot (failures 27 and 35).} -400 -1440 0 0 0.25 0.25 {layer=8}
+Stack at ss_cold, 1.08 V: I3N 0.66, GCN 0.09, GN 0.44, MN 0.30, VK 0.85, FON 0.35, TP 0.44.
+Stack at ff_hot, 1.08 V: I3N 0.75, GCN 0.32, GN 0.35, MN 0.27, VK 0.68, FON 0.34, TP 0.57.
+Margins over vdss under 50 mV: at ss_cold XPK -21 mV and XMNC 23 mV; at ff_hot XMNC -84 and XMPC -89 mV,
+inside their diodes, and XJN and XJP 44 mV. Such a diode needs VGS above both devices' vdss, 0.35 against
+0.38 V at ff_hot (failures 27 and 35).} -400 -1440 0 0 0.25 0.25 {layer=8}
 T {cascode gate} -320 -200 0 0 0.3 0.3 {layer=4}
 T {folded input and gain boost, N} 300 -200 0 0 0.3 0.3 {layer=4}
 T {feedback and feed-forward, N} 1050 -200 0 0 0.3 0.3 {layer=4}
@@ -95,11 +95,12 @@ N 2300 -770 2300 -630 {}
 N 1940 -660 2300 -660 {}
 N 2300 -570 2300 -260 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 1 {name=MNC model=sg13_lv_nmos spiceprefix=X w=10u l=0.13u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 1 {name=MNC model=sg13_lv_nmos spiceprefix=X w=20u l=0.13u ng=4 m=1}
 C {lab_pin.sym} 400 -500 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 -500 0 1 {name=l10 sig_type=std_logic lab=VK}
-T {cascode of the diode,
-the density of XKN} 290 -520 0 1 0.2 0.2 {layer=8}
+T {cascode of the diode; 20 um,
+the density of XKC, so VK
+sits 35 mV lower for XPK} 290 -520 0 1 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -380 0 0 {name=MN model=sg13_lv_nmos spiceprefix=X w=10u l=1u ng=2 m=1}
 C {lab_pin.sym} 400 -380 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {FN diode, 45 uA, 10 um2
@@ -107,7 +108,7 @@ for a 0.9 % copy} 470 -400 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -380 0 0 {name=FN model=sg13_lv_nmos spiceprefix=X w=10u l=1u ng=2 m=1}
 C {lab_pin.sym} 1100 -380 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {sinks FN from S} 1170 -400 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -500 0 1 {name=MPC model=sg13_lv_nmos spiceprefix=X w=10u l=0.13u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -500 0 1 {name=MPC model=sg13_lv_nmos spiceprefix=X w=20u l=0.13u ng=4 m=1}
 C {lab_pin.sym} 1900 -500 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1940 -500 0 1 {name=l14 sig_type=std_logic lab=VK}
 T {as XMNC} 1960 -485 0 0 0.2 0.2 {layer=8}
@@ -117,16 +118,19 @@ T {FP diode, as XMN} 1970 -400 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 -500 0 1 {name=TNC model=sg13_lv_nmos spiceprefix=X w=10u l=0.13u ng=2 m=1}
 C {lab_pin.sym} 2600 -500 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 -500 0 1 {name=l17 sig_type=std_logic lab=VK}
-T {keeps the turning
-diode's swing off XTN} 2490 -440 0 1 0.2 0.2 {layer=8}
+T {keeps the turning diode's
+swing off XTN; half XMPC's
+width, so TNC sits lower and
+XTNC keeps 50 mV at ss_cold} 2490 -440 0 1 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2580 -380 0 0 {name=TN model=sg13_lv_nmos spiceprefix=X w=10u l=1u ng=2 m=1}
 C {lab_pin.sym} 2600 -380 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {turns FP} 2670 -400 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -800 0 0 {name=TP model=sg13_lv_pmos spiceprefix=X w=6u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -800 0 0 {name=TP model=sg13_lv_pmos spiceprefix=X w=12u l=0.5u ng=2 m=1}
 C {lab_pin.sym} 2600 -800 0 1 {name=l19 sig_type=std_logic lab=VDD}
-T {PMOS diode of FP, 3 um2:
-PMOS matches twice as well} 2670 -825 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -800 0 0 {name=FP model=sg13_lv_pmos spiceprefix=X w=6u l=0.5u ng=1 m=1}
+T {PMOS diode of FP, 6 um2,
+two fingers: a lower VSG
+leaves TP room for XTNC} 2670 -825 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -800 0 0 {name=FP model=sg13_lv_pmos spiceprefix=X w=12u l=0.5u ng=2 m=1}
 C {lab_pin.sym} 2900 -800 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {sources FP into S} 2970 -825 0 0 0.2 0.2 {layer=8}
 
@@ -168,7 +172,7 @@ N 2900 -690 3600 -690 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -380 0 0 {name=ON model=sg13_lv_nmos spiceprefix=X w=20u l=1u ng=4 m=1}
 C {lab_pin.sym} 1400 -380 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {2 FN, two of the diode} 1470 -400 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -500 0 1 {name=KN model=sg13_lv_nmos spiceprefix=X w=40u l=0.13u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -500 0 1 {name=KN model=sg13_lv_nmos spiceprefix=X w=80u l=0.13u ng=8 m=1}
 C {lab_pin.sym} 1400 -500 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1440 -500 0 1 {name=l24 sig_type=std_logic lab=VK}
 T {cascode; 10 um fingers:
@@ -179,7 +183,7 @@ meets the feedback copy
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -380 0 0 {name=OP model=sg13_lv_nmos spiceprefix=X w=20u l=1u ng=4 m=1}
 C {lab_pin.sym} 3200 -380 0 1 {name=l25 sig_type=std_logic lab=VSS}
 T {2 FP} 3270 -400 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3220 -500 0 1 {name=KP model=sg13_lv_nmos spiceprefix=X w=40u l=0.13u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3220 -500 0 1 {name=KP model=sg13_lv_nmos spiceprefix=X w=80u l=0.13u ng=8 m=1}
 C {lab_pin.sym} 3200 -500 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3240 -500 0 1 {name=l27 sig_type=std_logic lab=VK}
 T {cascode; 10 um fingers:
@@ -211,13 +215,13 @@ C {lab_pin.sym} -200 -800 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -240 -800 0 0 {name=l30 sig_type=std_logic lab=VBP}
 T {7.5 uA, one
 PMOS unit} -130 -825 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -600 0 0 {name=KC model=sg13_lv_nmos spiceprefix=X w=1.6u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -600 0 0 {name=KC model=sg13_lv_nmos spiceprefix=X w=3.2u l=0.13u ng=1 m=1}
 C {lab_pin.sym} -200 -600 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {the density of XKN,
-so its VGS matches} -130 -625 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} -200 -480 0 0 {name=KM model=rppd spiceprefix=X body=VSS w=0.5u l=78u m=1 b=0}
-T {39 kohm, 0.29 V under the
-cascodes' sources at 7.5 uA;
+T {the density of XMNC,
+so MN sits at KM} -130 -625 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} -200 -480 0 0 {name=KM model=rppd spiceprefix=X body=VSS w=0.5u l=84u m=1 b=0}
+T {about 40 kohm, 0.3 V at
+7.7 uA under the cascodes' sources;
 sets the copies' drains and
 so x (failure 27)} -220 -505 0 1 0.2 0.2 {layer=8}
 

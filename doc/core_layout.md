@@ -33,7 +33,7 @@ The rows are listed below from the bottom of each stack.
 | left | 2 | XML | two-finger units |
 | left | 3 to 5 | XD1 with XC1, XD2 with XC2 | eight-finger stack units, see section 2 |
 | left | 6 | XDR with XCR; XK2; XK2R; XLR | replica units beside the splitter, then one island each |
-| left | 7 | XPD, XQP; XTP, XFP; XPV; XPV2 | one island for the PD mirror, TP and FP about a shared VDD strip |
+| left | 7 | XPD, XQP; XTP, XFP; XPV; XPV2 | one island for the PD mirror; XTP, XFP, XFP, XTP in one common-centroid island |
 | right | 1 | XTA, XTB | two-finger units, the second half in reverse order |
 | right | 2 | XLN, XLP, XKM | rppd, one above the other, see section 3 |
 | right | 3 | XON, XMN, XFN | XMN and XFN interleaved between two XON islands |
@@ -76,14 +76,14 @@ current, and LVS drops it as a shorted device.
 XLN, XLP and XKM are the kit's rppd PCell, 0.5 um wide and folded three times, with their stripes
 along the row and both contacts on the channel side. They lie in a P+ ring to VSS, which ties their
 body to VSS as the netlist does. The schematics give the straight lengths (118 um, 118 um and
-138 um). Magic reads the centre line of the folded resistor, while the kit's model counts a bend
+84 um). Magic reads the centre line of the folded resistor, while the kit's model counts a bend
 shorter, so each stripe is drawn long enough that the two straddle the schematic's length. The
 table gives the lengths that result.
 
 | Device | Schematic l (um) | Stripe l (um) | Centre line, as LVS reads it (um) | Model length (um) |
 |---|---|---|---|---|
 | XLN, XLP | 118 | 28.785 | 118.68 | 117.32 |
-| XKM | 138 | 33.785 | 138.68 | 137.32 |
+| XKM | 84 | 20.285 | 84.68 | 83.32 |
 
 Magic gives each resistor body a node of its own, which carries 9.6 to 11.9 fF to the substrate
 and is tied off through 1e15 ohm in the extracted netlist. That capacitance is therefore missing
@@ -98,7 +98,7 @@ The figures below come from `signoff run signoff/core.toml -j 2`, which judged t
 |---|---|
 | DRC, the kit's KLayout decks (main and maximal) | no violation; density and antenna rules not run |
 | LVS, Magic extraction against build/netlist/core_lvs.spice | 44 devices and 11 ports match |
-| Extraction, capacitance only | 1108 fF of wiring |
+| Extraction, capacitance only | 1142 fF of wiring |
 | Planted fault tests/faults/core_layout_via.patch | caught by LVS |
 | tools/rules.py, LU.b and the wide-line spacing rules | every count 0 |
 | Rows core_x63 and core_x0 | met, section 6 |
@@ -111,9 +111,8 @@ and an ideal element can't be drawn.
 
 The table compares the wiring capacitance of the signal nets, as extracted, with the wire loads
 that the schematics estimate. Each extracted value is the net's total in the core's extracted
-netlist (build/signoff/core/netlists/core.spice of the CI run at e99a3ec, the drawing of 9 um
-fingers and 1.5 IB, which has not changed since), coupling to other nets included. D1D, D2D and
-T2 have no estimate.
+netlist (build/signoff/core/netlists/core.spice, from the run of section 4), coupling to other
+nets included. D1D, D2D and T2 have no estimate.
 
 | Net | Estimate (fF) | Extracted (fF) |
 |---|---|---|
@@ -123,17 +122,17 @@ T2 have no estimate.
 | D1D | | 111 |
 | D2D | | 109 |
 | T2 | | 99 |
-| PD | 10 | 29 |
+| PD | 10 | 30 |
 | I2P | 10 | 67 |
 | I2N | 10 | 54 |
 | I3N | 15 | 88 |
 | I3P | 15 | 95 |
-| GN | 15 | 43 |
-| GP | 15 | 44 |
-| TP | 10 | 36 |
-| VK | 10 | 36 |
-| OUTP | 30 | 31 |
-| OUTN | 30 | 25 |
+| GN | 15 | 46 |
+| GP | 15 | 48 |
+| TP | 10 | 40 |
+| VK | 10 | 44 |
+| OUTP | 30 | 37 |
+| OUTN | 30 | 35 |
 
 The multiplier's nodes carry five to ten times their estimates. IS1 and V2 reach the gates of the
 stack and pair fingers, and IS1 is also the drain of XC1. Of the 203 fF on IS1, 67 fF couples to
@@ -152,17 +151,17 @@ The table gives x of the extracted core at each corner, from the run of section 
 
 | Corner | x at code 0 | x at code 63 |
 |---|---|---|
-| tt | -0.6324 | 0.6322 |
-| ss_hot | -0.6156 | 0.6145 |
-| ss_cold | -0.6299 | 0.6276 |
-| ff_cold | -0.6476 | 0.6478 |
-| ff_hot | -0.6211 | 0.6212 |
+| tt | -0.6297 | 0.6297 |
+| ss_hot | -0.6147 | 0.6139 |
+| ss_cold | -0.6281 | 0.6267 |
+| ff_cold | -0.6450 | 0.6455 |
+| ff_hot | -0.6159 | 0.6164 |
 
-Both rows are met, 0.0035 inside the limit at ss_hot and 0.0011 at ff_cold. They were short at
+Both rows are met, 0.0028 inside the limit at ss_hot and 0.0034 at ff_cold. They were short at
 ss_hot and ff_hot (0.608) while the class-A currents ran at IB: the diode cascodes XMNC and XMPC
 ran in triode and the copies into S lost 1.4 to 2.6 %. At 1.5 IB the diodes' VGS is higher, and
-XKM, 78 um, sets VK, and with it the copies' drains, so that x is centred over the corners
-(doc/failures.md 27). XMNC and XMPC still run in triode at ss_cold.
+XKM, 84 um, sets VK, and with it the copies' drains, so that x is centred over the corners
+(doc/failures.md 27 and 35). XMNC and XMPC still run under vdss at ff_hot, inside their diodes.
 
 The figures of the earlier drawing, and the probes that found the triode cascodes, are in
 doc/failures.md 27.

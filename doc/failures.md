@@ -374,35 +374,43 @@ come from `signoff sim` runs of the schematic netlists.
 ## 35. Stacks short of the 50 mV the cells were drawn for
 - Symptom: the cells were drawn to keep every saturated device 50 mV over the model's
   saturation voltage (PSP's vdss) at ss_cold and ff_hot. The operating point of the offset
-  bench on the schematic (offset.sp, code 63, no mismatch) leaves these short:
+  bench on the schematic (offset.sp, code 63, no mismatch) left XTNC 53 mV and XPK 37 mV under
+  vdss at ss_cold, and XMN, XMP and XTN at 40, 45 and 63 mV at ff_hot.
+- Cause: at ss_cold TP stands one PMOS VSG (0.73 V) under the supply, too low for XTNC above
+  TNC, and VK, one cascode VGS over MN, leaves XPK 0.21 V. At ff_hot the copies' drains sit
+  only 40 mV over XMN's vdss, since XKM set MN for x, not for room.
+- Attempt 1: XTP and XFP at 9 um: XTNC at -1 mV, but x rose to 0.6506 at ff_cold (over 0.6489)
+  and ff_fb_match to 1.41 %. Not kept.
+- Attempt 2: every VK cascode and XKC at twice the width: XPK at -2 mV, XTNC 12 mV worse. Not
+  kept.
+- Fix, kept: XTP and XFP at 12 um in two fingers, laid out as one common-centroid island;
+  XMNC, XMPC, XKN, XKP and XKC at twice the width, XTNC left at 10 um so that TNC sits lower;
+  XKM at 84 um, which lifts MN at ff_hot and centres x. On the schematic XTNC keeps 50 mV at
+  ss_cold, XMN, XMP and XTN keep 54, 58 and 52 mV at ff_hot, ff_fb_match reads 0.91 % at
+  ff_cold and the bandwidth at ss_hot 18.40 against 18.48 MHz. The extracted core's x is 0.6139
+  to 0.6455 against 0.611 to 0.649, 0.0028 inside at worst where it was 0.0011.
+- Still short, on the schematic after the fix:
 
   | device | role | ss_cold (mV) | ff_hot (mV) |
   |---|---|---|---|
-  | XTNC (omirror) | cascode of the turning copy | -53 | 27 |
-  | XPK (omirror) | VK source | -37 | 82 |
-  | XMNC, XMPC (omirror) | cascodes inside the diodes | 29, 52 | -80, -87 |
-  | XMN, XMP (omirror) | diodes | 122, 103 | 40, 45 |
-  | XJN, XJP (omirror) | fold sources | 171 | 44 |
+  | XPK (omirror) | VK source | -21 | 108 |
+  | XMNC, XMPC (omirror) | cascodes inside the diodes | 23, 48 | -84, -89 |
+  | XJN, XJP (omirror) | fold sources | 171, 167 | 44, 45 |
   | XMC (rgc) | input cascode | 5 | 197 |
   | XSS, XRS (rgc) | S and VS sinks | 183 | 30 |
   | XMAL (rgc) | amplifier load | 44 | 247 |
   | XML (mult) | 2 IB sink | over 60 | 42 |
   | XST (dac) | always-on tail switch | -17 | -43 |
 
+- Why not further: XPK's vdss is that of the VBP line, 0.245 V at ss_cold, and VK can fall only
+  with MN, which ff_hot needs. At ff_hot a diode with a cascode inside needs VGS above both
+  devices' vdss, 0.35 against 0.38 V at these sizes, and no VK opens both (failure 27 records
+  three earlier attempts on XMNC and XMPC). Their drop only lowers MN and MP, which the margins
+  of XMN and XMP include.
 - Drawn to run under vdss: the translinear devices XD1, XD2 and XDR under their stacked
   devices (the stack is one long device, mult.sch), XK2 and XPV2 (a switch at low VDD), and the
   self-cascoded DAC reference XNR, XNRC and XNM, all in weak inversion where PSP's vdss of
   0.10 to 0.20 V is above the 3 to 4 UT that the current needs.
-- Effect: every row is met at every corner, including the copy-sensitive ones (core_x at
-  0.0011 inside its band at ff_cold, ff_fb_match 1.0 %, mult_law 1.5 %). XTNC in triode still
-  holds XTN's drain within 12 mV of XMP's at ss_cold. XMNC and XMPC sit inside their diodes, so
-  their drop only lowers MN and MP, which the 40 to 45 mV of XMN and XMP at ff_hot include.
-- Attempts (schematic, before x is set again by XKM): XTP and XFP at 9 um lift TP and bring
-  XTNC to -1 mV at ss_cold, but x rises to 0.6506 at ff_cold (over 0.6489) and ff_fb_match to
-  1.41 %; all VK cascodes and XKC at twice their width bring XPK to -2 mV and leave XMNC at
-  -66 mV at ff_hot, with XTNC 12 mV worse at ss_cold. At ff_hot a diode with a cascode inside
-  needs VGS above the two devices' vdss, 0.35 V against 0.39 V at these sizes, and no VK opens
-  both (failure 27 records three earlier attempts on XMNC and XMPC).
-- Status: the stacks are written with these margins in each cell's notes. The 50 mV is the
-  team's drawing aim, not a limit of the plan, and no row measures it; it is not met by the
-  devices above.
+- Status: every row is met at every corner. The stacks are written with these margins in each
+  cell's notes. The 50 mV is the team's drawing aim, not a limit of the plan, and no row
+  measures it; it is not met by the devices in the table.

@@ -9,7 +9,7 @@ build/signoff/kitegain/spec/table.md.
 | Finding | Test or run | Result now |
 |---|---|---|
 | R1: DC current into S is multiplied by the loop | rows s_dc and s_dc_mismatch (bench offset: DC through the 50 kohm source, code 63); every bench returns the source to VS | met: 0.035 uA at worst over the corners (ss_hot) and 0.28 uA over the mismatch samples; S tracks VS through the rgc's replica |
-| R2: the multiplier's stack breaks the translinear law | row mult_law (bench mult: x(c) of the multiplier with the real DAC and bias against 0.01 (2c - 63)) at every corner | met: 1.53 % at worst (ss_cold), with the stacked splitter (doc/failures.md 22) and the IB diode's drain resistor (28); every cell's notes write its stack at ss_cold and ff_hot with the devices under 50 mV of margin, which doc/failures.md 35 lists (XTNC and XPK in triode at ss_cold, XMNC and XMPC at ff_hot) |
+| R2: the multiplier's stack breaks the translinear law | row mult_law (bench mult: x(c) of the multiplier with the real DAC and bias against 0.01 (2c - 63)) at every corner | met: 1.53 % at worst (ss_cold), with the stacked splitter (doc/failures.md 22) and the IB diode's drain resistor (28); every cell's notes write its stack at ss_cold and ff_hot with the devices under 50 mV of margin, which doc/failures.md 35 lists (XPK under vdss at ss_cold, XMNC and XMPC at ff_hot) |
 | R3: THD set by dynamic distortion | row thd at every corner; the thd bench prints h2_dbc and h3_dbc | met: -41.7 dBc at worst (ff_cold) on the extracted core |
 | R4: class-A currents must follow the IB pin | row thd at ss_cold; the pair tails, folded branches and mirrors are mirrored from IB (1.5 IB, doc/failures.md 28) and IREF | met: every class-A branch is a unit copy of the VBN or VBP line or of the DAC's unit |
 | R5: rgc budget and a bench inside the closed channel | row rgc_stability (bench rgc_loop: local loop opened at the amplifier input SA, codes 0 and 63) | met: 66 deg at worst (ff_cold) |
