@@ -205,8 +205,8 @@ d_cosim (bench ramp, rows function and ramp_monotonic) at every corner.
 The core, the multiplier and its output mirrors, is drawn by layout/core.py from the kit's
 PCells: a common-centroid splitter and pair quad, interdigitated mirrors with dummies, substrate
 ties and guard rings. It measures 105.8 um by 103.5 um (10948 um2). signoff/core.toml finds no
-DRC violation and an LVS match, extracts 1108 fF of wiring, and catches the planted missing via;
-the core's own x lies within 0.615 to 0.648 at the five corners (doc/core_layout.md).
+DRC violation and an LVS match, extracts 1142 fF of wiring, and catches the planted missing via;
+the core's own x lies within 0.614 to 0.646 at the five corners (doc/core_layout.md).
 
 ![core layout](core_layout.png)
 
@@ -224,8 +224,8 @@ mismatch samples. These items stay open, each with its reason in signoff/pending
 | bias_startup_open | the fault passes row startup | caught by row startup_held |
 
 The cells were drawn for 50 mV over each saturated device's vdss at ss_cold and ff_hot. That aim
-is missed by XTNC and XPK at ss_cold, XMNC and XMPC at ff_hot, and by thinner margins elsewhere
-(XMC 5 mV at ss_cold); doc/failures.md 35 lists them. No row measures it.
+is missed by XPK at ss_cold (21 mV under vdss), by XMNC and XMPC at ff_hot inside their diodes,
+and by thinner margins elsewhere (XMC 5 mV at ss_cold); doc/failures.md 35 lists them. No row measures it.
 
 The supply current, 0.947 mA at tt, meets the 1 mA row but exceeds the plan's 0.85 mA aim,
 because the class-A currents run at 1.5 IB to hold THD over mismatch (doc/failures.md 28).
