@@ -152,13 +152,16 @@ crossings: netlists
 rules: build/gds/core.gds
 	$(PYTHON) tools/rules.py build/gds/core.gds --top core
 
-# noise of every device at 3 MHz, code 63, tt
+# noise of every device at 3 MHz, code 63, tt, on the schematic so that the
+# devices keep their names. signoff sim exits non-zero while row noise_device
+# is missed; noise_split.py fails on a run that left no noise plot.
 NOISE_RUN    := build/signoff/noise_split
-NOISE_BLOCKS := --block bias=xdut.xbias --block dac=xdut.xdac --block rgc=xdut.xrgc \
+NOISE_DIR    := $(NOISE_RUN)/spec/noise_split/tt
+NOISE_BLOCKS := --block bias=xdut.xbias --block dac=xdut.xdac --block rgc=xdut.xrgc --block core=xdut.xcore \
                 --block mult=xdut.xcore.xmult --block omirror=xdut.xcore.xomirror
 noise-split: netlists
-	signoff sim sweeps/noise_split.toml noise_split --corner tt --samples 0 --out $(NOISE_RUN)
-	$(PYTHON) tools/noise_split.py $(NOISE_RUN)/spec/noise_split/tt/noise_split.raw \
+	-signoff sim $(CONFIG) noise_split --corner tt --schematic --samples 0 --out $(NOISE_RUN)
+	$(PYTHON) tools/noise_split.py $(NOISE_DIR)/noise_split.raw --netlist $(NOISE_DIR)/run.sp \
 	  --gain current_gain $(NOISE_BLOCKS)
 
 # datasheet plots: gain at every corner, THD and noise at tt, the response at
