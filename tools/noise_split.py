@@ -32,7 +32,7 @@ TOTAL = "onoise_spectrum"
 INPUT_TOTAL = "inoise_spectrum"
 AGREEMENT = 0.01
 NUMBERED = re.compile(r"x\d+")
-TRANSISTOR = re.compile(r"(^|_)[np]mos|^[np]fet|^sg13_(lv|hv)_[np]mos", re.I)
+TRANSISTOR = re.compile(r"(^|_)[np](mos|fet)($|_)", re.I)
 TWO_TERMINALS = set("rclvi")
 
 

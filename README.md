@@ -142,10 +142,11 @@ is listed in signoff/pending.
 | doc/failures.md, doc/review.md, doc/design_review.rst | design failures, review table, review cases |
 | doc/datasheet.md, doc/plots/*.png, tools/plots.py | the datasheet and its plots (written by `make plots`) |
 | doc/core_layout.md, doc/core_layout.png | the drawn core's datasheet and its picture (written by `make layout`) |
-| tools/noise_split.py | input-referred noise by device and block from an ngspice noise plot |
+| benches/noise_split.sp, tools/noise_split.py | input-referred noise by device and block at 3 MHz, and the largest device for row noise_device |
 | tools/corners.py | the corner table above, from a sign-off run's values and the rows' limits |
-| sweeps/ | runs outside sign-off: overload recovery (`make overload`), noise split, crossings of transistors and passives (`make crossings`) |
-| doc/noise.md, doc/overload.md, doc/crossings.md | noise split at tt, overload recovery, crossings |
+| sweeps/ | runs outside sign-off: overload recovery (`make overload`), crossings of transistors and passives (`make crossings`) |
+| doc/noise.md, doc/overload.md, doc/crossings.md | noise split, overload recovery, crossings |
+| doc/attempts/ | the three measured attempts at row noise_device, named by the row as out of reach |
 
 The leaf cells are drawn in xschem, and each sheet carries the cell's operating stacks at ss_cold
 and ff_hot. Only the DAC's array of six binary groups is typed out by its script, and the reference

@@ -350,3 +350,31 @@ come from `signoff sim` runs of the schematic netlists.
 - Fix: the bench reads p as the single pole that gives that closed-loop bandwidth at code 63,
   its 3 dB point over 1 - T. The model now gives 19.9 MHz at tt and 16.5 MHz at ss_hot. At other
   codes it still scales by 1 - T, which is not checked against the transistors.
+
+## 33. Per-device noise over the 3 pA/rtHz cap
+- Symptom: row noise_device reads 7.09 pA/rtHz at ff_hot (6.64 to 7.09 over the corners), set
+  at every corner by the rgc's half copy XP1; 12 devices lie over the cap at tt, led by XP1
+  (7.0), the rgc diode XPR (5.5) and the fold sources XJN and XJP (5.1, 5.0).
+- Cause: each of these carries a quiescent current into a signal node, and a source's channel
+  noise falls only with the voltage that it drops for its current, as gm/I or as degeneration.
+  XP1 carries half of i_s, so it reaches the input at about twice its own noise current. For
+  3 pA/rtHz it would need its thermal noise as low as that of an 8 kohm resistor, 0.36 V at
+  45 uA, where the rgc mirror has 0.58 V in all at ss_cold (1.08 V less S at 0.38 V and XMC's
+  saturation voltage). XPR would need 0.23 V at 90 uA. That same voltage is XMC's window, which
+  is 5.0 mV at ss_cold in the operating point of the noise_split deck. A trial of XSS at 2 um
+  drew 40 % more than the 1 um units on VBN and lost the DC balance at S, so XSS was left as
+  drawn.
+- Attempt 1 (doc/attempts/noise_device_1.md): the mirror at l = 1 um, widths 2.67 times. XP1
+  6.55 at ff_hot, XMC window 41.8 mV, but row bandwidth fails at every corner (12.2 MHz at
+  ss_hot) because of the gate area on DC.
+- Attempt 2 (doc/attempts/noise_device_2.md): the mirror at twice its width and a kit rppd in
+  each source, about 30 mV. XP1 5.44 at ff_hot (5.8 with its resistor), XPR 4.0 at tt, XMC window
+  17.1 mV, noise row 16.20 pA/rtHz, but bandwidth 13.97 MHz at ss_hot on the extracted core: the
+  half copy's better ratio raises the loop gain, and the gate area adds to DC.
+- Attempt 3 (doc/attempts/noise_device_3.md): the fold sources XJN and XJP at 2 um and twice the
+  width, on a scratch copy of omirror. XJN 4.82 at ff_hot against 5.28, no row moved, but the
+  thermal share of 4.1 pA/rtHz stays.
+- Out of reach: the row is listed with the three records as out of reach and stands in
+  signoff/pending. Meeting it takes less quiescent current on the signal nodes (a class-AB input
+  or a lower IB, against THD over mismatch, failure 28) or more supply; no sizing at 1.08 V
+  does. Nothing was kept, so the rgc and its window are as drawn.

@@ -2,18 +2,25 @@
 
 ## 1. Method
 
-The split is a .noise estimate on the schematic netlists at tt (1.2 V, 27 C), code 63, at one
-frequency, 3 MHz. `make noise-split` runs sweeps/noise_split.sp through `signoff sim` and reads
-the result with tools/noise_split.py. The deck gives the noise analysis a summary point, so
-ngspice writes the output noise of every device, and its output is the differential output
-current (i(VOP) - i(VON))/2, sensed by two noiseless controlled sources at 1 V/A. Each device's
-output noise current divided by the channel's current gain at 3 MHz (4.505 from the source
-current) is its input-referred share. A device is one instance line of a leaf cell, so the
-elements inside one kit subcircuit count together, and the DAC's unit array, one instance in
-dac.sch, counts as the single device XARRAY.
+The split is a .noise estimate at one frequency, 3 MHz, at code 63. Bench noise_split
+(benches/noise_split.sp) runs it in the sign-off at every corner, and tools/noise_split.py, its
+post step, reads the result. The deck gives the noise analysis a summary point, so ngspice writes
+the output noise of every device, and its output is the differential output current
+(i(VOP) - i(VON))/2, sensed by two noiseless controlled sources at 1 V/A. Each device's output
+noise current divided by the channel's current gain at 3 MHz (4.505 from the source current at
+tt) is its input-referred share.
+
+A device is one instance line of a cell, so the elements inside one kit subcircuit count
+together, and the DAC's unit array, one instance in dac.sch, counts as the single device
+XARRAY. The tool reads each instance's nets from the deck that ran. Within one subcircuit, the
+instances of one model that share gate, body and the two channel nets (in either order) are one
+device, so the fingers that the extraction of the drawn core splits out add up again. A drawn
+device keeps its name, and a device of the extracted core is named by its nets, channel, gate,
+channel and body (i3n/VBP/VDD/VDD is XJN).
 
 Shares add in quadrature. The parser fails unless the devices make up ngspice's own output total
-and that total over the gain matches ngspice's input-referred density, both within 1%.
+and that total over the gain matches ngspice's input-referred density, both within 1%. Row
+noise_device takes the largest device of the channel; the bench's own resistors do not count.
 
 ## 2. Split by device
 
@@ -63,11 +70,27 @@ The block sums below are quadrature sums of their devices. The bench's own resis
 
 The total is 17.1 pA/rtHz at 3 MHz; the noise bench's 1 to 10 MHz average reads 16.5 at tt.
 The plan allows no single device above 3 pA/rtHz, and 12 devices exceed it, led by the rgc's half
-copy XP1 and its diode XPR and by the fold sources XJN and XJP; the cap is listed in
-signoff/pending. The class-A currents at 1.5 IB (doc/failures.md 28) raised every current
+copy XP1 and its diode XPR and by the fold sources XJN and XJP. Row noise_device holds the
+cap (section 4). The class-A currents at 1.5 IB (doc/failures.md 28) raised every current
 source's share by about the square root of 1.5.
 
-## 4. Run
+## 4. Row noise_device
 
-The figures come from `make noise-split` on the cells with the class-A currents at 1.5 IB.
-Any change to a cell needs a new run, and only tt was run.
+The row's figure at each corner is given below, from `signoff sim signoff/kitegain.toml
+noise_split --samples 0` with the core extracted. XP1 sets it at every corner.
+
+| Corner  | Largest device | pA/rtHz | Total pA/rtHz |
+|---------|----------------|--------:|--------------:|
+| tt      | XP1 (rgc)      |   6.976 |        17.079 |
+| ss_hot  | XP1 (rgc)      |   7.053 |        17.177 |
+| ss_cold | XP1 (rgc)      |   6.636 |        16.778 |
+| ff_cold | XP1 (rgc)      |   6.913 |        17.063 |
+| ff_hot  | XP1 (rgc)      |   7.086 |        17.341 |
+
+The row is out of reach at these currents and this supply. The three measured attempts are in
+doc/attempts and doc/failures.md 33.
+
+## 5. Run
+
+The tables of sections 2 and 3 come from `make noise-split`, which runs the bench at tt with
+`--schematic` so that the devices keep their drawn names. Any change to a cell needs a new run.
