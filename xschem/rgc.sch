@@ -12,9 +12,9 @@ so the replica runs class A at 90 uA, nine times the 10 uA peak. IB here is the 
 1.5 times the pin, 45 uA (failure 28).
 SA, the amplifier's input, is joined to S above, so a bench can open the local loop there.
 
-Stack at ss_cold, 1.08 V: S 0.38, VS 0.38, XMC drain 0.50, gate of XMC 0.85.
-Stack at ff_hot, 1.08 V: S 0.28, VS 0.28, XMC drain 0.62, gate of XMC 0.56.
-At 1.5 IB XMC keeps only 7 mV over its saturation voltage at ss_cold.} 0 -1000 0 0 0.25 0.25 {layer=8}
+Stack at ss_cold, 1.08 V: S 0.38, VS 0.38, XMC drain 0.50, gate of XMC 0.82.
+Stack at ff_hot, 1.08 V: S 0.28, VS 0.28, XMC drain 0.62, gate of XMC 0.53.
+At 1.5 IB XMC keeps 12 mV over its saturation voltage at ss_cold.} 0 -1000 0 0 0.25 0.25 {layer=8}
 T {cascode and error amplifier} 440 -40 0 0 0.3 0.3 {layer=4}
 T {signal mirror} 1500 -680 0 0 0.3 0.3 {layer=4}
 T {VS replica} 440 640 0 0 0.3 0.3 {layer=4}
@@ -32,10 +32,10 @@ C {opin.sym} 2400 -250 0 0 {name=p8 lab=IS2}
 N 0 -600 2400 -600 {}
 N 0 0 2400 0 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -240 0 1 {name=MC model=sg13_lv_nmos spiceprefix=X w=40u l=0.3u ng=8 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -240 0 1 {name=MC model=sg13_lv_nmos spiceprefix=X w=80u l=0.3u ng=16 m=1}
 C {lab_pin.sym} 720 -240 0 0 {name=l1 sig_type=std_logic lab=VSS}
-T {90 uA; wide and 0.3 um for a low VGS,
-so XMAL keeps 0.2 V at ss_cold} 640 -265 0 1 0.2 0.2 {layer=8}
+T {90 uA; 80 um at 0.3 um: 12 mV over saturation
+at ss_cold (5 mV at 40 um), XMAL keeps 0.26 V} 640 -265 0 1 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MA model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1220 -120 0 1 {name=l2 sig_type=std_logic lab=VSS}
 T {2.5 uA/um, sets S} 1290 -140 0 0 0.2 0.2 {layer=8}
@@ -66,7 +66,7 @@ N 1040 -180 1040 0 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 330 0 1 {name=RC model=sg13_lv_nmos spiceprefix=X w=40u l=0.3u ng=8 m=1}
 C {lab_pin.sym} 720 330 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {as XMC at its current; half of it
+T {40 um at 0.3 um, 90 uA; half of it
 left 6 mV of VS swing at ss_hot} 640 305 0 1 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 460 0 0 {name=RA model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1220 460 0 1 {name=l9 sig_type=std_logic lab=VSS}
@@ -102,7 +102,7 @@ N 1180 460 720 460 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -520 0 1 {name=PR model=sg13_lv_pmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
 C {lab_pin.sym} 720 -520 0 0 {name=l17 sig_type=std_logic lab=VDD}
 T {diode, 2 IB + i_s; 36 um: at 1.5 IB XMC keeps
-0.13 V, 7 mV over saturation, at ss_cold} 640 -545 0 1 0.2 0.2 {layer=8}
+0.12 V, 12 mV over saturation, at ss_cold} 640 -545 0 1 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 720 -440 0 0 {name=RPR model=rppd spiceprefix=X body=VSS w=1u l=5u m=1 b=0}
 T {1.3 kohm in the diode's drain. XP1's
 drain sits 0.2 to 0.3 V above the

@@ -1,7 +1,7 @@
 * rgc.spice  reference netlist of xschem/rgc.sch, written by make netlist-refs
 .subckt rgc VDD VSS S SA VS VBN VBTP IS1 IS2
 *.PININFO VDD:B VSS:B S:I SA:I VS:I VBN:I VBTP:I IS1:O IS2:O
-XMC DC GC S VSS sg13_lv_nmos w=40u l=0.3u ng=8 m=1
+XMC DC GC S VSS sg13_lv_nmos w=80u l=0.3u ng=16 m=1
 XMA GC SA VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XMAL GC VBTP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 XCC GC VSS cap_cmim w=9u l=9u m=1

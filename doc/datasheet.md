@@ -218,8 +218,8 @@ mismatch samples. These items stay open, each with its reason in signoff/pending
 |---|---|---|
 | bandwidth_stretch | 16.5 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
 | offset_stretch | 19.4 uA at tt, sample 7, against 1 uA | stretch row; no DC servo is built |
-| noise_device | 7.09 pA/rtHz at ff_hot (XP1) against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met |
-| windows | XMC keeps 7 mV over saturation at ss_cold, XPK is 35 mV short | the plan's 50 mV stack margin |
+| noise_device | 7.10 pA/rtHz at ff_hot (XP1) against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met |
+| windows | XMC keeps 12 mV over saturation at ss_cold, XPK is 35 mV short | the plan's 50 mV stack margin |
 | r15_gates | GN and GP carry three gates each | the plan allows two; the copy match is met |
 | bias_startup_open | the fault passes row startup | caught by row startup_held |
 

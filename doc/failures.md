@@ -377,4 +377,22 @@ come from `signoff sim` runs of the schematic netlists.
 - Out of reach: the row is listed with the three records as out of reach and stands in
   signoff/pending. Meeting it takes less quiescent current on the signal nodes (a class-AB input
   or a lower IB, against THD over mismatch, failure 28) or more supply; no sizing at 1.08 V
-  does. Nothing was kept, so the rgc and its window are as drawn.
+  does. No attempt was kept. The attempts were measured with XMC at 40 um, before failure 34.
+
+## 34. XMC's window at ss_cold
+- Symptom: at ss_cold, code 63, the rgc cascode XMC kept 5.0 mV over its saturation voltage
+  (0.124 V against 0.119 V) in the operating point of the noise_split deck, and the amplifier
+  load XMAL 44 mV.
+- Cause: XMC's drain sits at VDD less the diode XPR's VSG (0.50 V) and its source at S (0.38 V).
+  A wider or shorter diode lifts the drain but raises the mirror's gm/I and its noise, and a
+  longer one adds gate area on DC and costs bandwidth (failure 33), so the room has to come
+  from XMC itself.
+- Fix: XMC at 80 um in 16 fingers of 5 um, in place of 40 um. Its saturation voltage falls to
+  0.111 V and its VGS by 31 mV at ss_cold, so XMC keeps 12.2 mV and XMAL 73 mV. At 60 and 120 um
+  the window read 9.7 and 14.7 mV, with the bandwidth at ss_hot 16.35 and 15.89 MHz on the
+  extracted core.
+- Cost: on the extracted core the bandwidth at ss_hot falls from 16.51 to 16.19 MHz; the worst
+  rgc phase margin rises from 66.0 to 71.4 degrees. Every row run (gain, ac, thd, noise, loop,
+  idd, offset, rgc_loop, steps, noise_split, ramp, model, with their mismatch samples) holds as
+  before: noise_device 7.10 pA/rtHz at ff_hot, noise 16.85 pA/rtHz, supply 0.948 mA at tt,
+  thd_mismatch -37.76 dBc.

@@ -25,33 +25,33 @@ noise_device takes the largest device of the channel; the bench's own resistors 
 ## 2. Split by device
 
 The table lists every device above 1 pA/rtHz, largest first. `make noise-split` prints all
-86; the DAC's generated array counts as one device, XARRAY.
+91; the DAC's generated array counts as one device, XARRAY.
 
 | Device | Block   | Role                                  | pA/rtHz |
 |--------|---------|---------------------------------------|--------:|
-| XP1    | rgc     | half copy of i_s into the splitter    |   6.970 |
-| XPR    | rgc     | PMOS diode of the i_s copies          |   5.498 |
+| XP1    | rgc     | half copy of i_s into the splitter    |   6.977 |
+| XPR    | rgc     | PMOS diode of the i_s copies          |   5.504 |
 | XJN    | omirror | fold source on I3N                    |   5.141 |
-| XJP    | omirror | fold source on I3P                    |   4.956 |
-| XFP    | omirror | sources FP into S                     |   4.007 |
-| XTP    | omirror | PMOS diode of FP                      |   3.938 |
-| XB2    | mult    | pair B                                |   3.873 |
-| XB1    | mult    | pair B                                |   3.779 |
-| XML    | mult    | common-source sink, 2 IB              |   3.736 |
-| XSS    | rgc     | 2 IB sink at S                        |   3.718 |
-| XMN    | omirror | FN diode                              |   3.594 |
-| XMP    | omirror | FP diode                              |   3.419 |
-| XFN    | omirror | sinks FN from S                       |   2.967 |
-| XTN    | omirror | turns FP                              |   2.811 |
-| XD1    | mult    | splitter, lower device                |   2.641 |
-| XD2    | mult    | splitter, lower device                |   2.639 |
-| XA2    | mult    | pair A                                |   1.341 |
-| XA1    | mult    | pair A                                |   1.306 |
-| XPK    | omirror | VK line source                        |   1.151 |
-| XMA    | rgc     | rgc amplifier                         |   1.141 |
+| XJP    | omirror | fold source on I3P                    |   4.955 |
+| XFP    | omirror | sources FP into S                     |   4.003 |
+| XTP    | omirror | PMOS diode of FP                      |   3.934 |
+| XB2    | mult    | pair B                                |   3.877 |
+| XB1    | mult    | pair B                                |   3.774 |
+| XML    | mult    | common-source sink, 2 IB              |   3.742 |
+| XSS    | rgc     | 2 IB sink at S                        |   3.719 |
+| XMN    | omirror | FN diode                              |   3.597 |
+| XMP    | omirror | FP diode                              |   3.415 |
+| XFN    | omirror | sinks FN from S                       |   2.970 |
+| XTN    | omirror | turns FP                              |   2.809 |
+| XD2    | mult    | splitter, lower device                |   2.641 |
+| XD1    | mult    | splitter, lower device                |   2.637 |
+| XA2    | mult    | pair A                                |   1.343 |
+| XA1    | mult    | pair A                                |   1.304 |
+| XPK    | omirror | VK line source                        |   1.154 |
+| XMA    | rgc     | rgc amplifier                         |   1.138 |
 | XAN    | omirror | gain-boost sense, N                   |   1.064 |
 | XAP    | omirror | gain-boost sense, P                   |   1.062 |
-| XMAL   | rgc     | rgc amplifier load                    |   1.016 |
+| XMAL   | rgc     | rgc amplifier load                    |   1.013 |
 
 ## 3. Split by block
 
@@ -60,13 +60,13 @@ The block sums below are quadrature sums of their devices. The bench's own resis
 
 | Block   | pA/rtHz |
 |---------|--------:|
-| omirror |  11.354 |
-| rgc     |   9.779 |
-| mult    |   7.908 |
-| bias    |   1.960 |
+| omirror |  11.351 |
+| rgc     |   9.787 |
+| mult    |   7.910 |
+| bias    |   1.966 |
 | bench   |   0.576 |
-| dac     |   0.418 |
-| Total   |  17.071 |
+| dac     |   0.446 |
+| Total   |  17.076 |
 
 The total is 17.1 pA/rtHz at 3 MHz; the noise bench's 1 to 10 MHz average reads 16.5 at tt.
 The plan allows no single device above 3 pA/rtHz, and 12 devices exceed it, led by the rgc's half
@@ -81,11 +81,11 @@ noise_split --samples 0` with the core extracted. XP1 sets it at every corner.
 
 | Corner  | Largest device | pA/rtHz | Total pA/rtHz |
 |---------|----------------|--------:|--------------:|
-| tt      | XP1 (rgc)      |   6.976 |        17.079 |
-| ss_hot  | XP1 (rgc)      |   7.053 |        17.177 |
-| ss_cold | XP1 (rgc)      |   6.636 |        16.778 |
-| ff_cold | XP1 (rgc)      |   6.913 |        17.063 |
-| ff_hot  | XP1 (rgc)      |   7.086 |        17.341 |
+| tt      | XP1 (rgc)      |   6.984 |        17.084 |
+| ss_hot  | XP1 (rgc)      |   7.062 |        17.184 |
+| ss_cold | XP1 (rgc)      |   6.642 |        16.782 |
+| ff_cold | XP1 (rgc)      |   6.920 |        17.069 |
+| ff_hot  | XP1 (rgc)      |   7.098 |        17.346 |
 
 The row is out of reach at these currents and this supply. The three measured attempts are in
 doc/attempts and doc/failures.md 33.

@@ -18,7 +18,7 @@ build/signoff/kitegain/spec/table.md.
 | R8: the start-up figure passed a dead bias | rows startup and startup_held (no figure unless the bias lies within 0.7 to 1.4 of design and the start-up leg carries at most 1 %); planted faults | met: 0.49 us at worst (ss_cold); the fault that opens the start-up device passes row startup (listed) and is caught at ss_cold by row startup_held; the fault that holds the start-up leg on is caught |
 | R9: VS is a signal node, and its driver cuts off | row vs_swing (bench thd prints the peak VS swing), every corner; row vs_stability (bench steps: 1 uA step drawn from VS, codes 0 and 63); `make overload` at tt, ss_cold and ff_hot | met: the replica runs class A at 90 uA, nine times the peak; VS swings 0.81 mV at worst (ss_hot); step overshoot 10.9 % at worst (ff_cold); recovery in doc/overload.md |
 | R10: the law is compressed and its even-order terms reach S | rows thd, mult_law and function at every corner | met: the six translinear devices share l = 0.3 um and 9 um fingers at IC <= 0.2; every copy is of I3P - I3N at nominal ratios; mult_law 1.53 %, THD -41.7 dBc at worst |
-| R11: noise from quiescent sources on signal nodes | row noise at every corner; row noise_device (bench noise_split, tools/noise_split.py, tests/test_noise_split.py) at every corner; `make noise-split` | row noise met, 16.9 pA/rtHz at worst (ff_hot); row noise_device missed, 7.09 pA/rtHz at ff_hot (XP1) against 3, with 12 devices over the cap at tt; out of reach after three attempts (doc/failures.md 33), listed in signoff/pending |
+| R11: noise from quiescent sources on signal nodes | row noise at every corner; row noise_device (bench noise_split, tools/noise_split.py, tests/test_noise_split.py) at every corner; `make noise-split` | row noise met, 16.9 pA/rtHz at worst (ff_hot); row noise_device missed, 7.10 pA/rtHz at ff_hot (XP1) against 3, with 12 devices over the cap at tt; out of reach after three attempts (doc/failures.md 33), listed in signoff/pending |
 | R12: supply spent on balancing currents | supply_current; the idd bench prints each block's current; offset_stretch | met: 0.947 mA at tt (bias 61, dac 72, rgc 321 to 326, core 428 to 434 uA, pins 60), above the plan's 0.85 mA aim since the class-A currents run at 1.5 IB (doc/failures.md 28); OUTP and OUTN built alike; offset_stretch (a stretch goal) missed at 19.4 uA over mismatch |
 | R13: the start-up is never tested | rows startup and startup_held; faults bias_startup_open and bias_startup_open_held | startup_held met, 0.17 us at worst; the open fault passes startup (listed) and is caught by startup_held at ss_cold |
 | R14: differential copies at 60 uA do not fit 1 mA | supply_current; the idd split | met, 0.947 mA at tt with each branch sized from its swing at 1.5 IB |
