@@ -161,7 +161,7 @@ Both rows are met, 0.0028 inside the limit at ss_hot and 0.0034 at ff_cold. They
 ss_hot and ff_hot (0.608) while the class-A currents ran at IB: the diode cascodes XMNC and XMPC
 ran in triode and the copies into S lost 1.4 to 2.6 %. At 1.5 IB the diodes' VGS is higher, and
 XKM, 84 um, sets VK, and with it the copies' drains, so that x is centred over the corners
-(doc/failures.md 27 and 35). XMNC and XMPC still run under vdss at ff_hot, inside their diodes.
+(doc/failures.md 27 and 36). XMNC and XMPC still run under vdss at ff_hot, inside their diodes.
 
 The figures of the earlier drawing, and the probes that found the triode cascodes, are in
 doc/failures.md 27.

@@ -219,13 +219,13 @@ mismatch samples. These items stay open, each with its reason in signoff/pending
 |---|---|---|
 | bandwidth_stretch | 16.5 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
 | offset_stretch | 19.4 uA at tt, sample 7, against 1 uA | stretch row; no DC servo is built |
-| noise_cap | 12 devices above 3 pA/rtHz at 3 MHz | the plan's per-device cap; the noise row is met |
-| loop_gate_lines | 3 gates on GN and GP against 2 | out of reach after three attempts (doc/failures.md 34); bandwidth and copy match are met |
+| noise_device | 7.10 pA/rtHz at ff_hot (XP1) against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met |
+| loop_gate_lines | 3 gates on GN and GP against 2 | out of reach after three attempts (doc/failures.md 35); bandwidth and copy match are met |
 | bias_startup_open | the fault passes row startup | caught by row startup_held |
 
 The cells were drawn for 50 mV over each saturated device's vdss at ss_cold and ff_hot. That aim
 is missed by XPK at ss_cold (21 mV under vdss), by XMNC and XMPC at ff_hot inside their diodes,
-and by thinner margins elsewhere (XMC 5 mV at ss_cold); doc/failures.md 35 lists them. No row measures it.
+and by thinner margins elsewhere (XMC 12 mV at ss_cold); doc/failures.md 36 lists them. No row measures it.
 
 The supply current, 0.947 mA at tt, meets the 1 mA row but exceeds the plan's 0.85 mA aim,
 because the class-A currents run at 1.5 IB to hold THD over mismatch (doc/failures.md 28).

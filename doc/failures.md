@@ -306,7 +306,7 @@ come from `signoff sim` runs of the schematic netlists.
   thd_mismatch now reads -37.8 dBc at its worst sample on the extracted core (tt, sample 8).
 - Cost: the supply is 0.947 mA at tt, within the 1 mA limit and above the plan's 0.85 mA aim;
   the noise at ff_hot rose from 14.2 to 16.9 pA/rtHz. At ss_cold XMC in the rgc keeps only
-  7 mV over saturation and XPK is 35 mV short (failure 35).
+  7 mV over saturation and XPK is 35 mV short (failures 34 and 36).
 - Side effect: the IB diode's VGS rose to 0.52 V at ss_cold, 0.15 V over its copies' drains,
   and x read 3.4 % high (row mult_law). XRD, 2.3 kohm in the diode's drain, brings its drain
   to 0.45 V and the law back to 1.5 %.
@@ -351,7 +351,53 @@ come from `signoff sim` runs of the schematic netlists.
   its 3 dB point over 1 - T. The model now gives 19.9 MHz at tt and 16.5 MHz at ss_hot. At other
   codes it still scales by 1 - T, which is not checked against the transistors.
 
-## 34. Three gates on each diode line of the output mirrors (out of reach)
+## 33. Per-device noise over the 3 pA/rtHz cap
+- Symptom: row noise_device reads 7.09 pA/rtHz at ff_hot (6.64 to 7.09 over the corners), set
+  at every corner by the rgc's half copy XP1; 12 devices lie over the cap at tt, led by XP1
+  (7.0), the rgc diode XPR (5.5) and the fold sources XJN and XJP (5.1, 5.0).
+- Cause: each of these carries a quiescent current into a signal node, and a source's channel
+  noise falls only with the voltage that it drops for its current, as gm/I or as degeneration.
+  XP1 carries half of i_s, so it reaches the input at about twice its own noise current. For
+  3 pA/rtHz it would need its thermal noise as low as that of an 8 kohm resistor, 0.36 V at
+  45 uA, where the rgc mirror has 0.58 V in all at ss_cold (1.08 V less S at 0.38 V and XMC's
+  saturation voltage). XPR would need 0.23 V at 90 uA. That same voltage is XMC's window, which
+  is 5.0 mV at ss_cold in the operating point of the noise_split deck. A trial of XSS at 2 um
+  drew 40 % more than the 1 um units on VBN and lost the DC balance at S, so XSS was left as
+  drawn.
+- Attempt 1 (doc/attempts/noise_device_1.md): the mirror at l = 1 um, widths 2.67 times. XP1
+  6.55 at ff_hot, XMC window 41.8 mV, but row bandwidth fails at every corner (12.2 MHz at
+  ss_hot) because of the gate area on DC.
+- Attempt 2 (doc/attempts/noise_device_2.md): the mirror at twice its width and a kit rppd in
+  each source, about 30 mV. XP1 5.44 at ff_hot (5.8 with its resistor), XPR 4.0 at tt, XMC window
+  17.1 mV, noise row 16.20 pA/rtHz, but bandwidth 13.97 MHz at ss_hot on the extracted core: the
+  half copy's better ratio raises the loop gain, and the gate area adds to DC.
+- Attempt 3 (doc/attempts/noise_device_3.md): the fold sources XJN and XJP at 2 um and twice the
+  width, on a scratch copy of omirror. XJN 4.82 at ff_hot against 5.28, no row moved, but the
+  thermal share of 4.1 pA/rtHz stays.
+- Out of reach: the row is listed with the three records as out of reach and stands in
+  signoff/pending. Meeting it takes less quiescent current on the signal nodes (a class-AB input
+  or a lower IB, against THD over mismatch, failure 28) or more supply; no sizing at 1.08 V
+  does. No attempt was kept. The attempts were measured with XMC at 40 um, before failure 34.
+
+## 34. XMC's window at ss_cold
+- Symptom: at ss_cold, code 63, the rgc cascode XMC kept 5.0 mV over its saturation voltage
+  (0.124 V against 0.119 V) in the operating point of the noise_split deck, and the amplifier
+  load XMAL 44 mV.
+- Cause: XMC's drain sits at VDD less the diode XPR's VSG (0.50 V) and its source at S (0.38 V).
+  A wider or shorter diode lifts the drain but raises the mirror's gm/I and its noise, and a
+  longer one adds gate area on DC and costs bandwidth (failure 33), so the room has to come
+  from XMC itself.
+- Fix: XMC at 80 um in 16 fingers of 5 um, in place of 40 um. Its saturation voltage falls to
+  0.111 V and its VGS by 31 mV at ss_cold, so XMC keeps 12.2 mV and XMAL 73 mV. At 60 and 120 um
+  the window read 9.7 and 14.7 mV, with the bandwidth at ss_hot 16.35 and 15.89 MHz on the
+  extracted core.
+- Cost: on the extracted core the bandwidth at ss_hot falls from 16.51 to 16.19 MHz; the worst
+  rgc phase margin rises from 66.0 to 71.4 degrees. Every row run (gain, ac, thd, noise, loop,
+  idd, offset, rgc_loop, steps, noise_split, ramp, model, with their mismatch samples) holds as
+  before: noise_device 7.10 pA/rtHz at ff_hot, noise 16.85 pA/rtHz, supply 0.948 mA at tt,
+  thd_mismatch -37.76 dBc.
+
+## 35. Three gates on each diode line of the output mirrors (out of reach)
 - Symptom: the review's R15 allows two gates on a gate line inside the loop. GN and GP each
   drive three (diode, feedback copy and the output copy at twice the size), so row
   loop_gate_lines reads 3. The bandwidth that R15 protects is met (16.5 MHz at ss_hot on the
@@ -371,7 +417,7 @@ come from `signoff sim` runs of the schematic netlists.
   subtracts two currents of about the output's size at code 0, five times as sensitive to
   their mismatch. The row stays unmet at 3 with these records.
 
-## 35. Stacks short of the 50 mV the cells were drawn for
+## 36. Stacks short of the 50 mV the cells were drawn for
 - Symptom: the cells were drawn to keep every saturated device 50 mV over the model's
   saturation voltage (PSP's vdss) at ss_cold and ff_hot. The operating point of the offset
   bench on the schematic (offset.sp, code 63, no mismatch) left XTNC 53 mV and XPK 37 mV under
@@ -396,9 +442,8 @@ come from `signoff sim` runs of the schematic netlists.
   | XPK (omirror) | VK source | -21 | 108 |
   | XMNC, XMPC (omirror) | cascodes inside the diodes | 23, 48 | -84, -89 |
   | XJN, XJP (omirror) | fold sources | 171, 167 | 44, 45 |
-  | XMC (rgc) | input cascode | 5 | 197 |
+  | XMC (rgc) | input cascode | 12 | over 190 |
   | XSS, XRS (rgc) | S and VS sinks | 183 | 30 |
-  | XMAL (rgc) | amplifier load | 44 | 247 |
   | XML (mult) | 2 IB sink | over 60 | 42 |
   | XST (dac) | always-on tail switch | -17 | -43 |
 

@@ -1,7 +1,7 @@
 # loop_gate_lines, attempt 3: output copies behind 20 kohm
 
 Row loop_gate_lines counts the gates on GN, GP and TP in omirror; the review's R15 allows two
-and the design has three on GN and GP (doc/failures.md 34).
+and the design has three on GN and GP (doc/failures.md 35).
 
 ## Change
 On a copy of build/netlist/omirror.spice, XON and XOP take their gates from new lines GNO and
@@ -17,7 +17,7 @@ GN and GP then drive two gates each, so the count would read 2.
 ## Runs
 `signoff sim signoff/kitegain.toml BENCH --corner C --samples 0 --schematic` on the copy, with
 the core from its schematic, against the same runs on the unchanged netlist. The mirrors were
-as drawn before the resizing of failure 35.
+as drawn before the resizing of failure 36.
 
 | Figure | Unchanged | Attempt 3 |
 |---|---|---|
