@@ -34,7 +34,7 @@ deviation by source, the real-number model and the sequencer's timing.
 The table below gives every row of the sign-off that has a limit, over the five corners of the
 specification (tt; ss at 1.08 V, 0 and 85 C; ff at 1.32 V, 0 C and 1.08 V, 85 C) and, for the
 rows named mismatch, over eight fixed-seed mismatch samples. It comes from one run of `signoff run
-signoff/kitegain.toml`, the one that `.ci/run` made on a fresh clone on 2026-12-25 (commit e99a3ec),
+signoff/kitegain.toml`, the one that `.ci/run` made on a fresh clone on 2026-12-25 (commit 21a5f99),
 tabulated by `make corners` (tools/corners.py). In that run the core
 (mult and omirror) is its Magic extraction with wiring capacitance, drawn by layout/core.py, and
 the other blocks are their schematic netlists. The sign-off labels such a run schematic; the
@@ -47,47 +47,52 @@ figures to build/results/table.md.
 
 The model rows compare the real-number model with the transistors at each corner; the sequencer's
 rows come from Icarus and from the stock OpenROAD flow (slow and fast corners, 5 % derate).
+Row loop_gate_lines counts gates in omirror's netlist (tools/gates.py). Two rows are unmet and
+listed as out of reach after three recorded attempts each (doc/attempts): noise_device and
+loop_gate_lines.
 
 | Row | Limit | Least | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| gain_range | >= 24 | 25.6 | 27.27 | 25.6 | ss_cold | dB | schematic, core extracted where held |
-| bandwidth | >= 15 | 16.51 | 21.12 | 16.51 | ss_hot | MHz | schematic, core extracted where held |
-| db_line | <= 1.5 | 0.8683 | 1.107 | 1.107 | ff_cold | dB | schematic, core extracted where held |
-| db_line_model | <= 1.5 | 0.8824 | 1.149 | 1.149 | ff_cold | dB | model |
-| monotonic | >= 0 | 0.3467 | 0.3626 | 0.3467 | ss_cold | dB | schematic, core extracted where held |
-| monotonic_mismatch | >= 0 | 0.3205 | 0.3564 | 0.3205 | ss_cold sample 7 | dB | schematic, core extracted where held |
-| thd | <= -34 | -46.49 | -41.67 | -41.67 | ff_cold | dBc | schematic, core extracted where held |
-| noise | <= 20 | 16.23 | 16.85 | 16.85 | ff_hot | pA/rtHz | schematic, core extracted where held |
-| loop_gain | <= 0.8 | 0.6164 | 0.6763 | 0.6763 | ff_cold |  | schematic, core extracted where held |
-| loop_gain_mismatch | <= 0.8 | 0.6343 | 0.657 | 0.657 | tt sample 7 |  | schematic, core extracted where held |
-| supply_current | <= 1 | 0.9475 | 0.9475 | 0.9475 | tt | mA | schematic, core extracted where held |
-| bandwidth_stretch | >= 40 | 16.51 | 21.12 | 16.51 | ss_hot | MHz | schematic, core extracted where held |
-| offset_stretch | <= 1 | 0.719 | 19.37 | 19.37 | tt sample 7 | uA | schematic, core extracted where held |
-| function_tt | >= 24 | 26.27 | 26.27 | 26.27 | tt | dB | schematic, core extracted where held |
-| function | >= 24 | 25.42 | 27.14 | 25.42 | ss_cold | dB | schematic, core extracted where held |
-| rgc_stability | >= 45 | 65.98 | 80.81 | 65.98 | ff_cold | deg | schematic, core extracted where held |
-| startup | <= 10 | 0 | 0.486 | 0.486 | ss_cold | us | schematic, core extracted where held |
-| model_agreement | <= 0.5 | 0.02349 | 0.06075 | 0.06075 | ff_cold | dB | model against the extracted core |
+| gain_range | >= 24 | 25.5 | 27.14 | 25.5 | ss_cold | dB | schematic, core extracted where held |
+| bandwidth | >= 15 | 16.11 | 20.66 | 16.11 | ss_hot | MHz | schematic, core extracted where held |
+| db_line | <= 1.5 | 0.8576 | 1.095 | 1.095 | ff_cold | dB | schematic, core extracted where held |
+| db_line_model | <= 1.5 | 0.867 | 1.133 | 1.133 | ff_cold | dB | model |
+| monotonic | >= 0 | 0.3456 | 0.3614 | 0.3456 | ss_cold | dB | schematic, core extracted where held |
+| monotonic_mismatch | >= 0 | 0.3107 | 0.3596 | 0.3107 | ss_cold sample 7 | dB | schematic, core extracted where held |
+| thd | <= -34 | -48.33 | -42.07 | -42.07 | ss_cold | dBc | schematic, core extracted where held |
+| noise | <= 20 | 16.3 | 16.86 | 16.86 | ff_hot | pA/rtHz | schematic, core extracted where held |
+| loop_gain | <= 0.8 | 0.6143 | 0.6733 | 0.6733 | ff_cold |  | schematic, core extracted where held |
+| loop_gain_mismatch | <= 0.8 | 0.6233 | 0.6501 | 0.6501 | tt sample 3 |  | schematic, core extracted where held |
+| supply_current | <= 1 | 0.9467 | 0.9467 | 0.9467 | tt | mA | schematic, core extracted where held |
+| bandwidth_stretch | >= 40 | 16.11 | 20.66 | 16.11 | ss_hot | MHz | schematic, core extracted where held |
+| offset_stretch | <= 1 | 1.258 | 22.77 | 22.77 | tt sample 7 | uA | schematic, core extracted where held |
+| function_tt | >= 24 | 26.13 | 26.13 | 26.13 | tt | dB | schematic, core extracted where held |
+| function | >= 24 | 25.32 | 27 | 25.32 | ss_cold | dB | schematic, core extracted where held |
+| rgc_stability | >= 45 | 71.2 | 82.4 | 71.2 | ff_cold | deg | schematic, core extracted where held |
+| startup | <= 10 | 0 | 0.4869 | 0.4869 | ss_cold | us | schematic, core extracted where held |
+| model_agreement | <= 0.5 | 0.02272 | 0.0568 | 0.0568 | ff_cold | dB | model |
 | seq_bench | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_reset | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_setup_slack | >= 0 | 13.32 | 13.32 | 13.32 | tt | ns | RTL, flow |
 | seq_hold_slack | >= 0 | 0.1463 | 0.1463 | 0.1463 | tt | ns | RTL, flow |
 | seq_route | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | mult_law | <= 3 | 0.2056 | 1.532 | 1.532 | ss_cold | % | schematic, core extracted where held |
-| s_dc | <= 1 | 0.01465 | 0.03479 | 0.03479 | ss_hot | uA | schematic, core extracted where held |
-| s_dc_mismatch | <= 1 | 0.02018 | 0.2826 | 0.2826 | tt sample 8 | uA | schematic, core extracted where held |
+| s_dc | <= 1 | 0.0007883 | 0.01182 | 0.01182 | ff_hot | uA | schematic, core extracted where held |
+| s_dc_mismatch | <= 1 | 0.04932 | 0.2589 | 0.2589 | tt sample 8 | uA | schematic, core extracted where held |
 | dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9992 | ff_hot | LSB | schematic, core extracted where held |
 | bias_live | 3.5 to 7 | 3.794 | 6.592 | 3.794 | ss_cold | uA | schematic, core extracted where held |
-| startup_held | <= 10 | 0.1351 | 0.1713 | 0.1713 | tt | us | schematic, core extracted where held |
-| ramp_monotonic | >= 0 | 0.3459 | 0.3624 | 0.3459 | ss_cold | dB | schematic, core extracted where held |
+| startup_held | <= 10 | 0.1349 | 0.172 | 0.172 | tt | us | schematic, core extracted where held |
+| ramp_monotonic | >= 0 | 0.3448 | 0.3611 | 0.3448 | ss_cold | dB | schematic, core extracted where held |
 | seq_restart | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
-| vs_swing | <= 2 | 0.3957 | 0.813 | 0.813 | ss_hot | mV | schematic, core extracted where held |
-| thd_mismatch | <= -34 | -50.02 | -37.76 | -37.76 | tt sample 8 | dBc | schematic, core extracted where held |
-| ff_fb_match | <= 2 | 0.3858 | 0.9969 | 0.9969 | ff_cold | % | schematic, core extracted where held |
-| ff_fb_match_mismatch | <= 2 | 0.05427 | 1.36 | 1.36 | tt sample 3 | % | schematic, core extracted where held |
+| noise_device | <= 3 | 6.61 | 7.051 | 7.051 | ff_hot | pA/rtHz | schematic, core extracted where held |
+| vs_swing | <= 2 | 0.3967 | 0.8165 | 0.8165 | ss_hot | mV | schematic, core extracted where held |
+| thd_mismatch | <= -34 | -51.87 | -37.81 | -37.81 | tt sample 8 | dBc | schematic, core extracted where held |
+| ff_fb_match | <= 2 | 0.1835 | 0.9569 | 0.9569 | ff_cold | % | schematic, core extracted where held |
+| ff_fb_match_mismatch | <= 2 | 0.01053 | 1.251 | 1.251 | tt sample 1 | % | schematic, core extracted where held |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
-| vs_stability | <= 23 | 7.76 | 10.85 | 10.85 | ff_cold | % | schematic, core extracted where held |
-| boost_stability | <= 23 | 6.444 | 13.45 | 13.45 | ss_cold | % | schematic, core extracted where held |
+| vs_stability | <= 23 | 7.3 | 9.847 | 9.847 | ff_cold | % | schematic, core extracted where held |
+| boost_stability | <= 23 | 6.207 | 11.45 | 11.45 | ss_cold | % | schematic, core extracted where held |
+| loop_gate_lines | <= 2 | 3 | 3 | 3 | tt |  | omirror netlist |
 
 ## 3. Use
 
@@ -146,7 +151,8 @@ is listed in signoff/pending.
 | tools/corners.py | the corner table above, from a sign-off run's values and the rows' limits |
 | sweeps/ | runs outside sign-off: overload recovery (`make overload`), crossings of transistors and passives (`make crossings`) |
 | doc/noise.md, doc/overload.md, doc/crossings.md | noise split, overload recovery, crossings |
-| doc/attempts/ | the three measured attempts at row noise_device, named by the row as out of reach |
+| doc/attempts/ | the three measured attempts at rows noise_device and loop_gate_lines, named by the rows as out of reach |
+| tools/gates.py | gates on named gate lines of a cell, for row loop_gate_lines |
 
 The leaf cells are drawn in xschem, and each sheet carries the cell's operating stacks at ss_cold
 and ff_hot. Only the DAC's array of six binary groups is typed out by its script, and the reference

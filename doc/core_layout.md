@@ -138,7 +138,8 @@ The multiplier's nodes carry five to ten times their estimates. IS1 and V2 reach
 stack and pair fingers, and IS1 is also the drain of XC1. Of the 203 fF on IS1, 67 fF couples to
 D1D, the source of XC1 whose gate is IS1, 42 fF to VSS and 38 fF to V2, whose gate tracks run
 beside those of IS1. The rows judge the extracted core, so the low estimates only flatter runs
-made with --schematic (18.5 against 16.5 MHz of bandwidth at ss_hot).
+made with --schematic (18.5 against 16.5 MHz of bandwidth at ss_hot before the changes of
+doc/failures.md 34 and 36).
 
 ## 6. Core alone
 
@@ -171,20 +172,20 @@ doc/failures.md 27.
 signoff/kitegain.toml lists the core with its layout, so every channel bench runs the Magic
 extraction of the core (capacitance only) in place of mult and omirror. Its schematic,
 build/netlist/core.spice, still holds the blocks' wire loads and is read only with --schematic.
-The table gives the channel at every corner on the extracted core, from the sign-off run
-`signoff run signoff/kitegain.toml` with the class-A currents at 1.5 IB. Every binding row is met,
-and the bandwidth at ss_hot leaves 1.5 MHz to its limit. The 40 MHz stretch row of the bandwidth
+The table gives the channel at every corner on the extracted core, from the CI run of
+`signoff run signoff/kitegain.toml` at commit 21a5f99. Every binding row is met,
+and the bandwidth at ss_hot leaves 1.1 MHz to its limit. The 40 MHz stretch row of the bandwidth
 is missed. Before that change, the wiring took 12 % off the bandwidth at tt against the
 schematic with its wire loads and moved the other figures by 0.5 dB or less; that comparison was
 not run again.
 
 | Corner | Range (dB) | dB-line deviation (dB) | Smallest step (dB) | Bandwidth (MHz) | THD (dBc) |
 |---|---|---|---|---|---|
-| tt | 26.40 | 0.868 | 0.355 | 20.10 | -46.5 |
-| ss_hot | 25.74 | 0.992 | 0.348 | 16.51 | -45.8 |
-| ss_cold | 25.60 | 1.019 | 0.347 | 19.00 | -41.9 |
-| ff_cold | 27.27 | 1.107 | 0.363 | 21.12 | -41.7 |
-| ff_hot | 26.33 | 0.939 | 0.354 | 17.41 | -43.9 |
+| tt | 26.27 | 0.858 | 0.353 | 19.66 | -47.5 |
+| ss_hot | 25.64 | 0.964 | 0.347 | 16.11 | -48.3 |
+| ss_cold | 25.50 | 0.999 | 0.346 | 18.51 | -42.1 |
+| ff_cold | 27.14 | 1.095 | 0.361 | 20.66 | -42.7 |
+| ff_hot | 26.09 | 0.914 | 0.352 | 17.12 | -45.0 |
 | limit | >= 24 | <= 1.5 | >= 0 | >= 15 | <= -34 |
 
 ## 8. Changing a device

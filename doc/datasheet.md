@@ -5,8 +5,8 @@
 Kitegain is a dB-linear current-mode variable-gain amplifier for the time-gain compensation of
 one ultrasound receive channel, on IHP SG13G2 with sg13_lv devices. A signal current from the
 transducer's transconductance stage enters at IIN, and a differential current leaves at OUTP and
-OUTN. A 6-bit code sets the gain over 25.6 dB or more in steps of about 0.4 dB, straight in dB to
-within 1.11 dB, with at least 16.5 MHz of bandwidth at maximum gain. A SystemVerilog time-gain
+OUTN. A 6-bit code sets the gain over 25.5 dB or more in steps of about 0.4 dB, straight in dB to
+within 1.10 dB, with at least 16.1 MHz of bandwidth at maximum gain. A SystemVerilog time-gain
 sequencer ramps the code after each transmit pulse.
 
 The gain is G = (1 + x)/(1 - x). A four-quadrant translinear multiplier of gain x sits in a
@@ -63,8 +63,8 @@ each output with 1 kohm in parallel with 0.5 pF to 0.6 V. IB and IREF come from 
 
 ## 4. Electrical characteristics
 
-The table gives every row of the sign-off with a limit, from one run of `signoff run
-signoff/kitegain.toml` (the table of `make corners` with the tt column). Least, greatest and worst
+The table gives every row of the sign-off with a limit, from the CI run of `signoff run
+signoff/kitegain.toml` at commit 21a5f99 (the table of `make corners` with the tt column). Least, greatest and worst
 are over the five corners; rows named mismatch are over eight fixed-seed mismatch samples at tt
 (or at every corner for monotonic_mismatch). The core (mult and omirror) ran as its Magic
 extraction with wiring capacitance in every bench that holds it; the mult and steps benches use
@@ -74,44 +74,46 @@ rows come from its RTL in Icarus and its stock flow.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain_range | >= 24 | 25.6 | 26.4 | 27.27 | 25.6 | ss_cold | dB | schematic, core extracted where held |
-| bandwidth | >= 15 | 16.51 | 20.1 | 21.12 | 16.51 | ss_hot | MHz | schematic, core extracted where held |
-| db_line | <= 1.5 | 0.8683 | 0.8683 | 1.107 | 1.107 | ff_cold | dB | schematic, core extracted where held |
-| db_line_model | <= 1.5 | 0.8824 | 0.8824 | 1.149 | 1.149 | ff_cold | dB | model |
-| monotonic | >= 0 | 0.3467 | 0.3545 | 0.3626 | 0.3467 | ss_cold | dB | schematic, core extracted where held |
-| monotonic_mismatch | >= 0 | 0.3205 |  | 0.3564 | 0.3205 | ss_cold sample 7 | dB | schematic, core extracted where held |
-| thd | <= -34 | -46.49 | -46.49 | -41.67 | -41.67 | ff_cold | dBc | schematic, core extracted where held |
-| noise | <= 20 | 16.23 | 16.53 | 16.85 | 16.85 | ff_hot | pA/rtHz | schematic, core extracted where held |
-| loop_gain | <= 0.8 | 0.6164 | 0.6477 | 0.6763 | 0.6763 | ff_cold |  | schematic, core extracted where held |
-| loop_gain_mismatch | <= 0.8 | 0.6343 |  | 0.657 | 0.657 | tt sample 7 |  | schematic, core extracted where held |
-| supply_current | <= 1 | 0.9475 | 0.9475 | 0.9475 | 0.9475 | tt | mA | schematic, core extracted where held |
-| bandwidth_stretch | >= 40 | 16.51 | 20.1 | 21.12 | 16.51 | ss_hot | MHz | schematic, core extracted where held |
-| offset_stretch | <= 1 | 0.719 |  | 19.37 | 19.37 | tt sample 7 | uA | schematic, core extracted where held |
-| function_tt | >= 24 | 26.27 | 26.27 | 26.27 | 26.27 | tt | dB | schematic, core extracted where held |
-| function | >= 24 | 25.42 | 26.27 | 27.14 | 25.42 | ss_cold | dB | schematic, core extracted where held |
-| rgc_stability | >= 45 | 65.98 | 72.73 | 80.81 | 65.98 | ff_cold | deg | schematic, core extracted where held |
-| startup | <= 10 | 0 | 0.07038 | 0.486 | 0.486 | ss_cold | us | schematic, core extracted where held |
-| model_agreement | <= 0.5 | 0.02349 | 0.02875 | 0.06075 | 0.06075 | ff_cold | dB | model against the extracted core |
+| gain_range | >= 24 | 25.5 | 26.27 | 27.14 | 25.5 | ss_cold | dB | schematic, core extracted where held |
+| bandwidth | >= 15 | 16.11 | 19.66 | 20.66 | 16.11 | ss_hot | MHz | schematic, core extracted where held |
+| db_line | <= 1.5 | 0.8576 | 0.8576 | 1.095 | 1.095 | ff_cold | dB | schematic, core extracted where held |
+| db_line_model | <= 1.5 | 0.867 | 0.867 | 1.133 | 1.133 | ff_cold | dB | model |
+| monotonic | >= 0 | 0.3456 | 0.3533 | 0.3614 | 0.3456 | ss_cold | dB | schematic, core extracted where held |
+| monotonic_mismatch | >= 0 | 0.3107 |  | 0.3596 | 0.3107 | ss_cold sample 7 | dB | schematic, core extracted where held |
+| thd | <= -34 | -48.33 | -47.48 | -42.07 | -42.07 | ss_cold | dBc | schematic, core extracted where held |
+| noise | <= 20 | 16.3 | 16.56 | 16.86 | 16.86 | ff_hot | pA/rtHz | schematic, core extracted where held |
+| loop_gain | <= 0.8 | 0.6143 | 0.6445 | 0.6733 | 0.6733 | ff_cold |  | schematic, core extracted where held |
+| loop_gain_mismatch | <= 0.8 | 0.6233 |  | 0.6501 | 0.6501 | tt sample 3 |  | schematic, core extracted where held |
+| supply_current | <= 1 | 0.9467 | 0.9467 | 0.9467 | 0.9467 | tt | mA | schematic, core extracted where held |
+| bandwidth_stretch | >= 40 | 16.11 | 19.66 | 20.66 | 16.11 | ss_hot | MHz | schematic, core extracted where held |
+| offset_stretch | <= 1 | 1.258 |  | 22.77 | 22.77 | tt sample 7 | uA | schematic, core extracted where held |
+| function_tt | >= 24 | 26.13 | 26.13 | 26.13 | 26.13 | tt | dB | schematic, core extracted where held |
+| function | >= 24 | 25.32 | 26.13 | 27 | 25.32 | ss_cold | dB | schematic, core extracted where held |
+| rgc_stability | >= 45 | 71.2 | 76.74 | 82.4 | 71.2 | ff_cold | deg | schematic, core extracted where held |
+| startup | <= 10 | 0 | 0.0706 | 0.4869 | 0.4869 | ss_cold | us | schematic, core extracted where held |
+| model_agreement | <= 0.5 | 0.02272 | 0.02646 | 0.0568 | 0.0568 | ff_cold | dB | model |
 | seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_reset | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_setup_slack | >= 0 | 13.32 | 13.32 | 13.32 | 13.32 | tt | ns | RTL, flow |
 | seq_hold_slack | >= 0 | 0.1463 | 0.1463 | 0.1463 | 0.1463 | tt | ns | RTL, flow |
 | seq_route | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | mult_law | <= 3 | 0.2056 | 0.2056 | 1.532 | 1.532 | ss_cold | % | schematic, core extracted where held |
-| s_dc | <= 1 | 0.01465 | 0.02107 | 0.03479 | 0.03479 | ss_hot | uA | schematic, core extracted where held |
-| s_dc_mismatch | <= 1 | 0.02018 |  | 0.2826 | 0.2826 | tt sample 8 | uA | schematic, core extracted where held |
+| s_dc | <= 1 | 0.0007883 | 0.005011 | 0.01182 | 0.01182 | ff_hot | uA | schematic, core extracted where held |
+| s_dc_mismatch | <= 1 | 0.04932 |  | 0.2589 | 0.2589 | tt sample 8 | uA | schematic, core extracted where held |
 | dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9995 | 0.9992 | ff_hot | LSB | schematic, core extracted where held |
 | bias_live | 3.5 to 7 | 3.794 | 4.986 | 6.592 | 3.794 | ss_cold | uA | schematic, core extracted where held |
-| startup_held | <= 10 | 0.1351 | 0.1713 | 0.1713 | 0.1713 | tt | us | schematic, core extracted where held |
-| ramp_monotonic | >= 0 | 0.3459 | 0.3543 | 0.3624 | 0.3459 | ss_cold | dB | schematic, core extracted where held |
+| startup_held | <= 10 | 0.1349 | 0.172 | 0.172 | 0.172 | tt | us | schematic, core extracted where held |
+| ramp_monotonic | >= 0 | 0.3448 | 0.353 | 0.3611 | 0.3448 | ss_cold | dB | schematic, core extracted where held |
 | seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
-| vs_swing | <= 2 | 0.3957 | 0.5367 | 0.813 | 0.813 | ss_hot | mV | schematic, core extracted where held |
-| thd_mismatch | <= -34 | -50.02 |  | -37.76 | -37.76 | tt sample 8 | dBc | schematic, core extracted where held |
-| ff_fb_match | <= 2 | 0.3858 | 0.6202 | 0.9969 | 0.9969 | ff_cold | % | schematic, core extracted where held |
-| ff_fb_match_mismatch | <= 2 | 0.05427 |  | 1.36 | 1.36 | tt sample 3 | % | schematic, core extracted where held |
+| noise_device | <= 3 | 6.61 | 6.944 | 7.051 | 7.051 | ff_hot | pA/rtHz | schematic, core extracted where held |
+| vs_swing | <= 2 | 0.3967 | 0.5382 | 0.8165 | 0.8165 | ss_hot | mV | schematic, core extracted where held |
+| thd_mismatch | <= -34 | -51.87 |  | -37.81 | -37.81 | tt sample 8 | dBc | schematic, core extracted where held |
+| ff_fb_match | <= 2 | 0.1835 | 0.5499 | 0.9569 | 0.9569 | ff_cold | % | schematic, core extracted where held |
+| ff_fb_match_mismatch | <= 2 | 0.01053 |  | 1.251 | 1.251 | tt sample 1 | % | schematic, core extracted where held |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
-| vs_stability | <= 23 | 7.76 | 9.692 | 10.85 | 10.85 | ff_cold | % | schematic, core extracted where held |
-| boost_stability | <= 23 | 6.444 | 9.696 | 13.45 | 13.45 | ss_cold | % | schematic, core extracted where held |
+| vs_stability | <= 23 | 7.3 | 8.936 | 9.847 | 9.847 | ff_cold | % | schematic, core extracted where held |
+| boost_stability | <= 23 | 6.207 | 9.213 | 11.45 | 11.45 | ss_cold | % | schematic, core extracted where held |
+| loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
 
 The rows' limits are the specification's; the table gives the value at tt where the row runs
 there. The figures of the real-number model are in section 6.
@@ -144,13 +146,13 @@ its own part, so the shares need not add up.
 | Source | Share, dB | Where |
 |---|---|---|
 | Law | 0.834 | every corner |
-| Loop and copies | 0.082 to 0.275 | ff_cold largest |
-| DAC and multiplier | 0.040 to 0.152 | ff_hot largest |
-| Mismatch | 0.063 to 0.258 | tt, sample 1 largest |
-| Model total over the corners | 0.882 to 1.149 | ff_cold largest |
-| Model total over the mismatch samples | 0.783 to 1.141 | tt, sample 1 largest |
+| Loop and copies | 0.081 to 0.276 | ff_cold largest |
+| DAC and multiplier | 0.024 to 0.183 | ff_hot largest |
+| Mismatch | 0.049 to 0.198 | tt, sample 4 largest |
+| Model total over the corners | 0.867 to 1.133 | ff_cold largest |
+| Model total over the mismatch samples | 0.795 to 1.008 | tt, sample 1 largest |
 
-On the transistors the deviation is 0.868 to 1.107 dB over the corners (row db_line), against
+On the transistors the deviation is 0.858 to 1.095 dB over the corners (row db_line), against
 1.5 dB.
 
 ## 6. Real-number model
@@ -165,11 +167,11 @@ signoff/kitegain.toml model`, core extracted).
 
 | Corner | Agreement, dB | Model dB-line deviation, dB | k | p, MHz | Model bandwidth at code 63, MHz |
 |---|---|---|---|---|---|
-| tt | 0.029 | 0.882 | 1.022 | 55.5 | 19.90 |
-| ss_hot | 0.023 | 0.991 | 1.002 | 42.9 | 16.49 |
-| ss_cold | 0.053 | 1.006 | 0.978 | 48.8 | 18.97 |
-| ff_cold | 0.061 | 1.149 | 1.048 | 62.6 | 20.76 |
-| ff_hot | 0.053 | 0.910 | 1.034 | 47.0 | 17.16 |
+| tt | 0.026 | 0.867 | 1.022 | 53.9 | 19.46 |
+| ss_hot | 0.023 | 0.961 | 1.002 | 41.8 | 16.09 |
+| ss_cold | 0.046 | 0.983 | 0.979 | 47.5 | 18.48 |
+| ff_cold | 0.057 | 1.133 | 1.049 | 60.8 | 20.32 |
+| ff_hot | 0.050 | 0.886 | 1.035 | 45.7 | 16.88 |
 
 Rows model_agreement (0.5 dB) and db_line_model (1.5 dB) hold them. The planted fault dac_msb_half,
 bit 5's group drawn with bit 4's size, moved db_line_model to 2.7 dB; the fault check judges it
@@ -217,8 +219,8 @@ mismatch samples. These items stay open, each with its reason in signoff/pending
 
 | Item | Figure | Note |
 |---|---|---|
-| bandwidth_stretch | 16.5 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
-| offset_stretch | 19.4 uA at tt, sample 7, against 1 uA | stretch row; no DC servo is built |
+| bandwidth_stretch | 16.1 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
+| offset_stretch | 22.8 uA at tt, sample 7, against 1 uA | stretch row; no DC servo is built |
 | noise_device | 7.10 pA/rtHz at ff_hot (XP1) against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met |
 | loop_gate_lines | 3 gates on GN and GP against 2 | out of reach after three attempts (doc/failures.md 35); bandwidth and copy match are met |
 | bias_startup_open | the fault passes row startup | caught by row startup_held |

@@ -25,11 +25,11 @@ core extracted and the other blocks as schematics.
 
 | Corner | Law, dB | Loop and copies, dB | DAC, dB | Model total, dB |
 |---|---:|---:|---:|---:|
-| tt | 0.834 | 0.082 | 0.042 | 0.882 |
-| ss_hot | 0.834 | 0.262 | 0.112 | 0.991 |
-| ss_cold | 0.834 | 0.183 | 0.055 | 1.006 |
-| ff_cold | 0.834 | 0.275 | 0.040 | 1.149 |
-| ff_hot | 0.834 | 0.229 | 0.152 | 0.910 |
+| tt | 0.834 | 0.081 | 0.057 | 0.867 |
+| ss_hot | 0.834 | 0.245 | 0.117 | 0.961 |
+| ss_cold | 0.834 | 0.182 | 0.052 | 0.983 |
+| ff_cold | 0.834 | 0.276 | 0.024 | 1.133 |
+| ff_hot | 0.834 | 0.236 | 0.183 | 0.886 |
 
 ## 3. Mismatch
 
@@ -38,19 +38,19 @@ tt table's k, a and b and its own measured x(c).
 
 | Sample | Mismatch, dB | Model total, dB |
 |---|---:|---:|
-| 1 | 0.258 | 1.141 |
-| 2 | 0.128 | 0.944 |
-| 3 | 0.102 | 0.873 |
-| 4 | 0.063 | 0.891 |
-| 5 | 0.113 | 0.846 |
-| 6 | 0.099 | 0.783 |
-| 7 | 0.115 | 0.850 |
-| 8 | 0.168 | 0.844 |
+| 1 | 0.163 | 1.008 |
+| 2 | 0.049 | 0.850 |
+| 3 | 0.176 | 0.906 |
+| 4 | 0.198 | 0.926 |
+| 5 | 0.118 | 0.858 |
+| 6 | 0.145 | 0.835 |
+| 7 | 0.075 | 0.795 |
+| 8 | 0.137 | 0.883 |
 
 ## 4. Summary
 
 The law alone lies 0.834 dB from its line. The model's largest deviation is
-1.149 dB over the corners and 1.141 dB over the mismatch samples,
+1.133 dB over the corners and 1.008 dB over the mismatch samples,
 against the specification's 1.5 dB. The loop and copies act at every code through k, a
 and b, the DAC and multiplier through the shape of x(c), and mismatch here only through
 x(c), since k, a and b are not drawn per sample.

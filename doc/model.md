@@ -98,23 +98,23 @@ ends the bench with a non-zero exit and no figure.
 
 ## 5. Results
 
-The table below gives the model's parameters and figures at the five corners, from one run of
-`signoff sim signoff/kitegain.toml model` with the core extracted and the bias, DAC and rgc as
-schematics. Noise is the .noise estimate at code 63; at codes 0 and 32 it reads 60.4 to 62.4 and
-20.8 to 21.4 pA/rtHz.
+The table below gives the model's parameters and figures at the five corners, from bench model in
+the CI run of `signoff run signoff/kitegain.toml` at commit 21a5f99, with the core extracted and
+the bias, DAC and rgc as schematics. Noise is the .noise estimate at code 63; at codes 0 and 32 it
+reads 59.9 to 61.4 and 20.8 to 21.4 pA/rtHz.
 
 | Corner | x(63) | k | a | b | p, MHz | BW(63), MHz | Noise(63), pA/rtHz | agree_db | line_dev_db |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 0.6280 | 1.0218 | 0.9960 | 0.9938 | 55.5 | 19.90 | 16.53 | 0.029 | 0.882 |
-| ss_hot | 0.6143 | 1.0017 | 0.9651 | 1.0050 | 42.9 | 16.49 | 16.67 | 0.023 | 0.991 |
-| ss_cold | 0.6252 | 0.9780 | 0.9513 | 0.9939 | 48.8 | 18.97 | 16.23 | 0.053 | 1.006 |
-| ff_cold | 0.6373 | 1.0482 | 1.0273 | 0.9900 | 62.6 | 20.76 | 16.50 | 0.061 | 1.149 |
-| ff_hot | 0.6143 | 1.0342 | 0.9884 | 1.0039 | 47.0 | 17.16 | 16.85 | 0.053 | 0.910 |
+| tt | 0.6254 | 1.0221 | 0.9959 | 0.9945 | 53.9 | 19.46 | 16.56 | 0.026 | 0.867 |
+| ss_hot | 0.6136 | 1.0023 | 0.9648 | 1.0018 | 41.8 | 16.09 | 16.73 | 0.023 | 0.961 |
+| ss_cold | 0.6240 | 0.9788 | 0.9506 | 0.9926 | 47.5 | 18.48 | 16.30 | 0.046 | 0.983 |
+| ff_cold | 0.6349 | 1.0488 | 1.0272 | 0.9904 | 60.8 | 20.32 | 16.52 | 0.057 | 1.133 |
+| ff_hot | 0.6098 | 1.0349 | 0.9884 | 1.0045 | 45.7 | 16.88 | 16.86 | 0.050 | 0.886 |
 
-The model's gain agrees with the transistors within 0.061 dB at every code and corner, against
-the 0.5 dB of row model_agreement, and its dB line lies within 1.149 dB, against 1.5 dB. The ac
-bench, run at tt and ss_hot only, reads 20.10 and 16.51 MHz at code 63, where the model gives
-19.90 and 16.49 MHz. With p taken as the 3 dB point of |T| (84.9 MHz at tt) the model gave
+The model's gain agrees with the transistors within 0.057 dB at every code and corner, against
+the 0.5 dB of row model_agreement, and its dB line lies within 1.133 dB, against 1.5 dB. The ac
+bench of the same run reads 19.66 and 16.11 MHz at code 63 at tt and ss_hot, where the model gives
+19.46 and 16.09 MHz. In an earlier design, with p taken as the 3 dB point of |T| (84.9 MHz at tt), the model gave
 30.4 MHz, half as much again. doc/linearity.md splits the dB-line deviation by source.
 
 ## 6. Planted fault

@@ -7,7 +7,7 @@ The split is a .noise estimate at one frequency, 3 MHz, at code 63. Bench noise_
 post step, reads the result. The deck gives the noise analysis a summary point, so ngspice writes
 the output noise of every device, and its output is the differential output current
 (i(VOP) - i(VON))/2, sensed by two noiseless controlled sources at 1 V/A. Each device's output
-noise current divided by the channel's current gain at 3 MHz (4.505 from the source current at
+noise current divided by the channel's current gain at 3 MHz (4.471 from the source current at
 tt) is its input-referred share.
 
 A device is one instance line of a cell, so the elements inside one kit subcircuit count
@@ -29,29 +29,29 @@ The table lists every device above 1 pA/rtHz, largest first. `make noise-split` 
 
 | Device | Block   | Role                                  | pA/rtHz |
 |--------|---------|---------------------------------------|--------:|
-| XP1    | rgc     | half copy of i_s into the splitter    |   6.977 |
-| XPR    | rgc     | PMOS diode of the i_s copies          |   5.504 |
-| XJN    | omirror | fold source on I3N                    |   5.141 |
-| XJP    | omirror | fold source on I3P                    |   4.955 |
-| XFP    | omirror | sources FP into S                     |   4.003 |
-| XTP    | omirror | PMOS diode of FP                      |   3.934 |
-| XB2    | mult    | pair B                                |   3.877 |
-| XB1    | mult    | pair B                                |   3.774 |
-| XML    | mult    | common-source sink, 2 IB              |   3.742 |
+| XP1    | rgc     | half copy of i_s into the splitter    |   6.938 |
+| XPR    | rgc     | PMOS diode of the i_s copies          |   5.479 |
+| XJN    | omirror | fold source on I3N                    |   5.110 |
+| XJP    | omirror | fold source on I3P                    |   4.960 |
+| XFP    | omirror | sources FP into S                     |   4.055 |
+| XTP    | omirror | PMOS diode of FP                      |   4.016 |
+| XB2    | mult    | pair B                                |   3.852 |
+| XB1    | mult    | pair B                                |   3.782 |
 | XSS    | rgc     | 2 IB sink at S                        |   3.719 |
-| XMN    | omirror | FN diode                              |   3.597 |
-| XMP    | omirror | FP diode                              |   3.415 |
-| XFN    | omirror | sinks FN from S                       |   2.970 |
-| XTN    | omirror | turns FP                              |   2.809 |
-| XD2    | mult    | splitter, lower device                |   2.641 |
-| XD1    | mult    | splitter, lower device                |   2.637 |
-| XA2    | mult    | pair A                                |   1.343 |
-| XA1    | mult    | pair A                                |   1.304 |
-| XPK    | omirror | VK line source                        |   1.154 |
-| XMA    | rgc     | rgc amplifier                         |   1.138 |
-| XAN    | omirror | gain-boost sense, N                   |   1.064 |
-| XAP    | omirror | gain-boost sense, P                   |   1.062 |
-| XMAL   | rgc     | rgc amplifier load                    |   1.013 |
+| XML    | mult    | common-source sink, 2 IB              |   3.714 |
+| XMN    | omirror | FN diode                              |   3.584 |
+| XMP    | omirror | FP diode                              |   3.444 |
+| XFN    | omirror | sinks FN from S                       |   2.955 |
+| XTN    | omirror | turns FP                              |   2.837 |
+| XD1    | mult    | splitter, lower device                |   2.644 |
+| XD2    | mult    | splitter, lower device                |   2.625 |
+| XA2    | mult    | pair A                                |   1.333 |
+| XA1    | mult    | pair A                                |   1.307 |
+| XPK    | omirror | VK line source                        |   1.213 |
+| XMA    | rgc     | rgc amplifier                         |   1.141 |
+| XAN    | omirror | gain-boost sense, N                   |   1.060 |
+| XAP    | omirror | gain-boost sense, P                   |   1.060 |
+| XMAL   | rgc     | rgc amplifier load                    |   1.016 |
 
 ## 3. Split by block
 
@@ -60,15 +60,15 @@ The block sums below are quadrature sums of their devices. The bench's own resis
 
 | Block   | pA/rtHz |
 |---------|--------:|
-| omirror |  11.351 |
-| rgc     |   9.787 |
-| mult    |   7.910 |
-| bias    |   1.966 |
+| omirror |  11.399 |
+| rgc     |   9.746 |
+| mult    |   7.883 |
+| bias    |   2.006 |
 | bench   |   0.576 |
-| dac     |   0.446 |
-| Total   |  17.076 |
+| dac     |   0.324 |
+| Total   |  17.074 |
 
-The total is 17.1 pA/rtHz at 3 MHz; the noise bench's 1 to 10 MHz average reads 16.5 at tt.
+The total is 17.1 pA/rtHz at 3 MHz; the noise bench's 1 to 10 MHz average reads 16.6 at tt.
 The plan allows no single device above 3 pA/rtHz, and 12 devices exceed it, led by the rgc's half
 copy XP1 and its diode XPR and by the fold sources XJN and XJP. Row noise_device holds the
 cap (section 4). The class-A currents at 1.5 IB (doc/failures.md 28) raised every current
@@ -76,16 +76,17 @@ source's share by about the square root of 1.5.
 
 ## 4. Row noise_device
 
-The row's figure at each corner is given below, from `signoff sim signoff/kitegain.toml
-noise_split --samples 0` with the core extracted. XP1 sets it at every corner.
+The row's figure at each corner is given below, from bench noise_split in the CI run of
+`signoff run signoff/kitegain.toml` at commit 21a5f99, with the core extracted. XP1 sets it at
+every corner.
 
 | Corner  | Largest device | pA/rtHz | Total pA/rtHz |
 |---------|----------------|--------:|--------------:|
-| tt      | XP1 (rgc)      |   6.984 |        17.084 |
-| ss_hot  | XP1 (rgc)      |   7.062 |        17.184 |
-| ss_cold | XP1 (rgc)      |   6.642 |        16.782 |
-| ff_cold | XP1 (rgc)      |   6.920 |        17.069 |
-| ff_hot  | XP1 (rgc)      |   7.098 |        17.346 |
+| tt      | XP1 (rgc)      |   6.944 |        17.081 |
+| ss_hot  | XP1 (rgc)      |   7.021 |        17.211 |
+| ss_cold | XP1 (rgc)      |   6.610 |        16.831 |
+| ff_cold | XP1 (rgc)      |   6.867 |        17.054 |
+| ff_hot  | XP1 (rgc)      |   7.051 |        17.327 |
 
 The row is out of reach at these currents and this supply. The three measured attempts are in
 doc/attempts and doc/failures.md 33.
