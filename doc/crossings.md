@@ -8,7 +8,8 @@ fast transistors at 85 C and 1.08 V with worst-case passives (ff_hot_wcs).
 ## 1. Run
 
 The run was `make crossings` (sweeps/crossings.toml, the benches of signoff/kitegain.toml), on the
-schematic netlists with the class-A currents at 1.5 IB, outside CI. The configuration holds no rows, so each figure below is set
+schematic netlists of commit 4fffab3 (class-A currents at 1.5 IB, the resized output mirrors and
+rgc cascode of doc/failures.md 34 and 36), outside CI. The configuration holds no rows, so each figure below is set
 against the limit of the row that judges it at the sign-off corners.
 
 ## 2. Results
@@ -21,12 +22,12 @@ The table gives each figure at the two crossings.
 | Smallest DAC step | dac | 0.9995 LSB | 0.9992 LSB | >= 0 (dac_monotonic) |
 | Pair tail current | dac | 58.6 uA | 62.4 uA | about 64.8 by design |
 | Multiplier law error | mult | 1.86 % | 1.92 % | <= 3 (mult_law) |
-| rgc phase margin | rgc_loop | 77.3 deg | 76.4 deg | >= 45 (rgc_stability) |
+| rgc phase margin | rgc_loop | 79.4 deg | 79.7 deg | >= 45 (rgc_stability) |
 | rgc current-transfer peak | rgc_loop | 1.00 | 1.00 | <= 1.15 (rgc_peak) |
-| VS replica step overshoot | steps | 8.8 % | 8.6 % | <= 23 (vs_stability) |
-| Gain-boost step overshoot | steps | 14.7 % | 7.4 % | <= 23 (boost_stability) |
-| THD, 10 uA at 5 MHz, code 63 | thd | -45.3 dBc | -50.4 dBc | <= -34 (thd) |
-| Peak VS swing | thd | 0.51 mV | 0.73 mV | <= 2 (vs_swing) |
+| VS replica step overshoot | steps | 8.3 % | 7.9 % | <= 23 (vs_stability) |
+| Gain-boost step overshoot | steps | 13.5 % | 7.9 % | <= 23 (boost_stability) |
+| THD, 10 uA at 5 MHz, code 63 | thd | -45.0 dBc | -49.4 dBc | <= -34 (thd) |
+| Peak VS swing | thd | 0.52 mV | 0.73 mV | <= 2 (vs_swing) |
 
 ## 3. Findings
 
