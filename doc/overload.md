@@ -7,8 +7,8 @@ cycle of the tone, up to 4 us, has the amplitude and offset of the cycles before
 5% of that amplitude (tools/measure.py recovery).
 
 The run was `make overload` (sweeps/overload.toml, bench sweeps/overload.sp), on the schematic
-netlists of the channel with its class-A currents at 1.5 IB (VS replica at 90 uA) at tt,
-ss_cold and ff_hot. It is
+netlists of the channel at commit 4fffab3, with its class-A currents at 1.5 IB (VS replica at
+90 uA), at tt, ss_cold and ff_hot. It is
 not part of CI. The
 tone figures were fitted from the same record with tools/measure.py's window fit.
 
