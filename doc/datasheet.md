@@ -221,7 +221,7 @@ mismatch samples. These items stay open, each with its reason in signoff/pending
 |---|---|---|
 | bandwidth_stretch | 16.1 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
 | offset_stretch | 22.8 uA at tt, sample 7, against 1 uA | stretch row; no DC servo is built |
-| noise_device | 7.10 pA/rtHz at ff_hot (XP1) against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met |
+| noise_device | 7.05 pA/rtHz at ff_hot (XP1) against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met |
 | loop_gate_lines | 3 gates on GN and GP against 2 | out of reach after three attempts (doc/failures.md 35); bandwidth and copy match are met |
 | bias_startup_open | the fault passes row startup | caught by row startup_held |
 
