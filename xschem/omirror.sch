@@ -175,22 +175,24 @@ T {2 FN, two of the diode} 1470 -400 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -500 0 1 {name=KN model=sg13_lv_nmos spiceprefix=X w=80u l=0.13u ng=8 m=1}
 C {lab_pin.sym} 1400 -500 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1440 -500 0 1 {name=l24 sig_type=std_logic lab=VK}
-T {cascode; 10 um fingers:
+T {cascode, 80 um in 10 um
+fingers, half XMNC's density:
 its lower VGS lifts FON
 to S, so the output copy
 meets the feedback copy
-(failure 30)} 1320 -530 0 1 0.2 0.2 {layer=8}
+(failures 30 and 36)} 1320 -530 0 1 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -380 0 0 {name=OP model=sg13_lv_nmos spiceprefix=X w=20u l=1u ng=4 m=1}
 C {lab_pin.sym} 3200 -380 0 1 {name=l25 sig_type=std_logic lab=VSS}
 T {2 FP} 3270 -400 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3220 -500 0 1 {name=KP model=sg13_lv_nmos spiceprefix=X w=80u l=0.13u ng=8 m=1}
 C {lab_pin.sym} 3200 -500 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3240 -500 0 1 {name=l27 sig_type=std_logic lab=VK}
-T {cascode; 10 um fingers:
-its lower VGS lifts FON
+T {cascode, 80 um in 10 um
+fingers, half XMNC's density:
+its lower VGS lifts FOP
 to S, so the output copy
 meets the feedback copy
-(failure 30)} 3120 -530 0 1 0.2 0.2 {layer=8}
+(failures 30 and 36)} 3120 -530 0 1 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -800 0 0 {name=QP model=sg13_lv_pmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
 C {lab_pin.sym} 1400 -800 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {2 IB - i_s, twice
