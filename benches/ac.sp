@@ -1,28 +1,71 @@
-ac: bandwidth of the channel at maximum gain
+ac: frequency response of the channel at codes 0, 32 and 63
 * ---------------------------------------------------------------------------
-* ac.sp  Frequency response at code 63
+* ac.sp  Frequency response, bandwidth and peaking
 * ---------------------------------------------------------------------------
 .include spice/kitegain.spice
 .include benches/env.inc
 XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 kitegain
 IIN vs src dc 0 ac 1
-VD0 d0 0 {vdd}
-VD1 d1 0 {vdd}
-VD2 d2 0 {vdd}
-VD3 d3 0 {vdd}
-VD4 d4 0 {vdd}
-VD5 d5 0 {vdd}
+VD0 d0 0 0
+VD1 d1 0 0
+VD2 d2 0 0
+VD3 d3 0 0
+VD4 d4 0 0
+VD5 d5 0 0
 
 .control
+let supply = @vdd[dc]
+let peak_c0 = 0
+let peak_c32 = 0
+let peak_c63 = 0
+let bw_mhz = 0
+let gain_lf_db = 0
+
+* code 0: every bit low
+ac dec 40 100k 2g
+let g = db(mag((i(vop) - i(von))/2)/mag(i(viin)))
+meas ac g_lf0 find g at=100k
+meas ac g_pk0 max g
+let peak_c0 = g_pk0 - g_lf0
+destroy all
+
+* code 32: MSB alone
+alter vd5 dc = $&supply
+ac dec 40 100k 2g
+let g = db(mag((i(vop) - i(von))/2)/mag(i(viin)))
+meas ac g_lf32 find g at=100k
+meas ac g_pk32 max g
+let peak_c32 = g_pk32 - g_lf32
+destroy all
+
+* code 63: every bit high, bandwidth
+alter vd0 dc = $&supply
+alter vd1 dc = $&supply
+alter vd2 dc = $&supply
+alter vd3 dc = $&supply
+alter vd4 dc = $&supply
 ac dec 40 100k 2g
 let g = db(mag((i(vop) - i(von))/2)/mag(i(viin)))
 meas ac g_lf find g at=100k
 let edge = g_lf - 3
 meas ac f3 when g=edge fall=1
-meas ac g_peak max g
+meas ac g_pk63 max g
+let peak_c63 = g_pk63 - g_lf
 let bw_mhz = f3/1e6
-let peaking_db = g_peak - g_lf
-echo "gain_lf_db = $&g_lf"
+let gain_lf_db = g_lf
+
+* worst peak of the three codes
+let peaking_db = peak_c0
+if peak_c32 > peaking_db
+  let peaking_db = peak_c32
+end
+if peak_c63 > peaking_db
+  let peaking_db = peak_c63
+end
+echo "gain_lf_db = $&gain_lf_db"
+echo "peak_c0_db = $&peak_c0"
+echo "peak_c32_db = $&peak_c32"
+echo "peak_c63_db = $&peak_c63"
 echo "peaking_db = $&peaking_db"
 echo "bw_mhz = $&bw_mhz"
 .endc
