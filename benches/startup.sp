@@ -2,7 +2,7 @@
 * startup.sp  Bias start-up: supply ramps and a held zero state
 * ---------------------------------------------------------------------------
 * In the ramps nothing is preset: every transient starts from zero with uic.
-* IB, IREF and the load level ramp with the supply. In the held runs (up = 1)
+* IB, IREF and the load level ramp with the supply. In the held run (up = 1)
 * the supply is up from the start, and the operating point is solved with the
 * constant-gm cell's gate lines held at their zero state (PG at VDD, N1 at
 * VSS) by .ic; the transient then releases them. With up = 0 the .ic lines
@@ -57,9 +57,6 @@ let zero_held = 0
 let ratio_held = 0
 let start_held = 0
 let settle_held = 0
-let zero_open = 0
-let ratio_open = 0
-let settle_open = 0
 
 * 1 us ramp
 alterparam tramp=1u
@@ -116,24 +113,6 @@ if ratio_held > 0.1
 end
 destroy all
 
-* The same without the start-up device. XSU is scaled to 1e-9 of itself, not
-* to 0, which leaves its internal gate node floating; the time matches a copy
-* with XSU's drain disconnected (the planted fault bias_startup_open).
-reset
-alter @n.xdut.xbias.xsu.nsg13_lv_nmos[mult] = 1e-9
-save @n.xdut.xbias.xn3.nsg13_lv_nmos[ids]
-tran 10n 41u 0 20n
-let ibias = abs(@n.xdut.xbias.xn3.nsg13_lv_nmos[ids])
-let zero_open = ibias[0]/idesign
-meas tran ifinal_open avg ibias from=40u to=41u
-let ratio_open = ifinal_open/idesign
-if ratio_open > 0.1
-  let error = abs(ibias/ifinal_open - 1)
-  meas tran tlast_open when error=0.05 cross=last
-  let settle_open = tlast_open
-end
-destroy all
-
 * figures of each ramp
 let settle_fast = 1e6*settle_fast
 let settle_slow = 1e6*settle_slow
@@ -150,7 +129,9 @@ echo "istart_pct_1ms = $&start_slow"
 echo "t_settle_1us_us = $&settle_fast"
 echo "t_settle_1ms_us = $&settle_slow"
 
-* The time is a figure only for a live bias whose start-up leg has let go.
+* The time is a figure only for a live bias whose start-up leg has let go,
+* and for the held start only if the run began in the zero state (under 1%
+* of the design current).
 let good = 1
 if ratio_fast < 0.7
   let good = 0
@@ -164,62 +145,41 @@ end
 if ratio_slow > 1.4
   let good = 0
 end
+if ratio_held < 0.7
+  let good = 0
+end
+if ratio_held > 1.4
+  let good = 0
+end
 if start_fast > 1
   let good = 0
 end
 if start_slow > 1
   let good = 0
 end
-if good > 0
-  let t_start = settle_fast
-  if settle_slow > settle_fast
-    let t_start = settle_slow
-  end
-  echo "t_start_us = $&t_start"
-else
-  echo "start_fail = 1"
-end
-
-* Held start: a figure only if the run began in the zero state (under 1% of
-* the design current) and ended as a live bias whose start-up leg let go.
-let held_good = 1
-if zero_held > 0.01
-  let held_good = 0
-end
-if ratio_held < 0.7
-  let held_good = 0
-end
-if ratio_held > 1.4
-  let held_good = 0
-end
 if start_held > 1
-  let held_good = 0
+  let good = 0
+end
+if zero_held > 0.01
+  let good = 0
 end
 let settle_held = 1e6*settle_held
 echo "ibias_ratio_held = $&ratio_held"
 echo "istart_pct_held = $&start_held"
-if held_good > 0
-  echo "t_start_held_us = $&settle_held"
-else
-  echo "start_held_fail = 1"
-end
+echo "t_settle_held_us = $&settle_held"
 
-* Held start without XSU: the time is printed only if the cell left its zero
-* state on its own.
-let open_left = 1
-if zero_open > 0.01
-  let open_left = 0
-end
-if ratio_open < 0.7
-  let open_left = 0
-end
-if ratio_open > 1.4
-  let open_left = 0
-end
-let settle_open = 1e6*settle_open
-echo "ibias_ratio_held_open = $&ratio_open"
-if open_left > 0
-  echo "t_start_held_open_us = $&settle_open"
+* worst of the two ramps and the held start
+if good > 0
+  let t_start = settle_fast
+  if settle_slow > t_start
+    let t_start = settle_slow
+  end
+  if settle_held > t_start
+    let t_start = settle_held
+  end
+  echo "t_start_us = $&t_start"
+else
+  echo "start_fail = 1"
 end
 .endc
 

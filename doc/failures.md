@@ -99,6 +99,12 @@ come from `signoff sim` runs of the schematic netlists.
 - The .ic lines stay in the netlist during the ramps, where they set the two nodes to the 0 V that
   uic gives every node. They still move t_start_us at tt from 0.0702 to 0.0711 us, through a
   different first time step.
+- Later change: row startup now takes the worst of the two ramps and the held start, so the
+  held zero state is a start the row itself must survive. Row startup_held, the fault
+  bias_startup_open_held and the run without XSU are gone, and bias_startup_open is judged on
+  row startup. Run on a patched copy, the held start without XSU gave 4.67 us (tt), 2.10 us
+  (ss_hot), 3.84 us (ff_cold) and 0.54 us (ff_hot), and no live bias at ss_cold, where the row
+  fails.
 
 ## 13. Ramp at ss_cold collapsing above code 58
 - Symptom: in the ramp bench at ss_cold the gain rose to 6.95 dB at code 58 and fell to 0.35 dB
