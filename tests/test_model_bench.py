@@ -6,8 +6,10 @@ import os
 import subprocess
 import sys
 import tempfile
+import textwrap
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -356,6 +358,93 @@ class DeckTest(unittest.TestCase):
                               text=True, env=env)
         self.assertEqual(done.returncode, 1)
         self.assertIn("not run by signoff", done.stderr)
+
+
+# ---------------------------------------------------------------------------
+# Decks side by side
+# ---------------------------------------------------------------------------
+
+# A stand-in for ngspice that reads what to do from its deck's lines: how long
+# to run, what to print and how to exit. It notes when it started and ended.
+FAKE_NGSPICE = """\
+#!/usr/bin/env python3
+import sys, time
+from pathlib import Path
+deck = Path(sys.argv[-1])
+orders = dict(line[2:].split(" ", 1) for line in deck.read_text().splitlines() if line.startswith("* "))
+start = time.time()
+time.sleep(float(orders.get("sleep", "0")))
+print(orders.get("print", "Note: done"))
+Path(deck.stem + ".times").write_text(f"{start} {time.time()}")
+sys.exit(int(orders.get("exit", "0")))
+"""
+
+
+class RunDecksTest(Folder):
+    def setUp(self):
+        super().setUp()
+        self.bin = self.path / "bin"
+        self.bin.mkdir()
+        fake = self.bin / "ngspice"
+        fake.write_text(FAKE_NGSPICE)
+        fake.chmod(0o755)
+        self.runs = self.path / "runs"
+        self.runs.mkdir()
+        patcher = mock.patch.dict(os.environ, {"PATH": f"{self.bin}{os.pathsep}{os.environ.get('PATH', '')}"})
+        patcher.start()
+        self.addCleanup(patcher.stop)
+
+    @staticmethod
+    def deck(sleep=0.0, exit_code=0, printed="Note: done"):
+        return textwrap.dedent(f"""\
+            test deck
+            * sleep {sleep}
+            * exit {exit_code}
+            * print {printed}
+            .end
+            """)
+
+    def spans(self, names):
+        return [tuple(map(float, (self.runs / f"{name}.times").read_text().split())) for name in names]
+
+    def test_side_by_side_up_to_the_cap(self):
+        names = ["first", "second", "third", "fourth"]
+        model_bench.run_decks({name: self.deck(sleep=0.4) for name in names}, self.runs)
+        spans = self.spans(names)
+        peak = max(sum(start <= moment < end for start, end in spans) for moment, _ in spans)
+        self.assertEqual(model_bench.PARALLEL_DECKS, 2)
+        self.assertEqual(peak, 2)
+        for name in names:
+            self.assertIn("Note: done", (self.runs / f"{name}.log").read_text())
+
+    def test_failed_deck_fails_after_all_end(self):
+        decks = {"slow": self.deck(sleep=0.6), "broken": self.deck(exit_code=1), "late": self.deck(sleep=0.3)}
+        with self.assertRaises(MeasureError) as caught:
+            model_bench.run_decks(decks, self.runs)
+        self.assertIn("broken.sp", str(caught.exception))
+        self.assertIn("1 of 3", str(caught.exception))
+        self.assertNotIn("slow.sp", str(caught.exception))
+        self.assertEqual(len(self.spans(["slow", "broken", "late"])), 3)
+
+    def test_error_in_log_fails(self):
+        decks = {"clean": self.deck(), "quiet": self.deck(printed="Error: no such vector t")}
+        with self.assertRaises(MeasureError) as caught:
+            model_bench.run_decks(decks, self.runs)
+        self.assertIn("quiet.sp", str(caught.exception))
+        self.assertIn("no such vector", str(caught.exception))
+
+    def test_every_failure_named(self):
+        decks = {"first": self.deck(exit_code=2), "second": self.deck(), "third": self.deck(exit_code=1)}
+        with self.assertRaises(MeasureError) as caught:
+            model_bench.run_decks(decks, self.runs)
+        self.assertIn("2 of 3", str(caught.exception))
+        self.assertIn("first.sp", str(caught.exception))
+        self.assertIn("third.sp", str(caught.exception))
+
+    def test_missing_simulator_fails(self):
+        with mock.patch.dict(os.environ, {"PATH": str(self.runs)}):
+            with self.assertRaises(MeasureError):
+                model_bench.run_decks({"alone": self.deck()}, self.runs)
 
 
 if __name__ == "__main__":

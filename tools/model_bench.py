@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 TOOLS = Path(__file__).resolve().parent
@@ -25,6 +26,10 @@ CODES = 64
 NOISE_CODES = (0, 32, 63)
 NOISE_BAND = (1e6, 10e6)
 MODEL_SOURCES = [ROOT / "model" / "kitegain_model.sv", ROOT / "model" / "tb_kitegain_model.sv"]
+
+# Two decks run at once, one thread each, so that the bench stays within the
+# two cores a worker is given.
+PARALLEL_DECKS = 2
 
 
 # ---------------------------------------------------------------------------
@@ -216,6 +221,15 @@ def run_deck(name, text, folder):
         raise MeasureError(f"{deck}: ngspice failed ({first}); see {log}")
 
 
+def run_decks(decks, folder):
+    """Run the named decks side by side, PARALLEL_DECKS at a time; after all end, fail if any failed."""
+    with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
+        runs = [pool.submit(run_deck, name, text, folder) for name, text in decks.items()]
+    failures = [str(run.exception()) for run in runs if run.exception() is not None]
+    if failures:
+        raise MeasureError(f"{len(failures)} of {len(decks)} decks failed: " + "; ".join(failures))
+
+
 def run_model(folder):
     """Compile the model and its testbench, run it on folder/model.tab, return its figures by code."""
     image = folder / "model.vvp"
@@ -347,8 +361,7 @@ def environment():
     return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], supply
 
 
-def measure_x(folder, header, netlist, supply):
-    run_deck("x", x_deck(header, netlist, supply), folder)
+def read_x(folder):
     x_values = by_code(measure.read_table(folder / "x.txt"), "x")
     measure.show("x_c0", x_values[0])
     measure.show("x_c63", x_values[-1])
@@ -357,12 +370,19 @@ def measure_x(folder, header, netlist, supply):
 
 def bench(x_only):
     folder, header, netlist, supply = environment()
-    x_values = measure_x(folder, header, netlist, supply)
+
+    # The two 64-code decks go first: they take most of the run.
+    decks = {"x": x_deck(header, netlist, supply)}
+    if not x_only:
+        decks["gain"] = gain_deck(header, netlist, supply)
+        decks["loop"] = loop_deck(header, netlist, supply)
+        decks["noise"] = noise_deck(header, netlist, supply)
+    run_decks(decks, folder)
+    x_values = read_x(folder)
     if x_only:
         return
 
     # loop: k, split and pole
-    run_deck("loop", loop_deck(header, netlist, supply), folder)
     loop = measure.read_table(folder / "loop.txt")
     codes, loop_gains = measure.column(loop, "code"), measure.column(loop, "t")
     if codes != [0, 63]:
@@ -382,7 +402,6 @@ def bench(x_only):
     measure.show("pole_mhz", pole_hz / 1e6)
 
     # noise
-    run_deck("noise", noise_deck(header, netlist, supply), folder)
     noise_pa = {}
     for code in NOISE_CODES:
         table = measure.read_table(folder / f"noise_c{code}.txt")
@@ -398,7 +417,6 @@ def bench(x_only):
     model_db = model["gain_db"]
 
     # transistors
-    run_deck("gain", gain_deck(header, netlist, supply), folder)
     transistor_db = [measure.db(value) for value in by_code(measure.read_table(folder / "gain.txt"), "gain")]
 
     line = measure.gain_figures(list(range(CODES)), model_db)
