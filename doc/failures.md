@@ -459,3 +459,12 @@ come from `signoff sim` runs of the schematic netlists.
 - Status: every row is met at every corner. The stacks are written with these margins in each
   cell's notes. The 50 mV is the team's drawing aim, not a limit of the plan, and no row
   measures it; it is not met by the devices in the table.
+
+## 37. Model fault judged on the transistors' row
+- Symptom: the planted fault dac_msb_half was judged on row db_line, so no fault showed that the
+  model's path from the block decks to its gain catches a wrong circuit.
+- Cause: the fault check runs its row at five corners with one job, and the model bench ran its
+  four decks one after another, 107 s at tt, about ten minutes over the corners.
+- Fix: the bench runs its decks side by side, two at a time with one thread each, and the fault
+  is judged on row db_line_model again. A run takes 55 s at tt and 54 s at ss_cold, with every
+  figure unchanged, and the patched copy misses the row at tt with 2.72 dB against 1.5 dB.

@@ -72,8 +72,11 @@ of 1 or more at any code.
 
 The bench runs as the sign-off's command bench `model` at each corner, on the blocks bias, dac,
 rgc and core as the sign-off hands them over (the core extracted). It writes four ngspice decks
-into its run folder, each reading the corner's header and the blocks' netlist, and runs them one
-after another on one thread.
+into its run folder, each reading the corner's header and the blocks' netlist. The decks do not
+depend on one another, so they are run side by side, two at a time and one ngspice thread each,
+with the two 64-code decks started first. The bench waits for every deck to end and then fails if
+any of them failed, naming each failed deck. The figures are read only after that, in the order
+of the table below.
 
 | Deck | Circuit and analysis | Result |
 |---|---|---|
@@ -95,6 +98,18 @@ prints, among others:
 
 A failed simulation, an ngspice error in a log, a missing or garbled result or a stopped model
 ends the bench with a non-zero exit and no figure.
+
+Run side by side, the bench takes about half as long, and it reads the same figures to the last
+printed digit. The times below are wall times of `signoff sim signoff/kitegain.toml model
+--samples 0` with the core extracted, and every deck's result file was equal before and after.
+
+| Corner | Decks in turn, s | Decks side by side, s | line_dev_db | agree_db |
+|---|---:|---:|---:|---:|
+| tt | 107 | 55 | 0.86702 | 0.026457 |
+| ss_cold | 91 | 54 | 0.98256 | 0.046374 |
+
+The x and gain decks each take about 45 s and the loop and noise decks together about 10 s, so
+the x and gain decks set the run's length. With `--x-only` the bench runs the x deck alone.
 
 ## 5. Results
 
@@ -121,7 +136,17 @@ bench of the same run reads 19.66 and 16.11 MHz at code 63 at tt and ss_hot, whe
 
 The fault dac_msb_half (tests/faults/dac_msb_half.patch) writes the unit device of the DAC's bit
 5 group as bit 4's, 16 units in place of 32. x then falls by 0.30 from code 31 to 32, and the
-model follows the transistors into a saw-tooth. In the CI run of e99a3ec the fault check moved
-row db_line_model to 2.67 to 2.82 dB over the corners against 1.5 dB. The fault check runs with
-one job, where the model bench at five corners took ten minutes, so it now judges the fault on
-row db_line, the transistors' own line that the model follows: a patched copy read 2.73 dB at tt.
+model follows the transistors into a saw-tooth. The fault is judged on row db_line_model, so the
+model's own path from the block decks to its gain must show the wrong circuit. The table below
+gives the patched copy's figures against the unpatched run at tt.
+
+| Figure | Unpatched | Patched |
+|---|---:|---:|
+| x_c63 | 0.62539 | 0.45770 |
+| range_db | 26.266 | 17.619 |
+| line_dev_db | 0.867 | 2.722 |
+| agree_db | 0.026 | 0.016 |
+
+Row db_line_model is missed at tt, 2.72 dB against 1.5 dB, while the model still agrees with
+the patched transistors. In the CI run of e99a3ec the fault moved the row to 2.67 to 2.82 dB over
+the five corners.
