@@ -174,9 +174,8 @@ signoff/kitegain.toml model`, core extracted).
 | ff_hot | 0.050 | 0.886 | 1.035 | 45.7 | 16.88 |
 
 Rows model_agreement (0.5 dB) and db_line_model (1.5 dB) hold them. The planted fault dac_msb_half,
-bit 5's group drawn with bit 4's size, moved db_line_model to 2.7 dB; the fault check judges it
-on row db_line (2.73 dB at tt on a patched copy). The
-bandwidth follows one assumption, a single-pole loop; its pole is read so that the model meets
+bit 5's group drawn with bit 4's size, moves db_line_model to 2.72 dB at tt on a patched copy,
+and the fault check judges it on that row. The bandwidth follows one assumption, a single-pole loop; its pole is read so that the model meets
 the transistors' bandwidth at code 63, and at other codes it is not compared.
 
 ## 7. Sequencer
