@@ -459,3 +459,36 @@ come from `signoff sim` runs of the schematic netlists.
 - Status: every row is met at every corner. The stacks are written with these margins in each
   cell's notes. The 50 mV is the team's drawing aim, not a limit of the plan, and no row
   measures it; it is not met by the devices in the table.
+
+## 37. Stack windows under 50 mV at every corner (out of reach)
+- Symptom: row window, the smallest vds - vdss over the signal-path devices of rgc and the core
+  at codes 0 and 63, reads on the extracted core -34.9 mV at tt, -30.5 at ss_hot, -53.6 at
+  ss_cold, -54.6 at ff_cold and -87.8 at ff_hot, against an aim of 50 mV.
+
+  | corner | devices under 50 mV (mV) |
+  |---|---|
+  | tt | XMNC -33.5, XMPC -34.9 |
+  | ss_hot | XC2 -30.5, XMNC -21.0, XMPC -17.9, XMC 35.4, XTNC 47.7 |
+  | ss_cold | XC2 -53.6, XMC -1.6, XMNC 25.2, XMPC 34.6 |
+  | ff_cold | XMNC -51.3, XMPC -54.6 |
+  | ff_hot | XMNC -85.4, XMPC -87.8, XC2 -6.1, XCR 13.4, XC1 14.3, XRS 31.2, XSS 31.8, XML 40.4, XJN 44.6, XJP 44.8, XTN 46.3 |
+
+- Cause: XMNC and XMPC sit inside their diodes, so each one's window and its diode's add up to
+  GN (or GP) less both saturation voltages, about -30 mV at ff_hot. XMNC's vdss, 0.16 V, is
+  PSP's floor near weak inversion at 85 C, so the diode itself must gain about 0.13 V of VGS over
+  its vdss. GN cannot rise at ss_cold, where the gain boost holds I3N at 0.67 V and XCN needs
+  its own 0.13 V. A sweep of NMOS diodes at 45 uA (l = 0.13 to 2 um, W/L = 2 to 40) found none
+  whose VGS stays under 0.48 V at ss_cold with VGS - vdss above 0.17 V at ff_hot, where 0.26 V
+  is needed. XC2's drain hangs from PD through XK2, a closed switch at 1.08 V, and PD is one PMOS
+  VSG under the supply. XMC runs between the rgc diode's level and S with its vdss near PSP's
+  floor. XSS, XRS and XML are VBN units under S and L, and XJN and XJP are VBP units over I3N, so
+  the bias cell sets their vdss.
+- Attempt 1 (doc/attempts/window_1.md): the devices on GN and GP at l = 0.5 um, where the
+  threshold is higher. XMPC at ff_hot -53.1 mV, but XCN and XCP fall to 13 mV at ss_cold and
+  the core's x to 0.6108 at ss_hot. Not kept.
+- Attempt 2 (doc/attempts/window_2.md): XPD and XQP four times as wide. XC2 at ss_cold -32.8 mV,
+  but the core's x falls to 0.6062 at ss_hot. Not kept.
+- Attempt 3 (doc/attempts/window_3.md): the stacked tops at XD1's width. XC1 and XCR come to about
+  50 mV at ff_hot, but x rises 4 % and THD at ss_cold reaches -30 dBc. Not kept.
+- Status: the row is listed as out of reach with the three records. The attempts were run on the
+  schematic without mismatch samples, and no change was kept.
