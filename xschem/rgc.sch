@@ -14,7 +14,9 @@ SA, the amplifier's input, is joined to S above, so a bench can open the local l
 
 Stack at ss_cold, 1.08 V: S 0.38, VS 0.38, XMC drain 0.50, gate of XMC 0.82.
 Stack at ff_hot, 1.08 V: S 0.28, VS 0.28, XMC drain 0.62, gate of XMC 0.53.
-At 1.5 IB XMC keeps 12 mV over its saturation voltage at ss_cold.} 0 -1000 0 0 0.25 0.25 {layer=8}
+At 1.5 IB XMC keeps 12 mV over its saturation voltage at ss_cold.
+XRF carries no DC, so DF sits at DC and XP2 keeps 0.33 V over its saturation
+voltage at ss_cold and 0.28 V at ff_hot.} 0 -1000 0 0 0.25 0.25 {layer=8}
 T {cascode and error amplifier} 440 -40 0 0 0.3 0.3 {layer=4}
 T {signal mirror} 1500 -680 0 0 0.3 0.3 {layer=4}
 T {VS replica} 440 640 0 0 0.3 0.3 {layer=4}
@@ -116,10 +118,17 @@ into the splitter} 1690 -545 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -520 0 0 {name=P2 model=sg13_lv_pmos spiceprefix=X w=36u l=0.5u ng=6 m=1}
 C {lab_pin.sym} 2020 -520 0 1 {name=l19 sig_type=std_logic lab=VDD}
 T {full copy to OUTN} 2090 -545 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 1760 -380 1 0 {name=RF model=rppd spiceprefix=X body=VSS w=1u l=48u m=1 b=0}
+T {12.4 kohm on XP2's 0.12 pF gate puts a
+pole near 105 MHz, where the multiplier's
+copy rolls off, so at code 0 the direct copy
+no longer outruns it (failure 37). At 44 um
+the peak at ss_hot was 1.7 dB.} 1660 -340 0 0 0.2 0.2 {layer=8}
 
 N 720 -600 720 -550 {}
 N 720 -490 720 -470 {}
-N 720 -380 1960 -380 {}
+N 720 -380 1730 -380 {}
+N 1790 -380 1960 -380 {}
 N 760 -520 800 -520 {}
 N 800 -520 800 -380 {}
 N 1580 -520 1560 -520 {}
@@ -149,3 +158,4 @@ C {lab_wire.sym} 1100 -380 0 0 {name=l21 sig_type=std_logic lab=DC}
 C {lab_wire.sym} 960 -240 0 0 {name=l22 sig_type=std_logic lab=GC}
 C {lab_wire.sym} 880 330 0 0 {name=l23 sig_type=std_logic lab=GR}
 C {lab_wire.sym} 720 -480 3 1 {name=l24 sig_type=std_logic lab=PRD}
+C {lab_wire.sym} 1880 -380 0 0 {name=l25 sig_type=std_logic lab=DF}

@@ -14,7 +14,8 @@ XRS VS VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12 m=1
 XPR PRD DC VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6 m=1
 XRPR PRD DC VSS rppd w=1u l=5u m=1 b=0
 XP1 IS1 DC VDD VDD sg13_lv_pmos w=18u l=0.5u ng=3 m=1
-XP2 IS2 DC VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6 m=1
+XP2 IS2 DF VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6 m=1
+XRF DF DC VSS rppd w=1u l=48u m=1 b=0
 XW1 S VSS cparasitic C=30f
 XW2 DC VSS cparasitic C=20f
 XW3 GC VSS cparasitic C=5f
