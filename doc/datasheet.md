@@ -126,9 +126,11 @@ at tt, the output spectrum for 10 uA at 5 MHz at code 63, and the input noise de
 
 ![frequency response](plots/response.png)
 
-At code 0 the response rises by about 9 dB near 150 MHz, to -4 dB, where the loop's phase turns
-the negative loop gain of the low codes. It stays below the gain at code 63, and the loop-gain
-magnitude stays under 0.8 at every frequency (row loop_gain).
+At code 0 the response rises at most 1.0 dB above its 100 kHz gain, at ss_hot on the extracted
+core, and not at all at tt. Codes 32 and 63 do not rise (row peaking, at most 3 dB). At code 0
+the rgc's direct copy of i_s cancels most of the multiplier's copy. Unfiltered, the direct copy
+outran the multiplier's copy and the response rose 9 dB near 150 MHz, so a 12.4 kohm resistor
+now slows the direct copy's gate (doc/failures.md 37).
 
 ![output spectrum](plots/thd_spectrum.png)
 

@@ -459,3 +459,38 @@ come from `signoff sim` runs of the schematic netlists.
 - Status: every row is met at every corner. The stacks are written with these margins in each
   cell's notes. The 50 mV is the team's drawing aim, not a limit of the plan, and no row
   measures it; it is not met by the devices in the table.
+
+## 37. Code 0 rising 9 dB near 150 MHz
+- Symptom: at code 0 the response rose 8.70 dB above its 100 kHz gain of -13.2 dB on the
+  extracted core at tt, and 8.51 to 8.78 dB at the other corners (7.92 to 8.74 dB on the
+  schematic), near 130 to 200 MHz. Codes 32 and 63 did not rise.
+- Cause: at code 0 the output is i_s (1 + x H) with x = -0.63, where H is the multiplier's
+  transfer, so the rgc's direct copy of i_s (XP2 into OUTN) and the multiplier's copy cancel to
+  a gain of 0.22. The direct copy comes straight off the mirror gate DC, and the multiplier's
+  copy passes the splitter, the pairs and omirror and rolls off first. Copies of the ac and loop
+  decks with probes at code 0 (schematic, not kept) show it at tt, ss_hot and ff_cold. XP2's
+  copy reads 0.63 of i_in at 1 MHz and 1.09 to 1.11 at the peak, while the multiplier's copy
+  into OUTN falls from 0.38 to 0.16 to 0.18. The loop's return ratio falls from 0.62 to 0.67 at
+  180 degrees to 0.21 to 0.23 at the peak, so i_s climbs back toward i_in and the cancellation
+  is lost. The loop's phase is not the cause.
+- Fix: XP2's gate is fed from DC through XRF, a kit rppd of 12.4 kohm (1 um by 48 um). With
+  XP2's 0.12 pF gate it puts a pole near 105 MHz, so the direct copy rolls off with the
+  multiplier's. On the extracted core the rise is 0 dB at tt, ss_cold and ff_cold, 0.63 dB at
+  ff_hot and 1.01 dB at ss_hot (row peaking, at most 3 dB). On the schematic it is 0 dB at
+  every corner.
+- Attempts: XRF at 40, 44 and 52 um left 2.38, 1.69 and 0.34 dB at ss_hot on the extracted core,
+  with the bandwidth at 16.07, 16.04 and 15.97 MHz. A shorter XRF with a cmim from DF to VDD
+  (10 um with 9 by 9 um, 20 um with 6 by 6 um) left 4.95 and 3.48 dB at ss_hot on the schematic
+  and cost more bandwidth, 17.30 and 17.65 MHz against 17.79 MHz for XRF alone.
+- Cost: the bandwidth at ss_hot falls from 16.11 to 16.01 MHz on the extracted core (19.66 to
+  19.41 MHz at tt). XRF's thermal noise reaches OUTN through XP2's 0.91 mS and gives 1.29 to
+  1.58 pA/rtHz at the input, so row noise reads 16.91 against 16.85 pA/rtHz at ff_hot. The
+  other rows run at the five corners (gain, thd, loop, idd, offset, rgc_loop, steps,
+  noise_split) hold, the worst rgc phase margin at 71.5 degrees.
+- Side effect: XRF draws three mismatch numbers ahead of the core's devices, so the eight
+  fixed-seed samples are new draws (failure 29). Row ff_fb_match_mismatch now reads 2.17 % at
+  sample 6 against its 2 % limit, where the old draws gave 1.25 % at worst. The channel without
+  the filter but with a copy of XRF shorted on DC reads the same 2.17 % at sample 6, so the miss
+  is the new draw, not the filter. The copy match spreads with a sigma of 0.66 % over the
+  samples, which reaches 2 % in one draw of eight. Rows thd_mismatch, loop_gain_mismatch,
+  monotonic_mismatch and s_dc_mismatch hold at -40.64 dBc, 0.669, 0.310 dB and 0.25 uA.
