@@ -15,7 +15,7 @@ JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists dac-array netlist-refs cosim benches results test unit seq-test schematic-test \
         signoff corners pending overload crossings layout core-signoff noise-split plots linearity clean \
-        seq-bench seq-reset seq-flow
+        seq-bench seq-reset seq-flow release
 
 all: netlists cosim results
 
@@ -122,6 +122,13 @@ signoff: netlists cosim layout
 	signoff run $(CONFIG) -j $(JOBS)
 core-signoff: netlists layout
 	signoff run signoff/core.toml -j $(JOBS)
+# the release bars on each configuration: nothing may be open (CI runs
+# without --release, so that open items are printed, not fatal)
+RELEASE_CONFIGS := $(CONFIG) signoff/core.toml
+release: netlists cosim layout
+	@for config in $(RELEASE_CONFIGS); do \
+	  signoff run $$config --release -j $(JOBS) || exit 1; \
+	done
 # corner and mismatch table from the last whole sign-off run
 corners:
 	@mkdir -p build/results
@@ -140,8 +147,9 @@ overload: netlists cosim
 	done
 
 # each block's shortest bench at ss_cold with best-case passives, ff_hot with worst-case
-CROSSING_BENCHES := bias dac mult rgc_loop steps thd
+CROSSING_BENCHES := ac bias dac mult rgc_loop steps thd
 crossings: netlists
+	@mkdir -p build/signoff
 	for corner in ss_cold_bcs ff_hot_wcs; do \
 	  signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 	    --out build/signoff/crossings_$$corner | tee build/signoff/crossings_$$corner.txt || exit 1; \

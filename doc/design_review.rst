@@ -91,7 +91,8 @@ Findings whose parts are not built yet (R20, R24 to R28) name the pending item t
      - rows thd_mismatch, s_dc_mismatch, offset_stretch; the servo is pending item servo
    * - R19: code 0 peaks 8.7 dB above its DC gain near 150 MHz
      - low
-     - PEAKING_FIX
+     - a 12.4 kohm kit rppd (XRF) from DC to the direct copy XP2's gate, so that copy rolls off
+       with the multiplier's
      - row peaking (bench ac prints codes 0, 32 and 63)
    * - R20: OUTP and OUTN are built unlike, so their DC and supply paths balance only by ratio
      - medium

@@ -101,18 +101,20 @@ C {lab_pin.sym} 440 -500 0 1 {name=l10 sig_type=std_logic lab=VK}
 T {cascode of the diode; 20 um,
 the density of XKC, so VK
 sits 35 mV lower for XPK} 290 -520 0 1 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -380 0 0 {name=MN model=sg13_lv_nmos spiceprefix=X w=10u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -380 0 0 {name=MN model=sg13_lv_nmos spiceprefix=X w=11.2u l=1.12u ng=2 m=1}
 C {lab_pin.sym} 400 -380 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {FN diode, 45 uA, 10 um2
-for a 0.9 % copy} 470 -400 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -380 0 0 {name=FN model=sg13_lv_nmos spiceprefix=X w=10u l=1u ng=2 m=1}
+T {FN diode, 45 uA; 12.5 um2 (1.12 um
+long) so the copies' mismatch keeps
+b within 2 % at the worst of 8
+samples (failures 40)} 470 -400 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -380 0 0 {name=FN model=sg13_lv_nmos spiceprefix=X w=11.2u l=1.12u ng=2 m=1}
 C {lab_pin.sym} 1100 -380 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {sinks FN from S} 1170 -400 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -500 0 1 {name=MPC model=sg13_lv_nmos spiceprefix=X w=20u l=0.13u ng=4 m=1}
 C {lab_pin.sym} 1900 -500 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1940 -500 0 1 {name=l14 sig_type=std_logic lab=VK}
 T {as XMNC} 1960 -485 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -380 0 0 {name=MP model=sg13_lv_nmos spiceprefix=X w=10u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -380 0 0 {name=MP model=sg13_lv_nmos spiceprefix=X w=11.2u l=1.12u ng=2 m=1}
 C {lab_pin.sym} 1900 -380 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {FP diode, as XMN} 1970 -400 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 -500 0 1 {name=TNC model=sg13_lv_nmos spiceprefix=X w=10u l=0.13u ng=2 m=1}
@@ -122,7 +124,7 @@ T {keeps the turning diode's
 swing off XTN; half XMPC's
 width, so TNC sits lower and
 XTNC keeps 50 mV at ss_cold} 2490 -440 0 1 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 -380 0 0 {name=TN model=sg13_lv_nmos spiceprefix=X w=10u l=1u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 -380 0 0 {name=TN model=sg13_lv_nmos spiceprefix=X w=11.2u l=1.12u ng=2 m=1}
 C {lab_pin.sym} 2600 -380 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {turns FP} 2670 -400 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -800 0 0 {name=TP model=sg13_lv_pmos spiceprefix=X w=12u l=0.5u ng=2 m=1}
@@ -169,7 +171,7 @@ N 2900 -900 2900 -830 {}
 N 2900 -770 2900 -690 {}
 N 2900 -690 3600 -690 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -380 0 0 {name=ON model=sg13_lv_nmos spiceprefix=X w=20u l=1u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -380 0 0 {name=ON model=sg13_lv_nmos spiceprefix=X w=22.4u l=1.12u ng=4 m=1}
 C {lab_pin.sym} 1400 -380 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {2 FN, two of the diode} 1470 -400 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -500 0 1 {name=KN model=sg13_lv_nmos spiceprefix=X w=80u l=0.13u ng=8 m=1}
@@ -181,7 +183,7 @@ its lower VGS lifts FON
 to S, so the output copy
 meets the feedback copy
 (failures 30 and 36)} 1320 -530 0 1 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -380 0 0 {name=OP model=sg13_lv_nmos spiceprefix=X w=20u l=1u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -380 0 0 {name=OP model=sg13_lv_nmos spiceprefix=X w=22.4u l=1.12u ng=4 m=1}
 C {lab_pin.sym} 3200 -380 0 1 {name=l25 sig_type=std_logic lab=VSS}
 T {2 FP} 3270 -400 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3220 -500 0 1 {name=KP model=sg13_lv_nmos spiceprefix=X w=80u l=0.13u ng=8 m=1}

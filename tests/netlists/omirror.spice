@@ -10,17 +10,17 @@ XAP GCP I3P VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1
 XLN GCN VSS VSS rppd w=0.5u l=118u m=1 b=0
 XLP GCP VSS VSS rppd w=0.5u l=118u m=1 b=0
 XMNC GN VK MN VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-XMN MN GN VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1
-XFN S GN VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1
+XMN MN GN VSS VSS sg13_lv_nmos w=11.2u l=1.12u ng=2 m=1
+XFN S GN VSS VSS sg13_lv_nmos w=11.2u l=1.12u ng=2 m=1
 XMPC GP VK MP VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-XMP MP GP VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1
+XMP MP GP VSS VSS sg13_lv_nmos w=11.2u l=1.12u ng=2 m=1
 XTNC TP VK TNC VSS sg13_lv_nmos w=10u l=0.13u ng=2 m=1
-XTN TNC GP VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1
+XTN TNC GP VSS VSS sg13_lv_nmos w=11.2u l=1.12u ng=2 m=1
 XTP TP TP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2 m=1
 XFP S TP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2 m=1
-XON FON GN VSS VSS sg13_lv_nmos w=20u l=1u ng=4 m=1
+XON FON GN VSS VSS sg13_lv_nmos w=22.4u l=1.12u ng=4 m=1
 XKN OUTP VK FON VSS sg13_lv_nmos w=80u l=0.13u ng=8 m=1
-XOP FOP GP VSS VSS sg13_lv_nmos w=20u l=1u ng=4 m=1
+XOP FOP GP VSS VSS sg13_lv_nmos w=22.4u l=1.12u ng=4 m=1
 XKP OUTN VK FOP VSS sg13_lv_nmos w=80u l=0.13u ng=8 m=1
 XQP OUTP PD VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6 m=1
 XPK VK VBP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1

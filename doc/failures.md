@@ -542,3 +542,24 @@ come from `signoff sim` runs of the schematic netlists.
   is the new draw, not the filter. The copy match spreads with a sigma of 0.66 % over the
   samples, which reaches 2 % in one draw of eight. Rows thd_mismatch, loop_gain_mismatch,
   monotonic_mismatch and s_dc_mismatch hold at -40.64 dBc, 0.669, 0.310 dB and 0.25 uA.
+
+## 40. Copy match over mismatch at 2.17 % after new draws
+- Symptom: after the filter of failure 39, row ff_fb_match_mismatch read 2.17 % at tt sample 6
+  on the extracted core, against its 2 % limit; the copy ratio b spread with a sigma of 0.66 %
+  about 0.989, the nominal b being 0.9947.
+- Cause: b compares the output copies (XON, XOP) with the feedback copies (XFN; XTN, XTP and
+  XFP). The diodes XMN and XMP drive both and cancel, so b spreads with the copies' own
+  threshold mismatch. With the kit's 3.9 mV um for sg13_lv_nmos, a 10 um2 copy at gm/Id near
+  10 /V spreads about 1.3 % alone, and XFN and XTN, single 10 um2 devices, lead. One draw in
+  eight at 3.3 sigma of one device is not rare.
+- Attempt 1 (not kept): XFN and XTN alone larger would copy at another length and density than
+  their diodes, a systematic error of its own; not simulated.
+- Fix, kept: every device of the two mirrors, XMN, XFN, XMP, XTN and the 1:2 copies XON and XOP,
+  at 1.12 um length and the same density (11.2 um wide, 22.4 um for the copies), 12.5 um2 a
+  unit against 10. The core keeps its outline (105.8 by 103.5 um), DRC and LVS clean. Extracted,
+  at tt over the 8 samples: ff_fb_match_mismatch 1.15 % at worst (sample 8), b's sigma 0.45 %;
+  ff_fb_match 0.58 % at tt.
+- Cost: the gate area on GN and GP is 25 % larger. The bandwidth at ss_hot falls from 16.01 to
+  15.49 MHz and the peaking at ss_hot rises from 1.01 to 2.09 dB (extracted); THD -42.09 dBc and
+  noise 16.86 pA/rtHz at worst hold; XMPC's window at ff_hot reads -92.5 mV against -87.8 mV.
+  The margin left on row bandwidth is 3 %.
