@@ -165,3 +165,29 @@ and ng when none are given (sg13g2_moslv_mod.lib, subcircuit sg13_lv_nmos), so t
 give w, l and ng only. Wire loads are the kit's cparasitic on the main nodes. The channel's
 configuration runs the core as its extraction, without the wire loads of mult and omirror, and
 reads build/netlist/core.spice, loads included, only with --schematic.
+
+## 5. Not built yet
+
+The channel meets its specification; the modes and drawn blocks of the architecture's last
+section (beyond the specification) are not built yet. Each is listed here, not in
+signoff/pending, which holds only the sign-off's own rows that are still unmet.
+
+| Part | What is missing |
+|---|---|
+| servo | the auto-zeroed DC servo (xschem/servo.sch, OUTP - OUTN into a slice of the fold sources, integrating only while AZ is high) is not built yet; offset_stretch stays a figure without it |
+| pwrdn | the PWRDN pin on kitegain and every block is not built yet: no power-down current, no held bias and DAC lines, no wake-up |
+| tgc_seq_az | the sequencer's az output (high while the code is held at 63) is not built yet |
+| outputs_alike | OUTP and OUTN are still built unlike (OUTP from XKN and XQP, OUTN from XKP and the rgc's copy); their rebuild comes with the servo |
+| row_offset | project row offset at code 63 at every corner with the servo integrating, and at the end of a ramp from the idle-held state: not built yet |
+| row_servo_sign | project row on the servo's signed loop gain at codes 0, 15, 31, 32 and 63 at every corner: not built yet |
+| row_supply_ripple | project row on the differential output current per mV of supply ripple at 1 MHz at every corner: not built yet |
+| row_pd_current | project row on the VDD current in power-down at tt and ff_hot, split by device: not built yet |
+| row_wake_up | project row on the code-63 gain and the output offset after 1 ms in power-down (ss_cold, ff_hot): not built yet |
+| row_supply_modes | supply current with the servo and power-down at most 0.95 mA at tt: not built yet |
+| fault_servo | a planted fault in the servo comes with it: not built yet |
+| fault_pwrdn | a planted fault in power-down comes with it: not built yet |
+| layout_rgc | rgc drawn (the input's matched mirror), with a configuration of kind analog and one row on it: not built yet |
+| layout_dac | dac drawn (common-centroid binary units with dummies, the MSB split in two): not built yet |
+| layout_bias | bias drawn (the constant-gm pair and its resistor): not built yet |
+| layout_servo | servo drawn (the sensing pair common-centroid): not built yet |
+| second_channel | a second channel whose gain tracks the first, sharing the bias and the sequencer: not built yet |
