@@ -550,10 +550,11 @@ come from `signoff sim` runs of the schematic netlists.
 - Cause: b compares the output copies (XON, XOP) with the feedback copies (XFN; XTN, XTP and
   XFP). The diodes XMN and XMP drive both and cancel, so b spreads with the copies' own
   threshold mismatch. With the kit's 3.9 mV um for sg13_lv_nmos, a 10 um2 copy at gm/Id near
-  10 /V spreads about 1.3 % alone, and XFN and XTN, single 10 um2 devices, lead. One draw in
-  eight at 3.3 sigma of one device is not rare.
-- Attempt 1 (not kept): XFN and XTN alone larger would copy at another length and density than
-  their diodes, a systematic error of its own; not simulated.
+  10 /V spreads about 1.3 % alone, and XFN and XTN, single 10 um2 devices, lead. With b at
+  0.9947 and a sigma of 0.66 %, 2 % lies 2.2 sigma below: one set of eight draws in about nine
+  holds a sample past it.
+- Why all six: XFN and XTN alone made larger would copy at another length and density than
+  their diodes, a systematic error of its own (not simulated).
 - Fix, kept: every device of the two mirrors, XMN, XFN, XMP, XTN and the 1:2 copies XON and XOP,
   at 1.12 um length and the same density (11.2 um wide, 22.4 um for the copies), 12.5 um2 a
   unit against 10. The core keeps its outline (105.8 by 103.5 um), DRC and LVS clean. Extracted,
