@@ -19,7 +19,8 @@ switch. XPD carries IB - i_s/2; its gate line PD gives the complementary copy of
 
 Stack at ss_cold, 1.08 V: IS1 0.73, V2 0.74, L 0.35, PD 0.49, tails 0.37 to 0.43.
 Stack at ff_hot, 1.08 V: IS1 0.49, V2 0.49, L 0.29, PD 0.63, tails 0.32 to 0.38.
-XML keeps 42 mV over vdss at ff_hot; XC2 and XK2 reach vdss there, and XPV2 is off at ss_cold (failure 36).} 0 -1220 0 0 0.25 0.25 {layer=8}
+Row window, extracted core, codes 0 and 63: XC2 54 mV under vdss at ss_cold and 6 mV under at ff_hot; at ff_hot XC1
+and XCR keep 13 to 16 mV and XML 40 mV. XK2 and XPV2 are switches at low VDD (failures 36 and 38).} 0 -1220 0 0 0.25 0.25 {layer=8}
 T {splitter} 420 -60 0 0 0.3 0.3 {layer=4}
 T {gain cell} 1720 -60 0 0 0.3 0.3 {layer=4}
 T {V2 replica} 420 740 0 0 0.3 0.3 {layer=4}

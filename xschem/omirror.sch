@@ -19,8 +19,9 @@ common gate's VSG leave the load under 0.1 V.
 
 Stack at ss_cold, 1.08 V: I3N 0.66, GCN 0.09, GN 0.44, MN 0.30, VK 0.85, FON 0.35, TP 0.44.
 Stack at ff_hot, 1.08 V: I3N 0.75, GCN 0.32, GN 0.35, MN 0.27, VK 0.68, FON 0.34, TP 0.57.
-Margins over vdss under 50 mV: at ss_cold XPK -21 mV and XMNC 23 mV; at ff_hot XMNC -84 and XMPC -89 mV,
-inside their diodes, and XJN and XJP 44 mV. Such a diode needs VGS above both devices' vdss, 0.35 against
+Margins over vdss under 50 mV (row window, extracted core, codes 0 and 63; XPK from its list of other devices):
+at ss_cold XPK -19, XMNC 18 and XMPC 27 mV; at ff_hot XMNC -90 and XMPC -93 mV, inside their diodes, XJN and XJP 45
+and XTN 46 mV. Such a diode needs VGS above both devices' vdss, 0.35 against
 0.38 V at ff_hot (failures 27 and 36).} -400 -1440 0 0 0.25 0.25 {layer=8}
 T {cascode gate} -320 -200 0 0 0.3 0.3 {layer=4}
 T {folded input and gain boost, N} 300 -200 0 0 0.3 0.3 {layer=4}

@@ -14,7 +14,8 @@ SA, the amplifier's input, is joined to S above, so a bench can open the local l
 
 Stack at ss_cold, 1.08 V: S 0.38, VS 0.38, XMC drain 0.50, gate of XMC 0.82.
 Stack at ff_hot, 1.08 V: S 0.28, VS 0.28, XMC drain 0.62, gate of XMC 0.53.
-At 1.5 IB XMC keeps 12 mV over its saturation voltage at ss_cold.
+Row window, extracted core: XMC 1.5 mV under its saturation voltage at code 0 and 13 mV over at
+code 63 at ss_cold; XSS and XRS keep 31 to 32 mV at ff_hot (failure 38).
 XRF carries no DC, so DF sits at DC and XP2 keeps 0.33 V over its saturation
 voltage at ss_cold and 0.28 V at ff_hot.} 0 -1000 0 0 0.25 0.25 {layer=8}
 T {cascode and error amplifier} 440 -40 0 0 0.3 0.3 {layer=4}

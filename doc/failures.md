@@ -463,8 +463,9 @@ come from `signoff sim` runs of the schematic netlists.
   self-cascoded DAC reference XNR, XNRC and XNM, all in weak inversion where PSP's vdss of
   0.10 to 0.20 V is above the 3 to 4 UT that the current needs.
 - Status: every row is met at every corner. The stacks are written with these margins in each
-  cell's notes. The 50 mV is the team's drawing aim, not a limit of the plan, and no row
-  measures it; it is not met by the devices in the table.
+  cell's notes. The devices in the table do not meet the 50 mV. Since the review's R23, row
+  window measures it on the extracted core at every corner; it is unmet there and listed out of
+  reach (failure 38).
 
 ## 37. Model fault judged on the transistors' row
 - Symptom: the planted fault dac_msb_half was judged on row db_line, so no fault showed that the
