@@ -507,7 +507,9 @@ come from `signoff sim` runs of the schematic netlists.
 - Attempt 3 (doc/attempts/window_3.md): the stacked tops at XD1's width. XC1 and XCR come to about
   50 mV at ff_hot, but x rises 4 % and THD at ss_cold reaches -30 dBc. Not kept.
 - Status: the row is listed as out of reach with the three records. The attempts were run on the
-  schematic without mismatch samples, and no change was kept.
+  schematic without mismatch samples, and no change was kept. After the larger mirror units of
+  failure 40 the row reads -41.1 mV at tt (XMPC), -30.5 at ss_hot (XC2), -53.7 at ss_cold (XC2),
+  -60.0 at ff_cold (XMPC) and -92.5 at ff_hot (XMPC), XMNC at -90.2 there.
 
 ## 39. Code 0 rising 9 dB near 150 MHz
 - Symptom: at code 0 the response rose 8.70 dB above its 100 kHz gain of -13.2 dB on the
