@@ -7,7 +7,7 @@ The split is a .noise estimate at one frequency, 3 MHz, at code 63. Bench noise_
 post step, reads the result. The deck gives the noise analysis a summary point, so ngspice writes
 the output noise of every device, and its output is the differential output current
 (i(VOP) - i(VON))/2, sensed by two noiseless controlled sources at 1 V/A. Each device's output
-noise current divided by the channel's current gain at 3 MHz (4.471 from the source current at
+noise current divided by the channel's current gain at 3 MHz (4.462 from the source current at
 tt) is its input-referred share.
 
 A device is one instance line of a cell, so the elements inside one kit subcircuit count
@@ -25,33 +25,34 @@ noise_device takes the largest device of the channel; the bench's own resistors 
 ## 2. Split by device
 
 The table lists every device above 1 pA/rtHz, largest first. `make noise-split` prints all
-91; the DAC's generated array counts as one device, XARRAY.
+87 and the bench's resistors; the DAC's generated array counts as one device, XARRAY.
 
 | Device | Block   | Role                                  | pA/rtHz |
 |--------|---------|---------------------------------------|--------:|
-| XP1    | rgc     | half copy of i_s into the splitter    |   6.938 |
-| XPR    | rgc     | PMOS diode of the i_s copies          |   5.479 |
-| XJN    | omirror | fold source on I3N                    |   5.110 |
-| XJP    | omirror | fold source on I3P                    |   4.960 |
-| XFP    | omirror | sources FP into S                     |   4.055 |
-| XTP    | omirror | PMOS diode of FP                      |   4.016 |
-| XB2    | mult    | pair B                                |   3.852 |
-| XB1    | mult    | pair B                                |   3.782 |
-| XSS    | rgc     | 2 IB sink at S                        |   3.719 |
-| XML    | mult    | common-source sink, 2 IB              |   3.714 |
-| XMN    | omirror | FN diode                              |   3.584 |
-| XMP    | omirror | FP diode                              |   3.444 |
-| XFN    | omirror | sinks FN from S                       |   2.955 |
-| XTN    | omirror | turns FP                              |   2.837 |
-| XD1    | mult    | splitter, lower device                |   2.644 |
-| XD2    | mult    | splitter, lower device                |   2.625 |
-| XA2    | mult    | pair A                                |   1.333 |
-| XA1    | mult    | pair A                                |   1.307 |
-| XPK    | omirror | VK line source                        |   1.213 |
-| XMA    | rgc     | rgc amplifier                         |   1.141 |
-| XAN    | omirror | gain-boost sense, N                   |   1.060 |
-| XAP    | omirror | gain-boost sense, P                   |   1.060 |
-| XMAL   | rgc     | rgc amplifier load                    |   1.016 |
+| XP1    | rgc     | half copy of i_s into the splitter    |    6.932 |
+| XPR    | rgc     | PMOS diode of the i_s copies          |    5.477 |
+| XJN    | omirror | fold source on I3N                    |    5.105 |
+| XJP    | omirror | fold source on I3P                    |    4.961 |
+| XFP    | omirror | sources FP into S                     |    4.057 |
+| XTP    | omirror | PMOS diode of FP                      |    4.019 |
+| XB2    | mult    | pair B                                |    3.849 |
+| XB1    | mult    | pair B                                |    3.782 |
+| XSS    | rgc     | 2 IB sink at S                        |    3.719 |
+| XML    | mult    | common-source sink, 2 IB              |    3.711 |
+| XMN    | omirror | FN diode                              |    3.499 |
+| XMP    | omirror | FP diode                              |    3.369 |
+| XFN    | omirror | sinks FN from S                       |    2.886 |
+| XTN    | omirror | turns FP                              |    2.776 |
+| XD1    | mult    | splitter, lower device                |    2.644 |
+| XD2    | mult    | splitter, lower device                |    2.623 |
+| XRF    | rgc     | filter on the direct copy's gate      |    1.450 |
+| XA2    | mult    | pair A                                |    1.332 |
+| XA1    | mult    | pair A                                |    1.307 |
+| XPK    | omirror | VK line source                        |    1.174 |
+| XMA    | rgc     | rgc amplifier                         |    1.132 |
+| XAN    | omirror | gain-boost sense, N                   |    1.060 |
+| XAP    | omirror | gain-boost sense, P                   |    1.059 |
+| XMAL   | rgc     | rgc amplifier load                    |    1.008 |
 
 ## 3. Split by block
 
@@ -60,15 +61,15 @@ The block sums below are quadrature sums of their devices. The bench's own resis
 
 | Block   | pA/rtHz |
 |---------|--------:|
-| omirror |  11.399 |
-| rgc     |   9.746 |
-| mult    |   7.883 |
-| bias    |   2.006 |
+| omirror |  11.311 |
+| rgc     |   9.846 |
+| mult    |   7.879 |
+| bias    |   1.979 |
 | bench   |   0.576 |
-| dac     |   0.324 |
-| Total   |  17.074 |
+| dac     |   0.312 |
+| Total   |  17.068 |
 
-The total is 17.1 pA/rtHz at 3 MHz; the noise bench's 1 to 10 MHz average reads 16.6 at tt.
+The total is 17.1 pA/rtHz at 3 MHz; the noise bench's 1 to 10 MHz average reads 16.6 at tt (core extracted).
 The plan allows no single device above 3 pA/rtHz, and 12 devices exceed it, led by the rgc's half
 copy XP1 and its diode XPR and by the fold sources XJN and XJP. Row noise_device holds the
 cap (section 4). The class-A currents at 1.5 IB (doc/failures.md 28) raised every current
@@ -94,4 +95,5 @@ doc/attempts and doc/failures.md 33.
 ## 5. Run
 
 The tables of sections 2 and 3 come from `make noise-split`, which runs the bench at tt with
-`--schematic` so that the devices keep their drawn names. Any change to a cell needs a new run.
+`--schematic` so that the devices keep their drawn names; the run behind them was made on
+2026-12-25 at commit 89eecec (the rgc's filter XRF and the 12.5 um2 mirror units). Any change to a cell needs a new run.
