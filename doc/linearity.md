@@ -25,11 +25,11 @@ core extracted and the other blocks as schematics.
 
 | Corner | Law, dB | Loop and copies, dB | DAC, dB | Model total, dB |
 |---|---:|---:|---:|---:|
-| tt | 0.834 | 0.081 | 0.057 | 0.867 |
-| ss_hot | 0.834 | 0.245 | 0.117 | 0.961 |
-| ss_cold | 0.834 | 0.182 | 0.052 | 0.983 |
-| ff_cold | 0.834 | 0.276 | 0.024 | 1.133 |
-| ff_hot | 0.834 | 0.236 | 0.183 | 0.886 |
+| tt | 0.834 | 0.082 | 0.058 | 0.867 |
+| ss_hot | 0.834 | 0.241 | 0.117 | 0.958 |
+| ss_cold | 0.834 | 0.181 | 0.052 | 0.981 |
+| ff_cold | 0.834 | 0.277 | 0.025 | 1.131 |
+| ff_hot | 0.834 | 0.229 | 0.183 | 0.880 |
 
 ## 3. Mismatch
 
@@ -38,19 +38,19 @@ tt table's k, a and b and its own measured x(c).
 
 | Sample | Mismatch, dB | Model total, dB |
 |---|---:|---:|
-| 1 | 0.163 | 1.008 |
-| 2 | 0.049 | 0.850 |
-| 3 | 0.176 | 0.906 |
-| 4 | 0.198 | 0.926 |
-| 5 | 0.118 | 0.858 |
-| 6 | 0.145 | 0.835 |
-| 7 | 0.075 | 0.795 |
-| 8 | 0.137 | 0.883 |
+| 1 | 0.311 | 1.153 |
+| 2 | 0.154 | 0.886 |
+| 3 | 0.066 | 0.882 |
+| 4 | 0.050 | 0.877 |
+| 5 | 0.197 | 0.944 |
+| 6 | 0.159 | 0.909 |
+| 7 | 0.031 | 0.840 |
+| 8 | 0.046 | 0.886 |
 
 ## 4. Summary
 
 The law alone lies 0.834 dB from its line. The model's largest deviation is
-1.133 dB over the corners and 1.008 dB over the mismatch samples,
+1.131 dB over the corners and 1.153 dB over the mismatch samples,
 against the specification's 1.5 dB. The loop and copies act at every code through k, a
 and b, the DAC and multiplier through the shape of x(c), and mismatch here only through
 x(c), since k, a and b are not drawn per sample.
