@@ -111,6 +111,8 @@ These commands do the work on a fresh machine:
 | `make seq-flow` | the stock OpenROAD flow of the sequencer at 50 MHz into build/seq_flow, with its slack at the slow and fast corners and its routing violations (not part of `make test`; `signoff run` runs it as bench seq_flow) |
 | `make plots` | the datasheet's plots in doc/plots, from gain runs at every corner and THD, noise and response runs at tt; needs matplotlib in the system's Python (python3-matplotlib) |
 | `make linearity` | the real-number model at the five corners and on the eight mismatch samples' x(c) at tt, with the dB-line deviation split into law, loop, DAC and mismatch, written to doc/linearity.md (not part of `make test`) |
+| `make release` | `signoff run --release` on signoff/kitegain.toml and signoff/core.toml, where nothing may stay open but rows listed out of reach with three recorded attempts (not part of `make test`; CI runs the sign-off without --release) |
+| `make crossings` | each block's shortest bench at the two corners the sign-off leaves out, slow transistors with best-case passives and fast with worst-case (doc/crossings.md) |
 
 `.ci/run` installs what it needs, runs `make test` and prints signoff/pending.
 
@@ -144,15 +146,16 @@ is listed in signoff/pending.
 | tests/seq/ | sequencer testbenches: its own, the one around the channel model, the reset test, and a stand-in model for their unit tests |
 | tests/cases/ | the model's ideal-law table and the script that writes it |
 | flow/ | the sequencer's stock OpenROAD flow: design configuration, SDC, track and routing scripts, and flow_figures.py, which reads slack and violations from the reports |
-| doc/failures.md, doc/review.md, doc/design_review.rst | design failures, review table, review cases |
+| doc/failures.md, doc/design_review.rst | design failures; the review table, every finding with its fix, test or run and figure |
 | doc/datasheet.md, doc/plots/*.png, tools/plots.py | the datasheet and its plots (written by `make plots`) |
 | doc/core_layout.md, doc/core_layout.png | the drawn core's datasheet and its picture (written by `make layout`) |
 | benches/noise_split.sp, tools/noise_split.py | input-referred noise by device and block at 3 MHz, and the largest device for row noise_device |
 | tools/corners.py | the corner table above, from a sign-off run's values and the rows' limits |
 | sweeps/ | runs outside sign-off: overload recovery (`make overload`), crossings of transistors and passives (`make crossings`) |
 | doc/noise.md, doc/overload.md, doc/crossings.md | noise split, overload recovery, crossings |
-| doc/attempts/ | the three measured attempts at rows noise_device and loop_gate_lines, named by the rows as out of reach |
+| doc/attempts/ | the three measured attempts at rows noise_device, loop_gate_lines and window, named by the rows as out of reach |
 | tools/gates.py | gates on named gate lines of a cell, for row loop_gate_lines |
+| tools/window.py | vds - vdsat of the signal-path devices from the operating point, for row window |
 
 The leaf cells are drawn in xschem, and each sheet carries the cell's operating stacks at ss_cold
 and ff_hot. Only the DAC's array of six binary groups is typed out by its script, and the reference
