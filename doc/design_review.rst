@@ -2,145 +2,194 @@ Kitegain design review
 ======================
 
 The plan was read against the specification by reviewers outside the design, who worked concrete
-cases through it. The table keeps each failing case, its severity, the fix and the test or run
-that covers it. Cases R1 to R8 were found before any circuit, R9 to R13 in a re-simulation of the
+cases through it. The table keeps each failing case, its severity, the fix, the test or run
+that answers it and its figure. Cases R1 to R8 were found before any circuit, R9 to R13 in a
+re-simulation of the
 first cut, R14 to R18 in a reading of the revised plan, and R19 to R28 on the signed-off channel
 and the plan of its modes. Cases A and B were found in a reading of the ramp and the sequencer.
-Findings whose parts are not built yet (R20, R24 to R28) name the pending item that holds them.
+Findings whose parts are not built yet (R20, R24 to R28) name the part in README section 5 that
+holds them.
+
+Each figure is the worst over the five corners (or the eight mismatch samples, for a row named
+mismatch) in the final run: `make release` (`signoff run --release` on signoff/kitegain.toml and
+signoff/core.toml) on a fresh clone at commit 460a9db on 2026-12-25, with the core as its Magic
+extraction in every bench that holds it. The CI run on the same clone gave the same figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 30 30
+   :widths: 24 8 24 24 20
 
    * - Failing case
      - Severity
      - Fix
-     - Covered by
-   * - R1: source returned to VSS draws 9 uA of DC into S, which the loop multiplies until a
-       diode cuts off
+     - Test or run
+     - Figure
+   * - R1: source returned to VSS draws 9 uA of DC into S, which the loop multiplies until a diode
+       cuts off
      - high
      - S held at VS; every source returned to VS
-     - rows s_dc, s_dc_mismatch
+     - rows s_dc and s_dc_mismatch (bench offset: DC through the 50 kohm source at code 63)
+     - s_dc 0.01184 uA at ff_hot; s_dc_mismatch 0.249 uA at tt sample 8
    * - R2: signal on the level shift breaks the law; no voltage window for the stack
      - high
-     - shared source for the splitter pair; every stack written at ss_cold and ff_hot
-     - row mult_law; every row at ff_hot
+     - shared source for the splitter pair; every stack written at ss_cold and ff_hot in its cell's
+       notes
+     - row mult_law (bench mult: x(c) with the real DAC and bias against 0.01 (2c - 63)) at every
+       corner; row window for the stacks (R23)
+     - mult_law 1.532 % at ss_cold
    * - R3: dynamic distortion at the loop's nodes
      - high
      - class-A branches at modulation 0.45 or less
-     - row thd
+     - row thd at every corner (bench thd, 10 uA at 5 MHz, code 63, prints h2_dbc and h3_dbc)
+     - thd -42.09 dBc at ss_cold
    * - R4: class-A currents from the constant-gm cell do not track the signal
      - medium
-     - every branch carrying i_s or i3 mirrored from IB, the pair tails included
+     - every branch carrying i_s or i3 mirrored from IB (1.5 IB, doc/failures.md 28) or IREF, the
+       pair tails included
      - row thd at ss_cold
+     - thd -42.09 dBc at ss_cold
    * - R5: rgc budget infeasible, and a bench on the rgc alone misses the outer loop
      - medium
      - cascode at 112 uA; the local loop opened inside the closed channel
-     - row rgc_stability
+     - row rgc_stability (bench rgc_loop: loop opened at the amplifier input, codes 0 and 63)
+     - rgc_stability 70.94 deg at ff_cold
    * - R6: the loop bench opened the input, not the loop
      - medium
      - blocks placed in the deck, return ratio at the feedback wire
-     - rows loop_gain, loop_gain_mismatch
+     - rows loop_gain and loop_gain_mismatch (bench loop, T at DC printed signed)
+     - loop_gain 0.6671 at ff_cold; loop_gain_mismatch 0.6499 at tt sample 4
    * - R7: the sequencer idled at maximum gain
      - high
      - reset and idle at code 0; return to 0 after the hold
-     - sequencer testbench; make target overload
+     - sequencer testbench tests/seq/tb_tgc_seq.sv (row seq_restart, fault
+       seq_start_ignored_when_busy); make overload
+     - seq_restart 0 errors; overload recovery in doc/overload.md
    * - R8: a dead bias passed the start-up figure
      - high
      - no figure unless the bias is live and the start-up leg has let go
-     - row startup; planted faults
+     - row startup; faults bias_startup_open and bias_startup_stuck
+     - startup 0.4923 us at ss_cold; both faults caught on row startup
    * - R9: VS is a signal node, and its class-A replica cuts off once a cycle
      - high
      - VS replica at 90 uA class A, nine times the 10 uA peak
-     - rows vs_swing and vs_stability; make overload
+     - rows vs_swing (bench thd) and vs_stability (bench steps: 1 uA step from VS, codes 0 and 63);
+       make overload
+     - vs_swing 0.8165 mV at ss_hot; vs_stability 10.03 % at ff_cold
    * - R10: the translinear devices differ and one side of the multiplier is copied
      - high
      - one length and finger width for the six devices; every copy of I3P - I3N from both sides
-     - rows thd, mult_law, function
+     - rows thd, mult_law and function at every corner
+     - function 25.32 dB at ss_cold; mult_law 1.532 % at ss_cold
    * - R11: quiescent sources on signal nodes dominate the noise
      - medium
      - differential readout; fewer sources on IS1 and S at low gm/I
-     - rows noise and noise_device (out of reach, three attempts); make noise-split
+     - rows noise and noise_device (bench noise_split, tools/noise_split.py); make noise-split
+     - noise 16.86 pA/rtHz at ff_hot; noise_device unmet, 7.046 pA/rtHz at ff_hot, out of reach
+       after three attempts (doc/failures.md 33)
    * - R12: the supply is spent on balancing currents
      - medium
      - each branch sized from its swing; the idd bench prints the split by block
      - row supply_current; offset_stretch
+     - supply_current 0.9467 mA at tt; offset_stretch (stretch, gates nothing) 19.07 uA at tt
+       sample 8
    * - R13: the start-up was never tested
      - high
      - a start with the cell held in its zero state
-     - row startup; fault bias_startup_open
+     - row startup (the held start is one of its three starts, R22); fault bias_startup_open
+     - startup 0.4923 us at ss_cold; the fault is caught at ss_cold
    * - R14: differential copies at 60 uA do not fit 1 mA
      - medium
      - class-A branches sized from the swing they carry
      - row supply_current
+     - supply_current 0.9467 mA at tt
    * - R15: matched mirror area on loop nodes pulls the bandwidth under 15 MHz
      - medium
-     - 2 % copy match at the worst sample; loop budgeted as a sum of time constants
-     - rows bandwidth, ff_fb_match, ff_fb_match_mismatch; loop_gate_lines (out of reach)
+     - 2 % copy match at the worst sample; loop budgeted as a sum of time constants; the mirror
+       units at 12.5 um2 (doc/failures.md 40)
+     - rows bandwidth, ff_fb_match and ff_fb_match_mismatch (bench loop: output split into a i_s +
+       b i_ret); row loop_gate_lines (tools/gates.py)
+     - bandwidth 15.49 MHz at ss_hot; ff_fb_match 0.9859 % at ff_cold; ff_fb_match_mismatch 1.153 %
+       at tt sample 8; loop_gate_lines unmet, 3 gates against 2, out of reach (doc/failures.md 35)
    * - R16: pair tails that do not track the DAC lose the range at ss_cold
      - high
      - tails mirrored from IREF at 72 Iu
      - rows mult_law and gain_range at ss_cold and ff_hot
+     - gain_range 25.5 dB at ss_cold
    * - R17: a 45 deg regulated cascode can lift the loop gain over 0.8
      - medium
      - rgc judged by its current transfer's peak in the closed channel
-     - rows rgc_peak, rgc_stability, loop_gain
+     - rows rgc_peak, rgc_stability and loop_gain
+     - rgc_peak 1 at tt; loop_gain 0.6671 at ff_cold
    * - R18: the loop multiplies the multiplier's own offset
      - medium
-     - THD over mismatch; a DC servo for the offset
-     - rows thd_mismatch, s_dc_mismatch, offset_stretch; the servo is pending item servo
+     - THD over mismatch; a DC servo for the offset (not built, README section 5)
+     - rows thd_mismatch, s_dc_mismatch and offset_stretch
+     - thd_mismatch -38.38 dBc at tt sample 1; offset_stretch 19.07 uA at tt sample 8
    * - R19: code 0 peaks 8.7 dB above its DC gain near 150 MHz
      - low
      - a 12.4 kohm kit rppd (XRF) from DC to the direct copy XP2's gate, so that copy rolls off
-       with the multiplier's
-     - row peaking (bench ac prints codes 0, 32 and 63)
+       with the multiplier's (doc/failures.md 39)
+     - row peaking (bench ac prints the rise at codes 0, 32 and 63); make crossings
+     - peaking 2.089 dB at ss_hot; 1.35 dB at ss_cold_bcs (doc/crossings.md)
    * - R20: OUTP and OUTN are built unlike, so their DC and supply paths balance only by ratio
      - medium
      - outputs rebuilt alike, with the servo
-     - pending items outputs_alike, row_offset and row_supply_ripple
+     - not built: README section 5 (outputs_alike, row_offset, row_supply_ripple)
+     - none yet
    * - R21: the model's fault was judged on a transistor row
      - medium
      - the model bench runs its decks side by side, and the fault guards db_line_model again
-     - fault dac_msb_half on row db_line_model
+     - fault dac_msb_half on row db_line_model; tests/test_model_bench.py
+     - db_line_model 1.131 dB at ff_cold; the fault moves it to 2.72 dB at tt and is caught
    * - R22: row startup misses the state that needs the start-up
      - high
-     - the startup bench takes the worst of both ramps and the held zero state
-     - row startup; fault bias_startup_open, caught at ss_cold
+     - the startup bench takes the worst of the 1 us and 1 ms ramps and the held zero state
+     - row startup; fault bias_startup_open
+     - startup 0.4923 us at ss_cold; the fault is caught at ss_cold, where the held start never
+       starts
    * - R23: stack windows close at the corners
      - medium
      - a row on the smallest vds - vdsat of the signal-path devices, from the extracted core
-     - row window, missed at every corner (-87.8 mV at ff_hot) and out of reach after three
-       attempts (doc/failures.md 38)
+     - row window (tools/window.py, codes 0 and 63, every corner)
+     - window unmet, -92.48 mV at ff_hot (XMPC) and -53.7 mV at ss_cold (XC2), out of reach after
+       three attempts (doc/failures.md 38)
    * - R24: a servo at S over-corrects; one at the splitter turns positive
      - high
      - correction at the fold sources, integrating only while the code is held at 63
-     - pending items servo, row_servo_sign and row_offset
+     - not built: README section 5 (servo, row_servo_sign, row_offset)
+     - none yet
    * - R25: wake-up waits for the DAC's filtered lines
      - medium
      - bias and DAC lines held through power-down, filter bypassed at release
-     - pending items pwrdn and row_wake_up
+     - not built: README section 5 (pwrdn, row_wake_up)
+     - none yet
    * - R26: power-down current through the gain boosts; the name PD is taken
      - medium
      - series switch in each boost's source; the pin is PWRDN
-     - pending items pwrdn and row_pd_current
+     - not built: README section 5 (pwrdn, row_pd_current)
+     - none yet
    * - R27: the supply has no room for the modes
      - medium
      - servo under 5 uA of its own; outputs' rebuild spends no more than it frees
-     - pending items row_supply_modes and outputs_alike
+     - not built: README section 5 (row_supply_modes, outputs_alike)
+     - none yet
    * - R28: a held capacitor leaks through a long power-down
      - medium
      - wake-up row reads the offset too, after a long power-down at ff_hot
-     - pending item row_wake_up
-   * - A: the code bits joined in the wrong order still give the full range,
-       because codes 0 and 63 are unchanged
+     - not built: README section 5 (row_wake_up)
+     - none yet
+   * - A: the code bits joined in the wrong order still give the full range, because codes 0 and 63
+       are unchanged
      - high
-     - the ramp measurement decodes the channel's own pins and prints no range unless the codes
-       run 0, 1, ..., 63 in that order; the smallest gain step of the ramp is a row of its own
+     - the ramp measurement decodes the channel's own pins and prints no range unless the codes run
+       0, 1, ..., 63 in that order; the smallest gain step of the ramp is a row of its own
      - rows function_tt, function and ramp_monotonic; the unit test with D0 and D5 interchanged
-   * - B: START during a ramp or hold was undefined, and ignoring it loses
-       every other receive line at a 200 us line period
+     - ramp_monotonic 0.3447 dB at ss_cold
+   * - B: START during a ramp or hold was undefined, and ignoring it loses every other receive line
+       at a 200 us line period
      - high
-     - a rising edge of START in any state sets code 0, clears the counters and starts a new
-       ramp; START held high starts one ramp
+     - a rising edge of START in any state sets code 0, clears the counters and starts a new ramp;
+       START held high starts one ramp
      - row seq_restart (sequencer testbench: restart during the ramp and the hold, START held
-       high); planted fault seq_start_ignored_when_busy
+       high); fault seq_start_ignored_when_busy
+     - seq_restart 0 errors; the fault is caught

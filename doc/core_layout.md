@@ -91,14 +91,15 @@ from GCN, GCP and KM in the extracted simulations.
 
 ## 4. Verification
 
-The figures below come from `signoff run signoff/core.toml -j 2`, which judged the GDS that
-`make layout` wrote, and from `make rules`.
+The figures below come from `signoff run signoff/core.toml` at the sources of commit 460a9db
+(2026-12-25), which judged the GDS that `make layout` wrote, and from `make rules`; `make release`
+and CI's run on a fresh clone of that commit gave SIGNOFF PASS on the same checks.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks (main and maximal) | no violation; density and antenna rules not run |
 | LVS, Magic extraction against build/netlist/core_lvs.spice | 44 devices and 11 ports match |
-| Extraction, capacitance only | 1142 fF of wiring |
+| Extraction, capacitance only | 1150 fF of wiring |
 | Planted fault tests/faults/core_layout_via.patch | caught by LVS |
 | tools/rules.py, LU.b and the wide-line spacing rules | every count 0 |
 | Rows core_x63 and core_x0 | met, section 6 |
@@ -127,8 +128,8 @@ nets included. D1D, D2D and T2 have no estimate.
 | I2N | 10 | 54 |
 | I3N | 15 | 88 |
 | I3P | 15 | 95 |
-| GN | 15 | 46 |
-| GP | 15 | 48 |
+| GN | 15 | 48 |
+| GP | 15 | 50 |
 | TP | 10 | 40 |
 | VK | 10 | 44 |
 | OUTP | 30 | 37 |
@@ -152,13 +153,13 @@ The table gives x of the extracted core at each corner, from the run of section 
 
 | Corner | x at code 0 | x at code 63 |
 |---|---|---|
-| tt | -0.6297 | 0.6297 |
-| ss_hot | -0.6147 | 0.6139 |
-| ss_cold | -0.6281 | 0.6267 |
-| ff_cold | -0.6450 | 0.6455 |
-| ff_hot | -0.6159 | 0.6164 |
+| tt | -0.6296 | 0.6297 |
+| ss_hot | -0.6149 | 0.6142 |
+| ss_cold | -0.6283 | 0.6270 |
+| ff_cold | -0.6448 | 0.6453 |
+| ff_hot | -0.6156 | 0.6160 |
 
-Both rows are met, 0.0028 inside the limit at ss_hot and 0.0034 at ff_cold. They were short at
+Both rows are met, 0.0031 inside the limit at ss_hot and 0.0036 at ff_cold. They were short at
 ss_hot and ff_hot (0.608) while the class-A currents ran at IB: the diode cascodes XMNC and XMPC
 ran in triode and the copies into S lost 1.4 to 2.6 %. At 1.5 IB the diodes' VGS is higher, and
 XKM, 84 um, sets VK, and with it the copies' drains, so that x is centred over the corners
@@ -172,20 +173,20 @@ doc/failures.md 27.
 signoff/kitegain.toml lists the core with its layout, so every channel bench runs the Magic
 extraction of the core (capacitance only) in place of mult and omirror. Its schematic,
 build/netlist/core.spice, still holds the blocks' wire loads and is read only with --schematic.
-The table gives the channel at every corner on the extracted core, from the CI run of
-`signoff run signoff/kitegain.toml` at commit 21a5f99. Every binding row is met,
-and the bandwidth at ss_hot leaves 1.1 MHz to its limit. The 40 MHz stretch row of the bandwidth
-is missed. Before that change, the wiring took 12 % off the bandwidth at tt against the
-schematic with its wire loads and moved the other figures by 0.5 dB or less; that comparison was
-not run again.
+The table gives the channel at every corner on the extracted core, from the final run (`make
+release` on a fresh clone at commit 460a9db, the same figures as the CI run there). Every binding
+row is met, and the bandwidth at ss_hot leaves 0.49 MHz to its limit since the mirror units grew
+(doc/failures.md 40). The 40 MHz stretch row of the bandwidth is missed. Before the wiring was
+extracted, it took 12 % off the bandwidth at tt against the schematic with its wire loads and
+moved the other figures by 0.5 dB or less; that comparison was not run again.
 
 | Corner | Range (dB) | dB-line deviation (dB) | Smallest step (dB) | Bandwidth (MHz) | THD (dBc) |
 |---|---|---|---|---|---|
-| tt | 26.27 | 0.858 | 0.353 | 19.66 | -47.5 |
-| ss_hot | 25.64 | 0.964 | 0.347 | 16.11 | -48.3 |
-| ss_cold | 25.50 | 0.999 | 0.346 | 18.51 | -42.1 |
-| ff_cold | 27.14 | 1.095 | 0.361 | 20.66 | -42.7 |
-| ff_hot | 26.09 | 0.914 | 0.352 | 17.12 | -45.0 |
+| tt | 26.25 | 0.854 | 0.353 | 18.74 | -47.5 |
+| ss_hot | 25.63 | 0.961 | 0.347 | 15.49 | -47.9 |
+| ss_cold | 25.50 | 0.998 | 0.346 | 17.73 | -42.1 |
+| ff_cold | 27.11 | 1.094 | 0.361 | 19.63 | -43.0 |
+| ff_hot | 26.06 | 0.907 | 0.352 | 16.39 | -45.2 |
 | limit | >= 24 | <= 1.5 | >= 0 | >= 15 | <= -34 |
 
 ## 8. Changing a device

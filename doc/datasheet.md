@@ -6,7 +6,7 @@ Kitegain is a dB-linear current-mode variable-gain amplifier for the time-gain c
 one ultrasound receive channel, on IHP SG13G2 with sg13_lv devices. A signal current from the
 transducer's transconductance stage enters at IIN, and a differential current leaves at OUTP and
 OUTN. A 6-bit code sets the gain over 25.5 dB or more in steps of about 0.4 dB, straight in dB to
-within 1.10 dB, with at least 16.1 MHz of bandwidth at maximum gain. A SystemVerilog time-gain
+within 1.10 dB, with at least 15.4 MHz of bandwidth at maximum gain. A SystemVerilog time-gain
 sequencer ramps the code after each transmit pulse.
 
 The gain is G = (1 + x)/(1 - x). A four-quadrant translinear multiplier of gain x sits in a
@@ -63,8 +63,10 @@ each output with 1 kohm in parallel with 0.5 pF to 0.6 V. IB and IREF come from 
 
 ## 4. Electrical characteristics
 
-The table gives every row of the sign-off with a limit, from the CI run of `signoff run
-signoff/kitegain.toml` at commit 21a5f99 (the table of `make corners` with the tt column). Least, greatest and worst
+The table gives every row of the sign-off with a limit, from the final run, `make release`
+(`signoff run signoff/kitegain.toml --release`) on a fresh clone at commit 460a9db on 2026-12-25,
+whose figures are those of the CI run on the same commit (the table of `make corners` with the tt
+column; the model rows and loop_gate_lines are relabelled model and omirror netlist). Least, greatest and worst
 are over the five corners; rows named mismatch are over eight fixed-seed mismatch samples at tt
 (or at every corner for monotonic_mismatch). The core (mult and omirror) ran as its Magic
 extraction with wiring capacitance in every bench that holds it; the mult and steps benches use
@@ -74,45 +76,46 @@ rows come from its RTL in Icarus and its stock flow.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain_range | >= 24 | 25.5 | 26.27 | 27.14 | 25.5 | ss_cold | dB | schematic, core extracted where held |
-| bandwidth | >= 15 | 16.11 | 19.66 | 20.66 | 16.11 | ss_hot | MHz | schematic, core extracted where held |
-| db_line | <= 1.5 | 0.8576 | 0.8576 | 1.095 | 1.095 | ff_cold | dB | schematic, core extracted where held |
-| db_line_model | <= 1.5 | 0.867 | 0.867 | 1.133 | 1.133 | ff_cold | dB | model |
-| monotonic | >= 0 | 0.3456 | 0.3533 | 0.3614 | 0.3456 | ss_cold | dB | schematic, core extracted where held |
-| monotonic_mismatch | >= 0 | 0.3107 |  | 0.3596 | 0.3107 | ss_cold sample 7 | dB | schematic, core extracted where held |
-| thd | <= -34 | -48.33 | -47.48 | -42.07 | -42.07 | ss_cold | dBc | schematic, core extracted where held |
-| noise | <= 20 | 16.3 | 16.56 | 16.86 | 16.86 | ff_hot | pA/rtHz | schematic, core extracted where held |
-| loop_gain | <= 0.8 | 0.6143 | 0.6445 | 0.6733 | 0.6733 | ff_cold |  | schematic, core extracted where held |
-| loop_gain_mismatch | <= 0.8 | 0.6233 |  | 0.6501 | 0.6501 | tt sample 3 |  | schematic, core extracted where held |
+| gain_range | >= 24 | 25.5 | 26.25 | 27.11 | 25.5 | ss_cold | dB | schematic, core extracted where held |
+| bandwidth | >= 15 | 15.49 | 18.74 | 19.63 | 15.49 | ss_hot | MHz | schematic, core extracted where held |
+| db_line | <= 1.5 | 0.8542 | 0.8542 | 1.094 | 1.094 | ff_cold | dB | schematic, core extracted where held |
+| db_line_model | <= 1.5 | 0.8669 | 0.8669 | 1.131 | 1.131 | ff_cold | dB | model |
+| monotonic | >= 0 | 0.3456 | 0.3531 | 0.3611 | 0.3456 | ss_cold | dB | schematic, core extracted where held |
+| monotonic_mismatch | >= 0 | 0.3148 |  | 0.3583 | 0.3148 | ss_cold sample 7 | dB | schematic, core extracted where held |
+| thd | <= -34 | -47.9 | -47.5 | -42.09 | -42.09 | ss_cold | dBc | schematic, core extracted where held |
+| noise | <= 20 | 16.32 | 16.56 | 16.86 | 16.86 | ff_hot | pA/rtHz | schematic, core extracted where held |
+| loop_gain | <= 0.8 | 0.6143 | 0.6408 | 0.6671 | 0.6671 | ff_cold |  | schematic, core extracted where held |
+| loop_gain_mismatch | <= 0.8 | 0.6201 |  | 0.6499 | 0.6499 | tt sample 4 |  | schematic, core extracted where held |
 | supply_current | <= 1 | 0.9467 | 0.9467 | 0.9467 | 0.9467 | tt | mA | schematic, core extracted where held |
-| bandwidth_stretch | >= 40 | 16.11 | 19.66 | 20.66 | 16.11 | ss_hot | MHz | schematic, core extracted where held |
-| offset_stretch | <= 1 | 1.258 |  | 22.77 | 22.77 | tt sample 7 | uA | schematic, core extracted where held |
-| function_tt | >= 24 | 26.13 | 26.13 | 26.13 | 26.13 | tt | dB | schematic, core extracted where held |
-| function | >= 24 | 25.32 | 26.13 | 27 | 25.32 | ss_cold | dB | schematic, core extracted where held |
-| rgc_stability | >= 45 | 71.2 | 76.74 | 82.4 | 71.2 | ff_cold | deg | schematic, core extracted where held |
-| startup | <= 10 | 0 | 0.0706 | 0.4869 | 0.4869 | ss_cold | us | schematic, core extracted where held |
-| model_agreement | <= 0.5 | 0.02272 | 0.02646 | 0.0568 | 0.0568 | ff_cold | dB | model |
+| bandwidth_stretch | >= 40 | 15.49 | 18.74 | 19.63 | 15.49 | ss_hot | MHz | schematic, core extracted where held |
+| offset_stretch | <= 1 | 0.3172 |  | 19.07 | 19.07 | tt sample 8 | uA | schematic, core extracted where held |
+| function_tt | >= 24 | 26.1 | 26.1 | 26.1 | 26.1 | tt | dB | schematic, core extracted where held |
+| function | >= 24 | 25.32 | 26.1 | 26.96 | 25.32 | ss_cold | dB | schematic, core extracted where held |
+| rgc_stability | >= 45 | 70.94 | 76.51 | 82.29 | 70.94 | ff_cold | deg | schematic, core extracted where held |
+| startup | <= 10 | 0.1352 | 0.1719 | 0.4923 | 0.4923 | ss_cold | us | schematic, core extracted where held |
+| model_agreement | <= 0.5 | 0.02251 | 0.02584 | 0.0558 | 0.0558 | ff_cold | dB | model |
 | seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_reset | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_setup_slack | >= 0 | 13.32 | 13.32 | 13.32 | 13.32 | tt | ns | RTL, flow |
 | seq_hold_slack | >= 0 | 0.1463 | 0.1463 | 0.1463 | 0.1463 | tt | ns | RTL, flow |
 | seq_route | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | mult_law | <= 3 | 0.2056 | 0.2056 | 1.532 | 1.532 | ss_cold | % | schematic, core extracted where held |
-| s_dc | <= 1 | 0.0007883 | 0.005011 | 0.01182 | 0.01182 | ff_hot | uA | schematic, core extracted where held |
-| s_dc_mismatch | <= 1 | 0.04932 |  | 0.2589 | 0.2589 | tt sample 8 | uA | schematic, core extracted where held |
+| s_dc | <= 1 | 0.000878 | 0.005052 | 0.01184 | 0.01184 | ff_hot | uA | schematic, core extracted where held |
+| s_dc_mismatch | <= 1 | 0.04466 |  | 0.249 | 0.249 | tt sample 8 | uA | schematic, core extracted where held |
 | dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9995 | 0.9992 | ff_hot | LSB | schematic, core extracted where held |
 | bias_live | 3.5 to 7 | 3.794 | 4.986 | 6.592 | 3.794 | ss_cold | uA | schematic, core extracted where held |
-| startup_held | <= 10 | 0.1349 | 0.172 | 0.172 | 0.172 | tt | us | schematic, core extracted where held |
-| ramp_monotonic | >= 0 | 0.3448 | 0.353 | 0.3611 | 0.3448 | ss_cold | dB | schematic, core extracted where held |
+| ramp_monotonic | >= 0 | 0.3447 | 0.3528 | 0.3608 | 0.3447 | ss_cold | dB | schematic, core extracted where held |
 | seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
-| noise_device | <= 3 | 6.61 | 6.944 | 7.051 | 7.051 | ff_hot | pA/rtHz | schematic, core extracted where held |
+| noise_device | <= 3 | 6.601 | 6.939 | 7.046 | 7.046 | ff_hot | pA/rtHz | schematic, core extracted where held |
 | vs_swing | <= 2 | 0.3967 | 0.5382 | 0.8165 | 0.8165 | ss_hot | mV | schematic, core extracted where held |
-| thd_mismatch | <= -34 | -51.87 |  | -37.81 | -37.81 | tt sample 8 | dBc | schematic, core extracted where held |
-| ff_fb_match | <= 2 | 0.1835 | 0.5499 | 0.9569 | 0.9569 | ff_cold | % | schematic, core extracted where held |
-| ff_fb_match_mismatch | <= 2 | 0.01053 |  | 1.251 | 1.251 | tt sample 1 | % | schematic, core extracted where held |
+| thd_mismatch | <= -34 | -48.58 |  | -38.38 | -38.38 | tt sample 1 | dBc | schematic, core extracted where held |
+| ff_fb_match | <= 2 | 0.1353 | 0.5799 | 0.9859 | 0.9859 | ff_cold | % | schematic, core extracted where held |
+| ff_fb_match_mismatch | <= 2 | 0.07897 |  | 1.153 | 1.153 | tt sample 8 | % | schematic, core extracted where held |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
-| vs_stability | <= 23 | 7.3 | 8.936 | 9.847 | 9.847 | ff_cold | % | schematic, core extracted where held |
-| boost_stability | <= 23 | 6.207 | 9.213 | 11.45 | 11.45 | ss_cold | % | schematic, core extracted where held |
+| vs_stability | <= 23 | 7.39 | 9.008 | 10.03 | 10.03 | ff_cold | % | schematic, core extracted where held |
+| boost_stability | <= 23 | 3.703 | 6.891 | 10.22 | 10.22 | ss_cold | % | schematic, core extracted where held |
+| window | >= 50 | -92.48 | -41.08 | -30.55 | -92.48 | ff_hot | mV | schematic, core extracted where held |
+| peaking | <= 3 | 0 | 0 | 2.089 | 2.089 | ss_hot | dB | schematic, core extracted where held |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
 
 The rows' limits are the specification's; the table gives the value at tt where the row runs
@@ -126,11 +129,21 @@ at tt, the output spectrum for 10 uA at 5 MHz at code 63, and the input noise de
 
 ![frequency response](plots/response.png)
 
-At code 0 the response rises at most 1.0 dB above its 100 kHz gain, at ss_hot on the extracted
-core, and not at all at tt. Codes 32 and 63 do not rise (row peaking, at most 3 dB). At code 0
-the rgc's direct copy of i_s cancels most of the multiplier's copy. Unfiltered, the direct copy
-outran the multiplier's copy and the response rose 9 dB near 150 MHz, so a 12.4 kohm resistor
-now slows the direct copy's gate (doc/failures.md 39).
+The rise of the response above its 100 kHz gain, from bench ac of the same run (row peaking, at
+most 3 dB, core extracted):
+
+| Corner | Code 0, dB | Code 32, dB | Code 63, dB | Bandwidth at code 63, MHz |
+|---|---:|---:|---:|---:|
+| tt | 0 | 0 | 0 | 18.74 |
+| ss_hot | 2.09 | 0 | 0 | 15.49 |
+| ss_cold | 0.83 | 0 | 0 | 17.73 |
+| ff_cold | 0 | 0 | 0 | 19.63 |
+| ff_hot | 1.91 | 0 | 0 | 16.39 |
+
+At code 0 the rgc's direct copy of i_s cancels most of the multiplier's copy. Unfiltered, the
+direct copy outran the multiplier's copy and the response rose 9 dB near 150 MHz, so a 12.4 kohm
+resistor now slows the direct copy's gate (doc/failures.md 39). The larger mirror units of
+doc/failures.md 40 added load on GN and GP, which raised the rise at ss_hot from 1.0 to 2.1 dB.
 
 ![output spectrum](plots/thd_spectrum.png)
 
@@ -148,14 +161,14 @@ its own part, so the shares need not add up.
 | Source | Share, dB | Where |
 |---|---|---|
 | Law | 0.834 | every corner |
-| Loop and copies | 0.081 to 0.276 | ff_cold largest |
-| DAC and multiplier | 0.024 to 0.183 | ff_hot largest |
-| Mismatch | 0.049 to 0.198 | tt, sample 4 largest |
-| Model total over the corners | 0.867 to 1.133 | ff_cold largest |
-| Model total over the mismatch samples | 0.795 to 1.008 | tt, sample 1 largest |
+| Loop and copies | 0.082 to 0.277 | ff_cold largest |
+| DAC and multiplier | 0.025 to 0.183 | ff_hot largest |
+| Mismatch | 0.031 to 0.311 | tt, sample 1 largest |
+| Model total over the corners | 0.867 to 1.131 | ff_cold largest |
+| Model total over the mismatch samples | 0.840 to 1.153 | tt, sample 1 largest |
 
-On the transistors the deviation is 0.858 to 1.095 dB over the corners (row db_line), against
-1.5 dB.
+On the transistors the deviation is 0.854 to 1.094 dB over the corners (row db_line), against
+1.5 dB. The shares come from `make linearity` at commit 460a9db.
 
 ## 6. Real-number model
 
@@ -164,20 +177,20 @@ p (1 - T) and the input noise at each code, with its parameters in a table that 
 (tools/model_bench.py, sign-off bench model) writes at each corner from block simulations: x(c)
 at the 64 codes, the loop's T and the output split at codes 0 and 63, the loop pole, and the
 noise at codes 0, 32 and 63 (doc/model.md). The same bench runs the channel's gain at the 64
-codes and compares. The figures below come from its runs at the five corners (`signoff sim
-signoff/kitegain.toml model`, core extracted).
+codes and compares. The figures below come from its runs at the five corners in the final run,
+core extracted.
 
 | Corner | Agreement, dB | Model dB-line deviation, dB | k | p, MHz | Model bandwidth at code 63, MHz |
 |---|---|---|---|---|---|
-| tt | 0.026 | 0.867 | 1.022 | 53.9 | 19.46 |
-| ss_hot | 0.023 | 0.961 | 1.002 | 41.8 | 16.09 |
-| ss_cold | 0.046 | 0.983 | 0.979 | 47.5 | 18.48 |
-| ff_cold | 0.057 | 1.133 | 1.049 | 60.8 | 20.32 |
-| ff_hot | 0.050 | 0.886 | 1.035 | 45.7 | 16.88 |
+| tt | 0.026 | 0.867 | 1.022 | 51.5 | 18.58 |
+| ss_hot | 0.023 | 0.958 | 1.002 | 40.0 | 15.40 |
+| ss_cold | 0.047 | 0.981 | 0.979 | 45.6 | 17.74 |
+| ff_cold | 0.056 | 1.131 | 1.049 | 57.9 | 19.36 |
+| ff_hot | 0.049 | 0.880 | 1.035 | 43.6 | 16.08 |
 
 Rows model_agreement (0.5 dB) and db_line_model (1.5 dB) hold them. The planted fault dac_msb_half,
-bit 5's group drawn with bit 4's size, moves db_line_model to 2.72 dB at tt on a patched copy,
-and the fault check judges it on that row. The bandwidth follows one assumption, a single-pole loop; its pole is read so that the model meets
+bit 5's group drawn with bit 4's size, moves db_line_model to 2.66 to 2.81 dB over the corners
+(2.72 dB at tt) on a patched copy, and the fault check judges it on that row. The bandwidth follows one assumption, a single-pole loop; its pole is read so that the model meets
 the transistors' bandwidth at code 63, and at other codes it is not compared.
 
 ## 7. Sequencer
@@ -208,27 +221,32 @@ d_cosim (bench ramp, rows function and ramp_monotonic) at every corner.
 The core, the multiplier and its output mirrors, is drawn by layout/core.py from the kit's
 PCells: a common-centroid splitter and pair quad, interdigitated mirrors with dummies, substrate
 ties and guard rings. It measures 105.8 um by 103.5 um (10948 um2). signoff/core.toml finds no
-DRC violation and an LVS match, extracts 1142 fF of wiring, and catches the planted missing via;
-the core's own x lies within 0.614 to 0.646 at the five corners (doc/core_layout.md).
+DRC violation and an LVS match, extracts 1150 fF of wiring, and catches the planted missing via;
+the core's own x lies within 0.614 to 0.645 at the five corners (doc/core_layout.md).
 
 ![core layout](core_layout.png)
 
 ## 9. What is not met
 
 Every binding row of the specification is met on the transistors at every corner and over the
-mismatch samples. These items stay open, each with its reason in signoff/pending:
+mismatch samples, with the core drawn and extracted. Three project rows stay unmet, each listed in
+signoff/pending as out of reach after three recorded attempts, so the final run (`make release`)
+ends SIGNOFF OPEN and the channel is not signed off; the drawn core alone ends SIGNOFF PASS. Two
+stretch rows, which gate nothing, are missed:
 
 | Item | Figure | Note |
 |---|---|---|
-| bandwidth_stretch | 16.1 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
-| offset_stretch | 22.8 uA at tt, sample 7, against 1 uA | stretch row; no DC servo is built |
-| noise_device | 7.05 pA/rtHz at ff_hot (XP1) against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met |
+| noise_device | 7.05 pA/rtHz at ff_hot (XP1) against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met at 16.86 |
 | loop_gate_lines | 3 gates on GN and GP against 2 | out of reach after three attempts (doc/failures.md 35); bandwidth and copy match are met |
-| bias_startup_open | the fault passes row startup | caught by row startup_held |
-
-The cells were drawn for 50 mV over each saturated device's vdss at ss_cold and ff_hot. That aim
-is missed by XPK at ss_cold (21 mV under vdss), by XMNC and XMPC at ff_hot inside their diodes,
-and by thinner margins elsewhere (XMC 12 mV at ss_cold); doc/failures.md 36 lists them. No row measures it.
+| window | -92.5 mV at ff_hot (XMPC) against 50 mV; -41.1 tt (XMPC), -30.5 ss_hot (XC2), -53.7 ss_cold (XC2), -60.0 ff_cold (XMPC) | out of reach after three attempts (doc/failures.md 38); every row those devices carry is met |
+| bandwidth_stretch | 15.5 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
+| offset_stretch | 19.1 uA at tt, sample 8, against 1 uA | stretch row; no DC servo is built |
 
 The supply current, 0.947 mA at tt, meets the 1 mA row but exceeds the plan's 0.85 mA aim,
 because the class-A currents run at 1.5 IB to hold THD over mismatch (doc/failures.md 28).
+
+The bandwidth at ss_hot, 15.49 MHz, leaves 3 % to its 15 MHz limit since the mirror units grew
+for the copy match over mismatch (doc/failures.md 40).
+
+The modes and drawn blocks beyond the specification (DC servo, power-down, the rgc, DAC and bias
+drawn) are not built; README section 5 lists them.

@@ -407,7 +407,7 @@ come from `signoff sim` runs of the schematic netlists.
 - Symptom: the review's R15 allows two gates on a gate line inside the loop. GN and GP each
   drive three (diode, feedback copy and the output copy at twice the size), so row
   loop_gate_lines reads 3. The bandwidth that R15 protects is met (16.1 MHz at ss_hot on the
-  extracted core).
+  extracted core then, 15.49 MHz after the larger mirror units of failure 40).
 - Cost of the third gate: with an ideal voltage buffer driving XON and XOP from GN and GP, the
   schematic's bandwidth at ss_hot rises from 18.48 to 20.19 MHz. The output copies' area is a
   real load, but the diode lines are not the loop's slowest node.

@@ -114,22 +114,22 @@ the x and gain decks set the run's length. With `--x-only` the bench runs the x 
 ## 5. Results
 
 The table below gives the model's parameters and figures at the five corners, from bench model in
-the CI run of `signoff run signoff/kitegain.toml` at commit 21a5f99, with the core extracted and
-the bias, DAC and rgc as schematics. Noise is the .noise estimate at code 63; at codes 0 and 32 it
-reads 59.9 to 61.4 and 20.8 to 21.4 pA/rtHz.
+the CI run of `signoff run signoff/kitegain.toml` at commit 460a9db (`.ci/run` on a fresh clone,
+2026-12-25), with the core extracted and the bias, DAC and rgc as schematics. Noise is the .noise
+estimate at code 63; at codes 0 and 32 it reads 66.1 to 68.5 and 21.6 to 22.2 pA/rtHz.
 
 | Corner | x(63) | k | a | b | p, MHz | BW(63), MHz | Noise(63), pA/rtHz | agree_db | line_dev_db |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 0.6254 | 1.0221 | 0.9959 | 0.9945 | 53.9 | 19.46 | 16.56 | 0.026 | 0.867 |
-| ss_hot | 0.6136 | 1.0023 | 0.9648 | 1.0018 | 41.8 | 16.09 | 16.73 | 0.023 | 0.961 |
-| ss_cold | 0.6240 | 0.9788 | 0.9506 | 0.9926 | 47.5 | 18.48 | 16.30 | 0.046 | 0.983 |
-| ff_cold | 0.6349 | 1.0488 | 1.0272 | 0.9904 | 60.8 | 20.32 | 16.52 | 0.057 | 1.133 |
-| ff_hot | 0.6098 | 1.0349 | 0.9884 | 1.0045 | 45.7 | 16.88 | 16.86 | 0.050 | 0.886 |
+| tt | 0.6252 | 1.0221 | 0.9960 | 0.9942 | 51.5 | 18.58 | 16.56 | 0.026 | 0.867 |
+| ss_hot | 0.6136 | 1.0022 | 0.9649 | 1.0013 | 40.0 | 15.40 | 16.75 | 0.023 | 0.958 |
+| ss_cold | 0.6240 | 0.9788 | 0.9507 | 0.9924 | 45.6 | 17.74 | 16.32 | 0.047 | 0.981 |
+| ff_cold | 0.6345 | 1.0489 | 1.0273 | 0.9901 | 57.9 | 19.36 | 16.51 | 0.056 | 1.131 |
+| ff_hot | 0.6096 | 1.0348 | 0.9884 | 1.0036 | 43.6 | 16.08 | 16.86 | 0.049 | 0.880 |
 
-The model's gain agrees with the transistors within 0.057 dB at every code and corner, against
-the 0.5 dB of row model_agreement, and its dB line lies within 1.133 dB, against 1.5 dB. The ac
-bench of the same run reads 19.66 and 16.11 MHz at code 63 at tt and ss_hot, where the model gives
-19.46 and 16.09 MHz. In an earlier design, with p taken as the 3 dB point of |T| (84.9 MHz at tt), the model gave
+The model's gain agrees with the transistors within 0.056 dB at every code and corner, against
+the 0.5 dB of row model_agreement, and its dB line lies within 1.131 dB, against 1.5 dB. The ac
+bench of the same run reads 18.74 and 15.49 MHz at code 63 at tt and ss_hot, where the model gives
+18.58 and 15.40 MHz. In an earlier design, with p taken as the 3 dB point of |T| (84.9 MHz at tt), the model gave
 30.4 MHz, half as much again. doc/linearity.md splits the dB-line deviation by source.
 
 ## 6. Planted fault
@@ -138,15 +138,15 @@ The fault dac_msb_half (tests/faults/dac_msb_half.patch) writes the unit device 
 5 group as bit 4's, 16 units in place of 32. x then falls by 0.30 from code 31 to 32, and the
 model follows the transistors into a saw-tooth. The fault is judged on row db_line_model, so the
 model's own path from the block decks to its gain must show the wrong circuit. The table below
-gives the patched copy's figures against the unpatched run at tt.
+gives the patched copy's figures against the unpatched run at tt, both from the CI run of
+460a9db (the fault check's own run of the patched copy).
 
 | Figure | Unpatched | Patched |
 |---|---:|---:|
-| x_c63 | 0.62539 | 0.45770 |
-| range_db | 26.266 | 17.619 |
-| line_dev_db | 0.867 | 2.722 |
-| agree_db | 0.026 | 0.016 |
+| x_c63 | 0.62523 | 0.45748 |
+| range_db | 26.250 | 17.606 |
+| line_dev_db | 0.867 | 2.720 |
+| agree_db | 0.026 | 0.015 |
 
 Row db_line_model is missed at tt, 2.72 dB against 1.5 dB, while the model still agrees with
-the patched transistors. In the CI run of e99a3ec the fault moved the row to 2.67 to 2.82 dB over
-the five corners.
+the patched transistors. Over the five corners the fault moved the row to 2.66 to 2.81 dB.

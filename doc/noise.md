@@ -77,17 +77,17 @@ source's share by about the square root of 1.5.
 
 ## 4. Row noise_device
 
-The row's figure at each corner is given below, from bench noise_split in the CI run of
-`signoff run signoff/kitegain.toml` at commit 21a5f99, with the core extracted. XP1 sets it at
-every corner.
+The row's figure at each corner is given below, from bench noise_split in the final run
+(`make release` on a fresh clone at commit 460a9db, the same figures as the CI run there), with
+the core extracted. XP1 sets it at every corner.
 
 | Corner  | Largest device | pA/rtHz | Total pA/rtHz |
 |---------|----------------|--------:|--------------:|
-| tt      | XP1 (rgc)      |   6.944 |        17.081 |
-| ss_hot  | XP1 (rgc)      |   7.021 |        17.211 |
-| ss_cold | XP1 (rgc)      |   6.610 |        16.831 |
-| ff_cold | XP1 (rgc)      |   6.867 |        17.054 |
-| ff_hot  | XP1 (rgc)      |   7.051 |        17.327 |
+| tt      | XP1 (rgc)      |   6.939 |        17.075 |
+| ss_hot  | XP1 (rgc)      |   7.013 |        17.223 |
+| ss_cold | XP1 (rgc)      |   6.601 |        16.841 |
+| ff_cold | XP1 (rgc)      |   6.863 |        17.031 |
+| ff_hot  | XP1 (rgc)      |   7.046 |        17.325 |
 
 The row is out of reach at these currents and this supply. The three measured attempts are in
 doc/attempts and doc/failures.md 33.
