@@ -564,6 +564,7 @@ come from `signoff sim` runs of the schematic netlists.
   at tt over the 8 samples: ff_fb_match_mismatch 1.15 % at worst (sample 8), b's sigma 0.45 %;
   ff_fb_match 0.58 % at tt.
 - Cost: the gate area on GN and GP is 25 % larger. The bandwidth at ss_hot falls from 16.01 to
-  15.49 MHz and the peaking at ss_hot rises from 1.01 to 2.09 dB (extracted); THD -42.09 dBc and
-  noise 16.86 pA/rtHz at worst hold; XMPC's window at ff_hot reads -92.5 mV against -87.8 mV.
-  The margin left on row bandwidth is 3 %.
+  15.49 MHz and the peaking at code 0 rises from 1.01 to 2.09 dB at ss_hot and from 0.63 to
+  1.91 dB at ff_hot (extracted); THD -42.09 dBc and noise 16.86 pA/rtHz at worst hold; XMPC's
+  window at ff_hot reads -92.5 mV against -87.8 mV. The margin left on row bandwidth is 3 %.
+  The CI run of commit 460a9db met every other row as before (README section 2).
