@@ -184,9 +184,8 @@ reads build/netlist/core.spice, loads included, only with --schematic.
 ## 5. Not built yet
 
 The channel meets every binding row of its specification; the modes and drawn blocks of the
-architecture's last
-section (beyond the specification) are not built yet. Each is listed here, not in
-signoff/pending, which holds only the sign-off's own rows that are still unmet.
+architecture's last section (beyond the specification) are not built yet. Each is listed here,
+not in signoff/pending, which holds only the sign-off's own rows that are still unmet.
 
 | Part | What is missing |
 |---|---|
