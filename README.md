@@ -164,7 +164,7 @@ is listed in signoff/pending.
 | benches/noise_split.sp, tools/noise_split.py | input-referred noise by device and block at 3 MHz, and the largest device for row noise_device |
 | tools/corners.py | the corner table above, from a sign-off run's values and the rows' limits |
 | sweeps/ | runs outside sign-off: overload recovery (`make overload`), crossings of transistors and passives (`make crossings`) |
-| doc/noise.md, doc/overload.md, doc/crossings.md | noise split, overload recovery, crossings |
+| doc/noise.md, doc/overload.md, doc/crossings.md, doc/thd_nodes.md | noise split, overload recovery, crossings, the signal path's nodes in the THD transient |
 | doc/attempts/ | the three measured attempts at rows noise_device, loop_gate_lines and window, named by the rows as out of reach |
 | tools/gates.py | gates on named gate lines of a cell, for row loop_gate_lines |
 | tools/window.py | vds - vdsat of the signal-path devices from the operating point, for row window |
