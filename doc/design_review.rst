@@ -7,8 +7,8 @@ that answers it and its figure. Cases R1 to R8 were found before any circuit, R9
 re-simulation of the
 first cut, R14 to R18 in a reading of the revised plan, and R19 to R28 on the signed-off channel
 and the plan of its modes. Cases A and B were found in a reading of the ramp and the sequencer.
-Findings whose parts are not built yet (R20, R24 to R28) name the part in README section 5 that
-holds them.
+Findings whose parts are not built yet (R20, R24 to R28) name the part that holds them in
+signoff/pending and README section 5.
 
 Each figure is the worst over the five corners (or the eight mismatch samples, for a row named
 mismatch) in the final run: `make release` (`signoff run --release` on signoff/kitegain.toml and

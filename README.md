@@ -184,8 +184,9 @@ reads build/netlist/core.spice, loads included, only with --schematic.
 ## 5. Not built yet
 
 The channel meets every binding row of its specification; the modes and drawn blocks of the
-architecture's last section (beyond the specification) are not built yet. Each is listed here,
-not in signoff/pending, which holds only the sign-off's own rows that are still unmet.
+architecture's last section (beyond the specification) are not built yet. Each is listed here
+and in signoff/pending under a key without a colon, which signoff does not judge; CI prints the
+list.
 
 | Part | What is missing |
 |---|---|
