@@ -124,7 +124,9 @@ T {12.4 kohm on XP2's 0.12 pF gate puts a
 pole near 105 MHz, where the multiplier's
 copy rolls off, so at code 0 the direct copy
 no longer outruns it (failure 39). At 44 um
-the peak at ss_hot was 1.7 dB.} 1660 -340 0 0 0.2 0.2 {layer=8}
+the peak at ss_hot was 1.7 dB, at 48 um 1.0;
+with the larger mirror units of failure 40
+it is 2.1 dB at 48 um (row peaking, 3 dB).} 1660 -340 0 0 0.2 0.2 {layer=8}
 
 N 720 -600 720 -550 {}
 N 720 -490 720 -470 {}
