@@ -8,7 +8,7 @@ export PDK      := ihp-sg13g2
 PYTHON          ?= python3
 XSCHEMRC        := $(CURDIR)/xschem/xschemrc
 CONFIG          := signoff/kitegain.toml
-CELLS           := rgc mult omirror dac bias
+CELLS           := rgc mult omirror dac bias servo
 NETLISTS        := $(CELLS:%=build/netlist/%.spice) build/netlist/core.spice
 TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult dac seq_rtl
 JOBS            ?= $(shell nproc)
@@ -180,8 +180,11 @@ plots: netlists cosim layout
 	-signoff sim $(CONFIG) gain --samples 0 -j $(JOBS) --out $(PLOT_RUN)_gain
 	-signoff sim $(CONFIG) thd noise --corner tt --samples 0 -j 2 --out $(PLOT_RUN)_tt
 	-signoff sim sweeps/plots.toml response --corner tt --samples 0 --out $(PLOT_RUN)_response
+	-for corner in tt ss_cold ff_hot; do \
+	  signoff sim sweeps/offset_codes.toml offset_codes --corner $$corner --samples 0 \
+	    --out $(PLOT_RUN)/offset_codes_$$corner; done
 	$(PLOT_PYTHON) tools/plots.py --gain $(PLOT_RUN)_gain/spec --typical $(PLOT_RUN)_tt/spec \
-	  --response $(PLOT_RUN)_response/spec/response/tt --out doc/plots
+	  --response $(PLOT_RUN)_response/spec/response/tt --offset $(PLOT_RUN) --out doc/plots
 
 # dB-line deviation of the model by source: law, loop, DAC and mismatch.
 # signoff sim exits non-zero when a row is missed; linearity.py fails on any

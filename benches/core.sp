@@ -9,7 +9,7 @@ core: x of the drawn core at codes 0 and 63, read at S
 .param iu = 0.9u
 
 VDD vdd 0 {vdd}
-XDUT vdd 0 is1 s i2p i2n outp outn vbn vbp vtn core
+XDUT vdd 0 is1 s i2p i2n outp outn vbn vbp vtn i3p i3n core
 
 * bias lines
 IBN  vdd vbn 30u
@@ -30,6 +30,10 @@ XCP  i2p rp vdd vdd sg13_lv_pmos w=16u l=4u ng=8 m=1
 IRN  rn 0 {63*iu}
 XRN  rn rn vdd vdd sg13_lv_pmos w=16u l=4u ng=8 m=1
 XCN  i2n rn vdd vdd sg13_lv_pmos w=16u l=4u ng=8 m=1
+
+* servo stand-in: its fold-source unit a side, as steered at balance
+XUA  i3n vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+XUB  i3p vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 
 * S held at the level of VS, outputs into their loads
 VSH  s 0 0.3

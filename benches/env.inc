@@ -4,6 +4,10 @@
 * supply
 VDD vdd 0 {vdd}
 
+* servo integrating: its capacitor is open at DC, so an operating point is
+* the servo's settled state
+VAZ az 0 {vdd}
+
 * bias currents into the pins, 10 Mohm || 0.2 pF cascoded source
 IIB   vdd ib 30u
 RIB   ib 0 10meg

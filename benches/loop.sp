@@ -20,7 +20,8 @@ loop: positive-feedback loop gain over frequency and all 64 codes
 xbias vdd 0 ib vbn vbp vbt vbtp bias
 xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
 xrgc  vdd 0 sig sig vs vbn vbtp is1 outn rgc
-xcore vdd 0 is1 fb i2p i2n outp outn vbn vbp vtn core
+xcore vdd 0 is1 fb i2p i2n outp outn vbn vbp vtn i3p i3n core
+xservo vdd 0 outp outn i3p i3n az vbn vbp servo
 VRET fb sig 0
 IIN vs src dc 0 ac 1
 VD0 d0 0 0

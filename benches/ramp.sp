@@ -15,7 +15,7 @@ ramp: whole channel ramped through 64 codes by tgc_seq in Icarus
 VDD vdd 0 {vdd}
 
 * the channel
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
 
 * bias currents into the pins, 10 Mohm || 0.2 pF cascoded source
 IIB vdd ib 30u
@@ -54,25 +54,44 @@ AZERO zero tielo
 .model tielo d_pulldown
 
 * the sequencer; vectors enter MSB first, ports in declaration order:
-* clk rst_n start rate[15:0] hold[15:0] -> code[5:0] busy
+* clk rst_n start rate[15:0] hold[15:0] -> code[5:0] busy az
 ASEQ [clk rst_n start
 + zero zero zero zero zero zero zero zero zero zero zero one one zero zero zero
 + zero zero zero zero zero zero zero zero zero zero zero one one zero zero zero]
-+ [c5 c4 c3 c2 c1 c0 busy] seq
++ [c5 c4 c3 c2 c1 c0 busy az] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tgc_seq.vvp"]
 
-* code bits to the pins, code[0] -> D0
-ABOUT [c0 c1 c2 c3 c4 c5] [d0 d1 d2 d3 d4 d5] bout
+* code bits and az to the pins, code[0] -> D0
+ABOUT [c0 c1 c2 c3 c4 c5 az] [q0 q1 q2 q3 q4 q5 qaz] bout
 .model bout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+
+* Idle-held start. The operating point is taken at code 63 with the servo
+* integrating, as after the last hold; PRE then hands the pins to the
+* sequencer, which idles at code 0 with az low, so the hold capacitor keeps
+* that state into the ramp. The record starts at 0.5 us, after the handover.
+VPRE pre 0 pwl(0 1 10n 1 20n 0)
+BD0 d0 0 V = V(pre) > 0.5 ? {vdd} : V(q0)
+BD1 d1 0 V = V(pre) > 0.5 ? {vdd} : V(q1)
+BD2 d2 0 V = V(pre) > 0.5 ? {vdd} : V(q2)
+BD3 d3 0 V = V(pre) > 0.5 ? {vdd} : V(q3)
+BD4 d4 0 V = V(pre) > 0.5 ? {vdd} : V(q4)
+BD5 d5 0 V = V(pre) > 0.5 ? {vdd} : V(q5)
+BAZ az 0 V = V(pre) > 0.5 ? {vdd} : V(qaz)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 32.95u 0 10n
+tran 10n 32.95u 0.5u 10n
 let iin = i(viin)
 let iout = (i(vop) - i(von)) / 2
 linearize d0 d1 d2 d3 d4 d5 iin iout
 wrdata ramp.txt d0 d1 d2 d3 d4 d5 iin iout
+
+* offset at the end of the hold: one whole signal period, so the 4 MHz tone
+* averages out
+meas tran hold_avg avg iout from=32.7u to=32.95u
+let offset_ua = abs(hold_avg)*1e6
+echo "offset_ua = $&offset_ua"
 .endc
 
 .end

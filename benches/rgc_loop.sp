@@ -15,7 +15,8 @@ xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
 xrgc  vdd 0 srgc sa vs vbn vbtp is1 is2r rgc
 VSP sig srgc 0
 VIS2 is2r outn 0
-xcore vdd 0 is1 sig i2p i2n outp outn vbn vbp vtn core
+xcore vdd 0 is1 sig i2p i2n outp outn vbn vbp vtn i3p i3n core
+xservo vdd 0 outp outn i3p i3n az vbn vbp servo
 VT sa sig dc 0 ac 1
 IIN vs src dc 0 ac 0
 VD0 d0 0 0

@@ -32,8 +32,8 @@ DEVICES = {
     "XTA":  ("nmos", "I2P", "VTN", "VSS",  12,    1,    12),
     "XTB":  ("nmos", "I2N", "VTN", "VSS",  12,    1,    12),
     # omirror
-    "XJN":  ("pmos", "I3N", "VBP", "VDD",  22,    1,    11),
-    "XJP":  ("pmos", "I3P", "VBP", "VDD",  22,    1,    11),
+    "XJN":  ("pmos", "I3N", "VBP", "VDD",  20,    1,    10),
+    "XJP":  ("pmos", "I3P", "VBP", "VDD",  20,    1,    10),
     "XCN":  ("pmos", "GN",  "GCN", "I3N",  40,    0.3,  8),
     "XCP":  ("pmos", "GP",  "GCP", "I3P",  40,    0.3,  8),
     "XAN":  ("pmos", "GCN", "I3N", "VDD",  10,    0.5,  2),
@@ -61,7 +61,7 @@ RESISTORS = {
     "XLP":  ("GCP", "VSS", "VSS", 0.5,  118),
     "XKM":  ("KM",  "VSS", "VSS", 0.5,  84),
 }
-PORTS = ["VDD", "VSS", "IS1", "S", "I2P", "I2N", "OUTP", "OUTN", "VBN", "VBP", "VTN"]
+PORTS = ["VDD", "VSS", "IS1", "S", "I2P", "I2N", "OUTP", "OUTN", "VBN", "VBP", "VTN", "I3P", "I3N"]
 
 # ---- Rows ------------------------------------------------------------------
 # An island is its diffusion strips and gate fingers in turn, left to right;
@@ -105,8 +105,7 @@ RIGHT = [
               "TP XTNC TNC XTNC TP", "GP XMPC MP XMPC GP XMPC MP XMPC GP",
               "OUTN" + " XKP FOP XKP OUTN" * 4 + " * OUTN", "VK XKC KM"]),
     ("pmos", ["VDD * VDD " + LOAD_N + LOAD_P * 2 + LOAD_N * 2 + LOAD_P + "* VDD", "VK XPK VDD"]),
-    ("pmos", ["VDD * VDD " + LOAD_P + LOAD_N, "I3P XJP VDD XJN I3N",
-              "VDD " + LOAD_N + LOAD_P + "* VDD"]),
+    ("pmos", ["VDD * VDD " + LOAD_P + LOAD_N * 2 + LOAD_P + "* VDD"]),
     ("pmos", ["I3N " + COMMON_N * 4, "I3P " + COMMON_P * 4,
               "VDD * VDD XAN GCN XAN VDD XAP GCP XAP VDD * VDD"]),
 ]

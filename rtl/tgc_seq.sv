@@ -6,6 +6,7 @@
 // every rate+1 clocks up to 63, 63 for hold+1 clocks, then back to 0.
 // start is sampled on clk and edge-detected against its previous sample; a
 // start already high when reset ends is no edge: it must be seen low first.
+// az is high exactly while the code is held at 63.
 `timescale 1ns/1ps
 
 module tgc_seq (
@@ -15,7 +16,8 @@ module tgc_seq (
     input  logic [15:0] rate,
     input  logic [15:0] hold,
     output logic [5:0]  code,
-    output logic        busy
+    output logic        busy,
+    output logic        az
 );
 
     logic        start_q;   // previous start sample
@@ -24,6 +26,10 @@ module tgc_seq (
     logic [15:0] cnt;       // clocks spent at this code, less one
 
     wire start_edge = start & ~start_q;
+
+    // az drives the servo's integrate switch, so it is taken straight from
+    // the holding flop, not decoded from the code, to avoid glitches.
+    assign az = holding;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

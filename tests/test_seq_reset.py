@@ -14,9 +14,11 @@ BENCH  = ROOT / "tests" / "seq" / "tb_reset.sv"
 FAULTS = ROOT / "tests" / "faults"
 
 # Samples taken with code unknown when a register lacks its reset: the reset
-# clocks and the idle clocks before the first START (tb_reset.sv).
+# clocks and the idle clocks before the first START (tb_reset.sv). A hold
+# flag left set shows in the idle clocks after the ramp.
 SAMPLES       = 85
 BEFORE_START  = 4 + 8
+AFTER_RAMP    = 8
 FIGURE        = re.compile(r"^(\w+) = (-?\d+)$", re.M)
 
 
@@ -54,7 +56,7 @@ class ResetTest(unittest.TestCase):
     def test_clean_rtl_has_no_unknowns(self):
         run = self.run_bench(RTL)
         self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
-        self.assertEqual(figures(run.stdout), {"samples": SAMPLES, "unknowns": 0})
+        self.assertEqual(figures(run.stdout), {"samples": SAMPLES, "unknowns": 0, "az_failures": 0})
 
     def test_code_without_reset_counts_six_bits_a_clock(self):
         run = self.run_bench(self.planted("seq_code_no_reset.patch"), "+figures")
@@ -65,6 +67,16 @@ class ResetTest(unittest.TestCase):
         run = self.run_bench(self.planted("seq_busy_no_reset.patch"), "+figures")
         self.assertEqual(run.returncode, 0, run.stderr)
         self.assertEqual(figures(run.stdout)["unknowns"], BEFORE_START)
+
+    def test_az_stuck_high_counts_the_idle_clocks_after_the_ramp(self):
+        run = self.run_bench(self.planted("seq_az_stuck_high.patch"), "+figures")
+        self.assertEqual(run.returncode, 0, run.stderr)
+        self.assertEqual(figures(run.stdout), {"samples": SAMPLES, "unknowns": 0,
+                                               "az_failures": AFTER_RAMP})
+
+    def test_az_failures_fail_the_run_without_figures(self):
+        run = self.run_bench(self.planted("seq_az_stuck_high.patch"))
+        self.assertNotEqual(run.returncode, 0)
 
     def test_unknowns_fail_the_run_without_figures(self):
         run = self.run_bench(self.planted("seq_code_no_reset.patch"))

@@ -89,6 +89,29 @@ def plot_spectrum(path, out, frequency=5e6, cycles=5, points=512):
     save(figure, out / "thd_spectrum.png")
 
 
+# ---- Offset against code ---------------------------------------------------
+
+OFFSET_CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def plot_offset(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in OFFSET_CORNERS:
+        table = measure.read_table(runs / f"offset_codes_{corner}" / "spec" / "offset_codes" / corner
+                                   / "offset_codes.txt")
+        codes = measure.column(table, "code")
+        line = axes.plot(codes, measure.column(table, "held"), "-", linewidth=0.9,
+                         label=f"{corner}, held from code 63")[0]
+        axes.plot(codes, measure.column(table, "integrating"), "--", linewidth=0.9,
+                  color=line.get_color(), label=f"{corner}, integrating")
+    axes.set_xlabel("code")
+    axes.set_ylabel("output offset (uA)")
+    axes.set_title("Output offset against code, servo held and integrating")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, out / "offset_codes.png")
+
+
 # ---- Input noise -----------------------------------------------------------
 
 def plot_noise(path, out):
@@ -109,6 +132,7 @@ def main(argv=None):
     parser.add_argument("--gain", required=True, help="spec folder of the gain runs at every corner")
     parser.add_argument("--typical", required=True, help="spec folder of the thd and noise runs at tt")
     parser.add_argument("--response", required=True, help="folder of response0.txt, response32.txt and response63.txt")
+    parser.add_argument("--offset", required=True, help="folder of the offset_codes_<corner> runs")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
     args = parser.parse_args(argv)
     typical, out = Path(args.typical), Path(args.out)
@@ -118,6 +142,7 @@ def main(argv=None):
         plot_response(Path(args.response), out)
         plot_spectrum(typical / "thd" / "tt" / "thd.txt", out)
         plot_noise(typical / "noise" / "tt" / "noise.txt", out)
+        plot_offset(Path(args.offset), out)
     except measure.MeasureError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

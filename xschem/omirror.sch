@@ -45,12 +45,12 @@ C {ipin.sym} 0 -360 0 0 {name=p8 lab=VBP}
 N -400 -900 3600 -900 {}
 N -400 -260 3600 -260 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -800 0 0 {name=JN model=sg13_lv_pmos spiceprefix=X w=22u l=1u ng=11 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -800 0 0 {name=JN model=sg13_lv_pmos spiceprefix=X w=20u l=1u ng=10 m=1}
 C {lab_pin.sym} 400 -800 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 -800 0 0 {name=l2 sig_type=std_logic lab=VBP}
 T {J = 82 uA, eleven PMOS units:
 FN 45 uA with the pair's 36} 470 -825 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -800 0 0 {name=JP model=sg13_lv_pmos spiceprefix=X w=22u l=1u ng=11 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -800 0 0 {name=JP model=sg13_lv_pmos spiceprefix=X w=20u l=1u ng=10 m=1}
 C {lab_pin.sym} 1900 -800 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 -800 0 0 {name=l4 sig_type=std_logic lab=VBP}
 T {as XJN} 1970 -825 0 0 0.2 0.2 {layer=8}

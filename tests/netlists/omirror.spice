@@ -1,8 +1,8 @@
 * omirror.spice  reference netlist of xschem/omirror.sch, written by make netlist-refs
 .subckt omirror VDD VSS I3P I3N S PD OUTP OUTN VBP
 *.PININFO VDD:B VSS:B I3P:I I3N:I S:O PD:I OUTP:O OUTN:O VBP:I
-XJN I3N VBP VDD VDD sg13_lv_pmos w=22u l=1u ng=11 m=1
-XJP I3P VBP VDD VDD sg13_lv_pmos w=22u l=1u ng=11 m=1
+XJN I3N VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=10 m=1
+XJP I3P VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=10 m=1
 XCN GN GCN I3N VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
 XCP GP GCP I3P VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
 XAN GCN I3N VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1

@@ -27,6 +27,7 @@ module tb_seq_model;
     logic [15:0] hold  = '0;
     wire  [5:0]  code;
     wire         busy;
+    wire         az;
 
     real iin = 1e-6;
     real iout, gain_db, bw_hz, noise_pa;
@@ -36,7 +37,7 @@ module tb_seq_model;
     int  clocks   = 0;
     real idle_db;
 
-    tgc_seq dut (.clk, .rst_n, .start, .rate, .hold, .code, .busy);
+    tgc_seq dut (.clk, .rst_n, .start, .rate, .hold, .code, .busy, .az);
 
     kitegain_model #(.TABLE(`MODEL_TABLE)) channel (
         .code, .iin, .iout, .gain_db, .bw_hz, .noise_pa

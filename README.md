@@ -26,7 +26,9 @@ deviation by source, the real-number model and the sequencer's timing.
           │                                        copies of I3P - I3N ──► OUTP, OUTN
           │ I2P, I2N
    dac: 63 PMOS units, binary groups ◄── D0..D5 ◄── tgc_seq ◄── CLK, RST_N, START, RATE, HOLD
-   bias: IB mirrors, constant-gm cell with start-up ──► VBN, VBP, VBT, VBTP
+   bias: IB mirrors, constant-gm cell with start-up ──► VBN, VBP, VBT, VBTP     │ az
+   servo: senses OUTP - OUTN, integrates while AZ is high ◄── AZ ◄──────────────┘
+          └──► steers one fold-source unit a side between I3N and I3P (multiplier's output)
 ```
 
 ## 2. Results over the corners
@@ -121,7 +123,7 @@ These commands do the work on a fresh machine:
 | `make seq-bench` | the sequencer driving the channel's model on the ideal-law table, self-checking (needs model/kitegain_model.sv) |
 | `make seq-reset` | the sequencer's reset test, reset applied with unknown inputs |
 | `make seq-flow` | the stock OpenROAD flow of the sequencer at 50 MHz into build/seq_flow, with its slack at the slow and fast corners and its routing violations (not part of `make test`; `signoff run` runs it as bench seq_flow) |
-| `make plots` | the datasheet's plots in doc/plots, from gain runs at every corner and THD, noise and response runs at tt; needs matplotlib in the system's Python (python3-matplotlib) |
+| `make plots` | the datasheet's plots in doc/plots, from gain runs at every corner, THD, noise and response runs at tt, and the output offset against code with the servo held and integrating (sweeps/offset_codes.sp at tt, ss_cold and ff_hot); needs matplotlib in the system's Python (python3-matplotlib) |
 | `make linearity` | the real-number model at the five corners and on the eight mismatch samples' x(c) at tt, with the dB-line deviation split into law, loop, DAC and mismatch, written to doc/linearity.md (not part of `make test`) |
 | `make release` | `signoff run --release` on signoff/kitegain.toml and signoff/core.toml, where nothing may stay open but rows listed out of reach with three recorded attempts (not part of `make test`; CI runs the sign-off without --release) |
 | `make crossings` | each block's shortest bench at the two corners the sign-off leaves out, slow transistors with best-case passives and fast with worst-case (doc/crossings.md) |
@@ -163,9 +165,9 @@ is listed in signoff/pending.
 | doc/core_layout.md, doc/core_layout.png | the drawn core's datasheet and its picture (written by `make layout`) |
 | benches/noise_split.sp, tools/noise_split.py | input-referred noise by device and block at 3 MHz, and the largest device for row noise_device |
 | tools/corners.py | the corner table above, from a sign-off run's values and the rows' limits |
-| sweeps/ | runs outside sign-off: overload recovery (`make overload`), crossings of transistors and passives (`make crossings`) |
+| sweeps/ | runs outside sign-off: overload recovery (`make overload`), crossings of transistors and passives (`make crossings`), the output offset against code (`make plots`) |
 | doc/noise.md, doc/overload.md, doc/crossings.md, doc/thd_nodes.md | noise split, overload recovery, crossings, the signal path's nodes in the THD transient |
-| doc/attempts/ | the three measured attempts at rows noise_device, loop_gate_lines and window, named by the rows as out of reach |
+| doc/attempts/ | the three measured attempts at rows noise_device, loop_gate_lines, window and psr, named by the rows as out of reach |
 | tools/gates.py | gates on named gate lines of a cell, for row loop_gate_lines |
 | tools/window.py | vds - vdsat of the signal-path devices from the operating point, for row window |
 
@@ -183,24 +185,18 @@ reads build/netlist/core.spice, loads included, only with --schematic.
 
 ## 5. Not built yet
 
-The channel meets every binding row of its specification; the modes and drawn blocks of the
-architecture's last section (beyond the specification) are not built yet. Each is listed here
-and in signoff/pending under a key without a colon, which signoff does not judge; CI prints the
-list.
+The channel meets every binding row of its specification, with the offset servo in place. The
+power-down mode, the outputs rebuilt alike and the drawn blocks of the architecture's last
+section (beyond the specification) are not built yet. Each is listed here and in signoff/pending
+under a key without a colon, which signoff does not judge; CI prints the list.
 
 | Part | What is missing |
 |---|---|
-| servo | the auto-zeroed DC servo (xschem/servo.sch, OUTP - OUTN into a slice of the fold sources, integrating only while AZ is high) is not built yet; offset_stretch stays a figure without it |
 | pwrdn | the PWRDN pin on kitegain and every block is not built yet: no power-down current, no held bias and DAC lines, no wake-up |
-| tgc_seq_az | the sequencer's az output (high while the code is held at 63) is not built yet |
-| outputs_alike | OUTP and OUTN are still built unlike (OUTP from XKN and XQP, OUTN from XKP and the rgc's copy); their rebuild comes with the servo |
-| row_offset | project row offset at code 63 at every corner with the servo integrating, and at the end of a ramp from the idle-held state: not built yet |
-| row_servo_sign | project row on the servo's signed loop gain at codes 0, 15, 31, 32 and 63 at every corner: not built yet |
-| row_supply_ripple | project row on the differential output current per mV of supply ripple at 1 MHz at every corner: not built yet |
+| outputs_alike | OUTP and OUTN are still built unlike (OUTP from XKN and XQP on the multiplier's PD line, OUTN from XKP and the rgc's full copy); a twin of PD for the D1 branch spends about 90 uA more than the rgc copy it frees and breaks the 0.95 mA budget (doc/failures.md 41), so the servo's range covers the systematic part |
 | row_pd_current | project row on the VDD current in power-down at tt and ff_hot, split by device: not built yet |
 | row_wake_up | project row on the code-63 gain and the output offset after 1 ms in power-down (ss_cold, ff_hot): not built yet |
-| row_supply_modes | supply current with the servo and power-down at most 0.95 mA at tt: not built yet |
-| fault_servo | a planted fault in the servo comes with it: not built yet |
+| row_supply_modes | supply current with power-down in place at most 0.95 mA at tt: power-down not built yet (with the servo, 0.946 mA at tt) |
 | fault_pwrdn | a planted fault in power-down comes with it: not built yet |
 | layout_rgc | rgc drawn (the input's matched mirror), with a configuration of kind analog and one row on it: not built yet |
 | layout_dac | dac drawn (common-centroid binary units with dummies, the MSB split in two): not built yet |

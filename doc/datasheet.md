@@ -25,7 +25,9 @@ gain reaches about 0.63 at the code's ends.
           │                                        copies of I3P - I3N ──► OUTP, OUTN
           │ I2P, I2N
    dac: 63 PMOS units, binary groups ◄── D0..D5 ◄── tgc_seq ◄── CLK, RST_N, START, RATE, HOLD
-   bias: IB mirrors, constant-gm cell with start-up ──► VBN, VBP, VBT, VBTP
+   bias: IB mirrors, constant-gm cell with start-up ──► VBN, VBP, VBT, VBTP     │ az
+   servo: senses OUTP - OUTN, integrates while AZ is high ◄── AZ ◄──────────────┘
+          └──► steers one fold-source unit a side between I3N and I3P (multiplier's output)
 ```
 
 ## 2. Pins
@@ -41,6 +43,7 @@ The channel's pins are listed below. The class-A currents inside run at 1.5 time
 | IB | input | 30 uA bias current into the IP |
 | IREF | input | 30 uA reference current of the DAC |
 | D0 to D5 | input | gain code, D0 the least significant bit, CMOS levels |
+| AZ | input | high: the offset servo integrates; low: it holds (from tgc_seq's az) |
 
 The sequencer tgc_seq has these ports.
 
@@ -53,6 +56,7 @@ The sequencer tgc_seq has these ports.
 | hold[15:0] | input | code 63 lasts hold + 1 clocks, then the code returns to 0 |
 | code[5:0] | output | gain code to D0..D5 |
 | busy | output | high while ramping or holding |
+| az | output | high exactly while the code is held at 63; low in reset, in the ramp and after a restart |
 
 ## 3. Operating conditions
 

@@ -568,3 +568,83 @@ come from `signoff sim` runs of the schematic netlists.
   1.91 dB at ff_hot (extracted); THD -42.09 dBc and noise 16.86 pA/rtHz at worst hold; XMPC's
   window at ff_hot reads -92.5 mV against -87.8 mV. The margin left on row bandwidth is 3 %.
   The CI run of commit 460a9db met every other row as before (README section 2).
+
+## 41. Outputs built alike would not fit the supply
+- Symptom: at code 63 with no servo the outputs sat -4.2 uA apart at tt, +17.0 uA at ss_cold and
+  -5.3 uA at ff_hot (schematic), and 22.8 uA at the worst of 8 samples (extracted).
+- Cause: OUTP's source is XQP, twice the multiplier's D2 branch (2 I_ML - 2 I_P1 on line PD);
+  OUTN's is the rgc's full copy XP2, twice the D1 branch (2 I_P1). They balance only when the
+  level-shift sink XML equals the rgc's cascode current, two unrelated paths.
+- Attempt, by hand and not simulated: a twin of PD for D1 needs the D1 branch current copied
+  out of the rgc (a 45 uA copy) and turned into a PMOS diode (45 uA more), against the 91.6 uA
+  of XP2 it frees at OUTN only if OUTN's new source carries the same 91 uA. The net cost is
+  about 90 uA, 1.04 mA at tt against the 0.95 mA budget and the 1 mA row.
+- Kept: the outputs as they are, and the servo's range covers the systematic part. Swept over
+  its hold node (0.05 to 0.9 V, schematic), the servo moves the code-63 output offset from -48
+  to +59 uA at tt and from -47 to +46 uA at ff_hot, twice the largest offset above. At ss_cold
+  it spans -6.7 to +75 uA: the +17 uA there is nulled with the hold node at 0.16 V, and a
+  further 6.7 uA is left downward before the steering source runs out of room (failure 43).
+  Row psr misses at four corners (0.181 uA/mV at ss_cold), the same unlike pair carrying
+  supply ripple.
+
+## 42. Servo error set by the hold node's level
+- Symptom: the first servo (a five-transistor-like symmetric OTA with simple mirrors at 1:4)
+  left -2.9 uA at tt and -10.3 uA at ff_hot with its output in range.
+- Cause: the OTA balances only where its output sits at the level of its own NMOS diode. The
+  hold node sits wherever the steering needs it (0.16 to 0.73 V over corners), and at a gain of
+  about 140 that moved the sense pair's input by 3 to 20 mV. At ff_hot the NMOS diode of 4u/10u
+  sat at 42 mV, under 4 UT, so the diode side lost 26 % of its current.
+- Fix, kept: self-cascoded PMOS copies (2u/15u under 8u/5u) and NMOS mirror (1u/30u under
+  4u/10u), and a diode near 0.1 to 0.3 V. Left at code 63: -0.25 uA at tt, 0.15 at ss_cold,
+  -0.79 at ff_hot, -0.68 uA at the worst of 8 samples (schematic).
+- Tried and dropped: a Miller integrator with the hold capacitor across an NMOS stage, which
+  balances the OTA exactly (0.4 uA at ff_hot, 0.1 elsewhere); its right-half-plane zero at
+  gm/C, near 5 kHz, lifted the gain 3 dB near 10 kHz and cost 1.7 dB at 100 kHz.
+
+## 43. Servo reference too low at ss_cold
+- Symptom: with VR set two PMOS diodes below VDD, the servo railed at ss_cold (hold node at
+  0.02 V) and left 12.3 uA; XTA sat 16 mV from triode.
+- Cause: at ss_cold the fold node sits at 0.665 V and VDD at 1.08 V, so the slice unit and the
+  steering device share 0.42 V. Two diode drops at 125 nA put VR at 0.10 V, so the steering
+  sources sat at 0.68 V, at the fold node.
+- Fix, kept: VR is one replica steering VSG below a 0.25 V resistor drop from VDD (XRR, XRT),
+  so the steering sources sit near VDD - 0.25 V at every corner. The slice units still sit
+  about 0.1 V inside triode at ff_hot and at tt (their VSD 0.18 to 0.2 V), so they deliver about
+  0.6 uA less than a unit each; the fold sources lose that much.
+
+## 44. Supply ripple reaches the outputs unequally
+- Symptom: row psr (differential output current per mV of VDD ripple at 1 MHz, code 63) reads
+  0.181 uA/mV at ss_cold, 0.081 at ss_hot, 0.067 at ff_cold, 0.051 at ff_hot and 0.049 at tt
+  against 0.05 (schematic). OUTP carries 0.229 uA/mV and OUTN 0.135 at ss_cold, in nearly
+  opposite phase.
+- Cause, from the ripple of every node at ss_cold: the multiplier's D2 branch has no room.
+  XPV2, the PMOS that biases the cascode XK2's gate, carries 0.8 nA, so VT2 sits at VDD; XK2
+  leaves T2 at 0.445 V and XC2 runs in triode (vds 52 mV against a vdss of 101 mV, the -53.7 mV
+  of row window). PD then rides VDD (1.10 V/V) and so does XC2's drain (1.03 V/V), and the
+  branch current that XQP doubles into OUTP follows the supply. OUTN's source, the rgc's copy,
+  has no such path. At the other corners the fold nodes ride VDD (0.7 to 0.85 V/V) into pair
+  devices that carry unequal currents at code 63.
+- Attempt, not kept: XPD and XQP twice as wide (36u and 72u) lift PD from 0.497 to 0.553 V at
+  ss_cold, but XK2's gate at VDD still holds T2 at 0.461 V. Row psr then reads 0.125 uA/mV at
+  ss_cold, 0.067 at ss_hot and ff_cold, 0.050 at ff_hot and 0.047 at tt (schematic).
+- Left: the row is listed in signoff/pending with its figures. Building the outputs alike
+  (failure 41) or giving the D2 branch its room at ss_cold (failure 38) is the way to it.
+
+## 45. The servo lifted the gain at 100 kHz and cost the bandwidth row
+- Symptom: with the servo in place the first full run missed row bandwidth, 14.80 MHz at ss_hot
+  on the extracted core against 15 MHz (15.49 before). In schematic runs at ss_hot the channel
+  gave 16.38 MHz with the servo, 16.86 MHz with its hold node frozen (a 1 uF capacitor in place
+  of XCH) and 17.15 MHz with no servo and eleven fold-source units.
+- Cause: the servo's loop transconductance has poles near 130 kHz (the NMOS mirror node NA, at
+  about 15 nA) and 200 kHz (the PMOS loads DA and DB). Between the servo's crossover and those
+  poles the loop's excess phase turns the small loop gain into a gain rise of about fc/fp, flat
+  from a few kHz to 100 kHz: +0.13 dB at 100 kHz at ss_hot. The bandwidth is read against the
+  100 kHz gain, so the 3 dB point moved down 3 %. Since fp/fc is C_H/(C_NA G) whatever the
+  currents, a lower tail current does not help.
+- Tried: smaller mirror and copy devices (offset worse, -0.99 uA at ff_hot); a 1:16 output
+  copy of unlike geometry (-8 to -12 uA systematic); copies at 1/8 (-2.4 uA at ff_hot, where
+  leakage on O competes with a 7 nA leg); 20 pF alone (+0.07 dB left).
+- Fix, kept: a 100 kohm rppd (XRZ) in series with the hold capacitor puts a zero near 80 kHz
+  on the mirror poles, and the capacitor is 20 pF (XCH, XCH2). The 100 kHz gain now moves -0.03
+  to +0.04 dB against the frozen servo over the corners; the corner is 1.2 to 4.0 kHz. The
+  sensing pair doubled to 20u/10u, after the eight samples gave 0.96 uA at sample 5.
