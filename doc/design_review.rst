@@ -7,13 +7,15 @@ that answers it and its figure. Cases R1 to R8 were found before any circuit, R9
 re-simulation of the
 first cut, R14 to R18 in a reading of the revised plan, and R19 to R28 on the signed-off channel
 and the plan of its modes. Cases A and B were found in a reading of the ramp and the sequencer.
-Findings whose parts are not built yet (R20, R24 to R28) name the part that holds them in
+Findings whose parts are not built yet (R25, R26 and R28) name the part that holds them in
 signoff/pending and README section 5.
 
 Each figure is the worst over the five corners (or the eight mismatch samples, for a row named
-mismatch) in the final run: `make release` (`signoff run --release` on signoff/kitegain.toml and
-signoff/core.toml) on a fresh clone at commit 460a9db on 2026-12-25, with the core as its Magic
-extraction in every bench that holds it. The CI run on the same clone gave the same figures.
+mismatch and for offset_stretch), with the core as its Magic extraction in every bench that holds
+it. The figures of R18, R20, R24 and R27 come from CI's `signoff run` on signoff/kitegain.toml and
+signoff/core.toml on a fresh clone at commit 2f01078 on 2026-12-26, which added the offset servo.
+The others come from `make release` on a fresh clone at commit 460a9db on 2026-12-25, before the
+servo; README section 2 gives every row as the later run printed it.
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +124,11 @@ extraction in every bench that holds it. The CI run on the same clone gave the s
      - rgc_peak 1 at tt; loop_gain 0.6671 at ff_cold
    * - R18: the loop multiplies the multiplier's own offset
      - medium
-     - THD over mismatch; a DC servo for the offset (not built, README section 5)
-     - rows thd_mismatch, s_dc_mismatch and offset_stretch
-     - thd_mismatch -38.38 dBc at tt sample 1; offset_stretch 19.07 uA at tt sample 8
+     - THD over mismatch; an auto-zeroed DC servo (xschem/servo.sch) at the multiplier's output,
+       not at S (R24)
+     - rows thd_mismatch, s_dc_mismatch, offset_stretch, offset and offset_ramp
+     - thd_mismatch -42.0 dBc at tt sample 6; offset_stretch 0.717 uA at tt sample 3 (19.07 uA
+       before the servo); offset 0.769 uA at ff_hot; offset_ramp 0.784 uA at ss_cold
    * - R19: code 0 peaks 8.7 dB above its DC gain near 150 MHz
      - low
      - a 12.4 kohm kit rppd (XRF) from DC to the direct copy XP2's gate, so that copy rolls off
@@ -133,9 +137,14 @@ extraction in every bench that holds it. The CI run on the same clone gave the s
      - peaking 2.089 dB at ss_hot; 1.35 dB at ss_cold_bcs (doc/crossings.md)
    * - R20: OUTP and OUTN are built unlike, so their DC and supply paths balance only by ratio
      - medium
-     - outputs rebuilt alike, with the servo
-     - not built: README section 5 (outputs_alike, row_offset, row_supply_ripple)
-     - none yet
+     - outputs rebuilt alike: not built, since a twin of line PD for the D1 branch costs about 90
+       uA that the supply does not have (doc/failures.md 41, key outputs_alike); the servo's range
+       covers the systematic part
+     - rows offset (every corner) and psr (bench servo: differential output current per mV of
+       supply ripple at 1 MHz, code 63); servo range swept over its hold node
+     - offset 0.769 uA at ff_hot; psr unmet, 0.182 uA/mV at ss_cold, over 0.05 at every corner,
+       out of reach after three attempts (doc/attempts/psr_1.md to psr_3.md); range -6.7 to +75 uA
+       at ss_cold, where the channel's own offset is +17 uA
    * - R21: the model's fault was judged on a transistor row
      - medium
      - the model bench runs its decks side by side, and the fault guards db_line_model again
@@ -155,9 +164,13 @@ extraction in every bench that holds it. The CI run on the same clone gave the s
        three attempts (doc/failures.md 38)
    * - R24: a servo at S over-corrects; one at the splitter turns positive
      - high
-     - correction at the fold sources, integrating only while the code is held at 63
-     - not built: README section 5 (servo, row_servo_sign, row_offset)
-     - none yet
+     - correction by steering one fold-source unit a side between I3N and I3P, integrating only
+       while tgc_seq's az is high (code held at 63) and holding otherwise
+     - row servo_sign (signed loop, integrator opened at its hold node, codes 0, 15, 31, 32 and 63);
+       row offset_ramp (sequencer in the loop, from the idle-held state); rows seq_az and
+       servo_corner; faults servo_wrong_fold_source (row offset) and seq_az_stuck_high (row seq_az)
+     - servo_sign 347 Hz at ss_hot, negative feedback at every code and corner; offset_ramp 0.784
+       uA at ss_cold; servo_corner 3.63 kHz at ff_cold; both faults caught
    * - R25: wake-up waits for the DAC's filtered lines
      - medium
      - bias and DAC lines held through power-down, filter bypassed at release
@@ -170,9 +183,11 @@ extraction in every bench that holds it. The CI run on the same clone gave the s
      - none yet
    * - R27: the supply has no room for the modes
      - medium
-     - servo under 5 uA of its own; outputs' rebuild spends no more than it frees
-     - not built: README section 5 (row_supply_modes, outputs_alike)
-     - none yet
+     - the servo steers a unit taken from each fold source and draws about 1.2 uA of its own; the
+       outputs' rebuild is not built (R20); power-down is not built (key row_supply_modes)
+     - row supply_current and the idd bench's split by block, which prints the servo
+     - supply_current 0.946 mA at tt (0.947 before the servo); servo block 15.7 uA, of which 14.5 uA
+       are the two fold-source units
    * - R28: a held capacitor leaks through a long power-down
      - medium
      - wake-up row reads the offset too, after a long power-down at ff_hot

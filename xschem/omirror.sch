@@ -48,7 +48,8 @@ N -400 -260 3600 -260 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -800 0 0 {name=JN model=sg13_lv_pmos spiceprefix=X w=20u l=1u ng=10 m=1}
 C {lab_pin.sym} 400 -800 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 -800 0 0 {name=l2 sig_type=std_logic lab=VBP}
-T {J = 82 uA, eleven PMOS units:
+T {J = 77 uA, ten PMOS units; the
+servo steers an eleventh a side:
 FN 45 uA with the pair's 36} 470 -825 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -800 0 0 {name=JP model=sg13_lv_pmos spiceprefix=X w=20u l=1u ng=10 m=1}
 C {lab_pin.sym} 1900 -800 0 1 {name=l3 sig_type=std_logic lab=VDD}

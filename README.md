@@ -8,7 +8,9 @@ OUTN. A SystemVerilog time-gain sequencer ramps the code after each transmit pul
 
 The gain follows G = (1 + x)/(1 - x), with x = I2/(2 IB) set linearly by the code. A four-quadrant
 current multiplier of gain x sits in a positive-feedback loop around the input summing node S, and
-a feed-forward copy of its output is added at the output, so no exponential generator is needed.
+a feed-forward copy of its output is added at the output, so no exponential generator is needed. An
+auto-zeroed DC servo integrates the output offset while the sequencer holds the code at 63 and
+corrects it at the multiplier's output by steering a slice of the fold sources.
 
 The datasheet, doc/datasheet.md, gives the pins, the figures over the corners, the dB-line
 deviation by source, the real-number model and the sequencer's timing.
@@ -33,22 +35,21 @@ deviation by source, the real-number model and the sequencer's timing.
 
 ## 2. Results over the corners
 
-The final run's last lines (`make release` on a fresh clone at commit 460a9db, 2026-12-25):
+The last lines of the final run (`.ci/run` on a fresh clone at commit 2f01078, 2026-12-26, 24.4
+minutes on 8 cores):
 
     SIGNOFF OPEN kitegain (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
 
 The channel is **not signed off**: only SIGNOFF PASS is. The drawn core alone is signed off. The
-channel's open items are the three rows below that are out of reach.
+channel's open items are the four rows below that are out of reach.
 
 The table below gives every row of the sign-off that has a limit, over the five corners of the
 specification (tt; ss at 1.08 V, 0 and 85 C; ff at 1.32 V, 0 C and 1.08 V, 85 C) and, for the
-rows named mismatch, over eight fixed-seed mismatch samples. It comes from the final run, `make
-release` (`signoff run signoff/kitegain.toml --release`, then signoff/core.toml) on a fresh clone
-at commit 460a9db on 2026-12-25, tabulated by `make corners` (tools/corners.py); the CI run
-(`.ci/run`, without --release) on the same clone gave the same figures. In that run the core (mult
-and omirror) is its Magic extraction with wiring capacitance, drawn by layout/core.py, and the
-other blocks are their schematic netlists. The sign-off labels such a run schematic; the Netlist
+rows named mismatch and offset_stretch, over eight fixed-seed mismatch samples. It comes from that
+run, tabulated by `make corners` (tools/corners.py). In that run the core (mult and omirror) is its
+Magic extraction with wiring capacitance, drawn by layout/core.py, and the other blocks, the servo
+among them, are their schematic netlists. The sign-off labels such a run schematic; the Netlist
 column marks the rows whose bench can hold the extracted core. The channel benches do; the mult
 and steps benches simulate mult and omirror from their schematics, and the dac and bias benches
 hold no core. The model rows compare the real-number model, its parameters read from block decks
@@ -58,55 +59,62 @@ omirror's netlist (tools/gates.py). The core alone is judged by signoff/core.tom
 extraction and its own x rows, doc/core_layout.md). `make` writes the typical-corner figures to
 build/results/table.md.
 
-Three project rows are unmet and listed in signoff/pending as out of reach after three recorded
-attempts each (doc/attempts): noise_device, loop_gate_lines and window. The release bars let such
-rows stand, but the verdict stays SIGNOFF OPEN while they are unmet. Every other row is met,
-each planted fault (5 on the channel, 1 on the core) is caught on the row it names, and the two
-stretch rows (bandwidth_stretch, offset_stretch), which gate nothing, are missed.
+Four project rows are unmet and listed in signoff/pending as out of reach after three recorded
+attempts each (doc/attempts): noise_device, loop_gate_lines, window and psr. The release bars let
+such rows stand, but the verdict stays SIGNOFF OPEN while they are unmet. Every other row is met,
+the offset rows among them with the servo in place, each planted fault (7 on the channel, 1 on
+the core) is caught on the row it names, and the stretch row bandwidth_stretch, which gates
+nothing, is missed; offset_stretch, the other stretch row, is met at 0.717 uA.
 
 | Row | Limit | Least | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| gain_range | >= 24 | 25.5 | 27.11 | 25.5 | ss_cold | dB | schematic, core extracted where held |
-| bandwidth | >= 15 | 15.49 | 19.63 | 15.49 | ss_hot | MHz | schematic, core extracted where held |
-| db_line | <= 1.5 | 0.8542 | 1.094 | 1.094 | ff_cold | dB | schematic, core extracted where held |
-| db_line_model | <= 1.5 | 0.8669 | 1.131 | 1.131 | ff_cold | dB | model |
-| monotonic | >= 0 | 0.3456 | 0.3611 | 0.3456 | ss_cold | dB | schematic, core extracted where held |
-| monotonic_mismatch | >= 0 | 0.3148 | 0.3583 | 0.3148 | ss_cold sample 7 | dB | schematic, core extracted where held |
-| thd | <= -34 | -47.9 | -42.09 | -42.09 | ss_cold | dBc | schematic, core extracted where held |
-| noise | <= 20 | 16.32 | 16.86 | 16.86 | ff_hot | pA/rtHz | schematic, core extracted where held |
-| loop_gain | <= 0.8 | 0.6143 | 0.6671 | 0.6671 | ff_cold |  | schematic, core extracted where held |
-| loop_gain_mismatch | <= 0.8 | 0.6201 | 0.6499 | 0.6499 | tt sample 4 |  | schematic, core extracted where held |
-| supply_current | <= 1 | 0.9467 | 0.9467 | 0.9467 | tt | mA | schematic, core extracted where held |
-| bandwidth_stretch | >= 40 | 15.49 | 19.63 | 15.49 | ss_hot | MHz | schematic, core extracted where held |
-| offset_stretch | <= 1 | 0.3172 | 19.07 | 19.07 | tt sample 8 | uA | schematic, core extracted where held |
+| gain_range | >= 24 | 25.45 | 27.16 | 25.45 | ss_cold | dB | schematic, core extracted where held |
+| bandwidth | >= 15 | 15.17 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
+| db_line | <= 1.5 | 0.8578 | 1.119 | 1.119 | ff_cold | dB | schematic, core extracted where held |
+| db_line_model | <= 1.5 | 0.8621 | 1.112 | 1.112 | ff_cold | dB | model |
+| monotonic | >= 0 | 0.3451 | 0.3615 | 0.3451 | ss_cold | dB | schematic, core extracted where held |
+| monotonic_mismatch | >= 0 | 0.3143 | 0.3596 | 0.3143 | ss_cold sample 7 | dB | schematic, core extracted where held |
+| thd | <= -34 | -48.86 | -45.2 | -45.2 | ff_cold | dBc | schematic, core extracted where held |
+| noise | <= 20 | 16.41 | 16.8 | 16.8 | ss_hot | pA/rtHz | schematic, core extracted where held |
+| loop_gain | <= 0.8 | 0.6132 | 0.6674 | 0.6674 | ff_cold |  | schematic, core extracted where held |
+| loop_gain_mismatch | <= 0.8 | 0.6256 | 0.6664 | 0.6664 | tt sample 1 |  | schematic, core extracted where held |
+| supply_current | <= 1 | 0.9461 | 0.9461 | 0.9461 | tt | mA | schematic, core extracted where held |
+| bandwidth_stretch | >= 40 | 15.17 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
+| offset_stretch | <= 1 | 0.0303 | 0.7171 | 0.7171 | tt sample 3 | uA | schematic, core extracted where held |
 | function_tt | >= 24 | 26.1 | 26.1 | 26.1 | tt | dB | schematic, core extracted where held |
-| function | >= 24 | 25.32 | 26.96 | 25.32 | ss_cold | dB | schematic, core extracted where held |
-| rgc_stability | >= 45 | 70.94 | 82.29 | 70.94 | ff_cold | deg | schematic, core extracted where held |
-| startup | <= 10 | 0.1352 | 0.4923 | 0.4923 | ss_cold | us | schematic, core extracted where held |
-| model_agreement | <= 0.5 | 0.02251 | 0.0558 | 0.0558 | ff_cold | dB | model |
+| function | >= 24 | 25.23 | 26.53 | 25.23 | ss_cold | dB | schematic, core extracted where held |
+| rgc_stability | >= 45 | 71.04 | 82.01 | 71.04 | ff_cold | deg | schematic, core extracted where held |
+| startup | <= 10 | 0.1352 | 0.493 | 0.493 | ss_cold | us | schematic, core extracted where held |
+| model_agreement | <= 0.5 | 0.004255 | 0.01627 | 0.01627 | ss_hot | dB | model |
 | seq_bench | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_reset | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
-| seq_setup_slack | >= 0 | 13.32 | 13.32 | 13.32 | tt | ns | RTL, flow |
-| seq_hold_slack | >= 0 | 0.1463 | 0.1463 | 0.1463 | tt | ns | RTL, flow |
+| seq_setup_slack | >= 0 | 13.25 | 13.25 | 13.25 | tt | ns | RTL, flow |
+| seq_hold_slack | >= 0 | 0.1388 | 0.1388 | 0.1388 | tt | ns | RTL, flow |
 | seq_route | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | mult_law | <= 3 | 0.2056 | 1.532 | 1.532 | ss_cold | % | schematic, core extracted where held |
-| s_dc | <= 1 | 0.000878 | 0.01184 | 0.01184 | ff_hot | uA | schematic, core extracted where held |
-| s_dc_mismatch | <= 1 | 0.04466 | 0.249 | 0.249 | tt sample 8 | uA | schematic, core extracted where held |
+| s_dc | <= 1 | 0.001223 | 0.01334 | 0.01334 | ff_hot | uA | schematic, core extracted where held |
+| s_dc_mismatch | <= 1 | 0.04791 | 0.2538 | 0.2538 | tt sample 8 | uA | schematic, core extracted where held |
 | dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9992 | ff_hot | LSB | schematic, core extracted where held |
 | bias_live | 3.5 to 7 | 3.794 | 6.592 | 3.794 | ss_cold | uA | schematic, core extracted where held |
-| ramp_monotonic | >= 0 | 0.3447 | 0.3608 | 0.3447 | ss_cold | dB | schematic, core extracted where held |
+| ramp_monotonic | >= 0 | 0.3434 | 0.3591 | 0.3434 | ss_cold | dB | schematic, core extracted where held |
 | seq_restart | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
-| noise_device | <= 3 | 6.601 | 7.046 | 7.046 | ff_hot | pA/rtHz | schematic, core extracted where held |
-| vs_swing | <= 2 | 0.3967 | 0.8165 | 0.8165 | ss_hot | mV | schematic, core extracted where held |
-| thd_mismatch | <= -34 | -48.58 | -38.38 | -38.38 | tt sample 1 | dBc | schematic, core extracted where held |
-| ff_fb_match | <= 2 | 0.1353 | 0.9859 | 0.9859 | ff_cold | % | schematic, core extracted where held |
-| ff_fb_match_mismatch | <= 2 | 0.07897 | 1.153 | 1.153 | tt sample 8 | % | schematic, core extracted where held |
+| noise_device | <= 3 | 6.73 | 7.068 | 7.068 | ss_hot | pA/rtHz | schematic, core extracted where held |
+| vs_swing | <= 2 | 0.3966 | 0.8165 | 0.8165 | ss_hot | mV | schematic, core extracted where held |
+| thd_mismatch | <= -34 | -51.36 | -42 | -42 | tt sample 6 | dBc | schematic, core extracted where held |
+| ff_fb_match | <= 2 | 0.1236 | 0.9826 | 0.9826 | ff_cold | % | schematic, core extracted where held |
+| ff_fb_match_mismatch | <= 2 | 0.3973 | 1.449 | 1.449 | tt sample 1 | % | schematic, core extracted where held |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
-| vs_stability | <= 23 | 7.39 | 10.03 | 10.03 | ff_cold | % | schematic, core extracted where held |
-| boost_stability | <= 23 | 3.703 | 10.22 | 10.22 | ss_cold | % | schematic, core extracted where held |
-| window | >= 50 | -92.48 | -30.55 | -92.48 | ff_hot | mV | schematic, core extracted where held |
-| peaking | <= 3 | 0 | 2.089 | 2.089 | ss_hot | dB | schematic, core extracted where held |
+| vs_stability | <= 23 | 7.33 | 10.01 | 10.01 | ff_cold | % | schematic, core extracted where held |
+| boost_stability | <= 23 | 4.222 | 10.74 | 10.74 | ss_cold | % | schematic, core extracted where held |
+| window | >= 50 | -92.39 | -29.67 | -92.39 | ff_hot | mV | schematic, core extracted where held |
+| peaking | <= 3 | 0.03847 | 2.31 | 2.31 | ss_hot | dB | schematic, core extracted where held |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | tt |  | omirror netlist |
+| offset | <= 1 | 0.1406 | 0.7693 | 0.7693 | ff_hot | uA | schematic, core extracted where held |
+| offset_ramp | <= 1 | 0.1225 | 0.7838 | 0.7838 | ss_cold | uA | schematic, core extracted where held |
+| servo_sign | >= 1 | 346.7 | 712.2 | 346.7 | ss_hot | Hz | schematic, core extracted where held |
+| servo_corner | <= 10 | 1.211 | 3.63 | 3.63 | ff_cold | kHz | schematic, core extracted where held |
+| psr | <= 0.05 | 0.05008 | 0.182 | 0.182 | ss_cold | uA/mV | schematic, core extracted where held |
+| seq_az | <= 0 | 0 | 0 | 0 | tt |  | RTL |
 
 ## 3. Use
 

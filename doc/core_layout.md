@@ -62,9 +62,10 @@ The PD mirror is one island, XPD XQP XQP XQP XQP XPD XPD XQP XQP, with centroids
 The tails alternate XTA and XTB in two-finger units, and the second half of the row reverses the
 order, so their centroids coincide. In the mirror rows, XMN and XFN (and XMP and XTN) sit in one
 island in the order XMN XFN XFN XMN, between two islands of XON (XOP) that share the row's centre.
-The folded sources XJN and XJP (eleven fingers each) take two rows of two-finger units, ordered
-N P P N N P in the lower row and P N, a single P N pair, N P in the upper one. Their centroids lie
-0.38 um apart along the width.
+The folded sources XJN and XJP (ten fingers each; the eleventh unit of each moved to the servo)
+take two rows of two-finger units, ordered N P P N N P in the lower row and P N N P in one island
+in the upper one. Their centroids lie 0.55 um apart along the width; the servo trims what that
+leaves.
 
 Dummy fingers close the islands of the quad, XML, the splitter, the replica, the tails, the mirror
 rows, the cascodes XKN and XKP, the folded sources, the gain-boost pair and the PD mirror. A
@@ -91,15 +92,15 @@ from GCN, GCP and KM in the extracted simulations.
 
 ## 4. Verification
 
-The figures below come from `signoff run signoff/core.toml` at the sources of commit 460a9db
-(2026-12-25), which judged the GDS that `make layout` wrote, and from `make rules`; `make release`
-and CI's run on a fresh clone of that commit gave SIGNOFF PASS on the same checks.
+The figures below come from `signoff run signoff/core.toml` in CI's run on a fresh clone of
+commit 2f01078 (2026-12-26), which judged the GDS that `make layout` wrote, and from `make rules`;
+it ended SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks (main and maximal) | no violation; density and antenna rules not run |
-| LVS, Magic extraction against build/netlist/core_lvs.spice | 44 devices and 11 ports match |
-| Extraction, capacitance only | 1150 fF of wiring |
+| LVS, Magic extraction against build/netlist/core_lvs.spice | 44 devices and 13 ports match (I3P and I3N are the servo's trim nodes) |
+| Extraction, capacitance only | 1145 fF of wiring |
 | Planted fault tests/faults/core_layout_via.patch | caught by LVS |
 | tools/rules.py, LU.b and the wide-line spacing rules | every count 0 |
 | Rows core_x63 and core_x0 | met, section 6 |
@@ -126,8 +127,8 @@ nets included. D1D, D2D and T2 have no estimate.
 | PD | 10 | 30 |
 | I2P | 10 | 67 |
 | I2N | 10 | 54 |
-| I3N | 15 | 88 |
-| I3P | 15 | 95 |
+| I3N | 15 | 87 |
+| I3P | 15 | 93 |
 | GN | 15 | 48 |
 | GP | 15 | 50 |
 | TP | 10 | 40 |
@@ -145,7 +146,8 @@ doc/failures.md 34 and 36).
 ## 6. Core alone
 
 benches/core.sp feeds IS1 from six PMOS units at VBP with the test current beside it, and I2P and
-I2N from long PMOS mirrors that stand in for the DAC. S is held at 0.3 V and the outputs drive their
+I2N from long PMOS mirrors that stand in for the DAC. One PMOS unit at VBP into each fold node
+stands in for the servo's slice when it is balanced. S is held at 0.3 V and the outputs drive their
 1 kohm loads. x is read at S, where the feedback copy delivers I3N - I3P, with the sign and scale of
 benches/mult.sp. The rows ask for 0.63 within 3% at code 63 and -0.63 within 3% at code 0.
 
@@ -173,20 +175,21 @@ doc/failures.md 27.
 signoff/kitegain.toml lists the core with its layout, so every channel bench runs the Magic
 extraction of the core (capacitance only) in place of mult and omirror. Its schematic,
 build/netlist/core.spice, still holds the blocks' wire loads and is read only with --schematic.
-The table gives the channel at every corner on the extracted core, from the final run (`make
-release` on a fresh clone at commit 460a9db, the same figures as the CI run there). Every binding
-row is met, and the bandwidth at ss_hot leaves 0.49 MHz to its limit since the mirror units grew
-(doc/failures.md 40). The 40 MHz stretch row of the bandwidth is missed. Before the wiring was
-extracted, it took 12 % off the bandwidth at tt against the schematic with its wire loads and
-moved the other figures by 0.5 dB or less; that comparison was not run again.
+The table gives the channel at every corner on the extracted core, with the offset servo in place,
+from the final run (`.ci/run` on a fresh clone at commit 2f01078). Every binding row is met, and
+the bandwidth at ss_hot leaves 0.17 MHz to its limit after the mirror units grew (doc/failures.md
+40) and the servo took a fold-source unit a side (doc/failures.md 45). The 40 MHz stretch row of
+the bandwidth is missed. Before the wiring was extracted, it took 12 % off the bandwidth at tt
+against the schematic with its wire loads and moved the other figures by 0.5 dB or less; that
+comparison was not run again.
 
 | Corner | Range (dB) | dB-line deviation (dB) | Smallest step (dB) | Bandwidth (MHz) | THD (dBc) |
 |---|---|---|---|---|---|
-| tt | 26.25 | 0.854 | 0.353 | 18.74 | -47.5 |
-| ss_hot | 25.63 | 0.961 | 0.347 | 15.49 | -47.9 |
-| ss_cold | 25.50 | 0.998 | 0.346 | 17.73 | -42.1 |
-| ff_cold | 27.11 | 1.094 | 0.361 | 19.63 | -43.0 |
-| ff_hot | 26.06 | 0.907 | 0.352 | 16.39 | -45.2 |
+| tt | 26.26 | 0.858 | 0.353 | 18.37 | -48.9 |
+| ss_hot | 25.61 | 0.958 | 0.347 | 15.17 | -47.3 |
+| ss_cold | 25.45 | 0.991 | 0.345 | 17.49 | -45.6 |
+| ff_cold | 27.16 | 1.119 | 0.361 | 19.07 | -45.2 |
+| ff_hot | 26.08 | 0.897 | 0.352 | 15.92 | -46.9 |
 | limit | >= 24 | <= 1.5 | >= 0 | >= 15 | <= -34 |
 
 ## 8. Changing a device

@@ -6,8 +6,9 @@ Kitegain is a dB-linear current-mode variable-gain amplifier for the time-gain c
 one ultrasound receive channel, on IHP SG13G2 with sg13_lv devices. A signal current from the
 transducer's transconductance stage enters at IIN, and a differential current leaves at OUTP and
 OUTN. A 6-bit code sets the gain over 25.5 dB or more in steps of about 0.4 dB, straight in dB to
-within 1.10 dB, with at least 15.4 MHz of bandwidth at maximum gain. A SystemVerilog time-gain
-sequencer ramps the code after each transmit pulse.
+within 1.12 dB, with at least 15.1 MHz of bandwidth at maximum gain. A SystemVerilog time-gain
+sequencer ramps the code after each transmit pulse, and an auto-zeroed DC servo, which integrates
+while the sequencer holds the code at 63, keeps the output offset under 1 uA at that code.
 
 The gain is G = (1 + x)/(1 - x). A four-quadrant translinear multiplier of gain x sits in a
 positive-feedback loop around the summing node S, and a feed-forward copy of its output is added
@@ -67,10 +68,10 @@ each output with 1 kohm in parallel with 0.5 pF to 0.6 V. IB and IREF come from 
 
 ## 4. Electrical characteristics
 
-The table gives every row of the sign-off with a limit, from the final run, `make release`
-(`signoff run signoff/kitegain.toml --release`) on a fresh clone at commit 460a9db on 2026-12-25,
-whose figures are those of the CI run on the same commit (the table of `make corners` with the tt
-column; the model rows and loop_gate_lines are relabelled model and omirror netlist). Least, greatest and worst
+The table gives every row of the sign-off with a limit, from the final run, CI's `signoff run
+signoff/kitegain.toml` on a fresh clone at commit 2f01078 on 2026-12-26 (the table of `make
+corners` with the tt column; the model rows and loop_gate_lines are relabelled model and omirror
+netlist). Least, greatest and worst
 are over the five corners; rows named mismatch are over eight fixed-seed mismatch samples at tt
 (or at every corner for monotonic_mismatch). The core (mult and omirror) ran as its Magic
 extraction with wiring capacitance in every bench that holds it; the mult and steps benches use
@@ -80,47 +81,53 @@ rows come from its RTL in Icarus and its stock flow.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain_range | >= 24 | 25.5 | 26.25 | 27.11 | 25.5 | ss_cold | dB | schematic, core extracted where held |
-| bandwidth | >= 15 | 15.49 | 18.74 | 19.63 | 15.49 | ss_hot | MHz | schematic, core extracted where held |
-| db_line | <= 1.5 | 0.8542 | 0.8542 | 1.094 | 1.094 | ff_cold | dB | schematic, core extracted where held |
-| db_line_model | <= 1.5 | 0.8669 | 0.8669 | 1.131 | 1.131 | ff_cold | dB | model |
-| monotonic | >= 0 | 0.3456 | 0.3531 | 0.3611 | 0.3456 | ss_cold | dB | schematic, core extracted where held |
-| monotonic_mismatch | >= 0 | 0.3148 |  | 0.3583 | 0.3148 | ss_cold sample 7 | dB | schematic, core extracted where held |
-| thd | <= -34 | -47.9 | -47.5 | -42.09 | -42.09 | ss_cold | dBc | schematic, core extracted where held |
-| noise | <= 20 | 16.32 | 16.56 | 16.86 | 16.86 | ff_hot | pA/rtHz | schematic, core extracted where held |
-| loop_gain | <= 0.8 | 0.6143 | 0.6408 | 0.6671 | 0.6671 | ff_cold |  | schematic, core extracted where held |
-| loop_gain_mismatch | <= 0.8 | 0.6201 |  | 0.6499 | 0.6499 | tt sample 4 |  | schematic, core extracted where held |
-| supply_current | <= 1 | 0.9467 | 0.9467 | 0.9467 | 0.9467 | tt | mA | schematic, core extracted where held |
-| bandwidth_stretch | >= 40 | 15.49 | 18.74 | 19.63 | 15.49 | ss_hot | MHz | schematic, core extracted where held |
-| offset_stretch | <= 1 | 0.3172 |  | 19.07 | 19.07 | tt sample 8 | uA | schematic, core extracted where held |
+| gain_range | >= 24 | 25.45 | 26.26 | 27.16 | 25.45 | ss_cold | dB | schematic, core extracted where held |
+| bandwidth | >= 15 | 15.17 | 18.37 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
+| db_line | <= 1.5 | 0.8578 | 0.8578 | 1.119 | 1.119 | ff_cold | dB | schematic, core extracted where held |
+| db_line_model | <= 1.5 | 0.8621 | 0.8621 | 1.112 | 1.112 | ff_cold | dB | model |
+| monotonic | >= 0 | 0.3451 | 0.3533 | 0.3615 | 0.3451 | ss_cold | dB | schematic, core extracted where held |
+| monotonic_mismatch | >= 0 | 0.3143 |  | 0.3596 | 0.3143 | ss_cold sample 7 | dB | schematic, core extracted where held |
+| thd | <= -34 | -48.86 | -48.86 | -45.2 | -45.2 | ff_cold | dBc | schematic, core extracted where held |
+| noise | <= 20 | 16.41 | 16.52 | 16.8 | 16.8 | ss_hot | pA/rtHz | schematic, core extracted where held |
+| loop_gain | <= 0.8 | 0.6132 | 0.6407 | 0.6674 | 0.6674 | ff_cold |  | schematic, core extracted where held |
+| loop_gain_mismatch | <= 0.8 | 0.6256 |  | 0.6664 | 0.6664 | tt sample 1 |  | schematic, core extracted where held |
+| supply_current | <= 1 | 0.9461 | 0.9461 | 0.9461 | 0.9461 | tt | mA | schematic, core extracted where held |
+| bandwidth_stretch | >= 40 | 15.17 | 18.37 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
+| offset_stretch | <= 1 | 0.0303 |  | 0.7171 | 0.7171 | tt sample 3 | uA | schematic, core extracted where held |
 | function_tt | >= 24 | 26.1 | 26.1 | 26.1 | 26.1 | tt | dB | schematic, core extracted where held |
-| function | >= 24 | 25.32 | 26.1 | 26.96 | 25.32 | ss_cold | dB | schematic, core extracted where held |
-| rgc_stability | >= 45 | 70.94 | 76.51 | 82.29 | 70.94 | ff_cold | deg | schematic, core extracted where held |
-| startup | <= 10 | 0.1352 | 0.1719 | 0.4923 | 0.4923 | ss_cold | us | schematic, core extracted where held |
-| model_agreement | <= 0.5 | 0.02251 | 0.02584 | 0.0558 | 0.0558 | ff_cold | dB | model |
+| function | >= 24 | 25.23 | 26.1 | 26.53 | 25.23 | ss_cold | dB | schematic, core extracted where held |
+| rgc_stability | >= 45 | 71.04 | 76.52 | 82.01 | 71.04 | ff_cold | deg | schematic, core extracted where held |
+| startup | <= 10 | 0.1352 | 0.172 | 0.493 | 0.493 | ss_cold | us | schematic, core extracted where held |
+| model_agreement | <= 0.5 | 0.004255 | 0.01104 | 0.01627 | 0.01627 | ss_hot | dB | model |
 | seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_reset | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
-| seq_setup_slack | >= 0 | 13.32 | 13.32 | 13.32 | 13.32 | tt | ns | RTL, flow |
-| seq_hold_slack | >= 0 | 0.1463 | 0.1463 | 0.1463 | 0.1463 | tt | ns | RTL, flow |
+| seq_setup_slack | >= 0 | 13.25 | 13.25 | 13.25 | 13.25 | tt | ns | RTL, flow |
+| seq_hold_slack | >= 0 | 0.1388 | 0.1388 | 0.1388 | 0.1388 | tt | ns | RTL, flow |
 | seq_route | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | mult_law | <= 3 | 0.2056 | 0.2056 | 1.532 | 1.532 | ss_cold | % | schematic, core extracted where held |
-| s_dc | <= 1 | 0.000878 | 0.005052 | 0.01184 | 0.01184 | ff_hot | uA | schematic, core extracted where held |
-| s_dc_mismatch | <= 1 | 0.04466 |  | 0.249 | 0.249 | tt sample 8 | uA | schematic, core extracted where held |
+| s_dc | <= 1 | 0.001223 | 0.005991 | 0.01334 | 0.01334 | ff_hot | uA | schematic, core extracted where held |
+| s_dc_mismatch | <= 1 | 0.04791 |  | 0.2538 | 0.2538 | tt sample 8 | uA | schematic, core extracted where held |
 | dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9995 | 0.9992 | ff_hot | LSB | schematic, core extracted where held |
 | bias_live | 3.5 to 7 | 3.794 | 4.986 | 6.592 | 3.794 | ss_cold | uA | schematic, core extracted where held |
-| ramp_monotonic | >= 0 | 0.3447 | 0.3528 | 0.3608 | 0.3447 | ss_cold | dB | schematic, core extracted where held |
+| ramp_monotonic | >= 0 | 0.3434 | 0.3528 | 0.3591 | 0.3434 | ss_cold | dB | schematic, core extracted where held |
 | seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
-| noise_device | <= 3 | 6.601 | 6.939 | 7.046 | 7.046 | ff_hot | pA/rtHz | schematic, core extracted where held |
-| vs_swing | <= 2 | 0.3967 | 0.5382 | 0.8165 | 0.8165 | ss_hot | mV | schematic, core extracted where held |
-| thd_mismatch | <= -34 | -48.58 |  | -38.38 | -38.38 | tt sample 1 | dBc | schematic, core extracted where held |
-| ff_fb_match | <= 2 | 0.1353 | 0.5799 | 0.9859 | 0.9859 | ff_cold | % | schematic, core extracted where held |
-| ff_fb_match_mismatch | <= 2 | 0.07897 |  | 1.153 | 1.153 | tt sample 8 | % | schematic, core extracted where held |
+| noise_device | <= 3 | 6.73 | 6.869 | 7.068 | 7.068 | ss_hot | pA/rtHz | schematic, core extracted where held |
+| vs_swing | <= 2 | 0.3966 | 0.5381 | 0.8165 | 0.8165 | ss_hot | mV | schematic, core extracted where held |
+| thd_mismatch | <= -34 | -51.36 |  | -42 | -42 | tt sample 6 | dBc | schematic, core extracted where held |
+| ff_fb_match | <= 2 | 0.1236 | 0.5672 | 0.9826 | 0.9826 | ff_cold | % | schematic, core extracted where held |
+| ff_fb_match_mismatch | <= 2 | 0.3973 |  | 1.449 | 1.449 | tt sample 1 | % | schematic, core extracted where held |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
-| vs_stability | <= 23 | 7.39 | 9.008 | 10.03 | 10.03 | ff_cold | % | schematic, core extracted where held |
-| boost_stability | <= 23 | 3.703 | 6.891 | 10.22 | 10.22 | ss_cold | % | schematic, core extracted where held |
-| window | >= 50 | -92.48 | -41.08 | -30.55 | -92.48 | ff_hot | mV | schematic, core extracted where held |
-| peaking | <= 3 | 0 | 0 | 2.089 | 2.089 | ss_hot | dB | schematic, core extracted where held |
+| vs_stability | <= 23 | 7.33 | 8.986 | 10.01 | 10.01 | ff_cold | % | schematic, core extracted where held |
+| boost_stability | <= 23 | 4.222 | 7.539 | 10.74 | 10.74 | ss_cold | % | schematic, core extracted where held |
+| window | >= 50 | -92.39 | -41.32 | -29.67 | -92.39 | ff_hot | mV | schematic, core extracted where held |
+| peaking | <= 3 | 0.03847 | 0.04221 | 2.31 | 2.31 | ss_hot | dB | schematic, core extracted where held |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
+| offset | <= 1 | 0.1406 | 0.2431 | 0.7693 | 0.7693 | ff_hot | uA | schematic, core extracted where held |
+| offset_ramp | <= 1 | 0.1225 | 0.1225 | 0.7838 | 0.7838 | ss_cold | uA | schematic, core extracted where held |
+| servo_sign | >= 1 | 346.7 | 523.9 | 712.2 | 346.7 | ss_hot | Hz | schematic, core extracted where held |
+| servo_corner | <= 10 | 1.211 | 2.319 | 3.63 | 3.63 | ff_cold | kHz | schematic, core extracted where held |
+| psr | <= 0.05 | 0.05008 | 0.05008 | 0.182 | 0.182 | ss_cold | uA/mV | schematic, core extracted where held |
+| seq_az | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL |
 
 The rows' limits are the specification's; the table gives the value at tt where the row runs
 there. The figures of the real-number model are in section 6.
@@ -138,16 +145,16 @@ most 3 dB, core extracted):
 
 | Corner | Code 0, dB | Code 32, dB | Code 63, dB | Bandwidth at code 63, MHz |
 |---|---:|---:|---:|---:|
-| tt | 0 | 0 | 0 | 18.74 |
-| ss_hot | 2.09 | 0 | 0 | 15.49 |
-| ss_cold | 0.83 | 0 | 0 | 17.73 |
-| ff_cold | 0 | 0 | 0 | 19.63 |
-| ff_hot | 1.91 | 0 | 0 | 16.39 |
+| tt | 0.01 | 0.01 | 0.04 | 18.37 |
+| ss_hot | 2.31 | 0.01 | 0.02 | 15.17 |
+| ss_cold | 1.17 | 0.03 | 0.05 | 17.49 |
+| ff_cold | 0.01 | 0.01 | 0.04 | 19.07 |
+| ff_hot | 1.96 | 0 | 0 | 15.92 |
 
 At code 0 the rgc's direct copy of i_s cancels most of the multiplier's copy. Unfiltered, the
 direct copy outran the multiplier's copy and the response rose 9 dB near 150 MHz, so a 12.4 kohm
 resistor now slows the direct copy's gate (doc/failures.md 39). The larger mirror units of
-doc/failures.md 40 added load on GN and GP, which raised the rise at ss_hot from 1.0 to 2.1 dB.
+doc/failures.md 40 added load on GN and GP, which raised the rise at ss_hot from 1.0 to 2.1 dB; it reads 2.3 dB with the servo.
 
 ![output spectrum](plots/thd_spectrum.png)
 
@@ -181,19 +188,19 @@ p (1 - T) and the input noise at each code, with its parameters in a table that 
 (tools/model_bench.py, sign-off bench model) writes at each corner from block simulations: x(c)
 at the 64 codes, the loop's T and the output split at codes 0 and 63, the loop pole, and the
 noise at codes 0, 32 and 63 (doc/model.md). The same bench runs the channel's gain at the 64
-codes and compares. The figures below come from its runs at the five corners in the final run,
-core extracted.
+codes and compares. The figures below come from its runs at the five corners in the final run of
+section 4, core extracted, servo in place.
 
 | Corner | Agreement, dB | Model dB-line deviation, dB | k | p, MHz | Model bandwidth at code 63, MHz |
 |---|---|---|---|---|---|
-| tt | 0.026 | 0.867 | 1.022 | 51.5 | 18.58 |
-| ss_hot | 0.023 | 0.958 | 1.002 | 40.0 | 15.40 |
-| ss_cold | 0.047 | 0.981 | 0.979 | 45.6 | 17.74 |
-| ff_cold | 0.056 | 1.131 | 1.049 | 57.9 | 19.36 |
-| ff_hot | 0.049 | 0.880 | 1.035 | 43.6 | 16.08 |
+| tt | 0.011 | 0.862 | 1.023 | 51.4 | 18.54 |
+| ss_hot | 0.016 | 0.953 | 1.003 | 39.8 | 15.31 |
+| ss_cold | 0.016 | 0.997 | 0.981 | 45.5 | 17.83 |
+| ff_cold | 0.015 | 1.112 | 1.051 | 57.7 | 19.30 |
+| ff_hot | 0.004 | 0.896 | 1.036 | 43.3 | 15.97 |
 
 Rows model_agreement (0.5 dB) and db_line_model (1.5 dB) hold them. The planted fault dac_msb_half,
-bit 5's group drawn with bit 4's size, moves db_line_model to 2.66 to 2.81 dB over the corners
+bit 5's group drawn with bit 4's size, moves db_line_model to 2.66 to 2.81 dB over the corners (run at commit 460a9db)
 (2.72 dB at tt) on a patched copy, and the fault check judges it on that row. The bandwidth follows one assumption, a single-pole loop; its pole is read so that the model meets
 the transistors' bandwidth at code 63, and at other codes it is not compared.
 
@@ -202,7 +209,8 @@ the transistors' bandwidth at code 63, and at other codes it is not compared.
 tgc_seq holds the code at 0 while idle and after reset, so the channel sits at its least gain
 during the transmit pulse. A rising edge of start, sampled on clk, starts the ramp from any state.
 The code then stays at 0 for rate + 1 clocks, steps up by one every rate + 1 clocks to 63, holds
-63 for hold + 1 clocks and returns to 0. busy is high from the edge until the return. The ramp
+63 for hold + 1 clocks and returns to 0. busy is high from the edge until the return, and az is
+high exactly while the code is held at 63, so the offset servo integrates only then. The ramp
 from the edge to the end of the hold lasts 63 (rate + 1) + hold + 1 clocks. A start already high
 when reset ends is not an edge.
 
@@ -211,46 +219,127 @@ when reset ends is not an edge.
 | 24, 24 | 50 MHz | 0.5 us | 31.5 us |
 
 The sequencer meets its own rows: its self-checking bench around the real-number model
-(seq_bench) passes 3381 checks with no failure over three rate and hold settings, the reset test
-(seq_reset) finds no unknown output bit, and the stock OpenROAD flow at 50 MHz (seq_flow, slow and
-fast corners with a 5 % derate) leaves 13.32 ns of setup slack, 0.146 ns of hold slack and no
-routing violation. Two planted logic faults (a start ignored while busy, a code register without
-its reset) are caught.
+(seq_bench) passes 3381 checks with no failure over three rate and hold settings, its own bench
+finds no failed check of az in 5314 (row seq_az), the reset test (seq_reset) finds no unknown
+output bit, and the stock OpenROAD flow at 50 MHz (seq_flow, slow and fast corners with a 5 %
+derate) leaves 13.25 ns of setup slack, 0.139 ns of hold slack and no routing violation. Three
+planted logic faults (a start ignored while busy, a code register without its reset, az left high
+after the hold) are caught.
 
 The whole channel has run through the 64 codes in ngspice with the sequencer in Icarus through
-d_cosim (bench ramp, rows function and ramp_monotonic) at every corner.
+d_cosim (bench ramp, rows function and ramp_monotonic) at every corner, with the sequencer's az
+driving the servo's AZ.
 
-## 8. Layout
+## 8. Output offset and servo
+
+The servo (xschem/servo.sch) senses the output voltages through two 100 kohm rppd resistors, so
+the pair's gate area stays hidden from the outputs. A symmetric OTA with self-cascoded copies
+integrates their difference on 20 pF of MIM, through a 100 kohm resistor that puts a zero on the
+OTA's mirror poles, and the hold node steers one fold-source unit a side between the fold nodes
+I3N and I3P. The correction therefore enters at the multiplier's output, where it sees the gain
+and sign of the multiplier's own error at every code. The switch closes while AZ is high, which
+the sequencer's az makes the hold at code 63, and the capacitor holds between the holds. XJN and
+XJP keep ten units each, so the servo steers current the fold sources already drew; its own
+branches take about 1.2 uA.
+
+The table gives the servo's rows from the final run of section 4 (core extracted, the servo as its
+schematic). offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
+offset_ramp is the same at the end of the code-63 hold of a ramp that starts with the code at 0
+and the capacitor holding its code-63 state; servo_sign is the loop's signed unity-gain frequency
+with the integrator opened at its hold node, the lowest of codes 0, 15, 31, 32 and 63, positive
+for negative feedback; servo_corner is the channel's high-pass corner at code 63, 3 dB under the
+100 kHz gain.
+
+| Corner | offset (uA) | offset_ramp (uA) | servo_sign (Hz) | servo_corner (kHz) | psr (uA/mV) |
+|---|---:|---:|---:|---:|---:|
+| tt | 0.243 | 0.122 | 524 | 2.32 | 0.050 |
+| ss_hot | 0.171 | | 347 | 1.23 | 0.081 |
+| ss_cold | 0.141 | 0.784 | 534 | 1.21 | 0.182 |
+| ff_cold | 0.318 | | 712 | 3.63 | 0.068 |
+| ff_hot | 0.769 | | 436 | 1.91 | 0.052 |
+| limit | <= 1 | <= 1 | >= 1 | <= 10 | <= 0.05 |
+
+Over the eight fixed-seed mismatch samples at tt the offset is 0.717 uA at worst (sample 3), so
+the specification's stretch row offset_stretch, 1 uA before any trim, is met; without the servo it
+read 19.1 uA (commit 460a9db). Swept over its hold node (schematic runs), the servo moves the code-63 offset from -48 to +59 uA at
+tt and from -47 to +46 uA at ff_hot. At ss_cold, where the channel's own offset is +17 uA, it
+spans -6.7 to +75 uA, so the servo has 6.7 uA to spare downward there (doc/failures.md 41 and
+43). Row psr, the supply ripple reaching the outputs differentially at 1 MHz, is missed at every
+corner and listed as out of reach (doc/attempts/psr_1.md to psr_3.md): the outputs are still built
+from unlike sources (review R20), and their rebuild alike would need about 90 uA that the supply
+does not have (doc/failures.md 41 and 44).
+
+The offset against code, from sweeps/offset_codes.sp (`make plots`), is given below with the servo
+integrating at every code and with its hold node held at the voltage it settles to at code 63, as
+between the sequencer's holds. Held, the offset away from code 63 is the part the correction at
+one point cannot cancel (review R24): small at tt, where the channel's own offset is the
+multiplier's, and -11 uA at code 0 at ss_cold, where part of it enters like an input current.
+
+The table gives the signed offset (OUTP - OUTN)/2 in uA at five codes, core extracted.
+
+| Corner | Servo | Code 0 | Code 15 | Code 31 | Code 32 | Code 63 |
+|---|---|---:|---:|---:|---:|---:|
+| tt | integrating | -0.25 | -0.25 | -0.25 | -0.25 | -0.25 |
+| tt | held | -0.21 | -0.22 | -0.23 | -0.23 | -0.24 |
+| ss_cold | integrating | -0.12 | -0.08 | -0.02 | -0.02 | 0.14 |
+| ss_cold | held | -11.16 | -10.37 | -9.02 | -8.91 | 0.14 |
+| ff_hot | integrating | -0.74 | -0.75 | -0.76 | -0.76 | -0.77 |
+| ff_hot | held | 1.01 | 0.89 | 0.68 | 0.66 | -0.77 |
+
+![output offset against code](plots/offset_codes.png)
+
+The supply current at tt is 0.946 mA (row supply_current, at most 1 mA; the architecture's budget
+with the modes is 0.95 mA). The idd bench splits it by block at code 63:
+
+| Block | Current at tt (uA) |
+|---|---:|
+| bias | 61.5 |
+| dac | 71.8 |
+| rgc | 319.1 |
+| core (mult and omirror) | 418.0 |
+| servo (one fold-source unit a side, 14.5 uA, and its own branches) | 15.7 |
+| IB and IREF sources of the bench | 60.0 |
+| total | 946.1 |
+
+The servo adds 2.27 pA/rtHz to the input noise at 3 MHz, code 63, tt (noise_split, block servo),
+over the 1 pA/rtHz of the architecture's budget: 1.25 from the steering pair's degeneration XRD,
+0.71 and 0.68 from the steering devices XTA and XTB, 0.55 from the zero resistor XRZ after its
+2 pF filter, and 1.03 from each slice unit, which the fold sources carried before. Row noise holds
+at 16.80 pA/rtHz at worst (ss_hot).
+
+## 9. Layout
 
 The core, the multiplier and its output mirrors, is drawn by layout/core.py from the kit's
 PCells: a common-centroid splitter and pair quad, interdigitated mirrors with dummies, substrate
 ties and guard rings. It measures 105.8 um by 103.5 um (10948 um2). signoff/core.toml finds no
-DRC violation and an LVS match, extracts 1150 fF of wiring, and catches the planted missing via;
+DRC violation and an LVS match (with the fold nodes I3P and I3N brought out for the servo), extracts
+1145 fF of wiring, and catches the planted missing via;
 the core's own x lies within 0.614 to 0.645 at the five corners (doc/core_layout.md).
 
 ![core layout](core_layout.png)
 
-## 9. What is not met
+## 10. What is not met
 
 Every binding row of the specification is met on the transistors at every corner and over the
-mismatch samples, with the core drawn and extracted. Three project rows stay unmet, each listed in
-signoff/pending as out of reach after three recorded attempts, so the final run (`make release`)
-ends SIGNOFF OPEN and the channel is not signed off; the drawn core alone ends SIGNOFF PASS. Two
-stretch rows, which gate nothing, are missed:
+mismatch samples, with the core drawn and extracted and the offset servo in place. Four project
+rows stay unmet, each listed in signoff/pending as out of reach after three recorded attempts, so
+the final run ends SIGNOFF OPEN and the channel is not signed off; the drawn core alone ends
+SIGNOFF PASS. One stretch row, which gates nothing, is missed:
 
 | Item | Figure | Note |
 |---|---|---|
-| noise_device | 7.05 pA/rtHz at ff_hot (XP1) against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met at 16.86 |
+| noise_device | 7.07 pA/rtHz at ss_hot (XP1) against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met at 16.80 |
 | loop_gate_lines | 3 gates on GN and GP against 2 | out of reach after three attempts (doc/failures.md 35); bandwidth and copy match are met |
-| window | -92.5 mV at ff_hot (XMPC) against 50 mV; -41.1 tt (XMPC), -30.5 ss_hot (XC2), -53.7 ss_cold (XC2), -60.0 ff_cold (XMPC) | out of reach after three attempts (doc/failures.md 38); every row those devices carry is met |
-| bandwidth_stretch | 15.5 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
-| offset_stretch | 19.1 uA at tt, sample 8, against 1 uA | stretch row; no DC servo is built |
+| window | -92.4 mV at ff_hot (XMNC) against 50 mV; -41.3 tt (XMNC), -29.7 ss_hot (XC2), -49.8 ss_cold (XC2), -57.6 ff_cold (XMNC) | out of reach after three attempts (doc/failures.md 38); every row those devices carry is met |
+| psr | 0.182 uA/mV at ss_cold against 0.05; 0.050 tt, 0.081 ss_hot, 0.068 ff_cold, 0.052 ff_hot | out of reach after three attempts (doc/failures.md 44); the outputs are still built unlike |
+| bandwidth_stretch | 15.2 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
 
-The supply current, 0.947 mA at tt, meets the 1 mA row but exceeds the plan's 0.85 mA aim,
+The supply current, 0.946 mA at tt, meets the 1 mA row but exceeds the plan's first 0.85 mA aim,
 because the class-A currents run at 1.5 IB to hold THD over mismatch (doc/failures.md 28).
 
-The bandwidth at ss_hot, 15.49 MHz, leaves 3 % to its 15 MHz limit since the mirror units grew
-for the copy match over mismatch (doc/failures.md 40).
+The bandwidth at ss_hot, 15.17 MHz, leaves 1 % to its 15 MHz limit since the mirror units grew for
+the copy match over mismatch (doc/failures.md 40) and the servo took a fold-source unit a side
+(doc/failures.md 45).
 
-The modes and drawn blocks beyond the specification (DC servo, power-down, the rgc, DAC and bias
-drawn) are not built; README section 5 lists them.
+The power-down mode, the outputs rebuilt alike and the drawn rgc, DAC, bias and servo are not
+built; README section 5 lists them.

@@ -77,23 +77,27 @@ source's share by about the square root of 1.5.
 
 ## 4. Row noise_device
 
-The row's figure at each corner is given below, from bench noise_split in the final run
-(`make release` on a fresh clone at commit 460a9db, the same figures as the CI run there), with
-the core extracted. XP1 sets it at every corner.
+The row's figure at each corner is given below, from bench noise_split in the final run (CI's
+`signoff run` on a fresh clone at commit 2f01078, with the offset servo in place), with the core
+extracted. XP1 sets it at every corner. The last column is the servo's block share.
 
-| Corner  | Largest device | pA/rtHz | Total pA/rtHz |
-|---------|----------------|--------:|--------------:|
-| tt      | XP1 (rgc)      |   6.939 |        17.075 |
-| ss_hot  | XP1 (rgc)      |   7.013 |        17.223 |
-| ss_cold | XP1 (rgc)      |   6.601 |        16.841 |
-| ff_cold | XP1 (rgc)      |   6.863 |        17.031 |
-| ff_hot  | XP1 (rgc)      |   7.046 |        17.325 |
+| Corner  | Largest device | pA/rtHz | Total pA/rtHz | Servo pA/rtHz |
+|---------|----------------|--------:|--------------:|--------------:|
+| tt      | XP1 (rgc)      |   6.869 |        17.023 |         2.274 |
+| ss_hot  | XP1 (rgc)      |   7.068 |        17.276 |         2.279 |
+| ss_cold | XP1 (rgc)      |   6.888 |        17.043 |         2.191 |
+| ff_cold | XP1 (rgc)      |   6.730 |        16.917 |         2.307 |
+| ff_hot  | XP1 (rgc)      |   6.964 |        17.234 |         2.365 |
 
 The row is out of reach at these currents and this supply. The three measured attempts are in
-doc/attempts and doc/failures.md 33.
+doc/attempts and doc/failures.md 33. Of the servo's share at tt, the two fold-source units it
+steers (1.03 each) were part of XJN and XJP before; its own devices add the steering pair's
+degeneration XRD (1.25), the steering devices XTA and XTB (0.71, 0.68) and the zero resistor XRZ
+behind its 2 pF filter (0.55), against the architecture's 1 pA/rtHz for the servo.
 
 ## 5. Run
 
 The tables of sections 2 and 3 come from `make noise-split`, which runs the bench at tt with
 `--schematic` so that the devices keep their drawn names; the run behind them was made on
-2026-12-25 at commit 89eecec (the rgc's filter XRF and the 12.5 um2 mirror units). Any change to a cell needs a new run.
+2026-12-25 at commit 89eecec (the rgc's filter XRF and the 12.5 um2 mirror units), before the
+servo. They were not run again with the servo; section 4 gives the later run's figures.
