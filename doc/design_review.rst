@@ -161,7 +161,9 @@ servo; README section 2 gives every row as the later run printed it.
      - a row on the smallest vds - vdsat of the signal-path devices, from the extracted core
      - row window (tools/window.py, codes 0 and 63, every corner)
      - window unmet, -92.48 mV at ff_hot (XMPC) and -53.7 mV at ss_cold (XC2), out of reach after
-       three attempts (doc/failures.md 38)
+       three attempts (doc/failures.md 38); -92.39 mV at ff_hot (XMNC) with the servo. The servo's
+       slice units and steering devices, which the row does not judge, sit up to 110 mV inside
+       triode in the THD transient (doc/failures.md 46)
    * - R24: a servo at S over-corrects; one at the splitter turns positive
      - high
      - correction by steering one fold-source unit a side between I3N and I3P, integrating only

@@ -13,7 +13,9 @@ between I3N and I3P, which trims the offset at the folded nodes. VR sits one ste
 the 0.25 V drop of XRR, so with H equal to VR each unit stays on its own side.
 
 Stack at ss_cold, 1.08 V, code 63: I3N 0.665, SA 0.713, SB 0.768, H 0.159, VR 0.266.
-Stack at ff_hot, 1.08 V, code 63: I3N 0.745, SA 0.900, SB 0.891, H 0.564, VR 0.546.} 0 -1240 0 0 0.25 0.25 {layer=8}
+Stack at ff_hot, 1.08 V, code 63: I3N 0.745, SA 0.900, SB 0.891, H 0.564, VR 0.546.
+In the THD transient the units sit 0.10 to 0.11 V inside triode at ff_hot and XTA 82 mV at ss_cold
+(failure 46); a unit and its steering device share VDD less the fold node, 0.33 to 0.42 V.} 0 -1240 0 0 0.25 0.25 {layer=8}
 T {sense resistors} 160 40 0 0 0.3 0.3 {layer=4}
 T {sensing pair and loads} 520 40 0 0 0.3 0.3 {layer=4}
 T {output copies and mirror} 1140 40 0 0 0.3 0.3 {layer=4}

@@ -648,3 +648,18 @@ come from `signoff sim` runs of the schematic netlists.
   on the mirror poles, and the capacitor is 20 pF (XCH, XCH2). The 100 kHz gain now moves -0.03
   to +0.04 dB against the frozen servo over the corners; the corner is 1.2 to 4.0 kHz. The
   sensing pair doubled to 20u/10u, after the eight samples gave 0.96 uA at sample 5.
+
+## 46. The servo's slice and steering devices have no window at the corners
+- Symptom: in the THD transient at code 63 (10 uA at 5 MHz, core extracted), the smallest
+  vds - vdsat over the last microsecond is -82 mV for XTA and -12 mV for XTB at ss_cold, and
+  -110 and -100 mV for the slice units XUA and XUB at ff_hot; at tt the units sit at -30 and
+  -20 mV and XTA and XTB at +45 and +33 mV.
+- Cause: a slice unit and its steering device share VDD less the fold node, 0.42 V at ss_cold and
+  0.33 V at ff_hot, where a unit on VBP alone needs 0.25 to 0.29 V. The reference puts the
+  steering sources 0.25 V under VDD at every corner, so the unit is short at ff_hot and at tt,
+  and at ss_cold, where the servo nulls +17 uA with its hold node at 0.16 V, XTA's source falls
+  to the fold node.
+- Left: every row is met with it (offset 0.14 uA at ss_cold and 0.77 uA at ff_hot; bandwidth,
+  THD and noise as in README section 2). A unit in triode delivers less current, about 0.6 uA
+  less at tt, which the fold nodes lose. Row window judges the rgc and core devices only, so it
+  does not show these; the hold node moves 0.2 mV peak to peak in the same transient.
