@@ -36,7 +36,9 @@ deviation by source, the real-number model and the sequencer's timing.
 ## 2. Results over the corners
 
 The last lines of the final run (`.ci/run` on a fresh clone at commit 2f01078, 2026-12-26, 24.4
-minutes on 8 cores):
+minutes on 8 cores). CI on a fresh clone of the documentation commit 943b91e (23.8 minutes) and
+`make release` (`signoff run --release` on both configurations) on that clone printed the same
+lines and the same figures:
 
     SIGNOFF OPEN kitegain (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
