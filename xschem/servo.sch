@@ -264,3 +264,40 @@ C {lab_wire.sym} 2400 -520 0 0 {name=l36 sig_type=std_logic lab=VR}
 C {lab_wire.sym} 2120 -840 3 0 {name=l37 sig_type=std_logic lab=RR}
 C {lab_wire.sym} 2580 -800 0 0 {name=l38 sig_type=std_logic lab=SA}
 C {lab_wire.sym} 2780 -800 0 0 {name=l39 sig_type=std_logic lab=SB}
+T {wire loads} 3100 40 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 3120 -200 0 0 {name=W1 model=cparasitic spiceprefix=X C=15f}
+C {lab_pin.sym} 3120 -260 0 0 {name=lw1 sig_type=std_logic lab=I3N}
+N 3120 -260 3120 -230 {}
+C {lab_pin.sym} 3120 -140 0 0 {name=lv1 sig_type=std_logic lab=VSS}
+N 3120 -170 3120 -140 {}
+T {route to the core} 3130 -330 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 3290 -200 0 0 {name=W2 model=cparasitic spiceprefix=X C=15f}
+C {lab_pin.sym} 3290 -260 0 0 {name=lw2 sig_type=std_logic lab=I3P}
+N 3290 -260 3290 -230 {}
+C {lab_pin.sym} 3290 -140 0 0 {name=lv2 sig_type=std_logic lab=VSS}
+N 3290 -170 3290 -140 {}
+T {as W1} 3300 -360 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 3460 -200 0 0 {name=W3 model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 3460 -260 0 0 {name=lw3 sig_type=std_logic lab=SA}
+N 3460 -260 3460 -230 {}
+C {lab_pin.sym} 3460 -140 0 0 {name=lv3 sig_type=std_logic lab=VSS}
+N 3460 -170 3460 -140 {}
+T {steering source} 3470 -330 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 3630 -200 0 0 {name=W4 model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 3630 -260 0 0 {name=lw4 sig_type=std_logic lab=SB}
+N 3630 -260 3630 -230 {}
+C {lab_pin.sym} 3630 -140 0 0 {name=lv4 sig_type=std_logic lab=VSS}
+N 3630 -170 3630 -140 {}
+T {as W3} 3640 -360 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 3800 -200 0 0 {name=W5 model=cparasitic spiceprefix=X C=10f}
+C {lab_pin.sym} 3800 -260 0 0 {name=lw5 sig_type=std_logic lab=H}
+N 3800 -260 3800 -230 {}
+C {lab_pin.sym} 3800 -140 0 0 {name=lv5 sig_type=std_logic lab=VSS}
+N 3800 -170 3800 -140 {}
+T {hold node} 3810 -330 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 3970 -200 0 0 {name=W6 model=cparasitic spiceprefix=X C=5f}
+C {lab_pin.sym} 3970 -260 0 0 {name=lw6 sig_type=std_logic lab=O}
+N 3970 -260 3970 -230 {}
+C {lab_pin.sym} 3970 -140 0 0 {name=lv6 sig_type=std_logic lab=VSS}
+N 3970 -170 3970 -140 {}
+T {OTA output} 3980 -360 0 0 0.2 0.2 {layer=8}

@@ -30,4 +30,10 @@ XUB SB VBP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 XRD SA SB VSS rppd w=0.5u l=58u m=1 b=0
 XTA I3N H SA VDD sg13_lv_pmos w=20u l=0.5u ng=4 m=1
 XTB I3P VR SB VDD sg13_lv_pmos w=20u l=0.5u ng=4 m=1
+XW1 I3N VSS cparasitic C=15f
+XW2 I3P VSS cparasitic C=15f
+XW3 SA VSS cparasitic C=5f
+XW4 SB VSS cparasitic C=5f
+XW5 H VSS cparasitic C=10f
+XW6 O VSS cparasitic C=5f
 .ends

@@ -67,3 +67,26 @@ The swing takes 10 to 25 mV more off the devices that row window already lists (
 
 Bench idd in the same CI run, at tt: bias 61.5 uA, DAC 71.8, rgc 320.1 to 324.3, core 429.2 to
 433.3, IB and IREF pins 60.0, in all 0.947 mA (codes 0 and 63), unchanged by the mirror units.
+
+## 5. With the offset servo
+
+The same transient was run again with the servo in place (AZ high, its hold node settled), on
+2026-12-26, from a scratch copy that is not kept: `--schematic`, ss_cold and ff_hot, the servo
+with its wire loads. No listed device cuts off; the least currents over the cycle are XA1 1.94 and
+2.80 uA, XD1 31.3 uA at both corners and the servo's steering devices 5.3 to 8.8 uA. The outputs
+now swing about the same level, 0.559 to 0.633 V (OUTP) and 0.557 to 0.636 V (OUTN) at ss_cold,
+since the servo nulls their difference; I3N and I3P stay within 6 mV and S follows VS within 5 mV.
+The hold node H moves 0.2 mV at ss_cold and 0.07 mV at ff_hot.
+
+The least vds - vdss over the cycle, for the devices of section 4 that moved and for the servo's
+(doc/failures.md 46):
+
+| Device | ss_cold (mV) | ff_hot (mV) |
+|---|---|---|
+| XMC (rgc) | -25 | 175 |
+| XMNC, XMPC (omirror) | 7, 9 | -114, -115 |
+| XC1, XC2 (mult) | 218, -61 | 1, -14 |
+| XJN, XJP (omirror) | 166, 166 | 43, 43 |
+| XMN, XMP, XTN (omirror) | over 80 | 44, 43, 30 |
+| XTA, XTB (servo) | -83, -12 | 10, -1 |
+| XUA, XUB (servo) | 120, 66 | -110, -100 |
