@@ -86,12 +86,6 @@ let iin = i(viin)
 let iout = (i(vop) - i(von)) / 2
 linearize d0 d1 d2 d3 d4 d5 iin iout
 wrdata ramp.txt d0 d1 d2 d3 d4 d5 iin iout
-
-* offset at the end of the hold: one whole signal period, so the 4 MHz tone
-* averages out
-meas tran hold_avg avg iout from=32.7u to=32.95u
-let offset_ua = abs(hold_avg)*1e6
-echo "offset_ua = $&offset_ua"
 .endc
 
 .end

@@ -1,0 +1,86 @@
+offset_ramp: output offset at the end of the code-63 hold, no signal, ramp by tgc_seq
+* ---------------------------------------------------------------------------
+* offset_ramp.sp  Offset after a ramp from the idle-held state
+* ---------------------------------------------------------------------------
+* As ramp.sp, with the source's current at zero: rate = hold = 24 at 50 MHz,
+* start at 1 us, the hold at code 63 from 32.5 to 33.0 us. The offset is the
+* mean of (OUTP - OUTN)/2 over the last 0.2 us of the hold.
+
+.include spice/kitegain.spice
+
+* supply
+VDD vdd 0 {vdd}
+
+* the channel
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+
+* bias currents into the pins, 10 Mohm || 0.2 pF cascoded source
+IIB vdd ib 30u
+RIB ib 0 10meg
+CIB ib 0 0.2p
+IIREF vdd iref 30u
+RIREF iref 0 10meg
+CIREF iref 0 0.2p
+
+* input: no signal, 50 kohm || 1 pF returned to VS
+ISIG vs src dc 0
+RSRC src vs 50k
+CSRC src vs 1p
+VIIN src sig 0
+
+* loads: 1 kohm || 0.5 pF to 0.6 V, current probes
+VCM cm 0 0.6
+VOP outp lp 0
+RLP lp cm 1k
+CLP lp cm 0.5p
+VON outn ln 0
+RLN ln cm 1k
+CLN ln cm 0.5p
+
+* clock 50 MHz, reset, start at 1 us; 100 ps edges
+VCLK clka 0 PULSE(0 {vdd} 15n 100p 100p 9.9n 20n)
+VRST rsta 0 PWL(0 0 100n 0 100.1n {vdd})
+VSTART starta 0 PWL(0 0 1u 0 1.0001u {vdd} 1.1u {vdd} 1.1001u 0)
+ABIN [clka rsta starta] [clk rst_n start] bin
+.model bin adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+
+* rate and hold: 24 each, tied
+AONE one tiehi
+.model tiehi d_pullup
+AZERO zero tielo
+.model tielo d_pulldown
+
+* the sequencer; vectors enter MSB first, ports in declaration order:
+* clk rst_n start rate[15:0] hold[15:0] -> code[5:0] busy az
+ASEQ [clk rst_n start
++ zero zero zero zero zero zero zero zero zero zero zero one one zero zero zero
++ zero zero zero zero zero zero zero zero zero zero zero one one zero zero zero]
++ [c5 c4 c3 c2 c1 c0 busy az] seq
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tgc_seq.vvp"]
+
+* code bits and az to the pins, code[0] -> D0
+ABOUT [c0 c1 c2 c3 c4 c5 az] [q0 q1 q2 q3 q4 q5 qaz] bout
+.model bout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+
+* Idle-held start. The operating point is taken at code 63 with the servo
+* integrating, as after the last hold; PRE then hands the pins to the
+* sequencer, which idles at code 0 with az low, so the hold capacitor keeps
+* that state into the ramp.
+VPRE pre 0 pwl(0 1 10n 1 20n 0)
+BD0 d0 0 V = V(pre) > 0.5 ? {vdd} : V(q0)
+BD1 d1 0 V = V(pre) > 0.5 ? {vdd} : V(q1)
+BD2 d2 0 V = V(pre) > 0.5 ? {vdd} : V(q2)
+BD3 d3 0 V = V(pre) > 0.5 ? {vdd} : V(q3)
+BD4 d4 0 V = V(pre) > 0.5 ? {vdd} : V(q4)
+BD5 d5 0 V = V(pre) > 0.5 ? {vdd} : V(q5)
+BAZ az 0 V = V(pre) > 0.5 ? {vdd} : V(qaz)
+
+.control
+tran 10n 33u 0.5u 10n
+let iout = (i(vop) - i(von)) / 2
+meas tran hold_avg avg iout from=32.75u to=32.95u
+let offset_ua = abs(hold_avg)*1e6
+echo "offset_ua = $&offset_ua"
+.endc
+
+.end
