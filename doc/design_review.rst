@@ -13,7 +13,7 @@ signoff/pending and README section 5.
 Each figure is the worst over the five corners (or the eight mismatch samples, for a row named
 mismatch and for offset_stretch), with the core as its Magic extraction in every bench that holds
 it. The figures of R18, R20, R24 and R27 come from CI's `signoff run` on signoff/kitegain.toml and
-signoff/core.toml on a fresh clone at commit 2f01078 on 2026-12-26, which added the offset servo.
+signoff/core.toml on a fresh clone at commit 658eb82 on 2026-12-26, with the offset servo.
 The others come from `make release` on a fresh clone at commit 460a9db on 2026-12-25, before the
 servo; README section 2 gives every row as the later run printed it.
 
@@ -128,7 +128,7 @@ servo; README section 2 gives every row as the later run printed it.
        not at S (R24)
      - rows thd_mismatch, s_dc_mismatch, offset_stretch, offset and offset_ramp
      - thd_mismatch -42.0 dBc at tt sample 6; offset_stretch 0.717 uA at tt sample 3 (19.07 uA
-       before the servo); offset 0.769 uA at ff_hot; offset_ramp 0.784 uA at ss_cold
+       before the servo); offset 0.769 uA at ff_hot; offset_ramp 0.536 uA at ss_cold
    * - R19: code 0 peaks 8.7 dB above its DC gain near 150 MHz
      - low
      - a 12.4 kohm kit rppd (XRF) from DC to the direct copy XP2's gate, so that copy rolls off
@@ -171,7 +171,7 @@ servo; README section 2 gives every row as the later run printed it.
      - row servo_sign (signed loop, integrator opened at its hold node, codes 0, 15, 31, 32 and 63);
        row offset_ramp (sequencer in the loop, from the idle-held state); rows seq_az and
        servo_corner; faults servo_wrong_fold_source (row offset) and seq_az_stuck_high (row seq_az)
-     - servo_sign 347 Hz at ss_hot, negative feedback at every code and corner; offset_ramp 0.784
+     - servo_sign 346 Hz at ss_hot, negative feedback at every code and corner; offset_ramp 0.536
        uA at ss_cold; servo_corner 3.63 kHz at ff_cold; both faults caught
    * - R25: wake-up waits for the DAC's filtered lines
      - medium

@@ -35,10 +35,9 @@ deviation by source, the real-number model and the sequencer's timing.
 
 ## 2. Results over the corners
 
-The last lines of the final run (`.ci/run` on a fresh clone at commit 2f01078, 2026-12-26, 24.4
-minutes on 8 cores). CI on a fresh clone of the documentation commit 943b91e (23.8 minutes) and
-`make release` (`signoff run --release` on both configurations) on that clone printed the same
-lines and the same figures:
+The last lines of the final run (`.ci/run` on a fresh clone at commit 658eb82, 2026-12-26, 28.6 minutes on 8
+cores). `make release` (`signoff run --release` on both configurations) on a fresh clone of the
+earlier commit 943b91e printed the same two lines:
 
     SIGNOFF OPEN kitegain (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
@@ -72,22 +71,22 @@ nothing, is missed; offset_stretch, the other stretch row, is met at 0.717 uA.
 |---|---|---|---|---|---|---|---|
 | gain_range | >= 24 | 25.45 | 27.16 | 25.45 | ss_cold | dB | schematic, core extracted where held |
 | bandwidth | >= 15 | 15.17 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
-| db_line | <= 1.5 | 0.8578 | 1.119 | 1.119 | ff_cold | dB | schematic, core extracted where held |
+| db_line | <= 1.5 | 0.8579 | 1.119 | 1.119 | ff_cold | dB | schematic, core extracted where held |
 | db_line_model | <= 1.5 | 0.8621 | 1.112 | 1.112 | ff_cold | dB | model |
-| monotonic | >= 0 | 0.3451 | 0.3615 | 0.3451 | ss_cold | dB | schematic, core extracted where held |
+| monotonic | >= 0 | 0.3451 | 0.3614 | 0.3451 | ss_cold | dB | schematic, core extracted where held |
 | monotonic_mismatch | >= 0 | 0.3143 | 0.3596 | 0.3143 | ss_cold sample 7 | dB | schematic, core extracted where held |
 | thd | <= -34 | -48.86 | -45.2 | -45.2 | ff_cold | dBc | schematic, core extracted where held |
 | noise | <= 20 | 16.41 | 16.8 | 16.8 | ss_hot | pA/rtHz | schematic, core extracted where held |
-| loop_gain | <= 0.8 | 0.6132 | 0.6674 | 0.6674 | ff_cold |  | schematic, core extracted where held |
-| loop_gain_mismatch | <= 0.8 | 0.6256 | 0.6664 | 0.6664 | tt sample 1 |  | schematic, core extracted where held |
+| loop_gain | <= 0.8 | 0.6132 | 0.6676 | 0.6676 | ff_cold |  | schematic, core extracted where held |
+| loop_gain_mismatch | <= 0.8 | 0.6257 | 0.6666 | 0.6666 | tt sample 1 |  | schematic, core extracted where held |
 | supply_current | <= 1 | 0.9461 | 0.9461 | 0.9461 | tt | mA | schematic, core extracted where held |
 | bandwidth_stretch | >= 40 | 15.17 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
-| offset_stretch | <= 1 | 0.0303 | 0.7171 | 0.7171 | tt sample 3 | uA | schematic, core extracted where held |
+| offset_stretch | <= 1 | 0.03031 | 0.7172 | 0.7172 | tt sample 3 | uA | schematic, core extracted where held |
 | function_tt | >= 24 | 26.1 | 26.1 | 26.1 | tt | dB | schematic, core extracted where held |
 | function | >= 24 | 25.23 | 26.53 | 25.23 | ss_cold | dB | schematic, core extracted where held |
-| rgc_stability | >= 45 | 71.04 | 82.01 | 71.04 | ff_cold | deg | schematic, core extracted where held |
-| startup | <= 10 | 0.1352 | 0.493 | 0.493 | ss_cold | us | schematic, core extracted where held |
-| model_agreement | <= 0.5 | 0.004255 | 0.01627 | 0.01627 | ss_hot | dB | model |
+| rgc_stability | >= 45 | 71.02 | 82 | 71.02 | ff_cold | deg | schematic, core extracted where held |
+| startup | <= 10 | 0.1347 | 0.4931 | 0.4931 | ss_cold | us | schematic, core extracted where held |
+| model_agreement | <= 0.5 | 0.004244 | 0.01621 | 0.01621 | ss_hot | dB | model |
 | seq_bench | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_reset | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_setup_slack | >= 0 | 13.25 | 13.25 | 13.25 | tt | ns | RTL, flow |
@@ -102,19 +101,19 @@ nothing, is missed; offset_stretch, the other stretch row, is met at 0.717 uA.
 | seq_restart | <= 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | noise_device | <= 3 | 6.73 | 7.068 | 7.068 | ss_hot | pA/rtHz | schematic, core extracted where held |
 | vs_swing | <= 2 | 0.3966 | 0.8165 | 0.8165 | ss_hot | mV | schematic, core extracted where held |
-| thd_mismatch | <= -34 | -51.36 | -42 | -42 | tt sample 6 | dBc | schematic, core extracted where held |
-| ff_fb_match | <= 2 | 0.1236 | 0.9826 | 0.9826 | ff_cold | % | schematic, core extracted where held |
-| ff_fb_match_mismatch | <= 2 | 0.3973 | 1.449 | 1.449 | tt sample 1 | % | schematic, core extracted where held |
+| thd_mismatch | <= -34 | -51.35 | -42 | -42 | tt sample 6 | dBc | schematic, core extracted where held |
+| ff_fb_match | <= 2 | 0.1233 | 0.9822 | 0.9822 | ff_cold | % | schematic, core extracted where held |
+| ff_fb_match_mismatch | <= 2 | 0.3969 | 1.45 | 1.45 | tt sample 1 | % | schematic, core extracted where held |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
-| vs_stability | <= 23 | 7.33 | 10.01 | 10.01 | ff_cold | % | schematic, core extracted where held |
-| boost_stability | <= 23 | 4.222 | 10.74 | 10.74 | ss_cold | % | schematic, core extracted where held |
+| vs_stability | <= 23 | 7.301 | 9.99 | 9.99 | ff_cold | % | schematic, core extracted where held |
+| boost_stability | <= 23 | 4.809 | 11.44 | 11.44 | ss_cold | % | schematic, core extracted where held |
 | window | >= 50 | -92.39 | -29.67 | -92.39 | ff_hot | mV | schematic, core extracted where held |
-| peaking | <= 3 | 0.03847 | 2.31 | 2.31 | ss_hot | dB | schematic, core extracted where held |
+| peaking | <= 3 | 0.03838 | 2.516 | 2.516 | ss_hot | dB | schematic, core extracted where held |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | tt |  | omirror netlist |
 | offset | <= 1 | 0.1406 | 0.7693 | 0.7693 | ff_hot | uA | schematic, core extracted where held |
-| offset_ramp | <= 1 | 0.1225 | 0.7838 | 0.7838 | ss_cold | uA | schematic, core extracted where held |
-| servo_sign | >= 1 | 346.7 | 712.2 | 346.7 | ss_hot | Hz | schematic, core extracted where held |
-| servo_corner | <= 10 | 1.211 | 3.63 | 3.63 | ff_cold | kHz | schematic, core extracted where held |
+| offset_ramp | <= 1 | 0.2431 | 0.5363 | 0.5363 | ss_cold | uA | schematic, core extracted where held |
+| servo_sign | >= 1 | 346.5 | 711.7 | 346.5 | ss_hot | Hz | schematic, core extracted where held |
+| servo_corner | <= 10 | 1.21 | 3.628 | 3.628 | ff_cold | kHz | schematic, core extracted where held |
 | psr | <= 0.05 | 0.05008 | 0.182 | 0.182 | ss_cold | uA/mV | schematic, core extracted where held |
 | seq_az | <= 0 | 0 | 0 | 0 | tt |  | RTL |
 

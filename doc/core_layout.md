@@ -93,7 +93,7 @@ from GCN, GCP and KM in the extracted simulations.
 ## 4. Verification
 
 The figures below come from `signoff run signoff/core.toml` in CI's run on a fresh clone of
-commit 2f01078 (2026-12-26), which judged the GDS that `make layout` wrote, and from `make rules`;
+commit 658eb82 (2026-12-26), which judged the GDS that `make layout` wrote, and from `make rules`;
 it ended SIGNOFF PASS.
 
 | Check | Result |
@@ -176,7 +176,7 @@ signoff/kitegain.toml lists the core with its layout, so every channel bench run
 extraction of the core (capacitance only) in place of mult and omirror. Its schematic,
 build/netlist/core.spice, still holds the blocks' wire loads and is read only with --schematic.
 The table gives the channel at every corner on the extracted core, with the offset servo in place,
-from the final run (`.ci/run` on a fresh clone at commit 2f01078). Every binding row is met, and
+from the final run (`.ci/run` on a fresh clone at commit 658eb82). Every binding row is met, and
 the bandwidth at ss_hot leaves 0.17 MHz to its limit after the mirror units grew (doc/failures.md
 40) and the servo took a fold-source unit a side (doc/failures.md 45). The 40 MHz stretch row of
 the bandwidth is missed. Before the wiring was extracted, it took 12 % off the bandwidth at tt
@@ -185,9 +185,9 @@ comparison was not run again.
 
 | Corner | Range (dB) | dB-line deviation (dB) | Smallest step (dB) | Bandwidth (MHz) | THD (dBc) |
 |---|---|---|---|---|---|
-| tt | 26.26 | 0.858 | 0.353 | 18.37 | -48.9 |
+| tt | 26.26 | 0.858 | 0.353 | 18.36 | -48.9 |
 | ss_hot | 25.61 | 0.958 | 0.347 | 15.17 | -47.3 |
-| ss_cold | 25.45 | 0.991 | 0.345 | 17.49 | -45.6 |
+| ss_cold | 25.45 | 0.991 | 0.345 | 17.48 | -45.6 |
 | ff_cold | 27.16 | 1.119 | 0.361 | 19.07 | -45.2 |
 | ff_hot | 26.08 | 0.897 | 0.352 | 15.92 | -46.9 |
 | limit | >= 24 | <= 1.5 | >= 0 | >= 15 | <= -34 |

@@ -69,7 +69,7 @@ each output with 1 kohm in parallel with 0.5 pF to 0.6 V. IB and IREF come from 
 ## 4. Electrical characteristics
 
 The table gives every row of the sign-off with a limit, from the final run, CI's `signoff run
-signoff/kitegain.toml` on a fresh clone at commit 2f01078 on 2026-12-26 (the table of `make
+signoff/kitegain.toml` on a fresh clone at commit 658eb82 on 2026-12-26 (the table of `make
 corners` with the tt column; the model rows and loop_gate_lines are relabelled model and omirror
 netlist). Least, greatest and worst
 are over the five corners; rows named mismatch are over eight fixed-seed mismatch samples at tt
@@ -82,23 +82,23 @@ rows come from its RTL in Icarus and its stock flow.
 | Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | gain_range | >= 24 | 25.45 | 26.26 | 27.16 | 25.45 | ss_cold | dB | schematic, core extracted where held |
-| bandwidth | >= 15 | 15.17 | 18.37 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
-| db_line | <= 1.5 | 0.8578 | 0.8578 | 1.119 | 1.119 | ff_cold | dB | schematic, core extracted where held |
+| bandwidth | >= 15 | 15.17 | 18.36 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
+| db_line | <= 1.5 | 0.8579 | 0.8579 | 1.119 | 1.119 | ff_cold | dB | schematic, core extracted where held |
 | db_line_model | <= 1.5 | 0.8621 | 0.8621 | 1.112 | 1.112 | ff_cold | dB | model |
-| monotonic | >= 0 | 0.3451 | 0.3533 | 0.3615 | 0.3451 | ss_cold | dB | schematic, core extracted where held |
+| monotonic | >= 0 | 0.3451 | 0.3532 | 0.3614 | 0.3451 | ss_cold | dB | schematic, core extracted where held |
 | monotonic_mismatch | >= 0 | 0.3143 |  | 0.3596 | 0.3143 | ss_cold sample 7 | dB | schematic, core extracted where held |
 | thd | <= -34 | -48.86 | -48.86 | -45.2 | -45.2 | ff_cold | dBc | schematic, core extracted where held |
 | noise | <= 20 | 16.41 | 16.52 | 16.8 | 16.8 | ss_hot | pA/rtHz | schematic, core extracted where held |
-| loop_gain | <= 0.8 | 0.6132 | 0.6407 | 0.6674 | 0.6674 | ff_cold |  | schematic, core extracted where held |
-| loop_gain_mismatch | <= 0.8 | 0.6256 |  | 0.6664 | 0.6664 | tt sample 1 |  | schematic, core extracted where held |
+| loop_gain | <= 0.8 | 0.6132 | 0.6408 | 0.6676 | 0.6676 | ff_cold |  | schematic, core extracted where held |
+| loop_gain_mismatch | <= 0.8 | 0.6257 |  | 0.6666 | 0.6666 | tt sample 1 |  | schematic, core extracted where held |
 | supply_current | <= 1 | 0.9461 | 0.9461 | 0.9461 | 0.9461 | tt | mA | schematic, core extracted where held |
-| bandwidth_stretch | >= 40 | 15.17 | 18.37 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
-| offset_stretch | <= 1 | 0.0303 |  | 0.7171 | 0.7171 | tt sample 3 | uA | schematic, core extracted where held |
+| bandwidth_stretch | >= 40 | 15.17 | 18.36 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
+| offset_stretch | <= 1 | 0.03031 |  | 0.7172 | 0.7172 | tt sample 3 | uA | schematic, core extracted where held |
 | function_tt | >= 24 | 26.1 | 26.1 | 26.1 | 26.1 | tt | dB | schematic, core extracted where held |
 | function | >= 24 | 25.23 | 26.1 | 26.53 | 25.23 | ss_cold | dB | schematic, core extracted where held |
-| rgc_stability | >= 45 | 71.04 | 76.52 | 82.01 | 71.04 | ff_cold | deg | schematic, core extracted where held |
-| startup | <= 10 | 0.1352 | 0.172 | 0.493 | 0.493 | ss_cold | us | schematic, core extracted where held |
-| model_agreement | <= 0.5 | 0.004255 | 0.01104 | 0.01627 | 0.01627 | ss_hot | dB | model |
+| rgc_stability | >= 45 | 71.02 | 76.5 | 82 | 71.02 | ff_cold | deg | schematic, core extracted where held |
+| startup | <= 10 | 0.1347 | 0.1716 | 0.4931 | 0.4931 | ss_cold | us | schematic, core extracted where held |
+| model_agreement | <= 0.5 | 0.004244 | 0.01102 | 0.01621 | 0.01621 | ss_hot | dB | model |
 | seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_reset | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | seq_setup_slack | >= 0 | 13.25 | 13.25 | 13.25 | 13.25 | tt | ns | RTL, flow |
@@ -113,19 +113,19 @@ rows come from its RTL in Icarus and its stock flow.
 | seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
 | noise_device | <= 3 | 6.73 | 6.869 | 7.068 | 7.068 | ss_hot | pA/rtHz | schematic, core extracted where held |
 | vs_swing | <= 2 | 0.3966 | 0.5381 | 0.8165 | 0.8165 | ss_hot | mV | schematic, core extracted where held |
-| thd_mismatch | <= -34 | -51.36 |  | -42 | -42 | tt sample 6 | dBc | schematic, core extracted where held |
-| ff_fb_match | <= 2 | 0.1236 | 0.5672 | 0.9826 | 0.9826 | ff_cold | % | schematic, core extracted where held |
-| ff_fb_match_mismatch | <= 2 | 0.3973 |  | 1.449 | 1.449 | tt sample 1 | % | schematic, core extracted where held |
+| thd_mismatch | <= -34 | -51.35 |  | -42 | -42 | tt sample 6 | dBc | schematic, core extracted where held |
+| ff_fb_match | <= 2 | 0.1233 | 0.5669 | 0.9822 | 0.9822 | ff_cold | % | schematic, core extracted where held |
+| ff_fb_match_mismatch | <= 2 | 0.3969 |  | 1.45 | 1.45 | tt sample 1 | % | schematic, core extracted where held |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
-| vs_stability | <= 23 | 7.33 | 8.986 | 10.01 | 10.01 | ff_cold | % | schematic, core extracted where held |
-| boost_stability | <= 23 | 4.222 | 7.539 | 10.74 | 10.74 | ss_cold | % | schematic, core extracted where held |
+| vs_stability | <= 23 | 7.301 | 8.981 | 9.99 | 9.99 | ff_cold | % | schematic, core extracted where held |
+| boost_stability | <= 23 | 4.809 | 8.354 | 11.44 | 11.44 | ss_cold | % | schematic, core extracted where held |
 | window | >= 50 | -92.39 | -41.32 | -29.67 | -92.39 | ff_hot | mV | schematic, core extracted where held |
-| peaking | <= 3 | 0.03847 | 0.04221 | 2.31 | 2.31 | ss_hot | dB | schematic, core extracted where held |
+| peaking | <= 3 | 0.03838 | 0.1667 | 2.516 | 2.516 | ss_hot | dB | schematic, core extracted where held |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
 | offset | <= 1 | 0.1406 | 0.2431 | 0.7693 | 0.7693 | ff_hot | uA | schematic, core extracted where held |
-| offset_ramp | <= 1 | 0.1225 | 0.1225 | 0.7838 | 0.7838 | ss_cold | uA | schematic, core extracted where held |
-| servo_sign | >= 1 | 346.7 | 523.9 | 712.2 | 346.7 | ss_hot | Hz | schematic, core extracted where held |
-| servo_corner | <= 10 | 1.211 | 2.319 | 3.63 | 3.63 | ff_cold | kHz | schematic, core extracted where held |
+| offset_ramp | <= 1 | 0.2431 | 0.2431 | 0.5363 | 0.5363 | ss_cold | uA | schematic, core extracted where held |
+| servo_sign | >= 1 | 346.5 | 523.5 | 711.7 | 346.5 | ss_hot | Hz | schematic, core extracted where held |
+| servo_corner | <= 10 | 1.21 | 2.317 | 3.628 | 3.628 | ff_cold | kHz | schematic, core extracted where held |
 | psr | <= 0.05 | 0.05008 | 0.05008 | 0.182 | 0.182 | ss_cold | uA/mV | schematic, core extracted where held |
 | seq_az | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL |
 
@@ -145,16 +145,16 @@ most 3 dB, core extracted):
 
 | Corner | Code 0, dB | Code 32, dB | Code 63, dB | Bandwidth at code 63, MHz |
 |---|---:|---:|---:|---:|
-| tt | 0.01 | 0.01 | 0.04 | 18.37 |
-| ss_hot | 2.31 | 0.01 | 0.02 | 15.17 |
-| ss_cold | 1.17 | 0.03 | 0.05 | 17.49 |
+| tt | 0.17 | 0.01 | 0.04 | 18.36 |
+| ss_hot | 2.52 | 0.01 | 0.02 | 15.17 |
+| ss_cold | 1.42 | 0.03 | 0.05 | 17.48 |
 | ff_cold | 0.01 | 0.01 | 0.04 | 19.07 |
-| ff_hot | 1.96 | 0 | 0 | 15.92 |
+| ff_hot | 2.07 | 0 | 0 | 15.92 |
 
 At code 0 the rgc's direct copy of i_s cancels most of the multiplier's copy. Unfiltered, the
 direct copy outran the multiplier's copy and the response rose 9 dB near 150 MHz, so a 12.4 kohm
 resistor now slows the direct copy's gate (doc/failures.md 39). The larger mirror units of
-doc/failures.md 40 added load on GN and GP, which raised the rise at ss_hot from 1.0 to 2.1 dB; it reads 2.3 dB with the servo.
+doc/failures.md 40 added load on GN and GP, which raised the rise at ss_hot from 1.0 to 2.1 dB; it reads 2.5 dB with the servo and its wire loads on the fold nodes.
 
 ![output spectrum](plots/thd_spectrum.png)
 
@@ -244,20 +244,25 @@ branches take about 1.2 uA.
 
 The table gives the servo's rows from the final run of section 4 (core extracted, the servo as its
 schematic). offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
-offset_ramp is the same at the end of the code-63 hold of a ramp that starts with the code at 0
-and the capacitor holding its code-63 state; servo_sign is the loop's signed unity-gain frequency
+offset_ramp is the same, no signal either, at the end of the code-63 hold of a ramp by the
+sequencer that starts with the code at 0 and the capacitor holding its code-63 state
+(benches/offset_ramp.sp); servo_sign is the loop's signed unity-gain frequency
 with the integrator opened at its hold node, the lowest of codes 0, 15, 31, 32 and 63, positive
 for negative feedback; servo_corner is the channel's high-pass corner at code 63, 3 dB under the
 100 kHz gain.
 
 | Corner | offset (uA) | offset_ramp (uA) | servo_sign (Hz) | servo_corner (kHz) | psr (uA/mV) |
 |---|---:|---:|---:|---:|---:|
-| tt | 0.243 | 0.122 | 524 | 2.32 | 0.050 |
-| ss_hot | 0.171 | | 347 | 1.23 | 0.081 |
-| ss_cold | 0.141 | 0.784 | 534 | 1.21 | 0.182 |
+| tt | 0.243 | 0.243 | 524 | 2.32 | 0.050 |
+| ss_hot | 0.171 | | 346 | 1.23 | 0.081 |
+| ss_cold | 0.141 | 0.536 | 534 | 1.21 | 0.182 |
 | ff_cold | 0.318 | | 712 | 3.63 | 0.068 |
 | ff_hot | 0.769 | | 436 | 1.91 | 0.052 |
 | limit | <= 1 | <= 1 | >= 1 | <= 10 | <= 0.05 |
+
+After the ramp at ss_cold the offset is 0.54 uA against 0.14 uA in the servo's settled state; the
+difference was not traced (the OTA's output drifts while AZ is low and shares its charge with the
+hold node when AZ rises, which by estimate explains under 0.1 uA of it).
 
 Over the eight fixed-seed mismatch samples at tt the offset is 0.717 uA at worst (sample 3), so
 the specification's stretch row offset_stretch, 1 uA before any trim, is met; without the servo it

@@ -78,7 +78,7 @@ source's share by about the square root of 1.5.
 ## 4. Row noise_device
 
 The row's figure at each corner is given below, from bench noise_split in the final run (CI's
-`signoff run` on a fresh clone at commit 2f01078, with the offset servo in place), with the core
+`signoff run` on a fresh clone at commit 658eb82, with the offset servo and its wire loads), with the core
 extracted. XP1 sets it at every corner. The last column is the servo's block share.
 
 | Corner  | Largest device | pA/rtHz | Total pA/rtHz | Servo pA/rtHz |
