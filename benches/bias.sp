@@ -16,7 +16,8 @@ IIB vddi ib 30u
 RIB vddi ib 1meg
 CIB vddi ib 0.2p
 
-XBIAS vdd 0 ib vbn vbp vbt vbtp bias
+XBIAS vdd 0 ib vbn vbp vbt vbtp pwrdn bias
+VPWRDN pwrdn 0 0
 
 * unit loads, drains at 0.6 V through named probes
 VLN  ld  dn  0

@@ -9,7 +9,8 @@ core: x of the drawn core at codes 0 and 63, read at S
 .param iu = 0.9u
 
 VDD vdd 0 {vdd}
-XDUT vdd 0 is1 s i2p i2n outp outn vbn vbp vtn i3p i3n core
+XDUT vdd 0 is1 s i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
+VPWRDN pwrdn 0 0
 
 * bias lines
 IBN  vdd vbn 30u

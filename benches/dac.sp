@@ -23,7 +23,8 @@ Vb5 d5 0 0
 Vp i2p 0 0.3
 Vn i2n 0 0.3
 
-Xdut vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
+Xdut vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
+VPWRDN pwrdn 0 0
 
 * a pair tail of 12 NMOS tail units on VTN, drain held at 0.25 V
 Vtail tail 0 0.25

@@ -4,7 +4,7 @@ gain: low-frequency gain of the channel at all 64 codes
 * ---------------------------------------------------------------------------
 .include spice/kitegain.spice
 .include benches/env.inc
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0 ac 1
 VD0 d0 0 0
 VD1 d1 0 0

@@ -17,11 +17,11 @@ VPCORE vdd vdd_core 0
 VPSERVO vdd vdd_servo 0
 
 * the channel, as in kitegain
-xbias vdd_bias 0 ib vbn vbp vbt vbtp bias
-xdac  vdd_dac  0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
-xrgc  vdd_rgc  0 sig sig vs vbn vbtp is1 outn rgc
-xcore vdd_core 0 is1 sig i2p i2n outp outn vbn vbp vtn i3p i3n core
-xservo vdd_servo 0 outp outn i3p i3n az vbn vbp servo
+xbias vdd_bias 0 ib vbn vbp vbt vbtp pwrdn bias
+xdac  vdd_dac  0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
+xrgc  vdd_rgc  0 sig sig vs vbn vbtp is1 outn pwrdn rgc
+xcore vdd_core 0 is1 sig i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
+xservo vdd_servo 0 outp outn i3p i3n az vbn vbp pwrdn servo
 
 IIN vs src dc 0
 VD0 d0 0 pwl(0 0 4u 0 4.0001u {vdd})

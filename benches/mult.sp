@@ -12,8 +12,8 @@ mult: multiplier gain x against code, the translinear law
 * so the block's own netlist comes in here.
 .include build/netlist/mult.spice
 .include benches/env.inc
-xbias vdd 0 ib vbn vbp vbt vbtp bias
-xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
+xbias vdd 0 ib vbn vbp vbt vbtp pwrdn bias
+xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
 xmult vdd 0 is1 vbn vbp vtn i2p i2n i3p i3n pd mult
 XFEED is1 vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=6 m=1
 IFEED vdd is1 dc 0 ac 1

@@ -4,7 +4,7 @@ offset: output offset and DC current into S at maximum gain, no signal
 * ---------------------------------------------------------------------------
 .include spice/kitegain.spice
 .include benches/env.inc
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0
 VD0 d0 0 {vdd}
 VD1 d1 0 {vdd}

@@ -12,7 +12,8 @@ offset_ramp: output offset at the end of the code-63 hold, no signal, ramp by tg
 VDD vdd 0 {vdd}
 
 * the channel
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
+VPWRDN pwrdn 0 0
 
 * bias currents into the pins, 10 Mohm || 0.2 pF cascoded source
 IIB vdd ib 30u

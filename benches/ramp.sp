@@ -15,7 +15,8 @@ ramp: whole channel ramped through 64 codes by tgc_seq in Icarus
 VDD vdd 0 {vdd}
 
 * the channel
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
+VPWRDN pwrdn 0 0
 
 * bias currents into the pins, 10 Mohm || 0.2 pF cascoded source
 IIB vdd ib 30u

@@ -10,13 +10,13 @@ rgc_loop: phase margin of the regulated cascode inside the closed channel
 * value at 100 kHz.
 .include spice/core.spice
 .include benches/env.inc
-xbias vdd 0 ib vbn vbp vbt vbtp bias
-xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
-xrgc  vdd 0 srgc sa vs vbn vbtp is1 is2r rgc
+xbias vdd 0 ib vbn vbp vbt vbtp pwrdn bias
+xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
+xrgc  vdd 0 srgc sa vs vbn vbtp is1 is2r pwrdn rgc
 VSP sig srgc 0
 VIS2 is2r outn 0
-xcore vdd 0 is1 sig i2p i2n outp outn vbn vbp vtn i3p i3n core
-xservo vdd 0 outp outn i3p i3n az vbn vbp servo
+xcore vdd 0 is1 sig i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
+xservo vdd 0 outp outn i3p i3n az vbn vbp pwrdn servo
 VT sa sig dc 0 ac 1
 IIN vs src dc 0 ac 0
 VD0 d0 0 0

@@ -10,7 +10,7 @@ servo: signed servo loop, its high-pass corner and the supply rejection
 * has no DC part.
 .include spice/kitegain.spice
 .include benches/env.inc
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0 ac 0
 IH 0 xdut.xservo.h dc 0 ac 0
 VD0 d0 0 0

@@ -23,7 +23,8 @@ RIREF iref 0 10meg
 CIREF iref 0 0.2p
 
 * the channel at code 0, source returned to VS, loads to 0.6 V
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
+VPWRDN pwrdn 0 0
 * servo integrating
 VAZ az vdd 0
 .include spice/kitegain.spice

@@ -4,7 +4,7 @@ thd: distortion at maximum gain, 10 uA peak at 5 MHz
 * ---------------------------------------------------------------------------
 .include spice/kitegain.spice
 .include benches/env.inc
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0 sin(0 10u 5meg 1u)
 VD0 d0 0 {vdd}
 VD1 d1 0 {vdd}

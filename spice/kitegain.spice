@@ -3,10 +3,10 @@
 * ---------------------------------------------------------------------------
 .include spice/core.spice
 
-.subckt kitegain VDD VSS IIN VS OUTP OUTN IB IREF D0 D1 D2 D3 D4 D5 AZ
-xbias VDD VSS IB VBN VBP VBT VBTP bias
-xdac  VDD VSS IREF D0 D1 D2 D3 D4 D5 I2P I2N VTN dac
-xrgc  VDD VSS IIN IIN VS VBN VBTP IS1 OUTN rgc
-xcore VDD VSS IS1 IIN I2P I2N OUTP OUTN VBN VBP VTN I3P I3N core
-xservo VDD VSS OUTP OUTN I3P I3N AZ VBN VBP servo
+.subckt kitegain VDD VSS IIN VS OUTP OUTN IB IREF D0 D1 D2 D3 D4 D5 AZ PWRDN
+xbias VDD VSS IB VBN VBP VBT VBTP PWRDN bias
+xdac  VDD VSS IREF D0 D1 D2 D3 D4 D5 I2P I2N VTN PWRDN dac
+xrgc  VDD VSS IIN IIN VS VBN VBTP IS1 OUTN PWRDN rgc
+xcore VDD VSS IS1 IIN I2P I2N OUTP OUTN VBN VBP VTN I3P I3N PWRDN core
+xservo VDD VSS OUTP OUTN I3P I3N AZ VBN VBP PWRDN servo
 .ends kitegain

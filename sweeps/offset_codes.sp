@@ -8,7 +8,7 @@ offset_codes: output offset against code, servo integrating and servo held
 * the sequencer's cycle. Writes offset_codes.txt: code, integrating, held (uA).
 .include spice/kitegain.spice
 .include benches/env.inc
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0
 VHOLD hold 0 0
 RH xdut.xservo.h hold 1e15

@@ -8,7 +8,7 @@ overload: 100 uA burst at code 63, recovery, then a code ramp
 * sweeps/overload_bits.py.
 .include spice/kitegain.spice
 .include benches/env.inc
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 ITONE vs src sin(0 2u 4meg)
 BBURST vs src i = (time > 1u && time < 1.2u) ? 100u*sin(2*pi*5meg*(time - 1u)) : 0
 .option method=gear reltol=1e-4

@@ -175,6 +175,48 @@ def recovery_time(times, values, frequency, burst_end, reference, amplitude_shar
     return settled - burst_end
 
 
+def cycle_fits(times, values, frequency, begin, end):
+    """(start, amplitude, offset) of each whole cycle from begin to end."""
+    period = 1.0 / frequency
+    cycles = int((end - begin) / period + 1e-9)
+    return [(begin + k * period, *window_fit(times, values, frequency, begin + k * period,
+                                              begin + (k + 1) * period)) for k in range(cycles)]
+
+
+def wake_figures(times, values, frequency, up, reference, tolerance_db, offset_after, settled_cycles):
+    """Wake-up time of the tone's amplitude, and the offset's largest move from before the power-down.
+
+    The amplitude is settled when every later whole cycle lies within tolerance_db of the
+    mean of the record's last settled_cycles cycles. The offset is read on every whole
+    cycle from up + offset_after and compared with the reference window's."""
+    ref_amp, ref_offset = window_fit(times, values, frequency, *reference)
+    if ref_amp <= 0:
+        raise MeasureError("the reference window holds no tone")
+    fits = cycle_fits(times, values, frequency, up, times[-1])
+    if len(fits) < settled_cycles + 2:
+        raise MeasureError(f"{len(fits)} whole cycles after the wake-up, fewer than {settled_cycles + 2}")
+    final = sum(amp for _, amp, _ in fits[-settled_cycles:]) / settled_cycles
+    if final <= 0:
+        raise MeasureError("the tone is gone at the end of the record")
+    settled = None
+    for start, amp, _ in fits:
+        if amp <= 0 or abs(db(amp / final)) > tolerance_db:
+            settled = None
+        elif settled is None:
+            settled = start
+    if settled is None or settled > fits[-settled_cycles][0]:
+        raise MeasureError("the gain does not settle within the record")
+    late = [offset for start, _, offset in fits if start >= up + offset_after]
+    if not late:
+        raise MeasureError(f"no whole cycle starts {offset_after:g} s after the wake-up")
+    moves = [offset - ref_offset for offset in late]
+    worst = max(moves, key=abs)
+    curve = [(start - up, db(amp / final) if amp > 0 else float("-inf"), offset - ref_offset)
+             for start, amp, offset in fits]
+    return {"wake_us": (settled - up) * 1e6, "offset_move": worst,
+            "gain_shift_db": db(final / ref_amp), "curve": curve}
+
+
 def interpolate(times, values, at):
     """Linear interpolation of a rising abscissa at one point inside it."""
     index = bisect.bisect_right(times, at)
@@ -438,6 +480,25 @@ def command_recovery(args):
     show("recovery_us", time * 1e6)
 
 
+def command_wake(args):
+    table = read_table(args.file)
+    if not args.reference[0] < args.reference[1] <= args.down:
+        raise MeasureError("the reference window must lie before the power-down")
+    if not args.down < args.up:
+        raise MeasureError("--up must follow --down")
+    times, values = scale(table), column(table, args.signal)
+    found = wake_figures(times, values, args.f0, args.up, tuple(args.reference), args.tolerance_db,
+                         args.offset_after, args.settled_cycles)
+    if args.curve:
+        lines = ["t_us gain_db offset_ua"]
+        lines += [f"{time * 1e6:.4f} {gain:.5f} {offset * 1e6:.5f}" for time, gain, offset in found["curve"]]
+        input_path(args.curve).write_text("\n".join(lines) + "\n")
+    show("wake_us", found["wake_us"])
+    show("wake_offset_ua", abs(found["offset_move"]) * 1e6)
+    show("wake_offset_signed_ua", found["offset_move"] * 1e6)
+    show("wake_gain_shift_db", found["gain_shift_db"])
+
+
 def positive(text):
     value = float(text)
     if not value > 0:
@@ -514,6 +575,19 @@ def parser():
     recovery.add_argument("--tolerance", type=share, default=0.05)
     recovery.add_argument("--until", type=positive, help="end of the part of the record judged")
     recovery.set_defaults(run=command_recovery)
+
+    wake = commands.add_parser("wake", help="gain and offset after a power-down, from a tone")
+    wake.add_argument("file")
+    wake.add_argument("--signal", required=True)
+    wake.add_argument("--f0", type=positive, required=True)
+    wake.add_argument("--down", type=positive, required=True, help="PWRDN rises")
+    wake.add_argument("--up", type=positive, required=True, help="PWRDN falls")
+    wake.add_argument("--reference", type=float, nargs=2, required=True, metavar=("FROM", "TO"))
+    wake.add_argument("--tolerance-db", type=positive, default=0.2)
+    wake.add_argument("--offset-after", type=float, default=5e-6)
+    wake.add_argument("--settled-cycles", type=whole(2), default=20)
+    wake.add_argument("--curve", help="write each cycle's gain and offset move here")
+    wake.set_defaults(run=command_wake)
     return top
 
 

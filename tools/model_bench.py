@@ -78,12 +78,12 @@ SOURCE_STEPPING = """\
 def x_deck(header, netlist, supply):
     """x(c) at S: the core's feedback copy of I3N - I3P over twice the test current at IS1."""
     return preamble("model x: multiplier gain x at the 64 codes, read at S", header, netlist) + f"""\
-xbias vdd 0 ib vbn vbp vbt vbtp bias
-xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
-xcore vdd 0 is1 s i2p i2n outp outn vbn vbp vtn i3p i3n core
-xservo vdd 0 outp outn i3p i3n az vbn vbp servo
+xbias vdd 0 ib vbn vbp vbt vbtp pwrdn bias
+xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
+xcore vdd 0 is1 s i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
+xservo vdd 0 outp outn i3p i3n az vbn vbp pwrdn servo
 * an rgc of its own drives VS and the 2 IB into OUTN, as in the channel
-xrgc  vdd 0 sr sr vs vbn vbtp cm outn rgc
+xrgc  vdd 0 sr sr vs vbn vbtp cm outn pwrdn rgc
 * IB into IS1 from six PMOS units, as the rgc's half copy, test current beside it
 XFEED is1 vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=6 m=1
 IFEED vdd is1 dc 0 ac 1
@@ -112,11 +112,11 @@ end
 def loop_deck(header, netlist, supply):
     """T = i_ret/i_s and g = iout/i_s at codes 0 and 63, and |T| over frequency at 63."""
     return preamble("model loop: return ratio and output split at codes 0 and 63", header, netlist) + f"""\
-xbias vdd 0 ib vbn vbp vbt vbtp bias
-xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn dac
-xrgc  vdd 0 sig sig vs vbn vbtp is1 outn rgc
-xcore vdd 0 is1 fb i2p i2n outp outn vbn vbp vtn i3p i3n core
-xservo vdd 0 outp outn i3p i3n az vbn vbp servo
+xbias vdd 0 ib vbn vbp vbt vbtp pwrdn bias
+xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
+xrgc  vdd 0 sig sig vs vbn vbtp is1 outn pwrdn rgc
+xcore vdd 0 is1 fb i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
+xservo vdd 0 outp outn i3p i3n az vbn vbp pwrdn servo
 VRET fb sig 0
 IIN vs src dc 0 ac 1
 {CODE_SOURCES}
@@ -155,7 +155,7 @@ def noise_deck(header, netlist, supply):
     """Input-referred noise density at codes 0, 32 and 63 (.noise estimate)."""
     text = preamble("model noise: input-referred current noise at codes 0, 32 and 63", header, netlist)
     text += channel() + f"""\
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0 ac 1
 {CODE_SOURCES}
 .control
@@ -178,7 +178,7 @@ def gain_deck(header, netlist, supply):
     """AC gain of the channel at 100 kHz over the 64 codes, as the gain bench."""
     text = preamble("model gain: channel gain at 100 kHz over the 64 codes", header, netlist)
     return text + channel() + f"""\
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0 ac 1
 {CODE_SOURCES}
 {SOURCE_STEPPING}

@@ -194,7 +194,7 @@ def window_deck(header, netlist, supply, run):
     """Operating points at codes 0 and 63, no signal; every transistor's vsat into vsat.txt."""
     text = model_bench.preamble("window: operating points of the channel at codes 0 and 63", header, netlist)
     text += model_bench.channel() + f"""\
-XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az kitegain
+XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0
 {model_bench.CODE_SOURCES}
 {model_bench.SOURCE_STEPPING}

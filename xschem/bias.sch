@@ -205,3 +205,61 @@ C {lab_wire.sym} 1250 -600 0 0 {name=l23 sig_type=std_logic lab=PG}
 C {lab_wire.sym} 1300 -300 0 0 {name=l24 sig_type=std_logic lab=N1}
 C {lab_wire.sym} 1400 -225 3 1 {name=l25 sig_type=std_logic lab=NR}
 C {lab_wire.sym} 1800 -470 3 1 {name=l26 sig_type=std_logic lab=SU}
+T {power-down} 3200 -900 0 0 0.3 0.3 {layer=4}
+C {ipin.sym} 3200 -800 0 0 {name=p9 lab=PWRDN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -600 0 0 {name=IVP model=sg13_lv_pmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 3320 -630 0 1 {name=lpd51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3320 -570 0 1 {name=lpd52 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 3280 -600 0 0 {name=lpd53 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 3320 -600 0 1 {name=lpd54 sig_type=std_logic lab=VDD}
+T {PWRDN inverted,
+for the pull-ups} 3360 -625 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -300 0 0 {name=IVN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 3320 -330 0 1 {name=lpd55 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 3320 -270 0 1 {name=lpd56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3280 -300 0 0 {name=lpd57 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 3320 -300 0 1 {name=lpd58 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -600 0 0 {name=OVP model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 3720 -630 0 1 {name=lpd59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720 -570 0 1 {name=lpd60 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 3680 -600 0 0 {name=lpd61 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 3720 -600 0 1 {name=lpd62 sig_type=std_logic lab=VDD}
+T {VBP to VDD while down:
+every PMOS source on it off} 3760 -625 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -300 0 0 {name=OVN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 3720 -330 0 1 {name=lpd63 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3720 -270 0 1 {name=lpd64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3680 -300 0 0 {name=lpd65 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 3720 -300 0 1 {name=lpd66 sig_type=std_logic lab=VSS}
+T {VBN (and IB through XRB)
+to VSS: every NMOS source
+on it off} 3760 -325 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -600 0 0 {name=OGP model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 4120 -630 0 1 {name=lpd67 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4120 -570 0 1 {name=lpd68 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4080 -600 0 0 {name=lpd69 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 4120 -600 0 1 {name=lpd70 sig_type=std_logic lab=VDD}
+T {PG to VDD: XP1 to XP3 off,
+the constant-gm loop stopped} 4160 -625 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -300 0 0 {name=OTN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 4120 -330 0 1 {name=lpd71 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 4120 -270 0 1 {name=lpd72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4080 -300 0 0 {name=lpd73 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 4120 -300 0 1 {name=lpd74 sig_type=std_logic lab=VSS}
+T {VBT to VSS} 4160 -325 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -600 0 0 {name=OTP model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 4520 -630 0 1 {name=lpd75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4520 -570 0 1 {name=lpd76 sig_type=std_logic lab=VBTP}
+C {lab_pin.sym} 4480 -600 0 0 {name=lpd77 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 4520 -600 0 1 {name=lpd78 sig_type=std_logic lab=VDD}
+T {VBTP to VDD: the
+rgc's amplifier loads off} 4560 -625 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -300 0 0 {name=OSN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 4520 -330 0 1 {name=lpd79 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 4520 -270 0 1 {name=lpd80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4480 -300 0 0 {name=lpd81 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 4520 -300 0 1 {name=lpd82 sig_type=std_logic lab=VSS}
+T {SU held low, so XSU can't
+fight XOGP; released with
+PWRDN, the start-up works
+as at power-on} 4560 -325 0 0 0.2 0.2 {layer=8}

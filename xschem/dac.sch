@@ -77,8 +77,7 @@ N 800 -900 800 -830 {}
 N 800 -770 800 -430 {}
 N 760 -800 740 -800 {}
 N 740 -800 740 -700 {}
-N 740 -700 800 -700 {}
-N 800 -610 1380 -610 {}
+N 900 -610 1380 -610 {}
 
 C {dac_array.sym} 1500 -450 0 0 {name=xarray}
 C {lab_pin.sym} 1380 -530 0 0 {name=l6 sig_type=std_logic lab=D0}
@@ -99,7 +98,7 @@ T {12 units, 12 Iu into
 the tail diode} 1670 175 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 330 0 0 {name=ST model=sg13_lv_pmos spiceprefix=X w=6u l=0.5u ng=3 m=1}
 C {lab_pin.sym} 1600 330 0 1 {name=l14 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1560 330 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 330 0 0 {name=l15 sig_type=std_logic lab=PWRDN}
 T {an on switch of 12 units,
 so CT sits where the
 array's C nodes do} 1670 305 0 0 0.2 0.2 {layer=8}
@@ -125,7 +124,7 @@ N 1600 550 1600 700 {}
 N 1560 520 1540 520 {}
 N 1540 520 1540 440 {}
 N 1540 440 1600 440 {}
-N 1600 400 1900 400 {}
+N 1600 400 1700 400 {}
 N 1900 460 1900 560 {}
 N 1900 620 1900 700 {}
 N 1900 510 2400 510 {}
@@ -156,3 +155,114 @@ C {lab_wire.sym} 800 -320 3 1 {name=l20 sig_type=std_logic lab=NY}
 C {lab_wire.sym} 1100 -610 0 0 {name=l21 sig_type=std_logic lab=PG}
 C {lab_wire.sym} 1600 265 3 1 {name=l22 sig_type=std_logic lab=CT}
 C {lab_wire.sym} 1750 400 0 0 {name=l23 sig_type=std_logic lab=TD}
+C {lab_pin.sym} 740 -700 0 0 {name=lpd83 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 900 -610 0 0 {name=lpd84 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 800 -770 0 1 {name=lpd85 sig_type=std_logic lab=PGD}
+C {lab_pin.sym} 1700 400 0 1 {name=lpd86 sig_type=std_logic lab=TD}
+C {lab_pin.sym} 1900 400 0 1 {name=lpd87 sig_type=std_logic lab=TR}
+C {lab_pin.sym} 1380 -290 0 0 {name=lpd88 sig_type=std_logic lab=PDB}
+T {power-down and wake-up} 2700 -1100 0 0 0.3 0.3 {layer=4}
+C {ipin.sym} 2700 -1000 0 0 {name=p12 lab=PWRDN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -800 0 0 {name=IVP model=sg13_lv_pmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 2820 -830 0 1 {name=lpd89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -770 0 1 {name=lpd90 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 2780 -800 0 0 {name=lpd91 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 2820 -800 0 1 {name=lpd92 sig_type=std_logic lab=VDD}
+T {PWRDN inverted} 2860 -825 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -550 0 0 {name=IVN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 2820 -580 0 1 {name=lpd93 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 2820 -520 0 1 {name=lpd94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 -550 0 0 {name=lpd95 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 2820 -550 0 1 {name=lpd96 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -800 0 0 {name=HP model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 3220 -830 0 1 {name=lpd97 sig_type=std_logic lab=PGD}
+C {lab_pin.sym} 3220 -770 0 1 {name=lpd98 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 3180 -800 0 0 {name=lpd99 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 3220 -800 0 1 {name=lpd100 sig_type=std_logic lab=VSS}
+T {closes XPD's diode: open while down, so PG
+holds on the units' 640 um2 of gate while
+the units are off at their switches (R25)} 3260 -825 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -550 0 0 {name=HT model=sg13_lv_nmos spiceprefix=X w=0.5u l=1u ng=1 m=1}
+C {lab_pin.sym} 3220 -580 0 1 {name=lpd101 sig_type=std_logic lab=TD}
+C {lab_pin.sym} 3220 -520 0 1 {name=lpd102 sig_type=std_logic lab=TR}
+C {lab_pin.sym} 3180 -550 0 0 {name=lpd103 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 3220 -550 0 1 {name=lpd104 sig_type=std_logic lab=VSS}
+T {opens the tail line's filter while
+down: VTN holds on XCT (R25); 1 um
+long, so it leaks little from VTN} 3260 -575 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -300 0 0 {name=BT model=sg13_lv_nmos spiceprefix=X w=0.5u l=1u ng=1 m=1}
+C {lab_pin.sym} 3220 -330 0 1 {name=lpd105 sig_type=std_logic lab=TD}
+C {lab_pin.sym} 3220 -270 0 1 {name=lpd106 sig_type=std_logic lab=VTN}
+C {lab_pin.sym} 3180 -300 0 0 {name=lpd107 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 3220 -300 0 1 {name=lpd108 sig_type=std_logic lab=VSS}
+T {bypasses XRT for about 2 us after
+PWRDN falls, so VTN follows TD at once
+(R25); long, as XHT} 3260 -325 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -100 0 0 {name=OSS model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 2820 -130 0 1 {name=lpd109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -70 0 1 {name=lpd110 sig_type=std_logic lab=OS1}
+C {lab_pin.sym} 2780 -100 0 0 {name=lpd111 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 2820 -100 0 1 {name=lpd112 sig_type=std_logic lab=VDD}
+T {cuts XOS while down} 2860 -125 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 100 0 0 {name=OS model=sg13_lv_pmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
+C {lab_pin.sym} 2820 70 0 1 {name=lpd113 sig_type=std_logic lab=OS1}
+C {lab_pin.sym} 2820 130 0 1 {name=lpd114 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 2780 100 0 0 {name=lpd115 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 2820 100 0 1 {name=lpd116 sig_type=std_logic lab=VDD}
+T {about 60 nA from the held PG
+charges XOC after PWRDN falls} 2860 75 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 350 0 0 {name=OR model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2820 320 0 1 {name=lpd117 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 2820 380 0 1 {name=lpd118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 350 0 0 {name=lpd119 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 2820 350 0 1 {name=lpd120 sig_type=std_logic lab=VSS}
+T {empties XOC while down} 2860 325 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 3200 100 0 0 {name=OC model=cap_cmim spiceprefix=X w=10u l=10u m=1}
+C {lab_pin.sym} 3200 70 0 1 {name=lpd121 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 3200 130 0 1 {name=lpd122 sig_type=std_logic lab=VSS}
+T {0.15 pF: about
+1.5 us at tt} 3240 75 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -100 0 0 {name=O1P model=sg13_lv_pmos spiceprefix=X w=0.3u l=1u ng=1 m=1}
+C {lab_pin.sym} 3620 -130 0 1 {name=lpd123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 -70 0 1 {name=lpd124 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 3580 -100 0 0 {name=lpd125 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 3620 -100 0 1 {name=lpd126 sig_type=std_logic lab=VDD}
+T {long: the slow ramp
+at DL draws little} 3660 -125 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 150 0 0 {name=O1N model=sg13_lv_nmos spiceprefix=X w=0.3u l=1u ng=1 m=1}
+C {lab_pin.sym} 3620 120 0 1 {name=lpd127 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 3620 180 0 1 {name=lpd128 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3580 150 0 0 {name=lpd129 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 3620 150 0 1 {name=lpd130 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3950 -100 0 0 {name=O2P model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 3970 -130 0 1 {name=lpd131 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3970 -70 0 1 {name=lpd132 sig_type=std_logic lab=DLK}
+C {lab_pin.sym} 3930 -100 0 0 {name=lpd133 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 3970 -100 0 1 {name=lpd134 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3950 150 0 0 {name=O2N model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 3970 120 0 1 {name=lpd135 sig_type=std_logic lab=DLK}
+C {lab_pin.sym} 3970 180 0 1 {name=lpd136 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3930 150 0 0 {name=lpd137 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 3970 150 0 1 {name=lpd138 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -250 0 0 {name=N1P model=sg13_lv_pmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 4320 -280 0 1 {name=lpd139 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4320 -220 0 1 {name=lpd140 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 4280 -250 0 0 {name=lpd141 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 4320 -250 0 1 {name=lpd142 sig_type=std_logic lab=VDD}
+T {BYP = NOR(PWRDN, DLK): high from
+PWRDN falling until DL crosses} 4360 -275 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -50 0 0 {name=N2P model=sg13_lv_pmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 4320 -80 0 1 {name=lpd143 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 4320 -20 0 1 {name=lpd144 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 4280 -50 0 0 {name=lpd145 sig_type=std_logic lab=DLK}
+C {lab_pin.sym} 4320 -50 0 1 {name=lpd146 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 200 0 0 {name=N1N model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 4320 170 0 1 {name=lpd147 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 4320 230 0 1 {name=lpd148 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4280 200 0 0 {name=lpd149 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 4320 200 0 1 {name=lpd150 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4650 200 0 0 {name=N2N model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 4670 170 0 1 {name=lpd151 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 4670 230 0 1 {name=lpd152 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4630 200 0 0 {name=lpd153 sig_type=std_logic lab=DLK}
+C {lab_pin.sym} 4670 200 0 1 {name=lpd154 sig_type=std_logic lab=VSS}

@@ -5,7 +5,8 @@
 """Write dac_array.sch and dac_array.sym, beside this script or in DIRECTORY.
 
 The array is six binary groups of the 2u/4u PMOS unit, each with its switch
-pair and its four inverters. Only this regular part is generated; the
+pair, two inverters and two switch drivers; a driver is a NAND with PDB, so
+both switches of every group are open while the channel is down. Only this regular part is generated; the
 reference mirror and the tail line are drawn in dac.sch, which places the
 array as one instance.
 """
@@ -38,6 +39,7 @@ BIT0 = {
     "IP0B": "XIP0B, XIN0B:\nsecond inverter,\nas the first",
     "DP0P": "XDN0P: fast fall,\na switch turns\non quickly\nXDP0P: slow rise,\nit turns off late,\nmake before break",
     "DP0N": "XDN0N: as XDN0P\nXDP0N: as XDP0P",
+    "FOOT": "XFN0P: footer, 2u so\nthe fall stays fast\nXFP0P: holds GP0\nhigh while down:\nthe unit is off at\nits switch (R25)",
 }
 
 
@@ -104,7 +106,7 @@ def group(k):
         # drivers are listed NMOS first, as the netlists always had them
         out += pair[2:] + pair[:2] if index >= 2 else pair
         out += [wire(xi + 20, -480, xi + 20, -430), wire(xi + 20, -370, xi + 20, -290),
-                wire(xi + 20, -230, xi + 20, 0), wire(xi - 20, -400, xi - 40, -400),
+                wire(xi - 20, -400, xi - 40, -400),
                 wire(xi - 20, -260, xi - 40, -260), wire(xi - 40, -400, xi - 40, -260)]
         if index in (0, 3):
             out.append(label(xi - 40, -330, 0, f"li_{pname.lower()}", net_in))
@@ -113,7 +115,26 @@ def group(k):
                     f"C {{lab_wire.sym}} {xi - 90} -330 0 0 {{name=lw_{pname.lower()} "
                     f"sig_type=std_logic lab={net_in}}}"]
         if index >= 2:
-            out.append(label(xi + 20, -330, 1, f"lo_{pname.lower()}", net_out))
+            # a driver is a NAND with PDB: its NMOS sits on a footer and a
+            # pull-up holds its switch open while down
+            foot = f"F{net_out}"
+            out += [label(xi + 20, -330, 1, f"lo_{pname.lower()}", net_out),
+                    label(xi + 20, -230, 1, f"lf_{pname.lower()}", foot)]
+            fname, uname = f"F{nname[1:]}", f"F{pname[1:]}"
+            out += [device(NMOS, xi, 150, 0, fname, "sg13_lv_nmos", "2u", "0.13u", 1),
+                    label(xi + 20, 120, 1, f"ld_{fname.lower()}", foot),
+                    label(xi - 20, 150, 0, f"lg_{fname.lower()}", "PDB"),
+                    label(xi + 20, 150, 1, f"lb_{fname.lower()}", "VSS"),
+                    label(xi + 20, 180, 1, f"ls_{fname.lower()}", "VSS"),
+                    device(PMOS, xi, 320, 0, uname, "sg13_lv_pmos", "0.3u", "0.13u", 1),
+                    label(xi + 20, 290, 1, f"ls_{uname.lower()}", "VDD"),
+                    label(xi - 20, 320, 0, f"lg_{uname.lower()}", "PDB"),
+                    label(xi + 20, 320, 1, f"lb_{uname.lower()}", "VDD"),
+                    label(xi + 20, 350, 1, f"ld_{uname.lower()}", net_out)]
+            if k == 0 and index == 2:
+                out.append(text(BIT0["FOOT"], xi + 30, 200))
+        else:
+            out.append(wire(xi + 20, -230, xi + 20, 0))
         reason = BIT0.get(pname) if k == 0 else "as bit 0"
         if reason:
             out.append(text(reason, xi + 30, -200))
@@ -130,6 +151,7 @@ def schematic():
            "C {iopin.sym} 100 -900 0 1 {name=p0 lab=VDD}",
            "C {iopin.sym} 100 0 0 1 {name=p1 lab=VSS}",
            "C {ipin.sym} 100 -860 0 0 {name=p2 lab=PG}"]
+    out += [f"C {{ipin.sym}} 100 -120 0 0 {{name=p11 lab=PDB}}"]
     out += [f"C {{ipin.sym}} 100 {-400 + 40 * k} 0 0 {{name=p{3 + k} lab=D{k}}}" for k in range(BITS)]
     out += [f"C {{opin.sym}} {right} -560 0 0 {{name=p9 lab=I2P}}",
             f"C {{opin.sym}} {right} -520 0 0 {{name=p10 lab=I2N}}",
@@ -146,7 +168,7 @@ def schematic():
 # ---------------------------------------------------------------------------
 
 def symbol():
-    left = ["PG"] + [f"D{k}" for k in range(BITS)]
+    left = ["PG"] + [f"D{k}" for k in range(BITS)] + ["PDB"]
     out = [VERSION, "G {}",
            'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
            "V {}", "S {}", "E {}",

@@ -40,6 +40,9 @@ T {D4} -95 74 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=D5 dir=in}
 L 7 -120 120 -100 120 {}
 T {D5} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=PDB dir=in}
+L 7 -120 160 -100 160 {}
+T {PDB} -95 154 0 0 0.2 0.2 {}
 B 5 117.5 -42.5 122.5 -37.5 {name=I2P dir=out}
 L 7 120 -40 100 -40 {}
 T {I2P} 95 -46 0 1 0.2 0.2 {}

@@ -82,7 +82,6 @@ N 0 -730 400 -730 {}
 N 400 -730 740 -730 {}
 N 740 -730 740 -800 {}
 N 740 -800 760 -800 {}
-N 800 -900 800 -830 {}
 N 800 -770 800 -630 {}
 N 440 -660 800 -660 {}
 N 800 -570 800 -260 {}
@@ -92,7 +91,6 @@ N 1700 -730 1900 -730 {}
 N 1900 -730 2240 -730 {}
 N 2240 -730 2240 -800 {}
 N 2240 -800 2260 -800 {}
-N 2300 -900 2300 -830 {}
 N 2300 -770 2300 -630 {}
 N 1940 -660 2300 -660 {}
 N 2300 -570 2300 -260 {}
@@ -279,3 +277,21 @@ C {lab_wire.sym} 3200 -440 3 1 {name=l41 sig_type=std_logic lab=FOP}
 C {lab_wire.sym} 2600 -440 3 1 {name=l42 sig_type=std_logic lab=TNC}
 C {lab_wire.sym} 2600 -620 3 1 {name=l43 sig_type=std_logic lab=TP}
 C {lab_wire.sym} -200 -540 3 1 {name=l44 sig_type=std_logic lab=KM}
+C {lab_pin.sym} 800 -830 0 1 {name=lpd1 sig_type=std_logic lab=BSN}
+C {lab_pin.sym} 2300 -830 0 1 {name=lpd2 sig_type=std_logic lab=BSP}
+T {power-down} 3800 -1100 0 0 0.3 0.3 {layer=4}
+C {ipin.sym} 3800 -1000 0 0 {name=p9 lab=PWRDN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -800 0 0 {name=SAN model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 3920 -830 0 1 {name=lpd3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3920 -770 0 1 {name=lpd4 sig_type=std_logic lab=BSN}
+C {lab_pin.sym} 3880 -800 0 0 {name=lpd5 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 3920 -800 0 1 {name=lpd6 sig_type=std_logic lab=VDD}
+T {switch in XAN's source (R26): open while
+down, so XAN can't turn on into XLN when
+the fold nodes sag; 5 mV at 6 uA} 3960 -825 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -500 0 0 {name=SAP model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 3920 -530 0 1 {name=lpd7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3920 -470 0 1 {name=lpd8 sig_type=std_logic lab=BSP}
+C {lab_pin.sym} 3880 -500 0 0 {name=lpd9 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 3920 -500 0 1 {name=lpd10 sig_type=std_logic lab=VDD}
+T {as XSAN, for XAP} 3960 -525 0 0 0.2 0.2 {layer=8}

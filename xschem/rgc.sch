@@ -162,3 +162,19 @@ C {lab_wire.sym} 960 -240 0 0 {name=l22 sig_type=std_logic lab=GC}
 C {lab_wire.sym} 880 330 0 0 {name=l23 sig_type=std_logic lab=GR}
 C {lab_wire.sym} 720 -480 3 1 {name=l24 sig_type=std_logic lab=PRD}
 C {lab_wire.sym} 1880 -380 0 0 {name=l25 sig_type=std_logic lab=DF}
+T {power-down} 2600 -500 0 0 0.3 0.3 {layer=4}
+C {ipin.sym} 2600 -420 0 0 {name=p9 lab=PWRDN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -250 0 0 {name=CGC model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2720 -280 0 1 {name=lpd11 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 2720 -220 0 1 {name=lpd12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2680 -250 0 0 {name=lpd13 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 2720 -250 0 1 {name=lpd14 sig_type=std_logic lab=VSS}
+T {holds GC low while down: XMC off and the
+loop wakes from a defined state; 0.5u/0.5u
+leaks under 1 pA into GC when open} 2760 -275 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=CGR model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2720 70 0 1 {name=lpd15 sig_type=std_logic lab=GR}
+C {lab_pin.sym} 2720 130 0 1 {name=lpd16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2680 100 0 0 {name=lpd17 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 2720 100 0 1 {name=lpd18 sig_type=std_logic lab=VSS}
+T {as XCGC, for GR and XRC} 2760 75 0 0 0.2 0.2 {layer=8}

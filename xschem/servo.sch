@@ -79,7 +79,7 @@ N 620 -400 780 -400 {}
 N 780 -400 920 -400 {}
 N 920 -400 920 -470 {}
 N 780 -400 780 -330 {}
-N 780 -270 780 0 {}
+C {lab_pin.sym} 780 -270 0 1 {name=lpd120 sig_type=std_logic lab=TE}
 N 620 -930 620 -1000 {}
 N 920 -930 920 -1000 {}
 N 580 -900 560 -900 {}
@@ -173,7 +173,6 @@ the correction between holds} 1795 -255 0 1 0.2 0.2 {layer=8}
 N 1520 -620 1820 -620 {}
 N 1820 -620 1820 -590 {}
 N 1700 -560 1780 -560 {}
-N 1820 -530 1820 -480 {}
 N 1820 -480 1820 -420 {}
 N 1820 -360 1820 -330 {}
 N 1820 -270 1820 0 {}
@@ -207,7 +206,6 @@ N 2120 -870 2120 -810 {}
 N 2080 -780 2060 -780 {}
 N 2060 -780 2060 -700 {}
 N 2060 -700 2120 -700 {}
-N 2120 -750 2120 -700 {}
 N 2120 -700 2120 -520 {}
 N 2120 -520 2120 -330 {}
 N 2120 -270 2120 0 {}
@@ -301,3 +299,95 @@ N 3970 -260 3970 -230 {}
 C {lab_pin.sym} 3970 -140 0 0 {name=lv6 sig_type=std_logic lab=VSS}
 N 3970 -170 3970 -140 {}
 T {OTA output} 3980 -360 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 1820 -530 0 1 {name=lpd131 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 1820 -480 0 1 {name=lpd132 sig_type=std_logic lab=H}
+T {power-down and wake-up} 4200 -1100 0 0 0.3 0.3 {layer=4}
+C {ipin.sym} 4200 -1000 0 0 {name=p9 lab=PWRDN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 -800 0 0 {name=STE model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 4320 -830 0 1 {name=lpd21 sig_type=std_logic lab=TE}
+C {lab_pin.sym} 4320 -770 0 1 {name=lpd22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4280 -800 0 0 {name=lpd23 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 4320 -800 0 1 {name=lpd24 sig_type=std_logic lab=VSS}
+T {switch in XST's source: the OTA stays off while
+down and until DL crosses, about 2 us after PWRDN
+falls. Its output O is then a high impedance that
+holds H with XSW closed (R28), where an open switch
+would leak from H toward a sagging O, and the
+channel's wake-up transient never reaches H. The
+OTA then wakes slowly on its own 120 nA tail.} 4360 -825 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -500 0 0 {name=DS model=sg13_lv_pmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
+C {lab_pin.sym} 4320 -530 0 1 {name=lpd25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4320 -470 0 1 {name=lpd26 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 4280 -500 0 0 {name=lpd27 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 4320 -500 0 1 {name=lpd28 sig_type=std_logic lab=VDD}
+T {about 0.1 uA from VBP charges XDC once
+the bias is back; off while down (VBP at VDD)} 4360 -525 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 -250 0 0 {name=DR model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 4320 -280 0 1 {name=lpd29 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 4320 -220 0 1 {name=lpd30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4280 -250 0 0 {name=lpd31 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 4320 -250 0 1 {name=lpd32 sig_type=std_logic lab=VSS}
+T {empties XDC while down} 4360 -275 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 4800 -400 0 0 {name=DC model=cap_cmim spiceprefix=X w=20u l=20u m=1}
+C {lab_pin.sym} 4800 -430 0 1 {name=lpd33 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 4800 -370 0 1 {name=lpd34 sig_type=std_logic lab=VSS}
+T {0.6 pF: DL reaches the
+inverter's threshold about
+2 us after PWRDN falls, once
+the channel's offset is back
+under 0.3 uA} 4840 -425 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -800 0 0 {name=E1P model=sg13_lv_pmos spiceprefix=X w=0.3u l=1u ng=1 m=1}
+C {lab_pin.sym} 5220 -830 0 1 {name=lpd35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5220 -770 0 1 {name=lpd36 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 5180 -800 0 0 {name=lpd37 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 5220 -800 0 1 {name=lpd38 sig_type=std_logic lab=VDD}
+T {XE1P, XE1N: long, so the slow ramp at DL
+draws little through the pair} 5260 -825 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -500 0 0 {name=E1N model=sg13_lv_nmos spiceprefix=X w=0.3u l=1u ng=1 m=1}
+C {lab_pin.sym} 5220 -530 0 1 {name=lpd39 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 5220 -470 0 1 {name=lpd40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5180 -500 0 0 {name=lpd41 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 5220 -500 0 1 {name=lpd42 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -800 0 0 {name=E2P model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 5620 -830 0 1 {name=lpd43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5620 -770 0 1 {name=lpd44 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 5580 -800 0 0 {name=lpd45 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 5620 -800 0 1 {name=lpd46 sig_type=std_logic lab=VDD}
+T {XE2P, XE2N: restores
+the edge, drives XSTE} 5660 -825 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -500 0 0 {name=E2N model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 5620 -530 0 1 {name=lpd47 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 5620 -470 0 1 {name=lpd48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5580 -500 0 0 {name=lpd49 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 5620 -500 0 1 {name=lpd50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 -750 0 1 {name=lpd101 sig_type=std_logic lab=VRD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -250 0 0 {name=IVP model=sg13_lv_pmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 5220 -280 0 1 {name=lpd102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5220 -220 0 1 {name=lpd103 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 5180 -250 0 0 {name=lpd104 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 5220 -250 0 1 {name=lpd105 sig_type=std_logic lab=VDD}
+T {PWRDN inverted} 5260 -275 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 0 0 0 {name=IVN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 5220 -30 0 1 {name=lpd106 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 5220 30 0 1 {name=lpd107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5180 0 0 0 {name=lpd108 sig_type=std_logic lab=PWRDN}
+C {lab_pin.sym} 5220 0 0 1 {name=lpd109 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -250 0 0 {name=HR model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 5620 -280 0 1 {name=lpd110 sig_type=std_logic lab=VRD}
+C {lab_pin.sym} 5620 -220 0 1 {name=lpd111 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 5580 -250 0 0 {name=lpd112 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 5620 -250 0 1 {name=lpd113 sig_type=std_logic lab=VSS}
+T {closes XRT's diode: open while down, so VR
+holds on XCR; without it VR starts at VDD and
+its 1 uA takes 2 us to bring it down} 5660 -275 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 0 0 0 {name=SWE model=sg13_lv_nmos spiceprefix=X w=0.5u l=10u ng=1 m=1}
+C {lab_pin.sym} 5620 -30 0 1 {name=lpd133 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 5620 30 0 1 {name=lpd134 sig_type=std_logic lab=H}
+C {lab_pin.sym} 5580 0 0 0 {name=lpd135 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 5620 0 0 1 {name=lpd136 sig_type=std_logic lab=VSS}
+T {hold switch for power-down, in series with XSW:
+O sags toward VSS while down, so this switch
+holds 0.5 V, and 10 um of length keeps its
+leakage from H to tens of pA at ff_hot (R28).
+A current output drives H through it, so its
+resistance costs nothing} 5660 -25 0 0 0.2 0.2 {layer=8}

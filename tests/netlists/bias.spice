@@ -1,6 +1,6 @@
 * bias.spice  reference netlist of xschem/bias.sch, written by make netlist-refs
-.subckt bias VDD VSS IB VBN VBP VBT VBTP
-*.PININFO VDD:B VSS:B IB:I VBN:O VBP:O VBT:O VBTP:O
+.subckt bias VDD VSS IB VBN VBP VBT VBTP PWRDN
+*.PININFO VDD:B VSS:B IB:I VBN:O VBP:O VBT:O VBTP:O PWRDN:I
 XRD IB ND VSS rppd w=1u l=9u m=1 b=0
 XNB ND IB VSS VSS sg13_lv_nmos w=4u l=1u ng=4 m=1
 XRB IB VBN VSS rppd w=1u l=2u m=1 b=0
@@ -28,4 +28,12 @@ XW10 NR VSS cparasitic C=10f
 XW11 SU VSS cparasitic C=5f
 XW12 IB VSS cparasitic C=20f
 XW13 ND VSS cparasitic C=5f
+XIVP PDB PWRDN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XIVN PDB PWRDN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XOVP VBP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XOVN VBN PWRDN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XOGP PG PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XOTN VBT PWRDN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XOTP VBTP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XOSN SU PWRDN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends

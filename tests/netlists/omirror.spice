@@ -1,12 +1,12 @@
 * omirror.spice  reference netlist of xschem/omirror.sch, written by make netlist-refs
-.subckt omirror VDD VSS I3P I3N S PD OUTP OUTN VBP
-*.PININFO VDD:B VSS:B I3P:I I3N:I S:O PD:I OUTP:O OUTN:O VBP:I
+.subckt omirror VDD VSS I3P I3N S PD OUTP OUTN VBP PWRDN
+*.PININFO VDD:B VSS:B I3P:I I3N:I S:O PD:I OUTP:O OUTN:O VBP:I PWRDN:I
 XJN I3N VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=10 m=1
 XJP I3P VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=10 m=1
 XCN GN GCN I3N VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
 XCP GP GCP I3P VDD sg13_lv_pmos w=40u l=0.3u ng=8 m=1
-XAN GCN I3N VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-XAP GCP I3P VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+XAN GCN I3N BSN VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+XAP GCP I3P BSP VDD sg13_lv_pmos w=10u l=0.5u ng=2 m=1
 XLN GCN VSS VSS rppd w=0.5u l=118u m=1 b=0
 XLP GCP VSS VSS rppd w=0.5u l=118u m=1 b=0
 XMNC GN VK MN VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1
@@ -34,4 +34,6 @@ XW5 OUTP VSS cparasitic C=30f
 XW6 OUTN VSS cparasitic C=30f
 XW7 TP VSS cparasitic C=10f
 XW8 VK VSS cparasitic C=10f
+XSAN BSN PWRDN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XSAP BSP PWRDN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 .ends

@@ -1,6 +1,6 @@
 * rgc.spice  reference netlist of xschem/rgc.sch, written by make netlist-refs
-.subckt rgc VDD VSS S SA VS VBN VBTP IS1 IS2
-*.PININFO VDD:B VSS:B S:I SA:I VS:I VBN:I VBTP:I IS1:O IS2:O
+.subckt rgc VDD VSS S SA VS VBN VBTP IS1 IS2 PWRDN
+*.PININFO VDD:B VSS:B S:I SA:I VS:I VBN:I VBTP:I IS1:O IS2:O PWRDN:I
 XMC DC GC S VSS sg13_lv_nmos w=80u l=0.3u ng=16 m=1
 XMA GC SA VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XMAL GC VBTP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
@@ -20,4 +20,6 @@ XW1 S VSS cparasitic C=30f
 XW2 DC VSS cparasitic C=20f
 XW3 GC VSS cparasitic C=5f
 XW4 VS VSS cparasitic C=20f
+XCGC GC PWRDN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XCGR GR PWRDN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 .ends
