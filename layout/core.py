@@ -36,8 +36,10 @@ DEVICES = {
     "XJP":  ("pmos", "I3P", "VBP", "VDD",  20,    1,    10),
     "XCN":  ("pmos", "GN",  "GCN", "I3N",  40,    0.3,  8),
     "XCP":  ("pmos", "GP",  "GCP", "I3P",  40,    0.3,  8),
-    "XAN":  ("pmos", "GCN", "I3N", "VDD",  10,    0.5,  2),
-    "XAP":  ("pmos", "GCP", "I3P", "VDD",  10,    0.5,  2),
+    "XAN":  ("pmos", "GCN", "I3N", "BSN",  10,    0.5,  2),
+    "XAP":  ("pmos", "GCP", "I3P", "BSP",  10,    0.5,  2),
+    "XSAN": ("pmos", "BSN", "PWRDN", "VDD", 4,    0.13, 1),
+    "XSAP": ("pmos", "BSP", "PWRDN", "VDD", 4,    0.13, 1),
     "XMNC": ("nmos", "GN",  "VK",  "MN",   20,    0.13, 4),
     "XMN":  ("nmos", "MN",  "GN",  "VSS",  11.2, 1.12, 2),
     "XFN":  ("nmos", "S",   "GN",  "VSS",  11.2, 1.12, 2),
@@ -61,7 +63,7 @@ RESISTORS = {
     "XLP":  ("GCP", "VSS", "VSS", 0.5,  118),
     "XKM":  ("KM",  "VSS", "VSS", 0.5,  84),
 }
-PORTS = ["VDD", "VSS", "IS1", "S", "I2P", "I2N", "OUTP", "OUTN", "VBN", "VBP", "VTN", "I3P", "I3N"]
+PORTS = ["VDD", "VSS", "IS1", "S", "I2P", "I2N", "OUTP", "OUTN", "VBN", "VBP", "VTN", "I3P", "I3N", "PWRDN"]
 
 # ---- Rows ------------------------------------------------------------------
 # An island is its diffusion strips and gate fingers in turn, left to right;
@@ -107,7 +109,7 @@ RIGHT = [
     ("pmos", ["VDD * VDD " + LOAD_N + LOAD_P * 2 + LOAD_N * 2 + LOAD_P + "* VDD", "VK XPK VDD"]),
     ("pmos", ["VDD * VDD " + LOAD_P + LOAD_N * 2 + LOAD_P + "* VDD"]),
     ("pmos", ["I3N " + COMMON_N * 4, "I3P " + COMMON_P * 4,
-              "VDD * VDD XAN GCN XAN VDD XAP GCP XAP VDD * VDD"]),
+              "BSN * BSN XAN GCN XAN BSN", "BSP XAP GCP XAP BSP * BSP", "VDD XSAN BSN", "VDD XSAP BSP"]),
 ]
 
 # ---- Rules and pitches (um) ------------------------------------------------

@@ -465,6 +465,95 @@ class RecoveryTest(Case):
 
 
 # ---------------------------------------------------------------------------
+# Wake-up after a power-down
+# ---------------------------------------------------------------------------
+
+DOWN, UP = 2e-6, 4e-6
+
+
+def wake_rows(tau, offset_move=0.0, late_offset=None, stop=14e-6, dip=0.5):
+    """A 2 uA tone, off while down, whose amplitude comes back as 1 - dip exp(-t/tau)
+    after UP; its offset moves by offset_move from UP on, and by late_offset too
+    from 8 us after UP."""
+    rows = []
+    for index in range(int(stop / 2e-9) + 1):
+        time = index * 2e-9
+        amp, offset = 2e-6, 0.1e-6
+        if DOWN <= time < UP:
+            amp = 0.0
+        elif time >= UP:
+            amp *= 1 - dip * math.exp(-(time - UP) / tau)
+            offset += offset_move
+            if late_offset is not None and time >= UP + 8e-6:
+                offset += late_offset
+        rows.append([time, amp * math.sin(2 * math.pi * TONE * time) + offset])
+    return rows
+
+
+class WakeTest(Case):
+    def wake_args(self, rows, *extra):
+        write_table(self.path("pd.txt"), ["time", "iout"], rows)
+        return ("wake", self.path("pd.txt"), "--signal", "iout", "--f0", str(TONE), "--down", str(DOWN),
+                "--up", str(UP), "--reference", "0.5e-6", "1.9e-6", "--settled-cycles", "8", *extra)
+
+    def test_known_wake_time(self):
+        # 0.5 exp(-t/tau) falls under 1 - 10^(-0.2/20) = 2.276% at t = 3.09 tau; cycles are 0.25 us
+        figures = self.figures(*self.wake_args(wake_rows(1e-6)))
+        self.assertAlmostEqual(figures["wake_us"], 3.09, delta=0.26)
+        figures = self.figures(*self.wake_args(wake_rows(0.5e-6)))
+        self.assertAlmostEqual(figures["wake_us"], 1.55, delta=0.26)
+
+    def test_tolerance_sets_the_time(self):
+        figures = self.figures(*self.wake_args(wake_rows(1e-6), "--tolerance-db", "1"))
+        # 1 - 10^(-1/20) = 10.9%: 0.5 exp(-t/tau) under it from 1.52 tau
+        self.assertAlmostEqual(figures["wake_us"], 1.52, delta=0.26)
+
+    def test_offset_move_keeps_its_sign(self):
+        figures = self.figures(*self.wake_args(wake_rows(0.5e-6, offset_move=0.3e-6)))
+        self.assertAlmostEqual(figures["wake_offset_ua"], 0.3, delta=0.005)
+        self.assertAlmostEqual(figures["wake_offset_signed_ua"], 0.3, delta=0.005)
+        figures = self.figures(*self.wake_args(wake_rows(0.5e-6, offset_move=-0.3e-6)))
+        self.assertAlmostEqual(figures["wake_offset_signed_ua"], -0.3, delta=0.005)
+
+    def test_offset_worst_in_both_orders(self):
+        # early +0.2 uA then late -0.5 uA, and early -0.5 uA then late +0.7 uA (a +0.2 uA net)
+        figures = self.figures(*self.wake_args(wake_rows(0.5e-6, 0.2e-6, -0.7e-6)))
+        self.assertAlmostEqual(figures["wake_offset_signed_ua"], -0.5, delta=0.005)
+        figures = self.figures(*self.wake_args(wake_rows(0.5e-6, -0.5e-6, 0.7e-6)))
+        self.assertAlmostEqual(figures["wake_offset_signed_ua"], -0.5, delta=0.005)
+
+    def test_offset_read_only_after_its_start(self):
+        # the offset is read from 5 us after UP; the settling tone's own error comes before
+        figures = self.figures(*self.wake_args(wake_rows(0.5e-6, 0.0, 0.4e-6)))
+        self.assertAlmostEqual(figures["wake_offset_ua"], 0.4, delta=0.005)
+
+    def test_curve_is_written(self):
+        self.figures(*self.wake_args(wake_rows(1e-6), "--curve", self.path("wake.txt")))
+        lines = Path(self.path("wake.txt")).read_text().splitlines()
+        self.assertEqual(lines[0], "t_us gain_db offset_ua")
+        first = [float(word) for word in lines[1].split()]
+        self.assertEqual(first[0], 0.0)
+        self.assertLess(first[1], -3.0)
+
+    def test_never_settles_fails(self):
+        self.fails(*self.wake_args(wake_rows(20e-6, dip=0.9)), says="settle")
+
+    def test_gain_shift_is_reported(self):
+        figures = self.figures(*self.wake_args(wake_rows(0.5e-6)))
+        self.assertAlmostEqual(figures["wake_gain_shift_db"], 0.0, delta=0.01)
+
+    def test_reference_inside_down_fails(self):
+        write_table(self.path("pd.txt"), ["time", "iout"], wake_rows(1e-6))
+        self.fails("wake", self.path("pd.txt"), "--signal", "iout", "--f0", str(TONE), "--down", str(DOWN),
+                   "--up", str(UP), "--reference", "1e-6", "3e-6", says="reference")
+
+    def test_up_before_down_fails(self):
+        write_table(self.path("pd.txt"), ["time", "iout"], wake_rows(1e-6))
+        self.fails("wake", self.path("pd.txt"), "--signal", "iout", "--f0", str(TONE), "--down", str(UP),
+                   "--up", str(DOWN), "--reference", "0.5e-6", "1.9e-6", says="--up")
+
+
+# ---------------------------------------------------------------------------
 # Faulty input
 # ---------------------------------------------------------------------------
 
@@ -474,6 +563,7 @@ class InputTest(Case):
         "thd": ["--signal", "b", "--f0", "1e6", "--cycles", "1"],
         "noise": ["--density", "b", "--f1", "1", "--f2", "2"],
         "ramp": ["--signal", "b", "--input", "b", "--bits", "a,a,a,a,a,a", "--vdd", "1.2", "--f0", "1e6"],
+        "wake": ["--signal", "b", "--f0", "1e6", "--down", "0.5", "--up", "0.8", "--reference", "0", "0.4"],
     }
 
     def broken(self, lines):

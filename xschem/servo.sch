@@ -385,9 +385,15 @@ C {lab_pin.sym} 5620 -30 0 1 {name=lpd133 sig_type=std_logic lab=HM}
 C {lab_pin.sym} 5620 30 0 1 {name=lpd134 sig_type=std_logic lab=H}
 C {lab_pin.sym} 5580 0 0 0 {name=lpd135 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 5620 0 0 1 {name=lpd136 sig_type=std_logic lab=VSS}
-T {hold switch for power-down, in series with XSW:
-O sags toward VSS while down, so this switch
-holds 0.5 V, and 10 um of length keeps its
-leakage from H to tens of pA at ff_hot (R28).
-A current output drives H through it, so its
-resistance costs nothing} 5660 -25 0 0 0.2 0.2 {layer=8}
+T {hold switch for power-down, in series with XSW
+(R28); XPHM holds its other side at VDD. A current
+output drives H through it, so the resistance of
+10 um of length costs nothing} 5660 -25 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 0 0 0 {name=PHM model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 6020 -30 0 1 {name=lpd151 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6020 30 0 1 {name=lpd152 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 5980 0 0 0 {name=lpd153 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 6020 0 0 1 {name=lpd154 sig_type=std_logic lab=VDD}
+T {lifts HM to VDD while down, so XSWE sees
+-0.5 V at its gate and leaks nothing from H;
+O's own leakage comes from VDD through it} 6060 -25 0 0 0.2 0.2 {layer=8}
