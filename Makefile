@@ -14,7 +14,7 @@ TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult 
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists dac-array netlist-refs cosim benches results test unit seq-test schematic-test \
-        signoff corners pending overload crossings layout core-signoff noise-split plots linearity clean \
+        signoff corners pending overload crossings layout leaf-signoff noise-split plots linearity clean \
         seq-bench seq-reset seq-flow release
 
 all: netlists cosim results
@@ -40,17 +40,21 @@ dac-array:
 build/netlist/core.spice: spice/core.spice build/netlist/mult.spice build/netlist/omirror.spice
 	{ echo "* core.spice  written by make from spice/core.spice and the block netlists"; cat $^; } > $@
 
-# drawn core: layout, its picture, and the netlist that LVS reads
+# drawn blocks: layouts, their pictures, and the netlists that LVS reads
 KLAYOUT_PATH    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout: build/gds/core.gds build/netlist/core_lvs.spice
-build/gds/core.gds: layout/core.py
+DRAWN           := core bias rgc servo dac
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/netlist/%_lvs.spice)
+build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=$@ -rd png=doc/core_layout.png
-	@test -s $@ || { echo "layout/core.py wrote no GDS"; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd gds=$@ -rd png=doc/$*_layout.png
+	@test -s $@ || { echo "$< wrote no GDS"; exit 1; }
 # The wire loads stand for wiring that the layout now holds, so LVS drops them.
 build/netlist/core_lvs.spice: spice/core.spice build/netlist/mult.spice build/netlist/omirror.spice
 	{ echo "* core_lvs.spice  written by make from spice/core.spice and the block netlists, without wire loads"; \
 	  cat $^ | grep -v -i ' cparasitic '; } > $@
+build/netlist/%_lvs.spice: build/netlist/%.spice
+	{ echo "* $*_lvs.spice  written by make from the block netlist, without wire loads"; \
+	  grep -v -i ' cparasitic ' $<; } > $@
 
 # sequencer for d_cosim
 cosim: build/cosim/tgc_seq.vvp
@@ -70,7 +74,7 @@ results: benches
 	@cat build/results/table.md
 
 # tests
-test: unit seq-test schematic-test signoff core-signoff rules
+test: unit seq-test schematic-test signoff leaf-signoff rules
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 seq-test: build/seq/tb_tgc_seq.vvp
@@ -120,11 +124,15 @@ netlist-refs: netlists
 # the sign-off, whole
 signoff: netlists cosim layout
 	signoff run $(CONFIG) -j $(JOBS)
-core-signoff: netlists layout
-	signoff run signoff/core.toml -j $(JOBS)
+# the drawn leaf blocks, each on its own configuration
+LEAF_CONFIGS := $(DRAWN:%=signoff/%.toml)
+leaf-signoff: netlists layout
+	@for config in $(LEAF_CONFIGS); do \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	done
 # the release bars on each configuration: nothing may be open (CI runs
 # without --release, so that open items are printed, not fatal)
-RELEASE_CONFIGS := $(CONFIG) signoff/core.toml
+RELEASE_CONFIGS := $(CONFIG) $(LEAF_CONFIGS)
 release: netlists cosim layout
 	@for config in $(RELEASE_CONFIGS); do \
 	  signoff run $$config --release -j $(JOBS) || exit 1; \
@@ -157,8 +165,10 @@ crossings: netlists
 
 # own checks of LU.b and the wide-line spacing on the drawn core
 .PHONY: rules
-rules: build/gds/core.gds
-	$(PYTHON) tools/rules.py build/gds/core.gds --top core
+rules: $(DRAWN:%=build/gds/%.gds)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) tools/rules.py build/gds/$$cell.gds --top $$cell || exit 1; \
+	done
 
 # noise of every device at 3 MHz, code 63, tt, on the schematic so that the
 # devices keep their names. signoff sim exits non-zero while row noise_device
@@ -172,7 +182,7 @@ noise-split: netlists
 	$(PYTHON) tools/noise_split.py $(NOISE_DIR)/noise_split.raw --netlist $(NOISE_DIR)/run.sp \
 	  --gain current_gain $(NOISE_BLOCKS)
 
-# datasheet plots: gain at every corner, THD and noise at tt, the response at
+# datasheet plots: gain at every corner, THD and noise at tt, the wake-up, the response at
 # codes 0, 32 and 63; matplotlib from the system's Python
 PLOT_PYTHON ?= /usr/bin/python3
 PLOT_RUN    := build/signoff/plots
@@ -183,8 +193,10 @@ plots: netlists cosim layout
 	-for corner in tt ss_cold ff_hot; do \
 	  signoff sim sweeps/offset_codes.toml offset_codes --corner $$corner --samples 0 \
 	    --out $(PLOT_RUN)/offset_codes_$$corner; done
+	-signoff sim $(CONFIG) pd --samples 0 -j 3 --out $(PLOT_RUN)_pd
 	$(PLOT_PYTHON) tools/plots.py --gain $(PLOT_RUN)_gain/spec --typical $(PLOT_RUN)_tt/spec \
-	  --response $(PLOT_RUN)_response/spec/response/tt --offset $(PLOT_RUN) --out doc/plots
+	  --response $(PLOT_RUN)_response/spec/response/tt --offset $(PLOT_RUN) --wake $(PLOT_RUN)_pd/spec \
+	  --out doc/plots
 
 # dB-line deviation of the model by source: law, loop, DAC and mismatch.
 # signoff sim exits non-zero when a row is missed; linearity.py fails on any

@@ -10,12 +10,13 @@ VAZ az 0 {vdd}
 
 * power-down pin low, and the bias currents into the pins from a 10 Mohm ||
 * 0.2 pF cascoded source; the power-down benches alter all three PWLs, so the
-* sources go off with PWRDN as the chip's shared reference would
-VPWRDN pwrdn 0 PWL(0 0 1 0)
-IIB   vdd ib PWL(0 30u 1 30u)
+* sources go off with PWRDN as the chip's shared reference would. Each has a
+* DC value too: source stepping scales it, and leaves a PWL value unscaled.
+VPWRDN pwrdn 0 dc 0 PWL(0 0 1 0)
+IIB   vdd ib dc 30u PWL(0 30u 1 30u)
 RIB   ib 0 10meg
 CIB   ib 0 0.2p
-IIREF vdd iref PWL(0 30u 1 30u)
+IIREF vdd iref dc 30u PWL(0 30u 1 30u)
 RIREF iref 0 10meg
 CIREF iref 0 0.2p
 

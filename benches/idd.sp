@@ -7,6 +7,7 @@ idd: supply current after start-up at codes 0 and 63, whole and by block
 * kitegain places them, each on its own 0 V probe from VDD; what the probes
 * do not see is the two pin sources.
 .include spice/core.spice
+.include spice/routes.spice
 .include benches/env.inc
 
 * supply probes
@@ -22,6 +23,7 @@ xdac  vdd_dac  0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
 xrgc  vdd_rgc  0 sig sig vs vbn vbtp is1 outn pwrdn rgc
 xcore vdd_core 0 is1 sig i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
 xservo vdd_servo 0 outp outn i3p i3n az vbn vbp pwrdn servo
+xroutes 0 vbn vbp vbt vbtp vtn i2p i2n i3p i3n is1 sig vs outp outn routes
 
 IIN vs src dc 0
 VD0 d0 0 pwl(0 0 4u 0 4.0001u {vdd})

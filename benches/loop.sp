@@ -16,12 +16,14 @@ loop: positive-feedback loop gain over frequency and all 64 codes
 * g = iout/i_s. The two points go to ffmatch.txt; tools/measure.py ffmatch
 * prints ff_fb_err_pct, |b - 1| in percent with the output's sign from a.
 .include spice/core.spice
+.include spice/routes.spice
 .include benches/env.inc
 xbias vdd 0 ib vbn vbp vbt vbtp pwrdn bias
 xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
 xrgc  vdd 0 sig sig vs vbn vbtp is1 outn pwrdn rgc
 xcore vdd 0 is1 fb i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
 xservo vdd 0 outp outn i3p i3n az vbn vbp pwrdn servo
+xroutes 0 vbn vbp vbt vbtp vtn i2p i2n i3p i3n is1 fb vs outp outn routes
 VRET fb sig 0
 IIN vs src dc 0 ac 1
 VD0 d0 0 0

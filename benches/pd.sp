@@ -9,8 +9,10 @@ pd: power-down current, and the wake-up of gain and offset after 1 ms down
 * operating point, so source stepping need not scale it. The servo integrates (AZ high) at
 * the start and after the wake-up, as when the sequencer holds code 63.
 * After the transient an operating point in the down state gives every
-* transistor's terminal currents, which tools/pd_split.py sums at VDD.
+* transistor's terminal currents, which tools/pd_split.py sums at VDD. It
+* floats the held nodes, so ngspice reaches it by its transient fallback.
 .include spice/core.spice
+.include spice/routes.spice
 .include benches/env.inc
 
 * supply probes
@@ -26,6 +28,7 @@ xdac   vdd_dac   0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
 xrgc   vdd_rgc   0 sig sig vs vbn vbtp is1 outn pwrdn rgc
 xcore  vdd_core  0 is1 sig i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
 xservo vdd_servo 0 outp outn i3p i3n az vbn vbp pwrdn servo
+xroutes 0 vbn vbp vbt vbtp vtn i2p i2n i3p i3n is1 sig vs outp outn routes
 
 * 1 uA at 4 MHz into the input, muted while down
 BSIG vs src I = 1u * sin(2 * pi * 4e6 * time) * (1 - min(max(v(pwrdn) / {vdd}, 0), 1))
@@ -73,9 +76,9 @@ set wr_vecnames
 wrdata pd.txt iout
 
 * every transistor's terminal currents in the down state
-alter @vpwrdn[pwl] = [ 0 $&vpd 1 $&vpd ]
-alter @iib[pwl] = [ 0 0 1 0 ]
-alter @iiref[pwl] = [ 0 0 1 0 ]
+alter vpwrdn dc = $&vpd
+alter iib dc = 0
+alter iiref dc = 0
 op
 let down_op_ua = -i(vdd)*1e6
 echo "idd_down_op_ua = $&down_op_ua"

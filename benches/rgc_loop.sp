@@ -9,6 +9,7 @@ rgc_loop: phase margin of the regulated cascode inside the closed channel
 * (probes VSP and VIS2), and its peak over frequency is printed against its
 * value at 100 kHz.
 .include spice/core.spice
+.include spice/routes.spice
 .include benches/env.inc
 xbias vdd 0 ib vbn vbp vbt vbtp pwrdn bias
 xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
@@ -17,6 +18,7 @@ VSP sig srgc 0
 VIS2 is2r outn 0
 xcore vdd 0 is1 sig i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
 xservo vdd 0 outp outn i3p i3n az vbn vbp pwrdn servo
+xroutes 0 vbn vbp vbt vbtp vtn i2p i2n i3p i3n is1 sig vs outp outn routes
 VT sa sig dc 0 ac 1
 IIN vs src dc 0 ac 0
 VD0 d0 0 0

@@ -16,6 +16,7 @@ steps: step overshoot of the VS replica loop and the gain-boost loops
 * in here, with their wire loads.
 .include build/netlist/mult.spice
 .include build/netlist/omirror.spice
+.include spice/routes.spice
 .include benches/env.inc
 xbias    vdd 0 ib vbn vbp vbt vbtp pwrdn bias
 xdac     vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
@@ -23,6 +24,7 @@ xrgc     vdd 0 sig sig vs vbn vbtp is1 outn pwrdn rgc
 xmult    vdd 0 is1 vbn vbp vtn i2p i2n i3p i3n pd mult
 xomirror vdd 0 i3p i3n sig pd outp outn vbp pwrdn omirror
 xservo   vdd 0 outp outn i3p i3n az vbn vbp pwrdn servo
+xroutes 0 vbn vbp vbt vbtp vtn i2p i2n i3p i3n is1 sig vs outp outn routes
 IIN vs src dc 0
 IVS vs 0 dc 0 pulse(0 1u 1u 1n 1n 10u 20u)
 IFN i3n 0 dc 0 pulse(0 1u 3u 1n 1n 10u 20u)

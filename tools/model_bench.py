@@ -40,6 +40,7 @@ def preamble(title, header, netlist):
     return (f"{title}\n"
             f".include {header}\n"
             f".include {netlist}\n"
+            f".include {ROOT / 'spice' / 'routes.spice'}\n"
             f".include {ROOT / 'benches' / 'env.inc'}\n")
 
 
@@ -82,6 +83,7 @@ xbias vdd 0 ib vbn vbp vbt vbtp pwrdn bias
 xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
 xcore vdd 0 is1 s i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
 xservo vdd 0 outp outn i3p i3n az vbn vbp pwrdn servo
+xroutes 0 vbn vbp vbt vbtp vtn i2p i2n i3p i3n is1 s vs outp outn routes
 * an rgc of its own drives VS and the 2 IB into OUTN, as in the channel
 xrgc  vdd 0 sr sr vs vbn vbtp cm outn pwrdn rgc
 * IB into IS1 from six PMOS units, as the rgc's half copy, test current beside it
@@ -117,6 +119,7 @@ xdac  vdd 0 iref d0 d1 d2 d3 d4 d5 i2p i2n vtn pwrdn dac
 xrgc  vdd 0 sig sig vs vbn vbtp is1 outn pwrdn rgc
 xcore vdd 0 is1 fb i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
 xservo vdd 0 outp outn i3p i3n az vbn vbp pwrdn servo
+xroutes 0 vbn vbp vbt vbtp vtn i2p i2n i3p i3n is1 fb vs outp outn routes
 VRET fb sig 0
 IIN vs src dc 0 ac 1
 {CODE_SOURCES}

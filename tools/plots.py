@@ -127,12 +127,39 @@ def plot_noise(path, out):
     save(figure, out / "noise.png")
 
 
+# ---- Wake-up after a power-down ----------------------------------------------
+
+WAKE_CORNERS = ("ss_cold", "tt", "ff_hot")
+
+
+def plot_wake(runs, out):
+    figure, (gain_axes, offset_axes) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), sharex=True)
+    for corner in WAKE_CORNERS:
+        table = measure.read_table(runs / "pd" / corner / "wake.txt")
+        times = measure.column(table, "t_us")
+        gain_axes.plot(times, measure.column(table, "gain_db"), linewidth=0.9, label=corner)
+        offset_axes.plot(times, measure.column(table, "offset_ua"), linewidth=0.9, label=corner)
+    gain_axes.axhspan(-0.2, 0.2, alpha=0.1)
+    gain_axes.set_ylim(-2, 2)
+    gain_axes.set_ylabel("gain from settled (dB)")
+    gain_axes.set_title("Wake-up after 1 ms down, code 63, each 4 MHz cycle")
+    offset_axes.axhspan(-1, 1, alpha=0.1)
+    offset_axes.set_ylim(-3, 3)
+    offset_axes.set_ylabel("offset move (uA)")
+    offset_axes.set_xlabel("time after PWRDN falls (us)")
+    for axes in (gain_axes, offset_axes):
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=7)
+    save(figure, out / "wake.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--gain", required=True, help="spec folder of the gain runs at every corner")
     parser.add_argument("--typical", required=True, help="spec folder of the thd and noise runs at tt")
     parser.add_argument("--response", required=True, help="folder of response0.txt, response32.txt and response63.txt")
     parser.add_argument("--offset", required=True, help="folder of the offset_codes_<corner> runs")
+    parser.add_argument("--wake", required=True, help="spec folder of the pd runs at ss_cold, tt and ff_hot")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
     args = parser.parse_args(argv)
     typical, out = Path(args.typical), Path(args.out)
@@ -143,6 +170,7 @@ def main(argv=None):
         plot_spectrum(typical / "thd" / "tt" / "thd.txt", out)
         plot_noise(typical / "noise" / "tt" / "noise.txt", out)
         plot_offset(Path(args.offset), out)
+        plot_wake(Path(args.wake), out)
     except measure.MeasureError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

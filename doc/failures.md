@@ -663,3 +663,39 @@ come from `signoff sim` runs of the schematic netlists.
   THD and noise as in README section 2). A unit in triode delivers less current, about 0.6 uA
   less at tt, which the fold nodes lose. Row window judges the rgc and core devices only, so it
   does not show these; the hold node moves 0.2 mV peak to peak in the same transient.
+
+## 47. Bent source resistor of the drawn bias long in LVS
+- Symptom: the first drawing of the bias failed LVS on XR alone, rppd 0.5 um by 62.68 um in the
+  layout against 62 um in the schematic.
+- Cause: XR was folded three times, as the core's resistors are. Magic measures each bend along
+  its centre line, 0.23 um longer than the kit's model counts it, and on 62 um three bends come to
+  1.1 %, over the 1 % that LVS allows.
+- Fix: XR is folded once, two stripes of 30.525 um. Magic reads 62.23 um (0.4 % long) and the
+  model's length is 62.0 um.
+
+## 48. The rgc's folded filter resistor fails LVS
+- Symptom: with XRF (1 um by 48 um) drawn as the core's resistors are, folded three times with
+  the stripe length that straddles the schematic's l, LVS of the drawn rgc reported XRF at
+  L = 49.38 um against 48 um.
+- Cause: a bend costs the centre line 2 w + ps, which LVS reads, and the model 2 w/1.85 + ps. At
+  w = 1 um three bends put the two readings 2.9 % either side of l, past the 1 % that LVS allows.
+  At 0.5 um, as in the core, the same split is 0.6 %.
+- Fix: XRF folds once, so the centre line lies 0.96 % over l and the model length 0.96 % under
+  it. XRPR (5 um) is drawn straight and upright.
+
+## 49. The middle of the DAC's unit array out of reach of its well tie
+- Symptom: KLayout's DRC on the first drawn DAC gave two LU.a errors (P+ in NWell more than
+  20 um from an N+ well tie) in the middle of the unit array.
+- Cause: the array is seven rows in one ring and well, 82 um by 49 um, so its centre row lies
+  about 23 um from the ring.
+- Fix: an N+ tie strip runs across the array between every two rows and joins the ring at both
+  ends. Every unit row has the same tie above and below it, so the rows still see alike
+  surroundings.
+
+## 50. The DAC's resistor row had an N+ ring
+- Symptom: tools/rules.py on the drawn DAC found one LU.b area, the far part of the ring around
+  XRT. The kit's DRC and LVS passed.
+- Cause: layout/dac.py took the ring's implant from the row's kind and gave pSD only to NMOS
+  rows, so the rppd row's ring was N+ diffusion to VSS, which ties no substrate.
+- Fix: every row outside a well gets the P+ ring of the NMOS rows. rules.py then counts six
+  substrate ties and no LU.b area.
