@@ -31,6 +31,7 @@ DEVICES = {
     "XOS":  ("pmos", "DL",   "PG",    "OS1",  0.5,  20,   1),
     "XOR":  ("nmos", "DL",   "PWRDN", "VSS",  0.5,  0.5,  1),
     "XO1P": ("pmos", "DLB",  "DL",    "VDD",  0.3,  1,    1),
+    "XOF":  ("pmos", "DL",   "DLB",   "VDD",  0.3,  2,    1),
     "XO1N": ("nmos", "DLB",  "DL",    "VSS",  0.3,  1,    1),
     "XO2P": ("pmos", "DLK",  "DLB",   "VDD",  0.3,  0.13, 1),
     "XO2N": ("nmos", "DLK",  "DLB",   "VSS",  0.3,  0.13, 1),
@@ -135,7 +136,7 @@ def sliced(each, last):
 LEFT = [
     ("nmos", [REF_LEFT]),
     ("nmos", CASCODE),
-    ("pmos", ["PDB XIVP VDD XN1P NB1 XN2P BYP", "OS1 XOSS VDD", "DL XOS OS1", "DLB XO1P VDD",
+    ("pmos", ["PDB XIVP VDD XN1P NB1 XN2P BYP", "OS1 XOSS VDD", "DL XOS OS1", "DL XOF VDD", "DLB XO1P VDD",
               "VDD XO2P DLK"]),
     ("nmos", ["DLB XO1N VSS", "DL XOR VSS", "BYP XN1N VSS XN2N BYP", "PDB XIVN VSS XO2N DLK",
               "PGD XHP PG", "TR XHT TD XBT VTN", "VSS XNT TD XNT VSS"]),

@@ -45,6 +45,7 @@ DEVICES = {
     "XDS":  ("pmos", "DL",  "VBP",   "VDD",  0.5,   20,   1),
     "XDR":  ("nmos", "DL",  "PWRDN", "VSS",  0.5,   0.5,  1),
     "XE1P": ("pmos", "DLB", "DL",    "VDD",  0.3,   1,    1),
+    "XDF":  ("pmos", "DL",  "DLB",   "VDD",  0.3,   2,    1),
     "XE1N": ("nmos", "DLB", "DL",    "VSS",  0.3,   1,    1),
     "XE2P": ("pmos", "EN",  "DLB",   "VDD",  0.3,   0.13, 1),
     "XE2N": ("nmos", "EN",  "DLB",   "VSS",  0.3,   0.13, 1),
@@ -98,7 +99,7 @@ RIGHT = [
               "VRD XHR VR"]),
     ("pmos", ["SA * SA XTA I3N XTA SA XTA I3N XTA SA", "SB XTB I3P XTB SB XTB I3P XTB SB * SB",
               "SA * SA XUA VDD XUB SB * SB"]),
-    ("pmos", ["DL XDS VDD", "VRD XRT RR", "DLB XE1P VDD", "EN XE2P VDD XPHM HM", "PDB XIVP VDD"]),
+    ("pmos", ["DL XDS VDD", "DL XDF VDD", "VRD XRT RR", "DLB XE1P VDD", "EN XE2P VDD XPHM HM", "PDB XIVP VDD"]),
 ]
 
 # MIM capacitors, left to right in one band above both stacks and all of one

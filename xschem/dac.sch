@@ -266,3 +266,11 @@ C {lab_pin.sym} 4670 170 0 1 {name=lpd151 sig_type=std_logic lab=BYP}
 C {lab_pin.sym} 4670 230 0 1 {name=lpd152 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4630 200 0 0 {name=lpd153 sig_type=std_logic lab=DLK}
 C {lab_pin.sym} 4670 200 0 1 {name=lpd154 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 350 0 0 {name=OF model=sg13_lv_pmos spiceprefix=X w=0.3u l=2u ng=1 m=1}
+C {lab_pin.sym} 3220 320 0 1 {name=lpd195 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 380 0 1 {name=lpd196 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 3180 350 0 0 {name=lpd197 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 3220 350 0 1 {name=lpd198 sig_type=std_logic lab=VDD}
+T {latches DL high once it crosses, so DL
+is a firm node in the operating point;
+weak, so XOR still empties XOC} 3260 325 0 0 0.2 0.2 {layer=8}

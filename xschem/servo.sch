@@ -397,3 +397,11 @@ C {lab_pin.sym} 6020 0 0 1 {name=lpd154 sig_type=std_logic lab=VDD}
 T {lifts HM to VDD while down, so XSWE sees
 -0.5 V at its gate and leaks nothing from H;
 O's own leakage comes from VDD through it} 6060 -25 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -800 0 0 {name=DF model=sg13_lv_pmos spiceprefix=X w=0.3u l=2u ng=1 m=1}
+C {lab_pin.sym} 4820 -830 0 1 {name=lpd191 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4820 -770 0 1 {name=lpd192 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 4780 -800 0 0 {name=lpd193 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 4820 -800 0 1 {name=lpd194 sig_type=std_logic lab=VDD}
+T {latches DL high once it crosses, so DL
+is a firm node in the operating point;
+weak, so XDR still empties XDC} 4860 -825 0 0 0.2 0.2 {layer=8}

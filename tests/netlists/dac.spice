@@ -35,6 +35,7 @@ XN1P NB1 PWRDN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XN2P BYP DLK NB1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XN1N BYP PWRDN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XN2N BYP DLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XOF DL DLB VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1
 .ends
 
 * expanding   symbol:  dac_array.sym # of pins=12

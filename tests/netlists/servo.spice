@@ -49,4 +49,5 @@ XIVN PDB PWRDN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XHR VRD PDB VR VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSWE HM PDB H VSS sg13_lv_nmos w=0.5u l=10u ng=1 m=1
 XPHM HM PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XDF DL DLB VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1
 .ends

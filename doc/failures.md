@@ -699,3 +699,52 @@ come from `signoff sim` runs of the schematic netlists.
   rows, so the rppd row's ring was N+ diffusion to VSS, which ties no substrate.
 - Fix: every row outside a well gets the P+ ring of the NMOS rows. rules.py then counts six
   substrate ties and no LU.b area.
+
+## 51. Bias currents as B sources broke every operating point
+- Symptom: with IB and IREF written as behavioural sources that PWRDN gates, the power-down
+  bench's operating point failed with the solver in trouble at node IB, and gmin and source
+  stepping both gave up.
+- Cause: source stepping scales the independent sources only, so IB stayed at 30 uA while VDD
+  started from zero. A PWL source has the same flaw: the gain bench then failed at codes 4 to 33
+  in five of eight mismatch samples at tt, again at node IB.
+- Fix: IB and IREF are independent sources with a DC value of 30 uA and a PWL that the
+  power-down bench alters. Source stepping scales the DC value.
+
+## 52. Wake-up waits on the servo's reference line
+- Symptom: after 50 us down, the code-63 gain was 8 dB short 1 us after PWRDN fell and the
+  output offset 37 uA, both settling with a 0.7 us tail that held the gain outside 0.2 dB until
+  4 us at tt.
+- Cause: the servo's reference VR, the gate of its I3P steering device, rose to VDD while XRS
+  was off. Its 1 uA then had to pull 2.4 pF down by 0.6 V, through 235 kohm.
+- Fix: XHR opens XRT's diode connection while down, so VR holds on XCR. The gain is within
+  0.2 dB about 1 us after PWRDN falls at tt and ss_cold. At ff_hot VR still leaks away over
+  1 ms and comes back in about 3 us.
+
+## 53. The held servo node leaks through its own hold switch
+- Symptom: after 1 ms down at ff_hot, H had fallen 23 mV and the output offset came back
+  4.9 uA off, decaying with the servo's 44 us time constant.
+- Cause: with the OTA off, its output O sags toward VSS. The hold switch, 0.5u/0.5u with its
+  gate at VSS and O on its other side, leaked 0.46 nA from H. Leaving the switch closed and the
+  OTA off was worse: the off NMOS mirror at O leaked 0.8 nA.
+- Fix: a second hold switch XSWE, 0.5u/10u, opens with PWRDN, and XPHM lifts its far side to
+  VDD while down, so its gate sits 0.5 V under its source. The offset after 1 ms at ff_hot comes
+  back within 0.3 uA.
+
+## 54. Servo enabled while the channel still woke
+- Symptom: with the servo integrating from 2.2 us after PWRDN fell, H jumped 5 mV and the offset
+  settled 1 uA away from its value before the power-down.
+- Cause: the channel's offset was still -4 uA at that time (failure 52), and the OTA slewed on
+  it at its full 120 nA.
+- Fix: VR is held (failure 52), and the OTA's tail is switched (XSTE) from a one-shot that waits
+  about 2 us. Left: the OTA's own turn-on is not balanced, since its NMOS mirror lags the PMOS
+  copy by C/gm, about 0.7 us at 60 nA. About 40 fC reaches H, and at tt the offset moves up to
+  1.3 uA from 5 us to 12 us after PWRDN falls, then decays with the servo's 44 us time constant.
+  Row wake_offset is set at ff_hot, where it is met. Holding O at VR while the OTA wakes was
+  tried and was worse: at EN the hold node jumped, which cost the gain 0.6 dB in that cycle.
+
+## 55. The DAC's tail line drains through its bypass switch
+- Symptom: VTN drooped 6 mV in 50 us down at tt.
+- Cause: the bypass switch XBT, 2u/0.13u with its gate at VSS, had TD at VSS on one side and
+  VTN on the other, and leaked about 0.7 nA.
+- Fix: XBT and XHT are 0.5u/1u. At ff_hot VTN still collapses over 1 ms; the bypass brings it
+  back within 1 us of PWRDN falling.
