@@ -1,6 +1,6 @@
 pd: power-down current, and the wake-up of gain and offset after 1 ms down
 * ---------------------------------------------------------------------------
-* pd.sp  Code 63, a 4 MHz tone, PWRDN high from 10 us to 1.01 ms
+* pd.sp  Code 63, a 2 MHz tone, PWRDN high from 10 us to 1.01 ms
 * ---------------------------------------------------------------------------
 * The blocks are placed here as kitegain places them, each on its own 0 V
 * probe from VDD, so the transient splits the down current by block. The
@@ -30,8 +30,8 @@ xcore  vdd_core  0 is1 sig i2p i2n outp outn vbn vbp vtn i3p i3n pwrdn core
 xservo vdd_servo 0 outp outn i3p i3n az vbn vbp pwrdn servo
 xroutes 0 vbn vbp vbt vbtp vtn i2p i2n i3p i3n is1 sig vs outp outn routes
 
-* 1 uA at 4 MHz into the input, muted while down
-BSIG vs src I = 1u * sin(2 * pi * 4e6 * time) * (1 - min(max(v(pwrdn) / {vdd}, 0), 1))
+* 1 uA at 2 MHz into the input, muted while down
+BSIG vs src I = 1u * sin(2 * pi * 2e6 * time) * (1 - min(max(v(pwrdn) / {vdd}, 0), 1))
 VD0 d0 0 {vdd}
 VD1 d1 0 {vdd}
 VD2 d2 0 {vdd}

@@ -175,14 +175,24 @@ servo; README section 2 gives every row as the later run printed it.
        uA at ss_cold; servo_corner 3.63 kHz at ff_cold; both faults caught
    * - R25: wake-up waits for the DAC's filtered lines
      - medium
-     - bias and DAC lines held through power-down, filter bypassed at release
-     - not built: README section 5 (pwrdn, row_wake_up)
-     - none yet
+     - the DAC's gate line PG and tail line VTN hold on their own capacitance through power-down
+       (XHP opens XPD's diode, XHT opens the tail filter), the units are off at their steering
+       switches (each switch driver is a NAND with PWRDN inverted), and XBT bypasses the filter
+       resistor XRT for about 2 us after PWRDN falls, from a one-shot on the held PG; the
+       servo's reference VR holds the same way (XHR, doc/failures.md 52). The bias lines are
+       pulled off and restart in under 1 us, so they are not held
+     - row wake_up (bench pd: 1 ms down at code 63 with a 4 MHz tone, time until every later
+       cycle is within 0.2 dB of settled, ss_cold; tools/measure.py wake)
+     - WAKE25
    * - R26: power-down current through the gain boosts; the name PD is taken
      - medium
-     - series switch in each boost's source; the pin is PWRDN
-     - not built: README section 5 (pwrdn, row_pd_current)
-     - none yet
+     - series switches XSAN and XSAP in the boosts' sources, opened by PWRDN; the fold nodes get
+       no pull-up; the pin is PWRDN on kitegain and on every block with a power-down device
+       (bias, dac, rgc, core, servo)
+     - row pd_current (bench pd, the last 100 us of 1 ms down, tt), with the split by transistor
+       (tools/pd_split.py) printed at tt, ss_cold and ff_hot; fault omirror_boost_no_switch (XAN
+       without its switch, in schematic and layout) on row pd_current
+     - PD26
    * - R27: the supply has no room for the modes
      - medium
      - the servo steers a unit taken from each fold source and draws about 1.2 uA of its own; the
@@ -192,9 +202,13 @@ servo; README section 2 gives every row as the later run printed it.
        are the two fold-source units
    * - R28: a held capacitor leaks through a long power-down
      - medium
-     - wake-up row reads the offset too, after a long power-down at ff_hot
-     - not built: README section 5 (row_wake_up)
-     - none yet
+     - the servo's OTA stays off while down and for about 2 us after (tail switch XSTE from a
+       one-shot); a 0.5u/10u hold switch XSWE opens with PWRDN, its far side lifted to VDD by
+       XPHM so that it leaks nothing from H (doc/failures.md 53)
+     - row wake_offset (bench pd, largest move of the output offset from 5 us after PWRDN falls,
+       against its value before the power-down, after 1 ms down at ff_hot with the models'
+       leakage)
+     - OFF28
    * - A: the code bits joined in the wrong order still give the full range, because codes 0 and 63
        are unchanged
      - high

@@ -34,7 +34,7 @@ RESISTORS = {
 }
 CAPACITORS = {
     #  name    top   bottom  w    l
-    "XCC":  ("GC", "VSS",  9,   9),
+    "XCC":  ("GC", "VSS",  4,   4),
     "XRCC": ("GR", "VSS",  10,  10),
 }
 PORTS = ["VDD", "VSS", "S", "SA", "VS", "VBN", "VBTP", "IS1", "IS2", "PWRDN"]
@@ -345,7 +345,7 @@ def draw_caps(names, side, x_edge, y0):
         # top plate
         lead_top = bottom + length - 0.2
         centre = lead_top - LEAD / 2
-        rect("TopMetal1", x, lead_top - LEAD, edge - toward * (PLATE + 0.5), lead_top)
+        rect("TopMetal1", x, lead_top - LEAD, edge - toward * (PLATE + 1.2), lead_top)
         square("TopVia1", pad_x, centre, TOP_VIA)
         rect("Metal5", pad_x - 0.45, centre - 1.2, pad_x + 0.45, centre + TOP_VIA / 2 + 0.1)
         via_stack(pad_x, centre - 0.9)

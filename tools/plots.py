@@ -142,7 +142,7 @@ def plot_wake(runs, out):
     gain_axes.axhspan(-0.2, 0.2, alpha=0.1)
     gain_axes.set_ylim(-2, 2)
     gain_axes.set_ylabel("gain from settled (dB)")
-    gain_axes.set_title("Wake-up after 1 ms down, code 63, each 4 MHz cycle")
+    gain_axes.set_title("Wake-up after 1 ms down, code 63, each 2 MHz cycle")
     offset_axes.axhspan(-1, 1, alpha=0.1)
     offset_axes.set_ylim(-3, 3)
     offset_axes.set_ylabel("offset move (uA)")

@@ -46,10 +46,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -290 0 0 {name=MAL model=sg13_lv_pmos spicep
 C {lab_pin.sym} 1220 -290 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -290 0 0 {name=l4 sig_type=std_logic lab=VBTP}
 T {5 uA load, one PMOS unit} 1290 -310 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 -210 0 0 {name=CC model=cap_cmim spiceprefix=X w=9u l=9u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1040 -210 0 0 {name=CC model=cap_cmim spiceprefix=X w=4u l=4u m=1}
 T {dominant pole of the local
-loop; 6 um left 44 degrees
-at ff_cold} 980 -370 0 0 0.2 0.2 {layer=8}
+loop, with about 45 fF of drawn
+wiring on GC: 4 um keeps 65
+degrees at ff_cold and the
+channel's bandwidth at ss_hot
+over 15 MHz} 980 -370 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -120 0 1 {name=SS model=sg13_lv_nmos spiceprefix=X w=12u l=1u ng=12 m=1}
 C {lab_pin.sym} 720 -120 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -120 0 1 {name=l7 sig_type=std_logic lab=VBN}

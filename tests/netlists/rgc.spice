@@ -4,7 +4,7 @@
 XMC DC GC S VSS sg13_lv_nmos w=80u l=0.3u ng=16 m=1
 XMA GC SA VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XMAL GC VBTP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
-XCC GC VSS cap_cmim w=9u l=9u m=1
+XCC GC VSS cap_cmim w=4u l=4u m=1
 XSS S VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=12 m=1
 XRC VDD GR VS VSS sg13_lv_nmos w=40u l=0.3u ng=8 m=1
 XRA GR VS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1

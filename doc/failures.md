@@ -748,3 +748,15 @@ come from `signoff sim` runs of the schematic netlists.
   VTN on the other, and leaked about 0.7 nA.
 - Fix: XBT and XHT are 0.5u/1u. At ff_hot VTN still collapses over 1 ms; the bypass brings it
   back within 1 us of PWRDN falling.
+
+## 56. Bandwidth at ss_hot under its limit with every block drawn
+- Symptom: with the rgc, DAC, bias and servo run as their extractions, the bandwidth at code 63
+  and ss_hot fell from 15.17 to 14.72 MHz, under the 15 MHz row.
+- Cause: the drawn rgc holds about 45 fF of wiring on GC, the gate of its input cascode, where
+  the schematic assumed 5 fF, so its local loop slowed (-0.23 MHz). The drawn servo took
+  -0.08 MHz. The routes between the blocks, first loaded with the schematics' wire loads, which
+  had also stood for the wiring inside the blocks, took -0.14 MHz.
+- Fix: the local loop's capacitor XCC goes from 9 um to 4 um square, which leaves the rgc's
+  phase margin at 65 degrees or more (row rgc_stability), and the routes are estimated from a
+  floorplan at 0.1 fF per um of Metal3 (spice/routes.spice). The bandwidth at ss_hot is
+  15.05 MHz, 0.35 % over its limit; peaking at ss_hot is 2.77 dB against 3 dB.
