@@ -10,7 +10,9 @@ pd: power-down current, and the wake-up of gain and offset after 1 ms down
 * the start and after the wake-up, as when the sequencer holds code 63.
 * After the transient an operating point in the down state gives every
 * transistor's terminal currents, which tools/pd_split.py sums at VDD. It
-* floats the held nodes, so ngspice reaches it by its transient fallback.
+* floats the held nodes, so ngspice may reach it only by its transient
+* fallback, which runs the sources' PWLs: both their DC values and their
+* PWLs are set to the down state.
 .include spice/core.spice
 .include spice/routes.spice
 .include benches/env.inc
@@ -79,6 +81,9 @@ wrdata pd.txt iout
 alter vpwrdn dc = $&vpd
 alter iib dc = 0
 alter iiref dc = 0
+alter @vpwrdn[pwl] = [ 0 $&vpd 1 $&vpd ]
+alter @iib[pwl] = [ 0 0 1 0 ]
+alter @iiref[pwl] = [ 0 0 1 0 ]
 op
 let down_op_ua = -i(vdd)*1e6
 echo "idd_down_op_ua = $&down_op_ua"
