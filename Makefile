@@ -10,7 +10,7 @@ XSCHEMRC        := $(CURDIR)/xschem/xschemrc
 CONFIG          := signoff/kitegain.toml
 CELLS           := rgc mult omirror dac bias servo
 NETLISTS        := $(CELLS:%=build/netlist/%.spice) build/netlist/core.spice
-TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult dac seq_rtl
+TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult dac seq_rtl pd
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists dac-array netlist-refs cosim benches results test unit seq-test schematic-test \
@@ -141,7 +141,7 @@ release: netlists cosim layout
 corners:
 	@mkdir -p build/results
 	$(PYTHON) tools/corners.py build/signoff/kitegain/spec/values.csv $(CONFIG) \
-	  --netlist "schematic=schematic, core extracted where held" --netlist "configured=RTL, flow" \
+	  --netlist "schematic=schematic" --netlist "configured=extracted" \
 	  > build/results/corners.md
 	@cat build/results/corners.md
 pending:

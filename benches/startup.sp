@@ -46,7 +46,14 @@ VD5 d5 0 0
 * zero state of the constant-gm cell
 .ic v(xdut.xbias.pg)={up*vdd} v(xdut.xbias.n1)=0
 
-* The constant-gm branch current is that of the VBT unit diode XN3.
+* The constant-gm branch current is read from a unit NMOS on VBT, as XN3 is,
+* and the start-up leg's from a copy of XSU on SU, both drains at the load
+* level: the bias runs as its extraction, which renames its devices.
+XPBT pbt xdut.vbt 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+VPBT cm pbt 0
+XPSU psu xdut.xbias.su 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+VPSU cm psu 0
+
 .control
 * constant-gm design current: one NMOS unit at VBT
 let idesign = 5e-6
@@ -64,10 +71,10 @@ let settle_held = 0
 * 1 us ramp
 alterparam tramp=1u
 reset
-save @n.xdut.xbias.xn3.nsg13_lv_nmos[ids] @n.xdut.xbias.xsu.nsg13_lv_nmos[ids]
+save vpbt#branch vpsu#branch
 tran 10n 41u 0 20n uic
-let ibias = abs(@n.xdut.xbias.xn3.nsg13_lv_nmos[ids])
-let istart = abs(@n.xdut.xbias.xsu.nsg13_lv_nmos[ids])
+let ibias = abs(i(vpbt))
+let istart = abs(i(vpsu))
 meas tran ifinal_fast avg ibias from=40u to=41u
 meas tran istart_end_fast avg istart from=40u to=41u
 let ratio_fast = ifinal_fast/idesign
@@ -82,10 +89,10 @@ destroy all
 * 1 ms ramp
 alterparam tramp=1m
 reset
-save @n.xdut.xbias.xn3.nsg13_lv_nmos[ids] @n.xdut.xbias.xsu.nsg13_lv_nmos[ids]
+save vpbt#branch vpsu#branch
 tran 100n 1.04m 0 500n uic
-let ibias = abs(@n.xdut.xbias.xn3.nsg13_lv_nmos[ids])
-let istart = abs(@n.xdut.xbias.xsu.nsg13_lv_nmos[ids])
+let ibias = abs(i(vpbt))
+let istart = abs(i(vpsu))
 meas tran ifinal_slow avg ibias from=1.039m to=1.04m
 meas tran istart_end_slow avg istart from=1.039m to=1.04m
 let ratio_slow = ifinal_slow/idesign
@@ -100,10 +107,10 @@ destroy all
 * supply up, constant-gm cell held in its zero state
 alterparam up=1
 reset
-save @n.xdut.xbias.xn3.nsg13_lv_nmos[ids] @n.xdut.xbias.xsu.nsg13_lv_nmos[ids]
+save vpbt#branch vpsu#branch
 tran 10n 41u 0 20n
-let ibias = abs(@n.xdut.xbias.xn3.nsg13_lv_nmos[ids])
-let istart = abs(@n.xdut.xbias.xsu.nsg13_lv_nmos[ids])
+let ibias = abs(i(vpbt))
+let istart = abs(i(vpsu))
 let zero_held = ibias[0]/idesign
 meas tran ifinal_held avg ibias from=40u to=41u
 meas tran istart_end_held avg istart from=40u to=41u

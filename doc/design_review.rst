@@ -7,8 +7,8 @@ that answers it and its figure. Cases R1 to R8 were found before any circuit, R9
 re-simulation of the
 first cut, R14 to R18 in a reading of the revised plan, and R19 to R28 on the signed-off channel
 and the plan of its modes. Cases A and B were found in a reading of the ramp and the sequencer.
-Findings whose parts are not built yet (R25, R26 and R28) name the part that holds them in
-signoff/pending and README section 5.
+R25, R26 and R28 are answered by the power-down mode; their figures come from bench pd with
+every block extracted (`signoff sim`, commit 8a3b142).
 
 Each figure is the worst over the five corners (or the eight mismatch samples, for a row named
 mismatch and for offset_stretch), with the core as its Magic extraction in every bench that holds
@@ -183,7 +183,8 @@ servo; README section 2 gives every row as the later run printed it.
        pulled off and restart in under 1 us, so they are not held
      - row wake_up (bench pd: 1 ms down at code 63 with a 4 MHz tone, time until every later
        cycle is within 0.2 dB of settled, ss_cold; tools/measure.py wake)
-     - WAKE25
+     - wake_up 3.5 us at ss_cold (1.5 us at tt, 3.5 us at ff_hot); the DAC's held PG comes back
+       within 0.5 us, VTN within 1 us
    * - R26: power-down current through the gain boosts; the name PD is taken
      - medium
      - series switches XSAN and XSAP in the boosts' sources, opened by PWRDN; the fold nodes get
@@ -192,7 +193,9 @@ servo; README section 2 gives every row as the later run printed it.
      - row pd_current (bench pd, the last 100 us of 1 ms down, tt), with the split by transistor
        (tools/pd_split.py) printed at tt, ss_cold and ff_hot; fault omirror_boost_no_switch (XAN
        without its switch, in schematic and layout) on row pd_current
-     - PD26
+     - pd_current 0.051 uA at tt (0.0035 uA at ss_cold, 1.23 uA at ff_hot, printed); the largest
+       share is the bias's PG pull-up XOGP, which feeds the off leakage of XM2 (0.042 uA at tt,
+       0.61 uA at ff_hot); the fault draws 19.9 uA at tt and is caught
    * - R27: the supply has no room for the modes
      - medium
      - the servo steers a unit taken from each fold source and draws about 1.2 uA of its own; the
@@ -208,7 +211,8 @@ servo; README section 2 gives every row as the later run printed it.
      - row wake_offset (bench pd, largest move of the output offset from 5 us after PWRDN falls,
        against its value before the power-down, after 1 ms down at ff_hot with the models'
        leakage)
-     - OFF28
+     - wake_offset 0.79 uA at ff_hot (0.82 uA at ss_cold); 1.32 uA at tt, where the servo's own
+       turn-on, not the leakage, moves it (doc/failures.md 54; no row at tt)
    * - A: the code bits joined in the wrong order still give the full range, because codes 0 and 63
        are unchanged
      - high

@@ -28,9 +28,13 @@ ROWS = [
     ("Multiplier law error", "mult", "x_dev_pct", "%", "<= 3 (own row)"),
     ("DAC smallest step", "dac", "dnl_min_lsb", "LSB", ">= 0 (own row)"),
     ("Sequencer START cases, failed checks", "seq_rtl", "restart_failures", "", "0 (own row)"),
+    ("Supply current while PWRDN is high", "pd", "idd_down_ua", "uA", "<= 1"),
+    ("Wake-up time after 1 ms down, code 63", "pd", "wake_us", "us", "<= 5 (at ss_cold)"),
 ]
-# where a figure comes from: the sequencer's bench simulates its RTL
-SOURCE = {"seq_rtl": "RTL"}
+# where a figure comes from: the sequencer's bench simulates its RTL; the mult
+# bench holds mult alone, from its schematic; every other bench holds the
+# five drawn blocks as their extractions
+SOURCE = {"seq_rtl": "RTL", "mult": "schematic"}
 LINE = re.compile(r"^(\w+) tt: (.*)$")
 
 
@@ -56,7 +60,7 @@ def main(argv):
     print("|---|---|---|---|---|---|")
     missing = 0
     for label, bench, name, unit, limit in ROWS:
-        source = SOURCE.get(bench, "schematic")
+        source = SOURCE.get(bench, "extracted")
         value = found.get((bench, name))
         if value is None:
             value = "not measured"

@@ -3,8 +3,8 @@
 The core is the multiplier and its output mirrors (subcircuit `core` in spice/core.spice, blocks
 `mult` and `omirror`), drawn by layout/core.py in KLayout from the kit's sg13_lv_nmos,
 sg13_lv_pmos and rppd PCells, one gate finger to a transistor instance. `make layout` writes
-build/gds/core.gds and the picture doc/core_layout.png. The cell measures 105.8 um by 103.5 um
-(10948 um2).
+build/gds/core.gds and the picture doc/core_layout.png. The cell measures 107.9 um by 103.5 um
+(11165 um2), with the boosts' power-down switches XSAN and XSAP in the row of XAN and XAP.
 
 ![core layout](core_layout.png)
 
@@ -99,8 +99,8 @@ it ended SIGNOFF PASS.
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks (main and maximal) | no violation; density and antenna rules not run |
-| LVS, Magic extraction against build/netlist/core_lvs.spice | 44 devices and 13 ports match (I3P and I3N are the servo's trim nodes) |
-| Extraction, capacitance only | 1145 fF of wiring |
+| LVS, Magic extraction against build/netlist/core_lvs.spice | every device (60 after netgen's merging) and the 14 ports match (I3P and I3N are the servo's trim nodes, PWRDN opens the boosts' switches) |
+| Extraction, capacitance only | 1185 fF of wiring |
 | Planted fault tests/faults/core_layout_via.patch | caught by LVS |
 | tools/rules.py, LU.b and the wide-line spacing rules | every count 0 |
 | Rows core_x63 and core_x0 | met, section 6 |

@@ -760,3 +760,28 @@ come from `signoff sim` runs of the schematic netlists.
   phase margin at 65 degrees or more (row rgc_stability), and the routes are estimated from a
   floorplan at 0.1 fF per um of Metal3 (spice/routes.spice). The bandwidth at ss_hot is
   15.05 MHz, 0.35 % over its limit; peaking at ss_hot is 2.77 dB against 3 dB.
+
+## 57. Operating points four times slower with every block drawn
+- Symptom: a 64-code gain run took 220 s at tt against about 35 s before the blocks were drawn;
+  every code's operating point needs source stepping, at 3.4 s a point.
+- Cause: the extractions give every gate finger its own transistor, 1060 in the channel against
+  about 290 in the schematics (the DAC's XNR alone is 50 fingers), and the two one-shots' ramp
+  nodes, held only by a weak current source, slowed source stepping further.
+- Fix: each one-shot latches its ramp node high once it crosses (XDF, XOF), which halves the
+  one-shots' share; a run now takes about 150 s. Left: the channel's sign-off takes about twice
+  its earlier time, over the 30 minutes that CI aims at; fewer, wider fingers in the DAC's
+  reference and the bias pair would cut it.
+
+## 58. The start-up bench and its faults read the bias by its schematic
+- Symptom: with the bias run as its extraction, the start-up bench stopped with "no such vector
+  as ibias", and the two planted start-up faults, which edit only bias.sch, would no longer
+  reach the simulated bias.
+- Cause: the bench read the currents of XN3 and XSU by device name, which the extraction
+  renumbers, and the faults' build made the netlists only.
+- Fix: the bench reads a unit NMOS on VBT and a copy of XSU on SU, placed in the bench on the
+  bias's inner nets, which keep their names; each fault patches layout/bias.py as well and builds
+  the layout. A probe on VBT must name the channel's net (xdut.vbt), since a port of the bias is
+  not a node of its own; the first probe, on xdut.xbias.vbt, read a floating node.
+- Left: at tt the bias starts in all three runs, but in the held start the copy of XSU still
+  carries 5.1 % of the bias current at 40 us, over the bench's 1 % bound, so the bench prints no
+  time; the ramps give 0.004 %. Not traced; row startup is listed in signoff/pending.
