@@ -784,4 +784,6 @@ come from `signoff sim` runs of the schematic netlists.
   not a node of its own; the first probe, on xdut.xbias.vbt, read a floating node.
 - Left: at tt the bias starts in all three runs, but in the held start the copy of XSU still
   carries 5.1 % of the bias current at 40 us, over the bench's 1 % bound, so the bench prints no
-  time; the ramps give 0.004 %. Not traced; row startup is listed in signoff/pending.
+  time; the ramps give 0.004 %. SU is at 0.7 mV at the end of that run, so the start-up device
+  is off and the probe's 0.25 uA is not its current. Not traced further; row startup is listed in
+  signoff/pending.
