@@ -29,6 +29,12 @@ XLT  dt  vbt  0    0    sg13_lv_nmos w=1u l=1u ng=1 m=1
 VLTP dtp ld  0
 XLTP dtp vbtp vddl vddl sg13_lv_pmos w=2u l=1u ng=1 m=1
 
+* The start-up leg's current is read from a copy of XSU on SU, drain at the
+* load level: the bias runs as its extraction, which renames its devices.
+* (XSN, the leg's sense device, is a unit NMOS on VBT: XLT reads its current.)
+VLS  ld  ds  0
+XLS  ds  xbias.su 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+
 
 .control
 let iset = 30e-6
@@ -36,7 +42,7 @@ let trim = 0
 while trim < 2
   reset
   alter iib dc = $&iset
-  save v(ib) i(vdd) i(vln) i(vlp) i(vlt) i(vltp) @n.xbias.xsu.nsg13_lv_nmos[ids] @n.xbias.xsn.nsg13_lv_nmos[ids]
+  save v(ib) i(vdd) i(vln) i(vlp) i(vlt) i(vltp) i(vls)
   tran 5n 30u 0 5n uic
   meas tran vib avg v(ib) from=28u to=30u
   if trim < 1
@@ -55,10 +61,7 @@ meas tran ibp avg i(vlp) from=28u to=30u
 meas tran ibt avg i(vlt) from=28u to=30u
 meas tran ibtp avg i(vltp) from=28u to=30u
 meas tran idd avg i(vdd) from=28u to=30u
-let leg = abs(@n.xbias.xsu.nsg13_lv_nmos[ids])
-let sense = abs(@n.xbias.xsn.nsg13_lv_nmos[ids])
-meas tran ileg avg leg from=28u to=30u
-meas tran isense avg sense from=28u to=30u
+meas tran ileg avg i(vls) from=28u to=30u
 
 
 let ib_pin_ua = 1e6*ipin
@@ -66,8 +69,7 @@ let ibn_ua = 1e6*ibn
 let ibp_ua = 1e6*ibp
 let ibt_ua = 1e6*ibt
 let ibtp_ua = 1e6*ibtp
-let istart_pct = 100*ileg/ibt
-let isense_pct = 100*isense/ibt
+let istart_pct = 100*abs(ileg/ibt)
 let idd_ua = -1e6*idd
 echo "ib_pin_ua = $&ib_pin_ua"
 echo "ibn_ua = $&ibn_ua"
@@ -75,7 +77,6 @@ echo "ibp_ua = $&ibp_ua"
 echo "ibt_ua = $&ibt_ua"
 echo "ibtp_ua = $&ibtp_ua"
 echo "istart_pct = $&istart_pct"
-echo "isense_pct = $&isense_pct"
 echo "idd_ua = $&idd_ua"
 .endc
 

@@ -33,6 +33,17 @@ VD3 d3 0 0
 VD4 d4 0 0
 VD5 d5 0 0
 
+* The servo integrates only while the code is held at 63 (tgc_seq's az) and
+* holds its capacitor otherwise. H is driven through RHOLD by VHOLD at the
+* level the integrator settles to at code 63: a bisection, with az low, for
+* the level at which the integrator's output O equals H, so that closing az
+* leaves no current into the hold capacitor. An operating point with H left
+* free has no reliable solution: source stepping fails, and ngspice's
+* transient fallback ends long before the integrator settles
+* (doc/failures.md 59). RHOLD is 1 Tohm until the control closes it.
+VHOLD hold 0 dc 0
+RHOLD hold xservo.h 1e15
+
 .option gminsteps=-1
 * Source stepping, not gmin stepping, for the 64 operating points: each one
 * of the extracted channel failed its direct Newton start, and gmin stepping
@@ -42,6 +53,40 @@ VD5 d5 0 0
 * stepping: its held start failed to solve by source stepping at ss_cold.
 
 .control
+* servo's settled level at code 63, then H held there
+let hlo = 0
+let hhi = 0
+let hmid = 0
+let hset = 0
+let oerr = 0
+let hstep = 0
+let hsupply = @vdd[dc]
+alter vd0 dc = $&hsupply
+alter vd1 dc = $&hsupply
+alter vd2 dc = $&hsupply
+alter vd3 dc = $&hsupply
+alter vd4 dc = $&hsupply
+alter vd5 dc = $&hsupply
+alter vaz dc = 0
+alter rhold = 1
+let hhi = hsupply
+while hstep < 16
+  let hmid = (hlo + hhi)/2
+  alter vhold dc = $&hmid
+  op
+  let oerr = v(xservo.o) - hmid
+  if oerr > 0
+    let hlo = hmid
+  else
+    let hhi = hmid
+  end
+  destroy
+  let hstep = hstep + 1
+end
+let hset = (hlo + hhi)/2
+alter vhold dc = $&hset
+echo "servo_hold_v = $&hset"
+
 let supply = 0
 let code = 0
 let peak = 0

@@ -15,9 +15,57 @@ VD3 d3 0 {vdd}
 VD4 d4 0 {vdd}
 VD5 d5 0 {vdd}
 
+* The servo integrates only while the code is held at 63 (tgc_seq's az) and
+* holds its capacitor otherwise. H is driven through RHOLD by VHOLD at the
+* level the integrator settles to at code 63: a bisection, with az low, for
+* the level at which the integrator's output O equals H, so that closing az
+* leaves no current into the hold capacitor. An operating point with H left
+* free has no reliable solution: source stepping fails, and ngspice's
+* transient fallback ends long before the integrator settles
+* (doc/failures.md 59). RHOLD is 1 Tohm until the control closes it.
+VHOLD hold 0 dc 0
+RHOLD hold xdut.xservo.h 1e15
+* Source stepping, not gmin stepping: with H held, each operating point
+* solved by it in trial runs, where gmin stepping failed before it at every point.
+.option gminsteps=-1
+
 .control
 set wr_singlescale
 set wr_vecnames
+* servo's settled level at code 63, then H held there, az high
+let hlo = 0
+let hhi = 0
+let hmid = 0
+let hset = 0
+let oerr = 0
+let hstep = 0
+let hsupply = @vdd[dc]
+alter vd0 dc = $&hsupply
+alter vd1 dc = $&hsupply
+alter vd2 dc = $&hsupply
+alter vd3 dc = $&hsupply
+alter vd4 dc = $&hsupply
+alter vd5 dc = $&hsupply
+alter vaz dc = 0
+alter rhold = 1
+let hhi = hsupply
+while hstep < 16
+  let hmid = (hlo + hhi)/2
+  alter vhold dc = $&hmid
+  op
+  let oerr = v(xdut.xservo.o) - hmid
+  if oerr > 0
+    let hlo = hmid
+  else
+    let hhi = hmid
+  end
+  destroy
+  let hstep = hstep + 1
+end
+let hset = (hlo + hhi)/2
+alter vhold dc = $&hset
+echo "servo_hold_v = $&hset"
+alter vaz dc = $&hsupply
 noise v(lp,ln) iin dec 20 1meg 10meg
 setplot noise1
 let density = inoise_spectrum

@@ -65,16 +65,18 @@ ABOUT [c0 c1 c2 c3 c4 c5 az] [q0 q1 q2 q3 q4 q5 qaz] bout
 
 * Idle-held start. The operating point is taken at code 63 with the servo
 * integrating, as after the last hold; PRE then hands the pins to the
-* sequencer, which idles at code 0 with az low, so the hold capacitor keeps
+* sequencer over 10 ns (a blend, not a switch: a step of all six bits in
+* one instant leaves the drawn DAC's transient without a timestep), and the
+* sequencer idles at code 0 with az low, so the hold capacitor keeps
 * that state into the ramp.
 VPRE pre 0 pwl(0 1 10n 1 20n 0)
-BD0 d0 0 V = V(pre) > 0.5 ? {vdd} : V(q0)
-BD1 d1 0 V = V(pre) > 0.5 ? {vdd} : V(q1)
-BD2 d2 0 V = V(pre) > 0.5 ? {vdd} : V(q2)
-BD3 d3 0 V = V(pre) > 0.5 ? {vdd} : V(q3)
-BD4 d4 0 V = V(pre) > 0.5 ? {vdd} : V(q4)
-BD5 d5 0 V = V(pre) > 0.5 ? {vdd} : V(q5)
-BAZ az 0 V = V(pre) > 0.5 ? {vdd} : V(qaz)
+BD0 d0 0 V = V(q0) + ({vdd} - V(q0))*V(pre)
+BD1 d1 0 V = V(q1) + ({vdd} - V(q1))*V(pre)
+BD2 d2 0 V = V(q2) + ({vdd} - V(q2))*V(pre)
+BD3 d3 0 V = V(q3) + ({vdd} - V(q3))*V(pre)
+BD4 d4 0 V = V(q4) + ({vdd} - V(q4))*V(pre)
+BD5 d5 0 V = V(q5) + ({vdd} - V(q5))*V(pre)
+BAZ az 0 V = V(qaz) + ({vdd} - V(qaz))*V(pre)
 
 .control
 tran 10n 33u 0.5u 10n

@@ -2,17 +2,26 @@ servo: signed servo loop, its high-pass corner and the supply rejection
 * ---------------------------------------------------------------------------
 * servo.sp  Servo loop sign, high-pass corner and supply rejection
 * ---------------------------------------------------------------------------
-* A test current into the hold node H sees the hold capacitor in parallel
-* with the loop: Y = 1/v(H) = jwC + g, where g is the current the loop draws
-* back per volt on H. g > 0 is negative feedback, and the loop's signed
-* unity-gain frequency is f_u = g/(2 pi C) = f Re(Y)/Im(Y). The operating
-* point stays the servo's settled state at each code, since the test current
-* has no DC part.
+* At each code the servo's hold node H is driven through RHOLD (1 ohm) by
+* VHOLD at the level the integrator settles to: a bisection, with az low, for
+* the level at which the integrator's output O equals H, so that closing az
+* leaves no current into the hold capacitor. An operating point with H left
+* free has no reliable solution: source stepping fails, and ngspice's
+* transient fallback ends long before the integrator settles
+* (doc/failures.md 59).
+* With az high, an AC volt on VHOLD gives Y_on = i/v(H) = Y_hold + g, where
+* Y_hold is the hold network's own admittance and g the current the loop
+* draws back per volt on H; with az low it gives Y_hold alone. g > 0 is
+* negative feedback, and the loop's signed unity-gain frequency is
+* f_u = g/(2 pi C) = f Re(Y_on)/Im(Y_on). The channel's output with the loop
+* closed is its open output times Y_hold/Y_on, so the high-pass corner is
+* where |Y_hold/Y_on| falls to 1/sqrt(2).
 .include spice/kitegain.spice
 .include benches/env.inc
 XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0 ac 0
-IH 0 xdut.xservo.h dc 0 ac 0
+VHOLD hold 0 dc 0 ac 0
+RHOLD hold xdut.xservo.h 1
 VD0 d0 0 0
 VD1 d1 0 0
 VD2 d2 0 0
@@ -26,10 +35,16 @@ let supply = 0
 let fu_min = 1e12
 let b = 0
 let v = 0
+let hlo = 0
+let hhi = 0
+let hmid = 0
+let hset = 0
+let oerr = 0
+let hstep = 0
+let yon = 0
 let supply = @vdd[dc]
 
 * signed loop at five codes
-alter ih acmag = 1
 foreach code 0 15 31 32 63
   let b = floor($code/1) - 2*floor($code/2)
   let v = b*supply
@@ -49,8 +64,33 @@ foreach code 0 15 31 32 63
   let b = floor($code/32) - 2*floor($code/64)
   let v = b*supply
   alter vd5 dc = $&v
+  * settled level at this code
+  alter vaz dc = 0
+  alter vhold acmag = 0
+  let hlo = 0
+  let hhi = supply
+  let hstep = 0
+  while hstep < 16
+    let hmid = (hlo + hhi)/2
+    alter vhold dc = $&hmid
+    op
+    let oerr = v(xdut.xservo.o) - hmid
+    if oerr > 0
+      let hlo = hmid
+    else
+      let hhi = hmid
+    end
+    destroy
+    let hstep = hstep + 1
+  end
+  let hset = (hlo + hhi)/2
+  alter vhold dc = $&hset
+  echo "servo_hold_v_c$code = $&hset"
+  * loop closed: Y_on at 1 kHz
+  alter vaz dc = $&supply
+  alter vhold acmag = 1
   ac lin 1 1k 1k
-  let y = 1/v(xdut.xservo.h)
+  let y = -i(vhold)/v(xdut.xservo.h)
   let fu = 1e3*real(y)/imag(y)
   let fu_now = fu
   echo "fu_hz_c$code = $&fu_now"
@@ -59,23 +99,25 @@ foreach code 0 15 31 32 63
   end
   destroy
 end
-alter ih acmag = 0
 echo "fu_min_hz = $&fu_min"
 
-* high-pass corner at code 63, where the last loop left the code
-alter iin acmag = 1
-ac dec 40 100 1meg
-let g = mag((i(vop) - i(von))/2)/mag(i(viin))
-let gdb = db(g)
-meas ac g100k find gdb at=100k
-let gcorner = g100k - 3
-meas ac fc when gdb=gcorner cross=1
+* high-pass corner at code 63, where the last loop left the code and H;
+* yon lives in the constant plot, made before any analysis
+ac dec 40 10 1meg
+let yon = -i(vhold)/v(xdut.xservo.h)
+destroy
+alter vaz dc = 0
+ac dec 40 10 1meg
+let yhold = -i(vhold)/v(xdut.xservo.h)
+let closed = mag(yhold/yon)
+meas ac fc when closed=0.707107 cross=1
 let corner_khz = fc/1000
 echo "corner_khz = $&corner_khz"
 destroy
+alter vaz dc = $&supply
+alter vhold acmag = 0
 
 * supply rejection at 1 MHz, code 63: 1 V of ripple, printed per mV
-alter iin acmag = 0
 alter vdd acmag = 1
 ac lin 1 1meg 1meg
 let psr = mag((i(vop) - i(von))/2)*1e3

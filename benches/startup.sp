@@ -48,7 +48,10 @@ VD5 d5 0 0
 
 * The constant-gm branch current is read from a unit NMOS on VBT, as XN3 is,
 * and the start-up leg's from a copy of XSU on SU, both drains at the load
-* level: the bias runs as its extraction, which renames its devices.
+* level: the bias runs as its extraction, which renames its devices. The
+* leg's end value is measured on the probe's branch current itself: a
+* vector made from it by let read 0.25 uA after the held start while the
+* branch's own average was 0.19 nA.
 XPBT pbt xdut.vbt 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 VPBT cm pbt 0
 XPSU psu xdut.xbias.su 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
@@ -74,9 +77,9 @@ reset
 save vpbt#branch vpsu#branch
 tran 10n 41u 0 20n uic
 let ibias = abs(i(vpbt))
-let istart = abs(i(vpsu))
 meas tran ifinal_fast avg ibias from=40u to=41u
-meas tran istart_end_fast avg istart from=40u to=41u
+meas tran istart_end_fast avg i(vpsu) from=40u to=41u
+let istart_end_fast = abs(istart_end_fast)
 let ratio_fast = ifinal_fast/idesign
 let start_fast = 100*istart_end_fast/abs(ifinal_fast)
 if ratio_fast > 0.1
@@ -92,9 +95,9 @@ reset
 save vpbt#branch vpsu#branch
 tran 100n 1.04m 0 500n uic
 let ibias = abs(i(vpbt))
-let istart = abs(i(vpsu))
 meas tran ifinal_slow avg ibias from=1.039m to=1.04m
-meas tran istart_end_slow avg istart from=1.039m to=1.04m
+meas tran istart_end_slow avg i(vpsu) from=1.039m to=1.04m
+let istart_end_slow = abs(istart_end_slow)
 let ratio_slow = ifinal_slow/idesign
 let start_slow = 100*istart_end_slow/abs(ifinal_slow)
 if ratio_slow > 0.1
@@ -110,10 +113,10 @@ reset
 save vpbt#branch vpsu#branch
 tran 10n 41u 0 20n
 let ibias = abs(i(vpbt))
-let istart = abs(i(vpsu))
 let zero_held = ibias[0]/idesign
 meas tran ifinal_held avg ibias from=40u to=41u
-meas tran istart_end_held avg istart from=40u to=41u
+meas tran istart_end_held avg i(vpsu) from=40u to=41u
+let istart_end_held = abs(istart_end_held)
 let ratio_held = ifinal_held/idesign
 let start_held = 100*istart_end_held/abs(ifinal_held)
 if ratio_held > 0.1

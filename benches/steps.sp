@@ -13,7 +13,12 @@ steps: step overshoot of the VS replica loop and the gain-boost loops
 * overshoots 23 %.
 * mult and omirror are placed apart so the folded nodes are the deck's own;
 * the core is listed as one drawn cell, so the blocks' schematic netlists come
-* in here, with their wire loads.
+* in here, with their wire loads. The rgc runs as its extraction, which
+* renames its devices, so the replica cascode XRC's current is read from a
+* one-finger copy on its gate line GR (1u of XRC's 40u, about 3 fF on GR
+* beside XRCC's 100 um2), its source held at VS by a follower so that it
+* draws nothing from VS; the overshoot is a ratio and does not depend on the
+* copy's scale.
 .include build/netlist/mult.spice
 .include build/netlist/omirror.spice
 .include spice/routes.spice
@@ -29,6 +34,9 @@ IIN vs src dc 0
 IVS vs 0 dc 0 pulse(0 1u 1u 1n 1n 10u 20u)
 IFN i3n 0 dc 0 pulse(0 1u 3u 1n 1n 10u 20u)
 IFP i3p 0 dc 0 pulse(0 1u 3u 1n 1n 10u 20u)
+VPRC vdd prc 0
+XPRC prc xrgc.gr prs 0 sg13_lv_nmos w=1u l=0.3u ng=1 m=1
+EPRS prs 0 vs 0 1
 VD0 d0 0 0
 VD1 d1 0 0
 VD2 d2 0 0
@@ -36,7 +44,7 @@ VD3 d3 0 0
 VD4 d4 0 0
 VD5 d5 0 0
 .option method=gear
-.save v(vdd) @n.xrgc.xrc.nsg13_lv_nmos[ids] @n.xomirror.xmn.nsg13_lv_nmos[ids] @n.xomirror.xmp.nsg13_lv_nmos[ids]
+.save v(vdd) i(vprc) @n.xomirror.xmn.nsg13_lv_nmos[ids] @n.xomirror.xmp.nsg13_lv_nmos[ids]
 
 .control
 let supply = 0
@@ -54,7 +62,7 @@ foreach code 0 63
   alter vd4 dc = $&b
   alter vd5 dc = $&b
   tran 0.5n 5u 0 0.5n
-  let rc = @n.xrgc.xrc.nsg13_lv_nmos[ids]
+  let rc = i(vprc)
   let mn = @n.xomirror.xmn.nsg13_lv_nmos[ids]
   let mp = @n.xomirror.xmp.nsg13_lv_nmos[ids]
   meas tran rc0 avg rc from=0.8u to=1u
@@ -85,9 +93,9 @@ foreach code 0 63
   if mpstep < 0
     let mpover = 100*(mp1 - mpmin)/abs(mpstep)
   end
-  let rcstep_ua = rcstep*1e6
+  let rcstep_na = rcstep*1e9
   let mnstep_ua = mnstep*1e6
-  echo "vs_step_ua_code$code = $&rcstep_ua"
+  echo "vs_step_copy_na_code$code = $&rcstep_na"
   echo "vs_overshoot_code$code = $&rcover"
   echo "boost_step_ua_code$code = $&mnstep_ua"
   echo "boost_overshoot_n_code$code = $&mnover"

@@ -76,6 +76,47 @@ SOURCE_STEPPING = """\
 """
 
 
+# The servo integrates only while the code is held at 63 (tgc_seq's az) and
+# holds its capacitor otherwise. A deck runs every code with az low and H
+# driven, through RHOLD, at the level the integrator settles to at code 63,
+# found by bisection: with az low and H driven at h, the integrator's output O
+# stands above h when closing az would raise H. An operating point with the
+# integrator closed has no reliable solution: source stepping fails, and
+# ngspice's transient fallback ends long before the integrator settles
+# (doc/failures.md 59).
+HOLD_STEPS = 16
+HOLD_VECTORS = "".join(f"let {name} = 0\n" for name in ("hlo", "hhi", "hmid", "hset", "oerr", "hstep"))
+
+
+def hold_net(servo):
+    """The held level's source on the servo's hold node, open (1 Tohm) until the control closes it."""
+    return f"VHOLD hold 0 dc 0\nRHOLD hold {servo}.h 1e15\n"
+
+
+def hold_control(servo, supply):
+    """Control lines: bisect the servo's settled level at code 63 and hold H there, az low."""
+    return fixed_code(63, supply) + f"""alter vaz dc = 0
+alter rhold = 1
+let hhi = {supply}
+while hstep < {HOLD_STEPS}
+  let hmid = (hlo + hhi)/2
+  alter vhold dc = $&hmid
+  op
+  let oerr = v({servo}.o) - hmid
+  if oerr > 0
+    let hlo = hmid
+  else
+    let hhi = hmid
+  end
+  destroy
+  let hstep = hstep + 1
+end
+let hset = (hlo + hhi)/2
+alter vhold dc = $&hset
+echo "servo_hold_v = $&hset"
+"""
+
+
 def x_deck(header, netlist, supply):
     """x(c) at S: the core's feedback copy of I3N - I3P over twice the test current at IS1."""
     return preamble("model x: multiplier gain x at the 64 codes, read at S", header, netlist) + f"""\
@@ -92,13 +133,13 @@ IFEED vdd is1 dc 0 ac 1
 * S held at VS
 ESH sh 0 vs 0 1
 VSH s sh 0
-{CODE_SOURCES}
+{CODE_SOURCES}{hold_net("xservo")}
 {SOURCE_STEPPING}
 .control
 set num_threads=1
 let code = 0
 let xc = 0
-{CODE_VECTORS}echo "code x" > x.txt
+{CODE_VECTORS}{HOLD_VECTORS}{hold_control("xservo", supply)}echo "code x" > x.txt
 while code < {CODES}
 {code_bits(supply)}  ac lin 1 100k 100k
   let xc = -real(i(vsh))/2
@@ -122,7 +163,7 @@ xservo vdd 0 outp outn i3p i3n az vbn vbp pwrdn servo
 xroutes 0 vbn vbp vbt vbtp vtn i2p i2n i3p i3n is1 fb vs outp outn routes
 VRET fb sig 0
 IIN vs src dc 0 ac 1
-{CODE_SOURCES}
+{CODE_SOURCES}{hold_net("xservo")}
 {SOURCE_STEPPING}
 .control
 set num_threads=1
@@ -132,7 +173,7 @@ let tc0 = 0
 let gc0 = 0
 let tc63 = 0
 let gc63 = 0
-{fixed_code(0, supply)}ac dec 40 100k 4g
+{HOLD_VECTORS}{hold_control("xservo", supply)}{fixed_code(0, supply)}ac dec 40 100k 4g
 let t = i(vret)/(i(viin) + i(vret))
 let g = ((i(vop) - i(von))/2)/(i(viin) + i(vret))
 let tc0 = real(t[0])
@@ -160,12 +201,12 @@ def noise_deck(header, netlist, supply):
     text += channel() + f"""\
 XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0 ac 1
-{CODE_SOURCES}
+{CODE_SOURCES}{hold_net("xdut.xservo")}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-"""
+{HOLD_VECTORS}{hold_control("xdut.xservo", supply)}"""
     # each noise analysis makes a spectrum plot and then an integral plot
     for code in NOISE_CODES:
         text += fixed_code(code, supply)
@@ -183,13 +224,13 @@ def gain_deck(header, netlist, supply):
     return text + channel() + f"""\
 XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0 ac 1
-{CODE_SOURCES}
+{CODE_SOURCES}{hold_net("xdut.xservo")}
 {SOURCE_STEPPING}
 .control
 set num_threads=1
 let code = 0
 let gc = 0
-{CODE_VECTORS}echo "code gain" > gain.txt
+{CODE_VECTORS}{HOLD_VECTORS}{hold_control("xdut.xservo", supply)}echo "code gain" > gain.txt
 while code < {CODES}
 {code_bits(supply)}  ac lin 1 100k 100k
   let gc = mag((i(vop) - i(von))/2)/mag(i(viin))

@@ -191,17 +191,17 @@ def vector(root, item):
 
 
 def window_deck(header, netlist, supply, run):
-    """Operating points at codes 0 and 63, no signal; every transistor's vsat into vsat.txt."""
+    """Operating points at codes 0 and 63, no signal, the servo held at its settled level (model_bench.hold_control); every transistor's vsat into vsat.txt."""
     text = model_bench.preamble("window: operating points of the channel at codes 0 and 63", header, netlist)
     text += model_bench.channel() + f"""\
 XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0
-{model_bench.CODE_SOURCES}
+{model_bench.CODE_SOURCES}{model_bench.hold_net("xdut.xservo")}
 {model_bench.SOURCE_STEPPING}
 .control
 set num_threads=1
 let margin = 0
-echo "code device vsat" > vsat.txt
+{model_bench.HOLD_VECTORS}{model_bench.hold_control("xdut.xservo", supply)}echo "code device vsat" > vsat.txt
 """
     for code in CODES:
         text += model_bench.fixed_code(code, supply) + "op\n"

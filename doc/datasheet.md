@@ -257,9 +257,12 @@ schematic). offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo in
 offset_ramp is the same, no signal either, at the end of the code-63 hold of a ramp by the
 sequencer that starts with the code at 0 and the capacitor holding its code-63 state
 (benches/offset_ramp.sp); servo_sign is the loop's signed unity-gain frequency
-with the integrator opened at its hold node, the lowest of codes 0, 15, 31, 32 and 63, positive
-for negative feedback; servo_corner is the channel's high-pass corner at code 63, 3 dB under the
-100 kHz gain.
+at its hold node, the lowest of codes 0, 15, 31, 32 and 63, positive for negative feedback;
+servo_corner is the channel's high-pass corner at code 63. The benches drive the hold node H
+through 1 ohm at the level the integrator settles to, found by bisection (doc/failures.md 59):
+the loop's admittance there with AZ high, Y_on, less the hold network's own, Y_hold, is the
+current the loop draws back per volt on H, and the channel's output with the loop closed is its
+open output times Y_hold/Y_on, so the corner is where that ratio falls to 1/sqrt(2).
 
 | Corner | offset (uA) | offset_ramp (uA) | servo_sign (Hz) | servo_corner (kHz) | psr (uA/mV) |
 |---|---:|---:|---:|---:|---:|

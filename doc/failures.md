@@ -785,5 +785,49 @@ come from `signoff sim` runs of the schematic netlists.
 - Left: at tt the bias starts in all three runs, but in the held start the copy of XSU still
   carries 5.1 % of the bias current at 40 us, over the bench's 1 % bound, so the bench prints no
   time; the ramps give 0.004 %. SU is at 0.7 mV at the end of that run, so the start-up device
-  is off and the probe's 0.25 uA is not its current. Not traced further; row startup is listed in
-  signoff/pending.
+  is off and the probe's 0.25 uA is not its current. Traced later: the end value was measured on
+  a vector made by let from the probe's branch current, and that measure gave 0.25 uA while the
+  same measure on the branch current itself gave 0.19 nA. The bench now measures the branch
+  currents directly; the held start then gives 0.004 % and row startup is met at tt, ss_cold and
+  ff_hot (0.22 us, 0.22 us, 0.18 us).
+
+## 59. Operating points with the servo integrating are not the servo's settled state
+- Symptom: the sign-off run with every block drawn stopped on rows servo_sign and servo_corner at
+  ss_hot (no high-pass corner in 100 Hz to 1 MHz), noise_device at ff_hot (the gain of the ac
+  run and of the noise run differed by 2 %), thd_mismatch at tt, sample 5 (-33.2 dBc) and
+  monotonic_mismatch (9 of 40 runs without an operating point). In the 64-code gain bench at
+  ss_hot, sample 6, 11 of the first 16 codes fell back to ngspice's transient operating point,
+  and the gains of one code from different runs differed by up to 1.9 %.
+- Cause: with the servo integrating (az high) and its hold node free, source stepping fails at
+  many points, and ngspice then takes the state at the end of a 10 us transient as the operating
+  point. The servo's integrator moves its 19 pF hold capacitor from a tail of about 70 nA, a few
+  mV a millisecond, so that state is far from settled: in one run the servo ended at its rail
+  with the outputs 45 mV apart. A 50 ms transient fallback was tried and was still short of it.
+- Fix: the benches that take an operating point of the whole channel (gain, loop, ac, thd,
+  noise, noise_split, offset, servo, the model's and the window's decks) first find the servo's
+  settled level at code 63: with az low and H driven through 1 ohm at a level h, the
+  integrator's output O stands above h when closing az would raise H, so 16 halvings of 0 V to
+  VDD find the level at which O equals H. H is then held there, as the servo holds it at every
+  code but 63, and every operating point solves by source stepping (16 codes of the ss_hot
+  sample 6 in 100 s, none by the transient fallback). The servo bench measures the loop's
+  admittance at H through the driving source: Y_on with az high, the hold network's own Y_hold
+  with az low; the loop's unity-gain frequency is f Re(Y_on)/Im(Y_on), and the channel's output
+  with the loop closed is its open output times Y_hold/Y_on, so the high-pass corner is where
+  that ratio falls to 1/sqrt(2). With H driven, the hold network's own noise at H is not in the
+  noise figures.
+
+## 60. The ramp benches stopped at the hand-over to the sequencer
+- Symptom: benches ramp (ff_cold and one more corner) and offset_ramp (tt, ss_cold) stopped at
+  15 ns with "timestep too small" on a code pin's source, so rows function, ramp_monotonic and
+  offset_ramp had no value.
+- Cause: the pins were switched from their preset to the sequencer's bits by a B source with a
+  condition, a step of all six code bits and az in one instant into the drawn DAC's gates.
+- Fix: the pins blend from the preset to the sequencer's bits as PRE falls over 10 ns.
+
+## 61. Benches read devices by name inside drawn blocks
+- Symptom: benches bias (row bias_live) and steps (rows vs_stability and boost_stability)
+  stopped with "no such vector" once the bias and the rgc ran as their extractions.
+- Cause: they read the currents of XSU and XSN in the bias and of XRC in the rgc by device name.
+- Fix: the bias bench reads a copy of XSU on SU, drain at the load level (XSN is a unit NMOS on
+  VBT, whose current the bench's load XLT already reads); the steps bench reads a one-finger copy
+  of XRC on GR, its source held at VS by a follower.
