@@ -44,7 +44,12 @@ VD5 d5 0 0
 VHOLD hold 0 dc 0
 RHOLD hold xservo.h 1e15
 
-.option gminsteps=-1
+* rshunt 10 Gohm from every node, the sign-off's 1 Tohm narrowed: at ss_hot
+* the point at code 6 found no solution by source stepping and its transient
+* fallback stopped at node IB, and with 10 Gohm the points at codes 5 to 7
+* solved by source stepping (doc/failures.md 59). It is 0.1 nA a volt against
+* the channel's smallest branch, the servo's tail of about 70 nA.
+.option gminsteps=-1 rshunt=1e10
 * Source stepping, not gmin stepping, for the 64 operating points: each one
 * of the extracted channel failed its direct Newton start, and gmin stepping
 * took about 2.6 s a point against 0.5 s. Run once over this bench and the

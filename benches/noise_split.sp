@@ -26,9 +26,14 @@ VD5 d5 0 {vdd}
 * (doc/failures.md 59). RHOLD is 1 Tohm until the control closes it.
 VHOLD hold 0 dc 0
 RHOLD hold xdut.xservo.h 1e15
-* Source stepping, not gmin stepping: with H held, each operating point
-* solved by it in trial runs, where gmin stepping failed before it at every point.
-.option gminsteps=-1
+* Source stepping, not gmin stepping: with H held, gmin stepping failed before
+* source stepping at every point of trial runs.
+* rshunt 10 Gohm from every node, the sign-off's 1 Tohm narrowed: at ss_hot
+* the point at code 6 found no solution by source stepping and its transient
+* fallback stopped at node IB, and with 10 Gohm the points at codes 5 to 7
+* solved by source stepping (doc/failures.md 59). It is 0.1 nA a volt against
+* the channel's smallest branch, the servo's tail of about 70 nA.
+.option gminsteps=-1 rshunt=1e10
 HOUTP sense half vop 0.5
 HOUTN half 0 von -0.5
 

@@ -23,9 +23,12 @@ VD5 d5 0 {vdd}
 * (doc/failures.md 59). RHOLD is 1 Tohm until the control closes it.
 VHOLD hold 0 dc 0
 RHOLD hold xdut.xservo.h 1e15
-* Source stepping, not gmin stepping: with H held, each operating point
-* solved by it in trial runs, where gmin stepping failed before it at every point.
-.option gminsteps=-1
+* Source stepping, not gmin stepping: with H held, gmin stepping failed before
+* source stepping at every point of trial runs.
+* rshunt 10 Gohm from every node, the sign-off's 1 Tohm narrowed, as in the
+* gain bench: with 1 Tohm points of the bisection fell back to the transient
+* operating point (doc/failures.md 59).
+.option gminsteps=-1 rshunt=1e10
 .option method=gear reltol=1e-4
 
 .control

@@ -28,7 +28,12 @@ VD2 d2 0 0
 VD3 d3 0 0
 VD4 d4 0 0
 VD5 d5 0 0
-.option gminsteps=-1
+* rshunt 10 Gohm from every node, the sign-off's 1 Tohm narrowed: at ss_hot
+* the point at code 6 found no solution by source stepping and its transient
+* fallback stopped at node IB, and with 10 Gohm the points at codes 5 to 7
+* solved by source stepping (doc/failures.md 59). It is 0.1 nA a volt against
+* the channel's smallest branch, the servo's tail of about 70 nA.
+.option gminsteps=-1 rshunt=1e10
 
 .control
 let supply = 0

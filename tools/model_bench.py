@@ -70,9 +70,11 @@ def fixed_code(code, supply):
 
 
 SOURCE_STEPPING = """\
-.option gminsteps=-1
+.option gminsteps=-1 rshunt=1e10
 * Source stepping: the extracted channel fails its direct Newton start at
-* every code, and gmin stepping takes five times as long.
+* every code, and gmin stepping takes five times as long. rshunt 10 Gohm from
+* every node, the sign-off's 1 Tohm narrowed, as in the gain bench: with
+* 1 Tohm some points found no solution by source stepping (doc/failures.md 59).
 """
 
 
@@ -202,6 +204,7 @@ def noise_deck(header, netlist, supply):
 XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
 IIN vs src dc 0 ac 1
 {CODE_SOURCES}{hold_net("xdut.xservo")}
+{SOURCE_STEPPING}
 .control
 set num_threads=1
 set wr_singlescale

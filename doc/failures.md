@@ -815,6 +815,15 @@ come from `signoff sim` runs of the schematic netlists.
   with the loop closed is its open output times Y_hold/Y_on, so the high-pass corner is where
   that ratio falls to 1/sqrt(2). With H driven, the hold network's own noise at H is not in the
   noise figures.
+- Then: with H held, some points still found no solution by source stepping, and at ss_hot the
+  gain bench's point at code 6 had none at all: the transient fallback stopped with 'timestep too
+  small' at node IB, and the bench wrote code 5's gain again for code 6. The benches that take
+  these operating points narrow the sign-off's rshunt from 1 Tohm to 10 Gohm from every node
+  (0.1 nA a volt against the servo's tail of about 70 nA); at ss_hot the 64 codes and the
+  bisection then all solved by source stepping, and the settled level came out at 0.3395 V, as
+  the servo's own free operating point at that corner gives (0.3393 V), where the 1 Tohm runs with
+  fallbacks had 0.3718 V. The supply and power-down benches keep 1 Tohm, since 10 Gohm on every
+  node would add, by estimate, tens of nA to the down-state current.
 
 ## 60. The ramp benches stopped at the hand-over to the sequencer
 - Symptom: benches ramp (ff_cold and one more corner) and offset_ramp (tt, ss_cold) stopped at
