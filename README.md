@@ -46,27 +46,49 @@ The last complete CI run is `.ci/run` on a fresh clone at commit 658eb82 (2026-1
     SIGNOFF OPEN kitegain (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
 
-The channel is **not signed off**: only SIGNOFF PASS is. The CI run of commit 8a3b142, with
-power-down and every block drawn, had not finished when this README was written; its channel
-sign-off takes about twice as long (doc/failures.md 57). That commit's start-up bench still read
-the bias's devices by name, which the extraction renumbers, so its row startup and the two
-start-up faults fail there; the next commit reads the bias through probes and patches the drawn
-bias in those faults (doc/failures.md 58), and has not been through CI. With the probes the bias
-starts at tt, but the held start's start-up leg reads 5.1 % of the bias current at its end, over
-the bench's 1 % bound, so row startup stays open in signoff/pending. For that commit, each drawn block's own
-configuration ends SIGNOFF PASS (`signoff run` on signoff/core.toml, rgc.toml, dac.toml,
-bias.toml and servo.toml), and `signoff sim` runs of the channel gave the figures below.
+The channel is **not signed off**: only SIGNOFF PASS is. The CI run of commit aa13686, with
+power-down and every block drawn, failed after 101 minutes: benches that read devices by name in
+the drawn blocks, a ramp hand-over without a timestep, a servo fault patch that no longer applied,
+and operating points that were not the servo's settled state (doc/failures.md 58 to 61). The
+benches were repaired, and `.ci/run` on a fresh clone at commit 9a63da6 was started at 13:19. Its
+channel sign-off's spec check ended FAIL (40 of 48 items passed, 5327 s): row offset_ramp missed
+at ss_cold (1.072 uA against 1 uA), and the ss_cold run of bench servo (rows servo_sign,
+servo_corner and psr) and three runs of monotonic_mismatch have an operating point that ngspice
+did not solve. Those rows are now listed in signoff/pending; so that CI run fails, and the commit
+that lists them has not been through CI. When this README was written (15:00) that run was still
+in its planted faults, and its verdict lines were not printed. The figures below were read from
+its run folders (build/signoff/kitegain/spec), every block as its Magic extraction with wiring
+capacitance; the worst over the five corners, and over the eight mismatch samples where named.
 
-| Row | Limit | Figure | Where | Run |
+| Row | Limit | Worst | Where | Others |
 |---|---|---|---|---|
-| pd_current | <= 1 uA at tt | 0.051 uA | tt (1.23 uA at ff_hot, printed) | `signoff sim signoff/kitegain.toml pd`, every block extracted |
-| wake_up | <= 5 us at ss_cold | 3.5 us | ss_cold (1.5 tt, 3.5 ff_hot) | same |
-| wake_offset | <= 1 uA at ff_hot | 0.79 uA | ff_hot (1.32 tt, 0.82 ss_cold) | same |
-| bandwidth | >= 15 MHz | 15.05 MHz | ss_hot | `signoff sim ... ac`, every block extracted |
-| peaking | <= 3 dB | 2.77 dB | ss_hot | same |
-| rgc_stability | >= 45 deg | 65.5 deg | ff_cold (74.5 ss_hot) | `signoff sim ... rgc_loop`, every block extracted |
-| supply_current | <= 1 mA | 0.946 mA | tt | `signoff sim ... idd`, every block extracted |
-| gain_range, db_line, monotonic | >= 24 dB, <= 1.5 dB, >= 0 dB | 26.27, 0.866, 0.353 | tt | `signoff sim ... gain`, every block extracted |
+| gain_range | >= 24 dB | 25.51 dB | ss_cold | 26.32 tt |
+| bandwidth | >= 15 MHz | 15.13 MHz | ss_hot | 18.26 tt |
+| db_line | <= 1.5 dB | 1.126 dB | ff_cold | 0.861 tt |
+| db_line_model | <= 1.5 dB | 1.149 dB | ff_cold | model |
+| monotonic | >= 0 dB | 0.345 dB | ss_cold | |
+| monotonic_mismatch | >= 0 dB | 0.315 dB | ss_cold sample 8 | 37 of 40 runs; 3 runs (ss_cold samples 1 and 4, ff_cold sample 6) have an unsolved operating point, listed in signoff/pending |
+| thd | <= -34 dBc | -45.1 dBc | ff_cold | |
+| thd_mismatch | <= -34 dBc | -37.0 dBc | tt sample 6 | |
+| noise | <= 20 pA/rtHz | 16.78 | ss_hot | |
+| loop_gain | <= 0.8 | 0.670 | ff_cold | 0.680 at tt sample 1 (loop_gain_mismatch) |
+| supply_current | <= 1 mA | 0.946 mA | tt | |
+| offset | <= 1 uA | 0.794 uA | ff_hot | offset_stretch (stretch): 3.49 uA at tt sample 7 |
+| servo_sign | >= 1 Hz | 355 Hz | ss_hot | 539 printed at ss_cold, a run with an unsolved point (open) |
+| servo_corner | <= 10 kHz | 3.36 kHz | ff_cold | 1.25 printed at ss_cold, the same run (open) |
+| offset_ramp (open) | <= 1 uA | 1.072 uA | ss_cold | 0.181 tt; missed, listed in signoff/pending |
+| rgc_stability | >= 45 deg | 65.5 deg | ff_cold | |
+| startup | <= 10 us | 0.222 us | ss_cold | |
+| function, ramp_monotonic | >= 24 dB, >= 0 dB | 25.22 dB, 0.343 dB | ss_cold | |
+| model_agreement | <= 0.5 dB | 0.051 dB | ff_hot | |
+| pd_current | <= 1 uA at tt | 0.051 uA | tt | 1.23 uA at ff_hot, printed |
+| wake_up | <= 5 us at ss_cold | 3.5 us | ss_cold | |
+| wake_offset | <= 1 uA at ff_hot | 0.79 uA | ff_hot | |
+| vs_stability, boost_stability | <= 23 % | 9.81 %, 11.1 % | ff_cold, ss_cold | |
+| peaking | <= 3 dB | 2.67 dB | ss_hot | |
+| psr (open) | <= 0.05 uA/mV | 0.192 uA/mV | ss_cold | 0.050 tt; listed out of reach |
+| noise_device (open) | <= 3 pA/rtHz | 7.07 | ss_hot | listed out of reach |
+| window (open) | >= 50 mV | -92.8 mV | ff_hot | no operating point at ss_cold; listed out of reach |
 
 The table below is the earlier CI run's, over the five corners of the specification (tt; ss at
 1.08 V, 0 and 85 C; ff at 1.32 V, 0 C and 1.08 V, 85 C) and, for the rows named mismatch and

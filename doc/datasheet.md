@@ -87,7 +87,8 @@ row "schematic". The model rows compare the model with the transistors, and the 
 rows come from its RTL in Icarus and its stock flow. The power-down mode and the drawn rgc, DAC,
 bias and servo came after that run: section 9 gives the power-down figures, section 10 the
 layouts, and section 11 the rows that moved when every block ran as its extraction, from
-`signoff sim` runs; the CI run of that design had not finished when this was written.
+`signoff sim` runs. README section 2 gives the figures of the CI run at commit 9a63da6, every
+block extracted, read from its run folders.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -252,8 +253,9 @@ the sequencer's az makes the hold at code 63, and the capacitor holds between th
 XJP keep ten units each, so the servo steers current the fold sources already drew; its own
 branches take about 1.2 uA.
 
-The table gives the servo's rows from the final run of section 4 (core extracted, the servo as its
-schematic). offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
+The table gives the servo's rows from the CI run at commit 9a63da6, every block extracted, read
+from its run folders before it ended. The ss_cold run of bench servo has one operating point
+of its bisection unsolved (doc/failures.md 59), so its three figures are printed but void. offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
 offset_ramp is the same, no signal either, at the end of the code-63 hold of a ramp by the
 sequencer that starts with the code at 0 and the capacitor holding its code-63 state
 (benches/offset_ramp.sp); servo_sign is the loop's signed unity-gain frequency
@@ -266,20 +268,23 @@ open output times Y_hold/Y_on, so the corner is where that ratio falls to 1/sqrt
 
 | Corner | offset (uA) | offset_ramp (uA) | servo_sign (Hz) | servo_corner (kHz) | psr (uA/mV) |
 |---|---:|---:|---:|---:|---:|
-| tt | 0.243 | 0.243 | 524 | 2.32 | 0.050 |
-| ss_hot | 0.171 | | 346 | 1.23 | 0.081 |
-| ss_cold | 0.141 | 0.536 | 534 | 1.21 | 0.182 |
-| ff_cold | 0.318 | | 712 | 3.63 | 0.068 |
-| ff_hot | 0.769 | | 436 | 1.91 | 0.052 |
+| tt | 0.235 | 0.181 | 536 | 2.20 | 0.050 |
+| ss_hot | 0.095 | | 355 | 1.20 | 0.086 |
+| ss_cold | 0.264 | 1.072 | 539 | 1.25 | 0.192 |
+| ff_cold | 0.353 | | 736 | 3.36 | 0.065 |
+| ff_hot | 0.794 | | 468 | 1.82 | 0.050 |
 | limit | <= 1 | <= 1 | >= 1 | <= 10 | <= 0.05 |
 
-After the ramp at ss_cold the offset is 0.54 uA against 0.14 uA in the servo's settled state; the
-difference was not traced (the OTA's output drifts while AZ is low and shares its charge with the
+After the ramp at ss_cold the offset is 1.072 uA against 0.26 uA in the servo's settled state, with
+every block drawn, over row offset_ramp's 1 uA (listed in signoff/pending); with the core alone
+drawn it was 0.54 against 0.14 uA. The difference was not traced (the OTA's output drifts while AZ is low and shares its charge with the
 hold node when AZ rises, which by estimate explains under 0.1 uA of it).
 
-Over the eight fixed-seed mismatch samples at tt the offset is 0.717 uA at worst (sample 3), so
-the specification's stretch row offset_stretch, 1 uA before any trim, is met; without the servo it
-read 19.1 uA (commit 460a9db). Swept over its hold node (schematic runs), the servo moves the code-63 offset from -48 to +59 uA at
+Over the eight fixed-seed mismatch samples at tt the offset is 3.49 uA at worst (sample 7, in the
+run at commit 9a63da6, every block extracted), so the specification's stretch row
+offset_stretch, 1 uA before any trim, is missed; it gates nothing. With only the core drawn it
+read 0.717 uA (sample 3, commit 658eb82), and without the servo 19.1 uA (commit 460a9db). What
+leaves 3.49 uA in sample 7 with the servo settled was not traced. Swept over its hold node (schematic runs), the servo moves the code-63 offset from -48 to +59 uA at
 tt and from -47 to +46 uA at ff_hot. At ss_cold, where the channel's own offset is +17 uA, it
 spans -6.7 to +75 uA, so the servo has 6.7 uA to spare downward there (doc/failures.md 41 and
 43). Row psr, the supply ripple reaching the outputs differentially at 1 MHz, is missed at every
@@ -405,27 +410,32 @@ of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20
 
 In the last complete CI run (commit 658eb82, the core drawn and the other blocks as schematics)
 every binding row of the specification is met on the transistors at every corner and over the
-mismatch samples, with the offset servo in place. Four project rows stay unmet, each listed in
-signoff/pending as out of reach after three recorded attempts, so that run ends SIGNOFF OPEN and
-the channel is not signed off; each drawn block alone ends SIGNOFF PASS. One stretch row, which
-gates nothing, is missed. The figures below are that run's; with every block drawn they have not
-been read from a whole run yet.
+mismatch samples, with the offset servo in place, and four project rows stay open, each listed in
+signoff/pending as out of reach after three recorded attempts; that run ends SIGNOFF OPEN and the
+channel is not signed off. In the CI run at commit 9a63da6, every block extracted, the figures
+read from its run folders before it ended (README section 2) meet every binding row read there
+at every corner, except row offset_ramp at ss_cold, and rows whose runs have an unsolved
+operating point. The open items:
 
 | Item | Figure | Note |
 |---|---|---|
-| noise_device | 7.07 pA/rtHz at ss_hot (XP1) against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met at 16.80 |
+| noise_device | 7.07 pA/rtHz at ss_hot against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met at 16.78 |
 | loop_gate_lines | 3 gates on GN and GP against 2 | out of reach after three attempts (doc/failures.md 35); bandwidth and copy match are met |
-| window | -92.4 mV at ff_hot (XMNC) against 50 mV; -41.3 tt (XMNC), -29.7 ss_hot (XC2), -49.8 ss_cold (XC2), -57.6 ff_cold (XMNC) | out of reach after three attempts (doc/failures.md 38); every row those devices carry is met |
-| psr | 0.182 uA/mV at ss_cold against 0.05; 0.050 tt, 0.081 ss_hot, 0.068 ff_cold, 0.052 ff_hot | out of reach after three attempts (doc/failures.md 44); the outputs are still built unlike |
-| bandwidth_stretch | 15.2 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
+| window | -92.8 mV at ff_hot against 50 mV; -40.5 tt, -29.6 ss_hot, -58.4 ff_cold; at ss_cold the deck found no operating point by source stepping | out of reach after three attempts (doc/failures.md 38); every row those devices carry is met |
+| psr | 0.192 uA/mV at ss_cold against 0.05; 0.050 tt, 0.086 ss_hot, 0.065 ff_cold, 0.050 ff_hot | out of reach after three attempts (doc/failures.md 44); the outputs are still built unlike |
+| monotonic_mismatch | 3 of 40 runs without a value (ss_cold samples 1 and 4, ff_cold sample 6); 0.315 dB worst of the other 37 | an operating point unsolved at node IB (doc/failures.md 59); not traced |
+| offset_ramp | 1.072 uA at ss_cold against 1 uA; 0.181 tt | missed with every block drawn (0.536 with the core alone); not traced, no repair tried yet |
+| servo_sign, servo_corner | no value at ss_cold: one point of the bisection unsolved (539 Hz and 1.25 kHz printed) | doc/failures.md 59; met at the other corners |
+| bandwidth_stretch | 15.1 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
+| offset_stretch | 3.49 uA at tt, sample 7, against 1 uA | stretch row, gates nothing; not traced (section 8) |
 
 The supply current, 0.946 mA at tt, meets the 1 mA row but exceeds the plan's first 0.85 mA aim,
 because the class-A currents run at 1.5 IB to hold THD over mismatch (doc/failures.md 28).
 Power-down adds nothing to it.
 
-The bandwidth at ss_hot, 15.05 MHz with every block drawn, leaves 0.35 % to its 15 MHz limit. The
+The bandwidth at ss_hot, 15.13 MHz with every block drawn, leaves 0.9 % to its 15 MHz limit. The
 drawn rgc's wiring on GC slowed its local loop, and its capacitor XCC was cut from 9 to 4 um to
-win it back (doc/failures.md 56); peaking at ss_hot is 2.77 dB against 3 dB.
+win it back (doc/failures.md 56); peaking at ss_hot is 2.67 dB against 3 dB.
 
 The wake-up offset at tt, 1.32 uA from 5 us after PWRDN falls, is over 1 uA; the row is set at
 ff_hot (0.79 uA), where the held node leaks most, and the move at tt comes from the servo's own

@@ -840,3 +840,11 @@ come from `signoff sim` runs of the schematic netlists.
 - Fix: the bias bench reads a copy of XSU on SU, drain at the load level (XSN is a unit NMOS on
   VBT, whose current the bench's load XLT already reads); the steps bench reads a one-finger copy
   of XRC on GR, its source held at VS by a follower.
+
+## 62. Offset after the ramp over 1 uA at ss_cold with every block drawn
+- Symptom: in CI's run at commit 9a63da6 row offset_ramp read 1.072 uA at ss_cold against its 1 uA
+  (0.181 uA at tt); with the core alone drawn it read 0.536 uA, and the settled offset at ss_cold
+  is 0.26 uA. The ramp's operating point solved by source stepping.
+- Cause: not traced. The earlier estimate (the OTA's output drifts while AZ is low and shares its
+  charge with H when AZ rises) explains under 0.1 uA of it.
+- Fix: none yet; the row is listed in signoff/pending.
