@@ -55,8 +55,11 @@ channel sign-off's spec check ended FAIL (40 of 48 items passed, 5327 s): row of
 at ss_cold (1.072 uA against 1 uA), and the ss_cold run of bench servo (rows servo_sign,
 servo_corner and psr) and three runs of monotonic_mismatch have an operating point that ngspice
 did not solve. Those rows are now listed in signoff/pending; so that CI run fails, and the commit
-that lists them has not been through CI. When this README was written (15:00) that run was still
-in its planted faults, and its verdict lines were not printed. The figures below were read from
+that lists them has not been through CI. When this README was written (15:10) seven of that run's
+eight planted faults had failed the rows they name (bias_startup_open and bias_startup_stuck on
+startup, omirror_boost_no_switch on pd_current, servo_wrong_fold_source on offset, and the three
+sequencer faults), dac_msb_half was still running, and the verdict lines were not printed; the
+drawn blocks' own configurations run after the channel's, so that run does not reach them. The figures below were read from
 its run folders (build/signoff/kitegain/spec), every block as its Magic extraction with wiring
 capacitance; the worst over the five corners, and over the eight mismatch samples where named.
 
