@@ -808,8 +808,9 @@ come from `signoff sim` runs of the schematic netlists.
   settled level at code 63: with az low and H driven through 1 ohm at a level h, the
   integrator's output O stands above h when closing az would raise H, so 16 halvings of 0 V to
   VDD find the level at which O equals H. H is then held there, as the servo holds it at every
-  code but 63, and every operating point solves by source stepping (16 codes of the ss_hot
-  sample 6 in 100 s, none by the transient fallback). The servo bench measures the loop's
+  code but 63. In a trial on the ss_hot sample 6 every point then solved by source stepping (the
+  bisection and 16 codes in 100 s, none by the transient fallback); other samples still had
+  fallbacks, and some points no solution (below). The servo bench measures the loop's
   admittance at H through the driving source: Y_on with az high, the hold network's own Y_hold
   with az low; the loop's unity-gain frequency is f Re(Y_on)/Im(Y_on), and the channel's output
   with the loop closed is its open output times Y_hold/Y_on, so the high-pass corner is where
