@@ -59,11 +59,13 @@ AZERO zero tielo
 ASEQ [clk rst_n start
 + zero zero zero zero zero zero zero zero zero zero zero one one zero zero zero
 + zero zero zero zero zero zero zero zero zero zero zero one one zero zero zero]
-+ [c5 c4 c3 c2 c1 c0 busy az] seq
++ [c5 c4 c3 c2 c1 c0 busy daz] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tgc_seq.vvp"]
 
-* code bits and az to the pins, code[0] -> D0
-ABOUT [c0 c1 c2 c3 c4 c5 az] [q0 q1 q2 q3 q4 q5 qaz] bout
+* code bits and az to the pins, code[0] -> D0. The sequencer's az is the
+* digital node daz: an event node of the same name as the analog node az
+* left the pin at half the supply while az was high (doc/failures.md 63).
+ABOUT [c0 c1 c2 c3 c4 c5 daz] [q0 q1 q2 q3 q4 q5 qaz] bout
 .model bout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 * Idle-held start. The operating point is taken at code 63 with the servo

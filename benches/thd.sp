@@ -16,9 +16,10 @@ VD5 d5 0 {vdd}
 * The servo integrates only while the code is held at 63 (tgc_seq's az) and
 * holds its capacitor otherwise. H is driven through RHOLD by VHOLD at the
 * level the integrator settles to at code 63: a bisection, with az low, for
-* the level at which the integrator's output O equals H, so that closing az
-* leaves no current into the hold capacitor. An operating point with H left
-* free has no reliable solution: source stepping fails, and ngspice's
+* the level at which the OTA's output current, which XSWB carries from O to
+* the follower's output OB, changes sign, so that closing az leaves no
+* current into the hold capacitor. An operating point with H left free has
+* no reliable solution: source stepping fails, and ngspice's
 * transient fallback ends long before the integrator settles
 * (doc/failures.md 59). RHOLD is 1 Tohm until the control closes it.
 VHOLD hold 0 dc 0
@@ -29,6 +30,10 @@ RHOLD hold xdut.xservo.h 1e15
 * gain bench: with 1 Tohm points of the bisection fell back to the transient
 * operating point (doc/failures.md 59).
 .option gminsteps=-1 rshunt=1e10
+* The bisection weighs the OTA's output current where it leaves O through
+* XSWB, so that only O's own 10 Gohm shunt, about 50 pA, stands against it;
+* weighed at H, the shunts of H, HC, HM and O moved the settled offset by
+* 0.57 uA at tt (doc/failures.md 64).
 .option method=gear reltol=1e-4
 
 .control
@@ -55,7 +60,7 @@ while hstep < 16
   let hmid = (hlo + hhi)/2
   alter vhold dc = $&hmid
   op
-  let oerr = v(xdut.xservo.o) - hmid
+  let oerr = v(xdut.xservo.o) - v(xdut.xservo.ob)
   if oerr > 0
     let hlo = hmid
   else

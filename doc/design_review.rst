@@ -167,7 +167,9 @@ servo; README section 2 gives every row as the later run printed it.
    * - R24: a servo at S over-corrects; one at the splitter turns positive
      - high
      - correction by steering one fold-source unit a side between I3N and I3P, integrating only
-       while tgc_seq's az is high (code held at 63) and holding otherwise
+       while tgc_seq's az is high (code held at 63) and holding otherwise; while az is low, XSWB
+       ties the OTA's output to a follower of the hold node, so closing the switch moves no charge
+       into it (doc/failures.md 62)
      - row servo_sign (signed loop, integrator opened at its hold node, codes 0, 15, 31, 32 and 63);
        row offset_ramp (sequencer in the loop, from the idle-held state); rows seq_az and
        servo_corner; faults servo_wrong_fold_source (row offset) and seq_az_stuck_high (row seq_az)

@@ -32,6 +32,15 @@ DEVICES = {
     "XSW":  ("nmos", "O",   "AZ",    "HM",   0.5,   0.5,  1),
     "XSWE": ("nmos", "HM",  "PDB",   "H",    0.5,   10,   1),
     "XPHM": ("pmos", "HM",  "PDB",   "VDD",  0.3,   0.13, 1),
+    # O held at H while AZ is low
+    "XSWB": ("nmos", "O",   "AZB",   "OB",   0.5,   0.5,  1),
+    "XBT":  ("pmos", "BS",  "VBP",   "VDD",  0.5,   10,   1),
+    "XBA":  ("pmos", "BD",  "H",     "BS",   2,     2,    1),
+    "XBB":  ("pmos", "OB",  "OB",    "BS",   2,     2,    1),
+    "XBM1": ("nmos", "BD",  "BD",    "VSS",  1,     2,    1),
+    "XBM2": ("nmos", "OB",  "BD",    "VSS",  1,     2,    1),
+    "XAIP": ("pmos", "AZB", "AZ",    "VDD",  0.3,   0.13, 1),
+    "XAIN": ("nmos", "AZB", "AZ",    "VSS",  0.3,   0.13, 1),
     # reference
     "XRT":  ("pmos", "VRD", "VR",    "RR",   2.6,   0.5,  1),
     "XHR":  ("nmos", "VRD", "PDB",   "VR",   0.5,   0.13, 1),
@@ -95,11 +104,12 @@ LEFT = [
 ]
 RIGHT = [
     ("rppd", ["XRSP", "XRSN", "XRZ", "XRD", "XRR"]),
-    ("nmos", ["O XSW HM", "HM XSWE H", "TE XSTE VSS", "DL XDR VSS", "DLB XE1N VSS", "EN XE2N VSS XIVN PDB",
+    ("nmos", ["HM XSW O XSWB OB", "BD XBM1 VSS XBM2 OB", "AZB XAIN VSS", "HM XSWE H", "TE XSTE VSS", "DL XDR VSS", "DLB XE1N VSS", "EN XE2N VSS XIVN PDB",
               "VRD XHR VR"]),
     ("pmos", ["SA * SA XTA I3N XTA SA XTA I3N XTA SA", "SB XTB I3P XTB SB XTB I3P XTB SB * SB",
               "SA * SA XUA VDD XUB SB * SB"]),
-    ("pmos", ["DL XDS VDD", "DL XDF VDD", "VRD XRT RR", "DLB XE1P VDD", "EN XE2P VDD XPHM HM", "PDB XIVP VDD"]),
+    ("pmos", ["DL XDS VDD", "DL XDF VDD", "VRD XRT RR", "DLB XE1P VDD", "EN XE2P VDD XPHM HM", "PDB XIVP VDD",
+              "BS XBT VDD", "BD XBA BS XBB OB", "AZB XAIP VDD"]),
 ]
 
 # MIM capacitors, left to right in one band above both stacks and all of one
@@ -385,7 +395,7 @@ def draw_band(left, right, y0, stub_y):
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y0)))
 
         # top plate down to its pad on the net's stub
-        centre, y = x + piece / 2, stub_y[plus]
+        centre, y = snap(x + piece / 2), stub_y[plus]
         rect("TopMetal1", centre - TAB / 2, y - TAB / 2, centre + TAB / 2, y0 + 2)
         square("TopVia1", centre, y, TOP_VIA)
         square("Metal5", centre, y, TOP_VIA + 0.2)

@@ -75,15 +75,20 @@ SOURCE_STEPPING = """\
 * every code, and gmin stepping takes five times as long. rshunt 10 Gohm from
 * every node, the sign-off's 1 Tohm narrowed, as in the gain bench: with
 * 1 Tohm some points found no solution by source stepping (doc/failures.md 59).
+* The bisection weighs the OTA's output current where it leaves O through
+* XSWB, so that only O's own 10 Gohm shunt, about 50 pA, stands against it;
+* weighed at H, the shunts of H, HC, HM and O moved the settled offset by
+* 0.57 uA at tt (doc/failures.md 64).
 """
 
 
 # The servo integrates only while the code is held at 63 (tgc_seq's az) and
 # holds its capacitor otherwise. A deck runs every code with az low and H
 # driven, through RHOLD, at the level the integrator settles to at code 63,
-# found by bisection: with az low and H driven at h, the integrator's output O
-# stands above h when closing az would raise H. An operating point with the
-# integrator closed has no reliable solution: source stepping fails, and
+# found by bisection: with az low and H driven at h, the OTA's output current,
+# which XSWB carries from O to the follower's output OB, is positive (O above
+# OB) when closing az would raise H. An operating point with the integrator
+# closed has no reliable solution: source stepping fails, and
 # ngspice's transient fallback ends long before the integrator settles
 # (doc/failures.md 59).
 HOLD_STEPS = 16
@@ -104,7 +109,7 @@ while hstep < {HOLD_STEPS}
   let hmid = (hlo + hhi)/2
   alter vhold dc = $&hmid
   op
-  let oerr = v({servo}.o) - hmid
+  let oerr = v({servo}.o) - v({servo}.ob)
   if oerr > 0
     let hlo = hmid
   else

@@ -7,7 +7,8 @@ E {}
 T {servo.sch  Auto-zeroed DC servo on the output offset} 0 -1300 0 0 0.45 0.45 {layer=4}
 T {The pair senses OUTP and OUTN through XRSP and XRSN. Its drain currents are copied at about 1/4
 and meet at O through the NMOS mirror, so O carries their difference. XSW closes while AZ is high,
-in the hold at code 63, and the difference integrates on XCH and XCH2 through XRZ. With AZ low, H holds its level.
+in the hold at code 63, and the difference integrates on XCH and XCH2 through XRZ. With AZ low, H holds its level,
+and XSWB ties O to the follower's output OB, which sits at H: O neither rails nor shares its charge with H when AZ rises.
 H and the reference VR drive a degenerated PMOS pair that steers one fold-source unit a side
 between I3N and I3P, which trims the offset at the folded nodes. VR sits one steering VSG below
 the 0.25 V drop of XRR, so with H equal to VR each unit stays on its own side.
@@ -405,3 +406,72 @@ C {lab_pin.sym} 4820 -800 0 1 {name=lpd194 sig_type=std_logic lab=VDD}
 T {latches DL high once it crosses, so DL
 is a firm node in the operating point;
 weak, so XDR still empties XDC} 4860 -825 0 0 0.2 0.2 {layer=8}
+T {O held at H while AZ is low} 6400 -1100 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6700 -900 0 0 {name=BT model=sg13_lv_pmos spiceprefix=X w=0.5u l=10u ng=1 m=1}
+C {lab_pin.sym} 6720 -930 0 1 {name=lb1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6680 -900 0 0 {name=lb2 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 6720 -900 0 1 {name=lb3 sig_type=std_logic lab=VDD}
+T {tail, about 0.2 uA from VBP: more than the
+OTA's output current at O, so the follower
+holds O wherever the OTA pushes; off while
+down (VBP at VDD)} 6760 -925 0 0 0.2 0.2 {layer=8}
+N 6720 -870 6720 -800 {}
+N 6620 -800 6720 -800 {}
+N 6720 -800 6820 -800 {}
+N 6620 -800 6620 -730 {}
+N 6820 -800 6820 -730 {}
+C {lab_wire.sym} 6670 -800 0 0 {name=lb4 sig_type=std_logic lab=BS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 -700 0 0 {name=BA model=sg13_lv_pmos spiceprefix=X w=2u l=2u ng=1 m=1}
+C {lab_pin.sym} 6580 -700 0 0 {name=lb5 sig_type=std_logic lab=H}
+C {lab_pin.sym} 6620 -700 0 1 {name=lb6 sig_type=std_logic lab=VDD}
+T {PMOS pair, so its input reaches H at 0.16 V
+(ss_cold); its offset of a few mV leaves
+O's 20 fF, shared into 21 pF, under 10 uV} 6300 -690 0 1 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6840 -700 0 1 {name=BB model=sg13_lv_pmos spiceprefix=X w=2u l=2u ng=1 m=1}
+C {lab_pin.sym} 6820 -700 0 0 {name=lb7 sig_type=std_logic lab=VDD}
+T {as XBA, its gate on its drain:
+a unity-gain follower} 6920 -725 0 0 0.2 0.2 {layer=8}
+N 6620 -670 6620 -520 {}
+N 6620 -520 6620 -430 {}
+N 6720 -520 6620 -520 {}
+N 6720 -400 6720 -520 {}
+C {lab_wire.sym} 6670 -520 0 0 {name=lb8 sig_type=std_logic lab=BD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6640 -400 0 1 {name=BM1 model=sg13_lv_nmos spiceprefix=X w=1u l=2u ng=1 m=1}
+C {lab_pin.sym} 6620 -400 0 0 {name=lb9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6620 -370 0 0 {name=lb10 sig_type=std_logic lab=VSS}
+T {mirror load, short enough that
+its pole stays above the
+follower's own} 6300 -390 0 1 0.2 0.2 {layer=8}
+N 6660 -400 6720 -400 {}
+N 6720 -400 6780 -400 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -400 0 0 {name=BM2 model=sg13_lv_nmos spiceprefix=X w=1u l=2u ng=1 m=1}
+C {lab_pin.sym} 6820 -400 0 1 {name=lb11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6820 -370 0 1 {name=lb12 sig_type=std_logic lab=VSS}
+T {as XBM1} 6860 -375 0 0 0.2 0.2 {layer=8}
+N 6820 -670 6820 -560 {}
+N 6820 -560 6820 -430 {}
+N 6860 -700 6900 -700 {}
+N 6900 -700 6900 -560 {}
+N 6900 -560 6820 -560 {}
+N 6900 -560 7120 -560 {}
+N 7120 -560 7120 -530 {}
+C {lab_wire.sym} 7000 -560 0 0 {name=lb13 sig_type=std_logic lab=OB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7100 -500 0 0 {name=SWB model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 7120 -470 0 1 {name=lb14 sig_type=std_logic lab=O}
+C {lab_pin.sym} 7080 -500 0 0 {name=lb15 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 7120 -500 0 1 {name=lb16 sig_type=std_logic lab=VSS}
+T {ties O to OB while AZ is low;
+as XSW, small} 7160 -525 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7500 -800 0 0 {name=AIP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 7520 -830 0 1 {name=lb17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7480 -800 0 0 {name=lb18 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 7520 -800 0 1 {name=lb19 sig_type=std_logic lab=VDD}
+T {AZ inverted: XSWB's gate,
+minimum size} 7560 -825 0 0 0.2 0.2 {layer=8}
+N 7520 -770 7520 -650 {}
+N 7520 -650 7520 -530 {}
+C {lab_pin.sym} 7520 -650 0 1 {name=lb20 sig_type=std_logic lab=AZB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7500 -500 0 0 {name=AIN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 7480 -500 0 0 {name=lb21 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 7520 -470 0 1 {name=lb22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7520 -500 0 1 {name=lb23 sig_type=std_logic lab=VSS}

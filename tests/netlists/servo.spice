@@ -50,4 +50,12 @@ XHR VRD PDB VR VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XSWE HM PDB H VSS sg13_lv_nmos w=0.5u l=10u ng=1 m=1
 XPHM HM PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XDF DL DLB VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1
+XBT BS VBP VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 m=1
+XBA BD H BS VDD sg13_lv_pmos w=2u l=2u ng=1 m=1
+XBB OB OB BS VDD sg13_lv_pmos w=2u l=2u ng=1 m=1
+XBM1 BD BD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
+XBM2 OB BD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
+XSWB OB AZB O VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XAIP AZB AZ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XAIN AZB AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 .ends

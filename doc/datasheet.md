@@ -249,9 +249,11 @@ integrates their difference on 20 pF of MIM, through a 100 kohm resistor that pu
 OTA's mirror poles, and the hold node steers one fold-source unit a side between the fold nodes
 I3N and I3P. The correction therefore enters at the multiplier's output, where it sees the gain
 and sign of the multiplier's own error at every code. The switch closes while AZ is high, which
-the sequencer's az makes the hold at code 63, and the capacitor holds between the holds. XJN and
-XJP keep ten units each, so the servo steers current the fold sources already drew; its own
-branches take about 1.2 uA.
+the sequencer's az makes the hold at code 63, and the capacitor holds between the holds. While AZ
+is low, XSWB ties the OTA's output O to a PMOS-input follower of the hold node (about 0.2 uA), so
+O stays at the hold node's level instead of running to a rail, and closing the switch moves no
+charge into the hold node (doc/failures.md 62). XJN and XJP keep ten units each, so the servo
+steers current the fold sources already drew; its own branches take about 1.4 uA.
 
 The table gives the servo's rows from the CI run at commit 9a63da6, every block extracted, read
 from its run folders before it ended. The ss_cold run of bench servo has one operating point
@@ -392,11 +394,11 @@ total of the extracted capacitors, coupling included.
 |---|---|---|---|---|---|---|
 | core | common-centroid splitter and pair quad, interdigitated mirrors | 107.9 x 103.5 | 11165 | 1185 | core_x63, core_x0 | core_layout_via |
 | dac | 63 units in common centroid with a dummy ring, the MSB split in two halves | 590.3 x 106.3 | 62735 | 1459 | dac_alone_monotonic | dac_layout_strap_ends |
-| servo | sensing pair as a cross-quad, matched loads, mirrors and steering pair | 166.0 x 182.9 | 30362 | 978 | servo_alone_own | servo_layout_plate_via |
+| servo | sensing pair as a cross-quad, matched loads, mirrors and steering pair | 169.2 x 181.1 | 30633 | 1118 | servo_alone_own | servo_layout_plate_via |
 | bias | constant-gm pair in common centroid beside its resistor, PMOS mirror interdigitated | 106.9 x 50.5 | 5402 | 541 | bias_alone_live | bias_layout_pair_gate |
 | rgc | copy mirror interdigitated with dummies, matched sinks | 64.6 x 42.2 | 2727 | 216 | rgc_alone_pm | rgc_layout_top_via |
 
-The five cells take 112,400 um2. The DAC's width is set by its reference device XNR, 50 fingers
+The servo's row comes from its redraw with the follower of section 8 (`signoff run signoff/servo.toml`, SIGNOFF PASS, before the commit that adds it). The five cells take 112,700 um2. The DAC's width is set by its reference device XNR, 50 fingers
 of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20 pF of MIM.
 
 | | |

@@ -844,8 +844,45 @@ come from `signoff sim` runs of the schematic netlists.
 
 ## 62. Offset after the ramp over 1 uA at ss_cold with every block drawn
 - Symptom: in CI's run at commit 9a63da6 row offset_ramp read 1.072 uA at ss_cold against its 1 uA
-  (0.181 uA at tt); with the core alone drawn it read 0.536 uA, and the settled offset at ss_cold
-  is 0.26 uA. The ramp's operating point solved by source stepping.
-- Cause: not traced. The earlier estimate (the OTA's output drifts while AZ is low and shares its
-  charge with H when AZ rises) explains under 0.1 uA of it.
-- Fix: none yet; the row is listed in signoff/pending.
+  (0.181 uA at tt); with the core alone drawn it read 0.536 uA, and the settled offset at ss_cold is
+  0.26 uA. The ramp's operating point solved by source stepping.
+- Cause, traced in a rerun of that bench at ss_cold with H, O, the offset and the AZ pin written
+  out: the operating point is the settled state (H 0.1649 V, offset 0.24 uA at code 63), and H moves
+  by 0.2 mV over the 32 us ramp. While AZ is low the OTA's output O is a floating node that the
+  code-dependent offset drives to 1.02 to 1.05 V; when AZ rises at the hold, O's charge goes into H
+  (7.5 mV on XCF at once, 3.6 to 4 mV once XCH shares it), and the offset jumps from -0.44 uA to
+  +1.3 uA. The hold of 25 clocks is 0.5 us, and the servo's time constant at ss_cold is about 130 us
+  (its corner printed there, 1.25 kHz), so the integrator cannot take the jump back before the hold
+  ends. The earlier estimate counted only XSW's channel charge. The AZ pin itself sat at half the
+  supply while AZ was high (failure 63), which slowed the jump but did not cause it: with the pin at
+  full supply the bench read 0.958 uA.
+- Fix: a PMOS-input unity-gain follower (XBT, XBA, XBB, XBM1, XBM2, about 0.2 uA) copies H to OB,
+  and XSWB, on AZ inverted, ties O to OB while AZ is low, so O sits at H's level when XSW closes.
+  With the follower in the servo's schematic and the other blocks extracted the bench read 0.270 uA
+  at ss_cold, H moving 0.3 mV during the hold. The servo was redrawn with the eight devices
+  (layout/servo.py) and re-extracted.
+
+## 63. The ramp benches drove AZ at half the supply
+- Symptom: in the offset_ramp bench at ss_cold the servo's AZ pin rose to 0.54 V, half the
+  supply, when the sequencer's az went high, and stayed there through the hold.
+- Cause: the sequencer's az output was an event node named az, the same name as the analog node
+  that drives the pin. With the two sharing a name, the dac_bridge from the event node gave its
+  out_undef level (half the supply) while az was high, so XSW was barely on; how ngspice resolves
+  the shared name was not traced.
+- Fix: the event node is daz in benches ramp and offset_ramp.
+
+## 64. The servo's bisection read the follower, then the bench's rshunt
+- Symptom: with the follower of failure 62 in the servo, the bisections of the benches that hold H
+  (failure 59) read O - h with AZ low, where O now follows H through XSWB and says nothing of the
+  OTA. Weighed instead by the OTA's current into H with AZ high, the offset bench read 0.779 uA at
+  tt, where it had read 0.235 uA.
+- Cause: the benches narrow rshunt to 10 Gohm from every node. With AZ high, O, HM, H and HC are
+  one node to VHOLD, and their shunts draw about 0.2 nA at 0.5 V, which the OTA's output must
+  supply from an input error. At 1 Tohm for the bisection alone the offset read 0.209 uA at tt
+  (H at 0.5290 V), but points of the bisection found no solution at ff_hot (and at 100 Gohm at
+  ff_cold): source stepping failed and the transient fallback stopped at node IB.
+- Fix: the bisection is back at AZ low and 10 Gohm, and weighs O - OB, the drop across XSWB, which
+  carries the OTA's output current to the follower; only O's own shunt, about 50 pA, stands
+  against it. The offset read 0.222 uA at tt (0.013 uA over the 1 Tohm figure) and 0.774 uA at
+  ff_hot, where the 100 Gohm run of the current into H read 0.301 uA; that difference was not
+  traced.
