@@ -5,8 +5,11 @@
 * IB, IREF and the load level ramp with the supply. In the held run (up = 1)
 * the supply is up from the start, and the operating point is solved with the
 * constant-gm cell's gate lines held at their zero state (PG at VDD, N1 at
-* VSS) by .ic; the transient then releases them. With up = 0 the .ic lines
-* set the two nodes to the 0 V that uic gives every node anyway.
+* VSS) by two switches; the transient opens them at 20 ns. With up = 0 the
+* switches are open from the start. The switches, not .ic, hold the lines:
+* at ff_cold the held operating point fell to ngspice's transient fallback,
+* which did not keep the .ic values and came out with the bias running
+* (doc/failures.md 65).
 
 .param tramp=1u up=0
 
@@ -44,7 +47,11 @@ VD4 d4 0 0
 VD5 d5 0 0
 
 * zero state of the constant-gm cell
-.ic v(xdut.xbias.pg)={up*vdd} v(xdut.xbias.n1)=0
+* 1 ohm on, 1e14 ohm off (10 fA at 1.32 V on each line in the ramps)
+VHOLDZ hz 0 pwl(0 {up} 10n {up} 20n 0)
+SHPG xdut.xbias.pg vdd hz 0 swhold
+SHN1 xdut.xbias.n1 0 hz 0 swhold
+.model swhold sw vt=0.5 vh=0 ron=1 roff=1e14
 
 * The constant-gm branch current is read from a unit NMOS on VBT, as XN3 is,
 * and the start-up leg's from a copy of XSU on SU, both drains at the load
@@ -113,7 +120,11 @@ reset
 save vpbt#branch vpsu#branch
 tran 10n 41u 0 20n
 let ibias = abs(i(vpbt))
-let zero_held = ibias[0]/idesign
+* the held state read at 10 ns, before the switches open: at ff_cold the
+* operating point came from ngspice's transient fallback, and its first
+* point carried 61 nA that had gone (0.7 nA) five steps later
+meas tran ibias_hold find ibias at=10n
+let zero_held = ibias_hold/idesign
 meas tran ifinal_held avg ibias from=40u to=41u
 meas tran istart_end_held avg i(vpsu) from=40u to=41u
 let istart_end_held = abs(istart_end_held)

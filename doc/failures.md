@@ -886,3 +886,19 @@ come from `signoff sim` runs of the schematic netlists.
   against it. The offset read 0.222 uA at tt (0.013 uA over the 1 Tohm figure) and 0.774 uA at
   ff_hot, where the 100 Gohm run of the current into H read 0.301 uA; that difference was not
   traced.
+
+## 65. The held start came out running at ff_cold
+- Symptom: in CI's run at commit 1e92fab, bench startup printed no time at ff_cold: the held
+  start's settling measure found nothing, and the bias read 1.0955 of its design current from the
+  first point on, so the run had not begun in the zero state.
+- Cause: the held start's operating point at ff_cold found no solution by gmin or source stepping
+  and fell to ngspice's transient fallback, which did not keep the .ic values on PG and N1; it
+  came out with the bias running. The servo's follower (failure 62) was the change since the run
+  that had solved it.
+- Fix: two switches (1 ohm on, 1e14 ohm off) hold PG at VDD and N1 at VSS and open at 20 ns, so
+  the transient fallback solves the held lines too, and the zero state is read at 10 ns, before
+  the release: the fallback's first point carried 61 nA at ff_cold that had gone (0.7 nA) five
+  steps later. Bench startup gave 0.263 us at ff_cold and 0.270 us at tt. On patched copies at
+  tt, fault bias_startup_stuck printed no time (start-up current 170 % of the bias) and
+  bias_startup_open gave 7.21 us, under the row's 10 us; at ss_cold bias_startup_open did not
+  start in 40 us and printed no time, so the fault still fails row startup there.
