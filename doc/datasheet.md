@@ -5,7 +5,7 @@
 Kitegain is a dB-linear current-mode variable-gain amplifier for the time-gain compensation of one
 ultrasound receive channel, on IHP SG13G2 with sg13_lv devices. A signal current from the
 transducer's transconductance stage enters at IIN, and a differential current leaves at OUTP and
-OUTN. A 6-bit code sets the gain over 25.5 dB or more in steps of about 0.4 dB, straight in dB to
+OUTN. A 6-bit code sets the gain over 25.4 dB or more in steps of about 0.4 dB, straight in dB to
 within 1.12 dB, with at least 15.1 MHz of bandwidth at maximum gain. A SystemVerilog time-gain
 sequencer ramps the code after each transmit pulse, and an auto-zeroed DC servo, which integrates
 while the sequencer holds the code at 63, keeps the output offset under 1 uA at that code. With
@@ -75,75 +75,75 @@ each output with 1 kohm in parallel with 0.5 pF to 0.6 V. IB and IREF come from 
 
 ## 4. Electrical characteristics
 
-The table gives every row of the sign-off with a limit, from the final run, CI's `signoff run
-signoff/kitegain.toml` on a fresh clone at commit 658eb82 on 2026-12-26 (the table of `make
-corners` with the tt column; the model rows and loop_gate_lines are relabelled model and omirror
-netlist). Least, greatest and worst
-are over the five corners; rows named mismatch are over eight fixed-seed mismatch samples at tt
-(or at every corner for monotonic_mismatch). The core (mult and omirror) ran as its Magic
-extraction with wiring capacitance in every bench that holds it; the mult and steps benches use
-the blocks' schematics, and the DAC and bias benches hold no core. The sign-off labels every such
-row "schematic". The model rows compare the model with the transistors, and the sequencer's
-rows come from its RTL in Icarus and its stock flow. The power-down mode and the drawn rgc, DAC,
-bias and servo came after that run: section 9 gives the power-down figures, section 10 the
-layouts, and section 11 the rows that moved when every block ran as its extraction, from
-`signoff sim` runs. README section 2 gives the figures of the CI run at commit 9a63da6, every
-block extracted, read from its run folders.
+The table gives every row of the sign-off with a limit, from the last CI run: `signoff run
+signoff/kitegain.toml` on a fresh clone at commit cab6e6a on 2026-12-26, which failed on a
+planted fault (section 11) (the table of `make
+corners` with the tt column, its netlist column relabelled for the model rows, the sequencer's
+rows and the gate count). Least, greatest and worst are over the five corners; rows named
+mismatch and offset_stretch are over eight fixed-seed mismatch samples at tt (or at every corner
+for monotonic_mismatch). Every analog block (core, rgc, dac, bias, servo) ran as its Magic
+extraction with wiring capacitance in every bench that holds it; the model rows compare the model
+with the extracted channel, and the sequencer's rows come from its RTL in Icarus and its stock
+flow. Rows monotonic_mismatch and window have no line: one run of each gave no value (section 11);
+monotonic_mismatch reads 0.314 dB at worst (ss_cold, sample 8) over the other 39 runs, and window
+-92.8 mV at ff_hot (XMNC) over the four corners that solved.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain_range | >= 24 | 25.45 | 26.26 | 27.16 | 25.45 | ss_cold | dB | schematic, core extracted where held |
-| bandwidth | >= 15 | 15.17 | 18.36 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
-| db_line | <= 1.5 | 0.8579 | 0.8579 | 1.119 | 1.119 | ff_cold | dB | schematic, core extracted where held |
-| db_line_model | <= 1.5 | 0.8621 | 0.8621 | 1.112 | 1.112 | ff_cold | dB | model |
-| monotonic | >= 0 | 0.3451 | 0.3532 | 0.3614 | 0.3451 | ss_cold | dB | schematic, core extracted where held |
-| monotonic_mismatch | >= 0 | 0.3143 |  | 0.3596 | 0.3143 | ss_cold sample 7 | dB | schematic, core extracted where held |
-| thd | <= -34 | -48.86 | -48.86 | -45.2 | -45.2 | ff_cold | dBc | schematic, core extracted where held |
-| noise | <= 20 | 16.41 | 16.52 | 16.8 | 16.8 | ss_hot | pA/rtHz | schematic, core extracted where held |
-| loop_gain | <= 0.8 | 0.6132 | 0.6408 | 0.6676 | 0.6676 | ff_cold |  | schematic, core extracted where held |
-| loop_gain_mismatch | <= 0.8 | 0.6257 |  | 0.6666 | 0.6666 | tt sample 1 |  | schematic, core extracted where held |
-| supply_current | <= 1 | 0.9461 | 0.9461 | 0.9461 | 0.9461 | tt | mA | schematic, core extracted where held |
-| bandwidth_stretch | >= 40 | 15.17 | 18.36 | 19.07 | 15.17 | ss_hot | MHz | schematic, core extracted where held |
-| offset_stretch | <= 1 | 0.03031 |  | 0.7172 | 0.7172 | tt sample 3 | uA | schematic, core extracted where held |
-| function_tt | >= 24 | 26.1 | 26.1 | 26.1 | 26.1 | tt | dB | schematic, core extracted where held |
-| function | >= 24 | 25.23 | 26.1 | 26.53 | 25.23 | ss_cold | dB | schematic, core extracted where held |
-| rgc_stability | >= 45 | 71.02 | 76.5 | 82 | 71.02 | ff_cold | deg | schematic, core extracted where held |
-| startup | <= 10 | 0.1347 | 0.1716 | 0.4931 | 0.4931 | ss_cold | us | schematic, core extracted where held |
-| model_agreement | <= 0.5 | 0.004244 | 0.01102 | 0.01621 | 0.01621 | ss_hot | dB | model |
-| seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
-| seq_reset | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
-| seq_setup_slack | >= 0 | 13.25 | 13.25 | 13.25 | 13.25 | tt | ns | RTL, flow |
-| seq_hold_slack | >= 0 | 0.1388 | 0.1388 | 0.1388 | 0.1388 | tt | ns | RTL, flow |
-| seq_route | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
-| mult_law | <= 3 | 0.2056 | 0.2056 | 1.532 | 1.532 | ss_cold | % | schematic, core extracted where held |
-| s_dc | <= 1 | 0.001223 | 0.005991 | 0.01334 | 0.01334 | ff_hot | uA | schematic, core extracted where held |
-| s_dc_mismatch | <= 1 | 0.04791 |  | 0.2538 | 0.2538 | tt sample 8 | uA | schematic, core extracted where held |
-| dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9995 | 0.9992 | ff_hot | LSB | schematic, core extracted where held |
-| bias_live | 3.5 to 7 | 3.794 | 4.986 | 6.592 | 3.794 | ss_cold | uA | schematic, core extracted where held |
-| ramp_monotonic | >= 0 | 0.3434 | 0.3528 | 0.3591 | 0.3434 | ss_cold | dB | schematic, core extracted where held |
-| seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL, flow |
-| noise_device | <= 3 | 6.73 | 6.869 | 7.068 | 7.068 | ss_hot | pA/rtHz | schematic, core extracted where held |
-| vs_swing | <= 2 | 0.3966 | 0.5381 | 0.8165 | 0.8165 | ss_hot | mV | schematic, core extracted where held |
-| thd_mismatch | <= -34 | -51.35 |  | -42 | -42 | tt sample 6 | dBc | schematic, core extracted where held |
-| ff_fb_match | <= 2 | 0.1233 | 0.5669 | 0.9822 | 0.9822 | ff_cold | % | schematic, core extracted where held |
-| ff_fb_match_mismatch | <= 2 | 0.3969 |  | 1.45 | 1.45 | tt sample 1 | % | schematic, core extracted where held |
-| rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | schematic, core extracted where held |
-| vs_stability | <= 23 | 7.301 | 8.981 | 9.99 | 9.99 | ff_cold | % | schematic, core extracted where held |
-| boost_stability | <= 23 | 4.809 | 8.354 | 11.44 | 11.44 | ss_cold | % | schematic, core extracted where held |
-| window | >= 50 | -92.39 | -41.32 | -29.67 | -92.39 | ff_hot | mV | schematic, core extracted where held |
-| peaking | <= 3 | 0.03838 | 0.1667 | 2.516 | 2.516 | ss_hot | dB | schematic, core extracted where held |
+| gain_range | >= 24 | 25.49 | 26.31 | 27.21 | 25.49 | ss_cold | dB | extracted, every block |
+| bandwidth | >= 15 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
+| db_line | <= 1.5 | 0.8576 | 0.8576 | 1.112 | 1.112 | ff_cold | dB | extracted, every block |
+| db_line_model | <= 1.5 | 0.8711 | 0.8711 | 1.145 | 1.145 | ff_cold | dB | model against the extracted channel |
+| monotonic | >= 0 | 0.3453 | 0.3538 | 0.3621 | 0.3453 | ss_cold | dB | extracted, every block |
+| thd | <= -34 | -48.8 | -48.8 | -45.12 | -45.12 | ff_cold | dBc | extracted, every block |
+| noise | <= 20 | 16.38 | 16.5 | 16.78 | 16.78 | ss_hot | pA/rtHz | extracted, every block |
+| loop_gain | <= 0.8 | 0.6136 | 0.6425 | 0.6701 | 0.6701 | ff_cold |  | extracted, every block |
+| loop_gain_mismatch | <= 0.8 | 0.6164 |  | 0.6804 | 0.6804 | tt sample 1 |  | extracted, every block |
+| supply_current | <= 1 | 0.9464 | 0.9464 | 0.9464 | 0.9464 | tt | mA | extracted, every block |
+| bandwidth_stretch | >= 40 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
+| offset_stretch | <= 1 | 0.008305 |  | 1.14 | 1.14 | tt sample 6 | uA | extracted, every block |
+| function_tt | >= 24 | 26.07 | 26.07 | 26.07 | 26.07 | tt | dB | extracted, every block |
+| function | >= 24 | 25.22 | 26.07 | 26.33 | 25.22 | ss_cold | dB | extracted, every block |
+| rgc_stability | >= 45 | 65.51 | 70.03 | 76.23 | 65.51 | ff_cold | deg | extracted, every block |
+| startup | <= 10 | 0.1613 | 0.2704 | 0.2704 | 0.2704 | tt | us | extracted, every block |
+| model_agreement | <= 0.5 | 0.01649 | 0.02725 | 0.0558 | 0.0558 | ff_cold | dB | model against the extracted channel |
+| seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
+| seq_reset | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
+| seq_setup_slack | >= 0 | 13.25 | 13.25 | 13.25 | 13.25 | tt | ns | RTL (Icarus), stock flow |
+| seq_hold_slack | >= 0 | 0.1388 | 0.1388 | 0.1388 | 0.1388 | tt | ns | RTL (Icarus), stock flow |
+| seq_route | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
+| mult_law | <= 3 | 0.2059 | 0.2059 | 1.533 | 1.533 | ss_cold | % | extracted, every block |
+| s_dc | <= 1 | 0.0011 | 0.005894 | 0.01328 | 0.01328 | ff_hot | uA | extracted, every block |
+| s_dc_mismatch | <= 1 | 0.03247 |  | 0.1726 | 0.1726 | tt sample 7 | uA | extracted, every block |
+| dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9995 | 0.9992 | ff_hot | LSB | extracted, every block |
+| bias_live | 3.5 to 7 | 3.807 | 5.004 | 6.611 | 3.807 | ss_cold | uA | extracted, every block |
+| ramp_monotonic | >= 0 | 0.3433 | 0.3525 | 0.3581 | 0.3433 | ss_cold | dB | extracted, every block |
+| seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
+| noise_device | <= 3 | 6.733 | 6.871 | 7.068 | 7.068 | ss_hot | pA/rtHz | extracted, every block |
+| vs_swing | <= 2 | 0.5096 | 0.6929 | 1.043 | 1.043 | ss_hot | mV | extracted, every block |
+| thd_mismatch | <= -34 | -48.87 |  | -37.03 | -37.03 | tt sample 6 | dBc | extracted, every block |
+| ff_fb_match | <= 2 | 0.1017 | 0.5669 | 0.963 | 0.963 | ff_cold | % | extracted, every block |
+| ff_fb_match_mismatch | <= 2 | 0.126 |  | 1.448 | 1.448 | tt sample 6 | % | extracted, every block |
+| rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | extracted, every block |
+| vs_stability | <= 23 | 6.97 | 8.77 | 9.809 | 9.809 | ff_cold | % | extracted, every block |
+| boost_stability | <= 23 | 4.731 | 8.276 | 11.09 | 11.09 | ss_cold | % | extracted, every block |
+| peaking | <= 3 | 0 | 0.6455 | 2.672 | 2.672 | ss_hot | dB | extracted, every block |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
-| offset | <= 1 | 0.1406 | 0.2431 | 0.7693 | 0.7693 | ff_hot | uA | schematic, core extracted where held |
-| offset_ramp | <= 1 | 0.2431 | 0.2431 | 0.5363 | 0.5363 | ss_cold | uA | schematic, core extracted where held |
-| servo_sign | >= 1 | 346.5 | 523.5 | 711.7 | 346.5 | ss_hot | Hz | schematic, core extracted where held |
-| servo_corner | <= 10 | 1.21 | 2.317 | 3.628 | 3.628 | ff_cold | kHz | schematic, core extracted where held |
-| psr | <= 0.05 | 0.05008 | 0.05008 | 0.182 | 0.182 | ss_cold | uA/mV | schematic, core extracted where held |
-| seq_az | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL |
+| offset | <= 1 | 0.08656 | 0.2218 | 0.7743 | 0.7743 | ff_hot | uA | extracted, every block |
+| offset_ramp | <= 1 | 0.1777 | 0.1777 | 0.3151 | 0.3151 | ss_cold | uA | extracted, every block |
+| servo_sign | >= 1 | 355.6 | 536.5 | 735.8 | 355.6 | ss_hot | Hz | extracted, every block |
+| servo_corner | <= 10 | 1.222 | 2.281 | 3.542 | 3.542 | ff_cold | kHz | extracted, every block |
+| psr | <= 0.05 | 0.04968 | 0.04968 | 0.1921 | 0.1921 | ss_cold | uA/mV | extracted, every block |
+| seq_az | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
+| pd_current | <= 1 | 0.05079 | 0.05079 | 0.05079 | 0.05079 | tt | uA | extracted, every block |
+| wake_up | <= 5 | 3.5 |  | 3.5 | 3.5 | ss_cold | us | extracted, every block |
+| wake_offset | <= 1 | 0.7665 |  | 0.7665 | 0.7665 | ff_hot | uA | extracted, every block |
 
 The rows' limits are the specification's; the table gives the value at tt where the row runs
 there. The figures of the real-number model are in section 6.
 
-The plots below come from `make plots` (tools/plots.py) with the core extracted: gain against
+The plots below come from `make plots` (tools/plots.py) with the core extracted and the other
+blocks as schematics, before they were drawn: gain against
 code at every corner with each corner's least-squares line, the response at codes 0, 32 and 63
 at tt, the output spectrum for 10 uA at 5 MHz at code 63, and the input noise density at code 63.
 
@@ -151,21 +151,23 @@ at tt, the output spectrum for 10 uA at 5 MHz at code 63, and the input noise de
 
 ![frequency response](plots/response.png)
 
-The rise of the response above its 100 kHz gain, from bench ac of the same run (row peaking, at
-most 3 dB, core extracted):
+The rise of the response above its 100 kHz gain, from bench ac of the last CI run (row peaking, at
+most 3 dB, every block extracted):
 
 | Corner | Code 0, dB | Code 32, dB | Code 63, dB | Bandwidth at code 63, MHz |
 |---|---:|---:|---:|---:|
-| tt | 0.17 | 0.01 | 0.04 | 18.36 |
-| ss_hot | 2.52 | 0.01 | 0.02 | 15.17 |
-| ss_cold | 1.42 | 0.03 | 0.05 | 17.48 |
-| ff_cold | 0.01 | 0.01 | 0.04 | 19.07 |
-| ff_hot | 2.07 | 0 | 0 | 15.92 |
+| tt | 0.65 | 0 | 0 | 18.32 |
+| ss_hot | 2.67 | 0 | 0 | 15.14 |
+| ss_cold | 1.70 | 0 | 0 | 17.41 |
+| ff_cold | 0 | 0 | 0 | 19.08 |
+| ff_hot | 2.55 | 0 | 0 | 15.95 |
 
 At code 0 the rgc's direct copy of i_s cancels most of the multiplier's copy. Unfiltered, the
 direct copy outran the multiplier's copy and the response rose 9 dB near 150 MHz, so a 12.4 kohm
 resistor now slows the direct copy's gate (doc/failures.md 39). The larger mirror units of
-doc/failures.md 40 added load on GN and GP, which raised the rise at ss_hot from 1.0 to 2.1 dB; it reads 2.5 dB with the servo and its wire loads on the fold nodes.
+doc/failures.md 40 added load on GN and GP, which raised the rise at ss_hot from 1.0 to 2.1 dB; it read 2.5 dB with the servo and its wire loads on
+the fold nodes, and reads 2.67 dB with every block extracted, where the drawn rgc's XCC was cut
+from 9 to 4 um (doc/failures.md 56).
 
 ![output spectrum](plots/thd_spectrum.png)
 
@@ -199,8 +201,8 @@ p (1 - T) and the input noise at each code, with its parameters in a table that 
 (tools/model_bench.py, sign-off bench model) writes at each corner from block simulations: x(c)
 at the 64 codes, the loop's T and the output split at codes 0 and 63, the loop pole, and the
 noise at codes 0, 32 and 63 (doc/model.md). The same bench runs the channel's gain at the 64
-codes and compares. The figures below come from its runs at the five corners in the final run of
-section 4, core extracted, servo in place.
+codes and compares. The figures below come from its runs at the five corners in CI's run at
+commit 658eb82, core extracted, servo in place.
 
 | Corner | Agreement, dB | Model dB-line deviation, dB | k | p, MHz | Model bandwidth at code 63, MHz |
 |---|---|---|---|---|---|
@@ -255,42 +257,45 @@ O stays at the hold node's level instead of running to a rail, and closing the s
 charge into the hold node (doc/failures.md 62). XJN and XJP keep ten units each, so the servo
 steers current the fold sources already drew; its own branches take about 1.4 uA.
 
-The table gives the servo's rows from the CI run at commit 9a63da6, every block extracted, read
-from its run folders before it ended. The ss_cold run of bench servo has one operating point
-of its bisection unsolved (doc/failures.md 59), so its three figures are printed but void. offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
+The table gives the servo's rows from the last CI run (commit cab6e6a, every block
+extracted). offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
 offset_ramp is the same, no signal either, at the end of the code-63 hold of a ramp by the
 sequencer that starts with the code at 0 and the capacitor holding its code-63 state
 (benches/offset_ramp.sp); servo_sign is the loop's signed unity-gain frequency
 at its hold node, the lowest of codes 0, 15, 31, 32 and 63, positive for negative feedback;
 servo_corner is the channel's high-pass corner at code 63. The benches drive the hold node H
-through 1 ohm at the level the integrator settles to, found by bisection (doc/failures.md 59):
+through 1 ohm at the level the integrator settles to, found by bisection with AZ low for the
+level at which the OTA's output current, which XSWB carries to the follower, changes sign
+(doc/failures.md 59 and 64):
 the loop's admittance there with AZ high, Y_on, less the hold network's own, Y_hold, is the
 current the loop draws back per volt on H, and the channel's output with the loop closed is its
 open output times Y_hold/Y_on, so the corner is where that ratio falls to 1/sqrt(2).
 
 | Corner | offset (uA) | offset_ramp (uA) | servo_sign (Hz) | servo_corner (kHz) | psr (uA/mV) |
 |---|---:|---:|---:|---:|---:|
-| tt | 0.235 | 0.181 | 536 | 2.20 | 0.050 |
-| ss_hot | 0.095 | | 355 | 1.20 | 0.086 |
-| ss_cold | 0.264 | 1.072 | 539 | 1.25 | 0.192 |
-| ff_cold | 0.353 | | 736 | 3.36 | 0.065 |
-| ff_hot | 0.794 | | 468 | 1.82 | 0.050 |
+| tt | 0.222 | 0.178 | 536 | 2.28 | 0.0497 |
+| ss_hot | 0.087 | | 356 | 1.22 | 0.086 |
+| ss_cold | 0.260 | 0.315 | 539 | 1.26 | 0.192 |
+| ff_cold | 0.340 | | 736 | 3.54 | 0.065 |
+| ff_hot | 0.774 | | 469 | 1.88 | 0.0498 |
 | limit | <= 1 | <= 1 | >= 1 | <= 10 | <= 0.05 |
 
-After the ramp at ss_cold the offset is 1.072 uA against 0.26 uA in the servo's settled state, with
-every block drawn, over row offset_ramp's 1 uA (listed in signoff/pending); with the core alone
-drawn it was 0.54 against 0.14 uA. The difference was not traced (the OTA's output drifts while AZ is low and shares its charge with the
-hold node when AZ rises, which by estimate explains under 0.1 uA of it).
+After the ramp at ss_cold the offset is 0.315 uA against 0.260 uA in the servo's settled state.
+Before the follower it was 1.072 uA: while AZ was low the OTA's output ran to 1.02 to 1.05 V,
+near the 1.08 V supply, and when AZ rose its charge moved the hold node by 3.6 to 4 mV
+(doc/failures.md 62).
 
-Over the eight fixed-seed mismatch samples at tt the offset is 3.49 uA at worst (sample 7, in the
-run at commit 9a63da6, every block extracted), so the specification's stretch row
-offset_stretch, 1 uA before any trim, is missed; it gates nothing. With only the core drawn it
-read 0.717 uA (sample 3, commit 658eb82), and without the servo 19.1 uA (commit 460a9db). What
-leaves 3.49 uA in sample 7 with the servo settled was not traced. Swept over its hold node (schematic runs), the servo moves the code-63 offset from -48 to +59 uA at
+Over the eight fixed-seed mismatch samples at tt the offset is 1.14 uA at worst (sample 6, final
+run), so the specification's stretch row offset_stretch, 1 uA before any trim, is missed by one
+sample of eight; it gates nothing. Before the follower and the bisection on the OTA's current it
+read 3.49 uA (sample 7, commit 9a63da6); with only the core drawn 0.717 uA (sample 3, commit
+658eb82), and without the servo 19.1 uA (commit 460a9db). What leaves 1.14 uA in sample 6 with
+the servo settled was not traced. Swept over its hold node (schematic runs), the servo moves the code-63 offset from -48 to +59 uA at
 tt and from -47 to +46 uA at ff_hot. At ss_cold, where the channel's own offset is +17 uA, it
 spans -6.7 to +75 uA, so the servo has 6.7 uA to spare downward there (doc/failures.md 41 and
-43). Row psr, the supply ripple reaching the outputs differentially at 1 MHz, is missed at every
-corner and listed as out of reach (doc/attempts/psr_1.md to psr_3.md): the outputs are still built
+43). Row psr, the supply ripple reaching the outputs differentially at 1 MHz, is met at tt
+(0.0497 uA/mV) and ff_hot (0.0498), missed at ss_cold, ss_hot and ff_cold, and listed as out of
+reach (doc/attempts/psr_1.md to psr_3.md): the outputs are still built
 from unlike sources (review R20), and their rebuild alike would need about 90 uA that the supply
 does not have (doc/failures.md 41 and 44).
 
@@ -314,23 +319,25 @@ The table gives the signed offset (OUTP - OUTN)/2 in uA at five codes, core extr
 ![output offset against code](plots/offset_codes.png)
 
 The supply current at tt is 0.946 mA (row supply_current, at most 1 mA; the architecture's budget
-with the modes is 0.95 mA). The idd bench splits it by block at code 63:
+with the modes is 0.95 mA). The idd bench of the last CI run splits it by block at code 63, every
+block extracted:
 
 | Block | Current at tt (uA) |
 |---|---:|
 | bias | 61.5 |
 | dac | 71.8 |
-| rgc | 319.1 |
-| core (mult and omirror) | 418.0 |
-| servo (one fold-source unit a side, 14.5 uA, and its own branches) | 15.7 |
+| rgc | 319.0 |
+| core (mult and omirror) | 418.2 |
+| servo (one fold-source unit a side, about 14.5 uA, and its own branches with the follower) | 15.9 |
 | IB and IREF sources of the bench | 60.0 |
-| total | 946.1 |
+| total | 946.4 |
 
-The servo adds 2.27 pA/rtHz to the input noise at 3 MHz, code 63, tt (noise_split, block servo),
-over the 1 pA/rtHz of the architecture's budget: 1.25 from the steering pair's degeneration XRD,
+The servo adds 2.20 pA/rtHz to the input noise at 3 MHz, code 63, tt (bench noise_split of the
+last CI run, block servo, every block extracted), over the 1 pA/rtHz of the architecture's budget.
+In an earlier run with the servo as its schematic, 2.27 pA/rtHz, the devices' shares were 1.25 from the steering pair's degeneration XRD,
 0.71 and 0.68 from the steering devices XTA and XTB, 0.55 from the zero resistor XRZ after its
 2 pF filter, and 1.03 from each slice unit, which the fold sources carried before. Row noise holds
-at 16.80 pA/rtHz at worst (ss_hot).
+at 16.78 pA/rtHz at worst (ss_hot).
 
 ## 9. Power-down and wake-up
 
@@ -351,14 +358,14 @@ Bench pd holds code 63 with a 2 MHz tone, takes PWRDN high for 1 ms and then low
 current is the average over the last 100 us down; the wake-up time is the time from PWRDN falling
 until every later cycle of the tone is within 0.2 dB of the settled gain; the offset move is the
 largest change of the output offset, on every cycle from 5 us after PWRDN falls, from its value
-before the power-down. The figures below come from `signoff sim signoff/kitegain.toml pd` with
-every block extracted, at commit 8a3b142.
+before the power-down. The figures below come from bench pd of the last CI run, every block
+extracted.
 
 | Corner | Down current | Wake-up time | Offset move | Row |
 |---|---|---|---|---|
-| tt | 0.051 uA | 1.5 us | 1.32 uA | pd_current (at most 1 uA) |
-| ss_cold | 0.0035 uA | 3.5 us | 0.82 uA | wake_up (at most 5 us) |
-| ff_hot | 1.23 uA | 3.5 us | 0.79 uA | wake_offset (at most 1 uA) |
+| tt | 0.0508 uA | 3.0 us | 1.34 uA | pd_current (at most 1 uA) |
+| ss_cold | 0.0035 uA | 3.5 us | 0.84 uA | wake_up (at most 5 us) |
+| ff_hot | 1.23 uA | 3.5 us | 0.77 uA | wake_offset (at most 1 uA) |
 
 The down current at ff_hot is the models' leakage, printed but not limited. tools/pd_split.py
 splits it by transistor from an operating point in the down state. On the schematic netlists
@@ -372,7 +379,7 @@ the largest shares are these.
 | core XFP, XTP, XQP | 0.0046 uA | 0.059 uA | the omirror's PMOS at zero VGS |
 | all 226 transistors | 0.059 uA | 1.23 uA | the operating point's sum |
 
-The offset move at tt, 1.32 uA, comes from the servo's own turn-on: its NMOS mirror lags the PMOS
+The offset move at tt, 1.34 uA, comes from the servo's own turn-on: its NMOS mirror lags the PMOS
 copy by about 0.7 us, and about 40 fC reaches the hold node, which the servo then works off
 with its 44 us time constant (doc/failures.md 54). Row wake_offset is set at ff_hot, where the
 held node leaks most.
@@ -398,7 +405,9 @@ total of the extracted capacitors, coupling included.
 | bias | constant-gm pair in common centroid beside its resistor, PMOS mirror interdigitated | 106.9 x 50.5 | 5402 | 541 | bias_alone_live | bias_layout_pair_gate |
 | rgc | copy mirror interdigitated with dummies, matched sinks | 64.6 x 42.2 | 2727 | 216 | rgc_alone_pm | rgc_layout_top_via |
 
-The servo's row comes from its redraw with the follower of section 8 (`signoff run signoff/servo.toml`, SIGNOFF PASS, before the commit that adds it). The five cells take 112,700 um2. The DAC's width is set by its reference device XNR, 50 fingers
+The servo's row comes from its redraw with the follower of section 8 (`signoff run
+signoff/servo.toml`, SIGNOFF PASS, run alone before commit 1e92fab added it); CI's run at commit
+cab6e6a stopped before the blocks' own configurations. The five cells take 112,700 um2. The DAC's width is set by its reference device XNR, 50 fingers
 of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20 pF of MIM.
 
 | | |
@@ -410,37 +419,36 @@ of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20
 
 ## 11. What is not met
 
-In the last complete CI run (commit 658eb82, the core drawn and the other blocks as schematics)
-every binding row of the specification is met on the transistors at every corner and over the
-mismatch samples, with the offset servo in place, and four project rows stay open, each listed in
-signoff/pending as out of reach after three recorded attempts; that run ends SIGNOFF OPEN and the
-channel is not signed off. In the CI run at commit 9a63da6, every block extracted, the figures
-read from its run folders before it ended (README section 2) meet every binding row read there
-at every corner, except row offset_ramp at ss_cold, and rows whose runs have an unsolved
-operating point. The open items:
+In the last CI run (commit cab6e6a, every block extracted) every binding row of the
+specification is met on the transistors at every corner and over the mismatch samples, except
+that row monotonic_mismatch has no value in one of its 40 runs (ff_cold, sample 6) where an
+operating point has no solution; the 39 others give 0.314 dB at worst against 0 dB. Four project
+rows stay missed, each listed in signoff/pending as out of reach after three recorded attempts.
+The spec check ends OPEN, but that run ended SIGNOFF FAIL: the planted fault dac_msb_half,
+patched into the schematic array only, did not reach the extracted DAC (doc/failures.md 66; the
+patch now covers the drawn array and has not been through CI since). The channel is not signed
+off. The open items:
 
 | Item | Figure | Note |
 |---|---|---|
 | noise_device | 7.07 pA/rtHz at ss_hot against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met at 16.78 |
 | loop_gate_lines | 3 gates on GN and GP against 2 | out of reach after three attempts (doc/failures.md 35); bandwidth and copy match are met |
-| window | -92.8 mV at ff_hot against 50 mV; -40.5 tt, -29.6 ss_hot, -58.4 ff_cold; at ss_cold the deck found no operating point by source stepping | out of reach after three attempts (doc/failures.md 38); every row those devices carry is met |
-| psr | 0.192 uA/mV at ss_cold against 0.05; 0.050 tt, 0.086 ss_hot, 0.065 ff_cold, 0.050 ff_hot | out of reach after three attempts (doc/failures.md 44); the outputs are still built unlike |
-| monotonic_mismatch | 3 of 40 runs without a value (ss_cold samples 1 and 4, ff_cold sample 6); 0.315 dB worst of the other 37 | an operating point unsolved at node IB (doc/failures.md 59); not traced |
-| offset_ramp | 1.072 uA at ss_cold against 1 uA; 0.181 tt | missed with every block drawn (0.536 with the core alone); not traced, no repair tried yet |
-| servo_sign, servo_corner | no value at ss_cold: one point of the bisection unsolved (539 Hz and 1.25 kHz printed) | doc/failures.md 59; met at the other corners |
+| window | -92.8 mV at ff_hot (XMNC) against 50 mV; -40.5 tt, -29.6 ss_hot, -58.4 ff_cold; at ss_cold the deck found no operating point by source stepping | out of reach after three attempts (doc/failures.md 38); every row those devices carry is met |
+| psr | 0.192 uA/mV at ss_cold against 0.05; 0.086 ss_hot, 0.065 ff_cold; met at tt (0.0497) and ff_hot (0.0498) | out of reach after three attempts (doc/failures.md 44); the outputs are still built unlike |
+| monotonic_mismatch | no value at ff_cold, sample 6: one point of the servo's bisection unsolved; 0.314 dB worst of the other 39 runs | an operating point unsolved at node IB (doc/failures.md 59); not traced |
 | bandwidth_stretch | 15.1 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
-| offset_stretch | 3.49 uA at tt, sample 7, against 1 uA | stretch row, gates nothing; not traced (section 8) |
+| offset_stretch | 1.14 uA at tt, sample 6, against 1 uA | stretch row, gates nothing; not traced (section 8) |
 
 The supply current, 0.946 mA at tt, meets the 1 mA row but exceeds the plan's first 0.85 mA aim,
 because the class-A currents run at 1.5 IB to hold THD over mismatch (doc/failures.md 28).
 Power-down adds nothing to it.
 
-The bandwidth at ss_hot, 15.13 MHz with every block drawn, leaves 0.9 % to its 15 MHz limit. The
+The bandwidth at ss_hot, 15.14 MHz with every block drawn, leaves 0.9 % to its 15 MHz limit. The
 drawn rgc's wiring on GC slowed its local loop, and its capacitor XCC was cut from 9 to 4 um to
 win it back (doc/failures.md 56); peaking at ss_hot is 2.67 dB against 3 dB.
 
-The wake-up offset at tt, 1.32 uA from 5 us after PWRDN falls, is over 1 uA; the row is set at
-ff_hot (0.79 uA), where the held node leaks most, and the move at tt comes from the servo's own
+The wake-up offset at tt, 1.34 uA from 5 us after PWRDN falls, is over 1 uA; the row is set at
+ff_hot (0.77 uA), where the held node leaks most, and the move at tt comes from the servo's own
 turn-on (doc/failures.md 54).
 
 The outputs rebuilt alike and a second channel are not built; README section 5 lists them.

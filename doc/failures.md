@@ -902,3 +902,15 @@ come from `signoff sim` runs of the schematic netlists.
   tt, fault bias_startup_stuck printed no time (start-up current 170 % of the bias) and
   bias_startup_open gave 7.21 us, under the row's 10 us; at ss_cold bias_startup_open did not
   start in 40 us and printed no time, so the fault still fails row startup there.
+
+## 66. The planted DAC fault stopped reaching the channel
+- Symptom: in CI's run at commit cab6e6a fault dac_msb_half failed its check: no item of row
+  db_line_model went from pass to fail. Its model bench printed the unpatched figures (1.145 dB
+  at ff_cold, 0.871 dB at tt).
+- Cause: the patch halves bit 5's group only in the schematic array (xschem/dac_array.sch), and
+  its build made the netlists only. Since the DAC was drawn, the channel runs it as the
+  extraction of layout/dac.py, which the patch did not touch.
+- Fix: the patch also draws bit 5's pairs in the rows below the centre row as dummies and lists
+  its device with 16 fingers, and the fault's build is `make netlists layout`. On a patched copy
+  the model bench at tt (`signoff sim ... model --corner tt`) read 2.72 dB against 1.5 dB, with the
+  range down to 17.6 dB. The whole fault check has not been run through CI since.
