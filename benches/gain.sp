@@ -15,7 +15,7 @@ VD5 d5 0 0
 
 * The servo integrates only while the code is held at 63 (tgc_seq's az) and
 * holds its capacitor otherwise. H is driven through RHOLD by VHOLD at the
-* level the integrator settles to at code 63: a bisection, with az low, for
+* level the integrator settles to at code 63, found with az low as
 * the level at which the OTA's output current, which XSWB carries from O to
 * the follower's output OB, changes sign, so that closing az leaves no
 * current into the hold capacitor. An operating point with H left free has
@@ -30,8 +30,10 @@ RHOLD hold xdut.xservo.h 1e15
 * fallback stopped at node IB, and with 10 Gohm the points at codes 5 to 7
 * solved by source stepping (doc/failures.md 59). It is 0.1 nA a volt against
 * the channel's smallest branch, the servo's tail of about 70 nA.
-.option gminsteps=-1 rshunt=1e10
-* The bisection weighs the OTA's output current where it leaves O through
+.option gminsteps=-1 rshunt=1e10 noopiter
+* noopiter: the direct Newton start failed at every point of the extracted
+* channel and cost about 100 iterations a point before source stepping.
+* The search weighs the OTA's output current where it leaves O through
 * XSWB, so that only O's own 10 Gohm shunt, about 50 pA, stands against it;
 * weighed at H, the shunts of H, HC, HM and O moved the settled offset by
 * 0.57 uA at tt (doc/failures.md 64).
@@ -46,10 +48,10 @@ RHOLD hold xdut.xservo.h 1e15
 * servo's settled level at code 63, then H held there
 let hlo = 0
 let hhi = 0
-let hmid = 0
 let hset = 0
-let oerr = 0
 let hstep = 0
+let hk = 0
+let hn = 0
 let hsupply = @vdd[dc]
 alter vd0 dc = $&hsupply
 alter vd1 dc = $&hsupply
@@ -59,21 +61,76 @@ alter vd4 dc = $&hsupply
 alter vd5 dc = $&hsupply
 alter vaz dc = 0
 alter rhold = 1
-let hhi = hsupply
-while hstep < 16
-  let hmid = (hlo + hhi)/2
-  alter vhold dc = $&hmid
-  op
-  let oerr = v(xdut.xservo.o) - v(xdut.xservo.ob)
-  if oerr > 0
-    let hlo = hmid
-  else
-    let hhi = hmid
+
+* Two DC sweeps of VHOLD, coarse then fine, in place of a bisection of 16
+* operating points that each solved from scratch: a sweep's later points
+* start from their neighbour's solution (doc/failures.md 67).
+* bracket over the middle half of the supply, else over all of it
+let hlo = 0.25*hsupply
+let hhi = 0.75*hsupply
+let hstep = hsupply/100
+dc vhold $&hlo $&hhi $&hstep
+let herr = v(xdut.xservo.o) - v(xdut.xservo.ob)
+let hv = v(hold)
+let hn = length(herr)
+let hk = 1
+if herr[0] <= 0
+  let hk = hn
+end
+while hk < hn
+  if herr[hk] <= 0
+    break
+  end
+  let hk = hk + 1
+end
+if hk >= hn
+  destroy
+  let hstep = hsupply/60
+  dc vhold 0 $&hsupply $&hstep
+  let herr = v(xdut.xservo.o) - v(xdut.xservo.ob)
+  let hv = v(hold)
+  let hn = length(herr)
+  let hk = 1
+  while hk < hn
+    if herr[hk] <= 0
+      break
+    end
+    let hk = hk + 1
+  end
+end
+let hlo = hv[hn-1]
+let hhi = hv[hn-1]
+if hk < hn
+  let hlo = hv[hk-1]
+  let hhi = hv[hk]
+end
+if herr[0] <= 0
+  let hlo = hv[0]
+  let hhi = hv[0]
+end
+destroy
+
+* fine sweep over the bracket, then the crossing between its two points
+let hset = hlo
+if hhi > hlo
+  let hstep = (hhi - hlo)/50
+  dc vhold $&hlo $&hhi $&hstep
+  let herr = v(xdut.xservo.o) - v(xdut.xservo.ob)
+  let hv = v(hold)
+  let hn = length(herr)
+  let hk = 1
+  while hk < hn - 1
+    if herr[hk] <= 0
+      break
+    end
+    let hk = hk + 1
+  end
+  let hset = hv[hk-1] + (hv[hk] - hv[hk-1])*herr[hk-1]/(herr[hk-1] - herr[hk])
+  if herr[0] <= 0
+    let hset = hv[0]
   end
   destroy
-  let hstep = hstep + 1
 end
-let hset = (hlo + hhi)/2
 alter vhold dc = $&hset
 echo "servo_hold_v = $&hset"
 

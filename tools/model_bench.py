@@ -70,12 +70,12 @@ def fixed_code(code, supply):
 
 
 SOURCE_STEPPING = """\
-.option gminsteps=-1 rshunt=1e10
+.option gminsteps=-1 rshunt=1e10 noopiter
 * Source stepping: the extracted channel fails its direct Newton start at
-* every code, and gmin stepping takes five times as long. rshunt 10 Gohm from
+* every code (noopiter skips it), and gmin stepping takes five times as long. rshunt 10 Gohm from
 * every node, the sign-off's 1 Tohm narrowed, as in the gain bench: with
 * 1 Tohm some points found no solution by source stepping (doc/failures.md 59).
-* The bisection weighs the OTA's output current where it leaves O through
+* The search weighs the OTA's output current where it leaves O through
 * XSWB, so that only O's own 10 Gohm shunt, about 50 pA, stands against it;
 * weighed at H, the shunts of H, HC, HM and O moved the settled offset by
 * 0.57 uA at tt (doc/failures.md 64).
@@ -84,15 +84,16 @@ SOURCE_STEPPING = """\
 
 # The servo integrates only while the code is held at 63 (tgc_seq's az) and
 # holds its capacitor otherwise. A deck runs every code with az low and H
-# driven, through RHOLD, at the level the integrator settles to at code 63,
-# found by bisection: with az low and H driven at h, the OTA's output current,
-# which XSWB carries from O to the follower's output OB, is positive (O above
-# OB) when closing az would raise H. An operating point with the integrator
-# closed has no reliable solution: source stepping fails, and
-# ngspice's transient fallback ends long before the integrator settles
-# (doc/failures.md 59).
-HOLD_STEPS = 16
-HOLD_VECTORS = "".join(f"let {name} = 0\n" for name in ("hlo", "hhi", "hmid", "hset", "oerr", "hstep"))
+# driven, through RHOLD, at the level the integrator settles to at code 63:
+# with az low and H driven at h, the OTA's output current, which XSWB carries
+# from O to the follower's output OB, is positive (O above OB) when closing az
+# would raise H. An operating point with the integrator closed has no reliable
+# solution: source stepping fails, and ngspice's transient fallback ends long
+# before the integrator settles (doc/failures.md 59). The level is found by a
+# coarse and a fine DC sweep of VHOLD, whose later points start from their
+# neighbour's solution, and interpolated between the fine sweep's two points
+# on either side of the sign change (doc/failures.md 67).
+HOLD_VECTORS = "".join(f"let {name} = 0\n" for name in ("hlo", "hhi", "hset", "hstep", "hk", "hn", "hsupply"))
 
 
 def hold_net(servo):
@@ -100,26 +101,81 @@ def hold_net(servo):
     return f"VHOLD hold 0 dc 0\nRHOLD hold {servo}.h 1e15\n"
 
 
-def hold_control(servo, supply):
-    """Control lines: bisect the servo's settled level at code 63 and hold H there, az low."""
-    return fixed_code(63, supply) + f"""alter vaz dc = 0
-alter rhold = 1
-let hhi = {supply}
-while hstep < {HOLD_STEPS}
-  let hmid = (hlo + hhi)/2
-  alter vhold dc = $&hmid
-  op
-  let oerr = v({servo}.o) - v({servo}.ob)
-  if oerr > 0
-    let hlo = hmid
-  else
-    let hhi = hmid
+def hold_search(servo):
+    """Control lines: sweep VHOLD coarse, then fine, and hold H at the sign change."""
+    return f"""\
+let hlo = 0.25*hsupply
+let hhi = 0.75*hsupply
+let hstep = hsupply/100
+dc vhold $&hlo $&hhi $&hstep
+let herr = v({servo}.o) - v({servo}.ob)
+let hv = v(hold)
+let hn = length(herr)
+let hk = 1
+if herr[0] <= 0
+  let hk = hn
+end
+while hk < hn
+  if herr[hk] <= 0
+    break
+  end
+  let hk = hk + 1
+end
+if hk >= hn
+  destroy
+  let hstep = hsupply/60
+  dc vhold 0 $&hsupply $&hstep
+  let herr = v({servo}.o) - v({servo}.ob)
+  let hv = v(hold)
+  let hn = length(herr)
+  let hk = 1
+  while hk < hn
+    if herr[hk] <= 0
+      break
+    end
+    let hk = hk + 1
+  end
+end
+let hlo = hv[hn-1]
+let hhi = hv[hn-1]
+if hk < hn
+  let hlo = hv[hk-1]
+  let hhi = hv[hk]
+end
+if herr[0] <= 0
+  let hlo = hv[0]
+  let hhi = hv[0]
+end
+destroy
+let hset = hlo
+if hhi > hlo
+  let hstep = (hhi - hlo)/50
+  dc vhold $&hlo $&hhi $&hstep
+  let herr = v({servo}.o) - v({servo}.ob)
+  let hv = v(hold)
+  let hn = length(herr)
+  let hk = 1
+  while hk < hn - 1
+    if herr[hk] <= 0
+      break
+    end
+    let hk = hk + 1
+  end
+  let hset = hv[hk-1] + (hv[hk] - hv[hk-1])*herr[hk-1]/(herr[hk-1] - herr[hk])
+  if herr[0] <= 0
+    let hset = hv[0]
   end
   destroy
-  let hstep = hstep + 1
 end
-let hset = (hlo + hhi)/2
-alter vhold dc = $&hset
+"""
+
+
+def hold_control(servo, supply):
+    """Control lines: find the servo's settled level at code 63 and hold H there, az low."""
+    return fixed_code(63, supply) + f"""alter vaz dc = 0
+alter rhold = 1
+let hsupply = {supply}
+""" + hold_search(servo) + """alter vhold dc = $&hset
 echo "servo_hold_v = $&hset"
 """
 
