@@ -5,7 +5,7 @@ thd: distortion at maximum gain, 10 uA peak at 5 MHz
 .include spice/kitegain.spice
 .include benches/env.inc
 XDUT vdd 0 sig vs outp outn ib iref d0 d1 d2 d3 d4 d5 az pwrdn kitegain
-IIN vs src dc 0 sin(0 10u 5meg 1u)
+IIN vs src dc 0 sin(0 10u 5meg 0.2u)
 VD0 d0 0 {vdd}
 VD1 d1 0 {vdd}
 VD2 d2 0 {vdd}
@@ -130,8 +130,10 @@ end
 alter vhold dc = $&hset
 echo "servo_hold_v = $&hset"
 alter vaz dc = $&hsupply
-* 1 us to settle, 10 cycles of signal, the last 5 judged
-tran 0.2n 3u 0 0.2n
+* 0.2 us quiet, 7 cycles of signal, the last 5 judged. At tt this read
+* -48.796 dBc, as did 1 us quiet, 10 cycles and a 0.2 ns step, in a
+* quarter of the time (doc/failures.md 67).
+tran 0.8n 1.6u 0 0.8n
 let iout = (i(vop) - i(von))/2
 linearize iout v(vs)
 let vsnode = v(vs)

@@ -264,9 +264,9 @@ sequencer that starts with the code at 0 and the capacitor holding its code-63 s
 (benches/offset_ramp.sp); servo_sign is the loop's signed unity-gain frequency
 at its hold node, the lowest of codes 0, 15, 31, 32 and 63, positive for negative feedback;
 servo_corner is the channel's high-pass corner at code 63. The benches drive the hold node H
-through 1 ohm at the level the integrator settles to, found by bisection with AZ low for the
-level at which the OTA's output current, which XSWB carries to the follower, changes sign
-(doc/failures.md 59 and 64):
+through 1 ohm at the level the integrator settles to, found with AZ low by a coarse and a fine
+DC sweep of that level as the level at which the OTA's output current, which XSWB carries to
+the follower, changes sign (doc/failures.md 59, 64 and 67):
 the loop's admittance there with AZ high, Y_on, less the hold network's own, Y_hold, is the
 current the loop draws back per volt on H, and the channel's output with the loop closed is its
 open output times Y_hold/Y_on, so the corner is where that ratio falls to 1/sqrt(2).

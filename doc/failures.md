@@ -914,3 +914,33 @@ come from `signoff sim` runs of the schematic netlists.
   its device with 16 fingers, and the fault's build is `make netlists layout`. On a patched copy
   the model bench at tt (`signoff sim ... model --corner tt`) read 2.72 dB against 1.5 dB, with the
   range down to 17.6 dB. The whole fault check has not been run through CI since.
+
+## 67. CI ran past its time limit
+- Symptom: CI's last run did not finish within its 7200 s limit; its run at cab6e6a had taken
+  145 minutes, 6517 s of them in the channel's spec check.
+- Cause: measured on the extracted channel at tt. Every bench that holds the servo's H found its
+  level by a bisection of 16 operating points, each solved from scratch: about 100 iterations of
+  a direct Newton start that never converged, then about 430 of source stepping, 5 to 7 s a point
+  (bench servo ran the bisection at five codes). Bench thd ran 3 us at a 0.2 ns step, 437 s.
+- Fix: the hold level comes from a coarse DC sweep of VHOLD over the middle half of the supply
+  (the whole supply if no sign change lies there) and a fine sweep of 50 steps over the bracket,
+  interpolated at the sign change; a sweep's later points start from their neighbour's solution,
+  3 to 5 iterations each. noopiter skips the direct start. Bench thd runs 0.2 us quiet and 7
+  cycles at a 0.8 ns step. At tt the hold level came out 0.52889 V against the bisection's
+  0.528891 V, and the benches printed the figures of CI's run at cab6e6a: gain range 26.305 dB,
+  dB line 0.8576 dB, least step 0.3538 dB, bandwidth 18.32 MHz, noise 16.50 pA/rtHz, loop gain
+  0.6425, offset 0.2216 uA (0.2218), servo sign 536.5 Hz, servo corner 2.281 kHz and THD -48.796
+  dBc (-48.7957 at the old step). Times at tt: ac 34 s (about 120 s), gain 212 s (390 s), thd
+  95 s (437 s). At ff_cold, mismatch sample 6, whose bisection had stopped at H = 0.7786 V
+  unsolved, the sweep passed that level and settled at 0.7785 V.
+- Not fixed: the 64 codes of benches gain and loop and of the model's gain and x decks each still
+  solve their operating point from scratch, and they are most of what is left. A DC sweep across
+  the codes, tried as a continuation through a decoded code level, fell back to source stepping
+  at most code changes: the DAC's bit inverters switch within one 50 mV step of their input, and
+  a 10 mV step needs about 120 points a bit, which saves little against one solve from scratch.
+  Benches ramp and offset_ramp take about 1800 s each at tt: the clock, an analog pulse bridged
+  into the sequencer, puts four breakpoints in each 20 ns period, so the transient takes 1.5
+  points a ns. An event-domain clock (d_osc) cut the points sixfold but the Icarus shim then
+  reported time reversals, which void the run; a clock of four evenly spaced corners, with
+  corners on the threshold, cut them by a third but the sequencer stepped one clock early against
+  the pulse clock, so a clock edge was counted twice. Neither was kept.
