@@ -932,7 +932,9 @@ come from `signoff sim` runs of the schematic netlists.
   0.6425, offset 0.2216 uA (0.2218), servo sign 536.5 Hz, servo corner 2.281 kHz and THD -48.796
   dBc (-48.7957 at the old step). Times at tt: ac 34 s (about 120 s), gain 212 s (390 s), thd
   95 s (437 s). At ff_cold, mismatch sample 6, whose bisection had stopped at H = 0.7786 V
-  unsolved, the sweep passed that level and settled at 0.7785 V.
+  unsolved, the sweep passed that level and settled at 0.7785 V; all eight samples at ff_cold
+  then solved every code (29 of sample 6's codes by ngspice's transient fallback, 20 minutes),
+  the least step 0.330 dB (sample 8), and row monotonic_mismatch left the pending list.
 - Not fixed: the 64 codes of benches gain and loop and of the model's gain and x decks each still
   solve their operating point from scratch, and they are most of what is left. A DC sweep across
   the codes, tried as a continuation through a decoded code level, fell back to source stepping
@@ -943,4 +945,5 @@ come from `signoff sim` runs of the schematic netlists.
   points a ns. An event-domain clock (d_osc) cut the points sixfold but the Icarus shim then
   reported time reversals, which void the run; a clock of four evenly spaced corners, with
   corners on the threshold, cut them by a third but the sequencer stepped one clock early against
-  the pulse clock, so a clock edge was counted twice. Neither was kept.
+  the pulse clock (an edge seen twice by the shim after a rejected step is the likely cause; not
+  traced). Neither was kept.
