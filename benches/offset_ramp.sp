@@ -38,8 +38,13 @@ VON outn ln 0
 RLN ln cm 1k
 CLN ln cm 0.5p
 
-* clock 50 MHz, reset, start at 1 us; 100 ps edges
-VCLK clka 0 PULSE(0 {vdd} 15n 100p 100p 9.9n 20n)
+* clock 50 MHz, high from 12.5 ns + k 20 ns for 10 ns; reset, start at 1 us
+* The clock is a behavioural square wave, which sets no breakpoints: as a
+* pulse source its four corners a period held the transient to 1.5 points a
+* ns (doc/failures.md 67). The bridge sees an edge at the first point after
+* it, so the step is held to 5 ns and every edge lands 2.5 to 7.5 ns after a
+* point of the 10 ns record grid.
+BCLK clka 0 V = (time > 12.4n) && (sin(2*pi*50meg*(time - 12.5n)) > 0) ? {vdd} : 0
 VRST rsta 0 PWL(0 0 100n 0 100.1n {vdd})
 VSTART starta 0 PWL(0 0 1u 0 1.0001u {vdd} 1.1u {vdd} 1.1001u 0)
 ABIN [clka rsta starta] [clk rst_n start] bin
@@ -81,7 +86,7 @@ BD5 d5 0 V = V(q5) + ({vdd} - V(q5))*V(pre)
 BAZ az 0 V = V(qaz) + ({vdd} - V(qaz))*V(pre)
 
 .control
-tran 10n 33u 0.5u 10n
+tran 10n 33u 0.5u 5n
 let iout = (i(vop) - i(von)) / 2
 meas tran hold_avg avg iout from=32.75u to=32.95u
 let offset_ua = abs(hold_avg)*1e6

@@ -3,11 +3,11 @@ ramp: whole channel ramped through 64 codes by tgc_seq in Icarus
 * ramp.sp  whole channel ramped by tgc_seq through d_cosim
 * ---------------------------------------------------------------------------
 * Needs build/cosim/tgc_seq.vvp (make build/cosim/tgc_seq.vvp). rate = hold =
-* 24: 0.5 us a code at 50 MHz; start once at 1 us, so the ramp runs 1.015 to
+* 24: 0.5 us a code at 50 MHz; start once at 1 us, so the ramp runs 1.0125 to
 * 32.5 us, 63 holds to 33.0 us, then code 0; the record ends in the hold, at
 * 32.95 us, so it holds the ramp alone. Writes ramp.txt on a 10 ns grid:
-* time d0..d5 iin iout; tools/measure.py judges it. Clock edges sit 5 ns off
-* the grid, so no sample lands on a code edge.
+* time d0..d5 iin iout; tools/measure.py judges it. Clock edges sit at
+* least 2.5 ns off the grid, so no sample lands on a code edge.
 
 .include spice/kitegain.spice
 
@@ -41,8 +41,13 @@ VON outn ln 0
 RLN ln cm 1k
 CLN ln cm 0.5p
 
-* clock 50 MHz, reset, start at 1 us; 100 ps edges
-VCLK clka 0 PULSE(0 {vdd} 15n 100p 100p 9.9n 20n)
+* clock 50 MHz, high from 12.5 ns + k 20 ns for 10 ns; reset, start at 1 us
+* The clock is a behavioural square wave, which sets no breakpoints: as a
+* pulse source its four corners a period held the transient to 1.5 points a
+* ns (doc/failures.md 67). The bridge sees an edge at the first point after
+* it, so the step is held to 5 ns and every edge lands 2.5 to 7.5 ns after a
+* point of the 10 ns record grid.
+BCLK clka 0 V = (time > 12.4n) && (sin(2*pi*50meg*(time - 12.5n)) > 0) ? {vdd} : 0
 VRST rsta 0 PWL(0 0 100n 0 100.1n {vdd})
 VSTART starta 0 PWL(0 0 1u 0 1.0001u {vdd} 1.1u {vdd} 1.1001u 0)
 ABIN [clka rsta starta] [clk rst_n start] bin
@@ -86,7 +91,7 @@ BAZ az 0 V = V(qaz) + ({vdd} - V(qaz))*V(pre)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 32.95u 0.5u 10n
+tran 10n 32.95u 0.5u 5n
 let iin = i(viin)
 let iout = (i(vop) - i(von)) / 2
 linearize d0 d1 d2 d3 d4 d5 iin iout

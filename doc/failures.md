@@ -940,10 +940,20 @@ come from `signoff sim` runs of the schematic netlists.
   the codes, tried as a continuation through a decoded code level, fell back to source stepping
   at most code changes: the DAC's bit inverters switch within one 50 mV step of their input, and
   a 10 mV step needs about 120 points a bit, which saves little against one solve from scratch.
-  Benches ramp and offset_ramp take about 1800 s each at tt: the clock, an analog pulse bridged
-  into the sequencer, puts four breakpoints in each 20 ns period, so the transient takes 1.5
-  points a ns. An event-domain clock (d_osc) cut the points sixfold but the Icarus shim then
-  reported time reversals, which void the run; a clock of four evenly spaced corners, with
-  corners on the threshold, cut them by a third but the sequencer stepped one clock early against
-  the pulse clock (an edge seen twice by the shim after a rejected step is the likely cause; not
-  traced). Neither was kept.
+- Ramp: benches ramp and offset_ramp took about 1800 s each at tt. The clock, an analog pulse
+  bridged into the sequencer, put four breakpoints in each 20 ns period, and the step after each
+  breakpoint is cut to a tenth of the gap to the next one, so the transient took 1.5 points a ns
+  (3104 points and 7732 iterations in its first 2 us). An event-domain clock (d_osc) cut the
+  points sixfold, but the Icarus shim then reported time reversals, which void the run: the
+  clock's events are taken before the analog step that may be rejected. A clock of four evenly
+  spaced corners, two on the threshold, cut them by a third, but the sequencer stepped one clock
+  early against the pulse clock (not traced). The clock is now a behavioural square wave, which
+  sets no breakpoints; the bridge takes an edge at the first point after it, so the step is held
+  to 5 ns and the edges moved to 12.5 ns + k 20 ns, so that each lands at least 2.5 ns from the
+  10 ns record grid. With eleven other runs beside them the four runs took 1055 to 1123 s against
+  1787 s; ramp read 26.074 dB and 0.3524 dB at tt (26.0745 and 0.3525 before) and 25.218 dB and
+  0.3433 dB at ss_cold (25.22 and 0.3433 in CI's run at cab6e6a), offset_ramp 0.1780 uA at tt
+  (0.1777) and 0.3151 uA at ss_cold (0.3151).
+- CI runs the channel's configuration and the five drawn blocks' at once (`make signoff-all`),
+  each printed whole at the end, so the blocks' own runs take the cores that the channel's
+  longest runs leave idle.
