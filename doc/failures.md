@@ -934,7 +934,10 @@ come from `signoff sim` runs of the schematic netlists.
   95 s (437 s). At ff_cold, mismatch sample 6, whose bisection had stopped at H = 0.7786 V
   unsolved, the sweep passed that level and settled at 0.7785 V; all eight samples at ff_cold
   then solved every code (29 of sample 6's codes by ngspice's transient fallback, 20 minutes),
-  the least step 0.330 dB (sample 8), and row monotonic_mismatch left the pending list.
+  the least step 0.330 dB (sample 8). In CI's run at e1fc311, though, ss_cold sample 1, which
+  had solved in the run at cab6e6a, found no operating point at code 47 (the transient fallback
+  stopped with 'timestep too small'), so row monotonic_mismatch stays on the pending list, at
+  0.314 dB (ss_cold, sample 8) over the other 39 runs.
 - Not fixed: the 64 codes of benches gain and loop and of the model's gain and x decks each still
   solve their operating point from scratch, and they are most of what is left. A DC sweep across
   the codes, tried as a continuation through a decoded code level, fell back to source stepping
