@@ -408,12 +408,12 @@ class RunDecksTest(Folder):
         return [tuple(map(float, (self.runs / f"{name}.times").read_text().split())) for name in names]
 
     def test_side_by_side_up_to_the_cap(self):
-        names = ["first", "second", "third", "fourth"]
+        names = ["first", "second", "third", "fourth", "fifth", "sixth"]
         model_bench.run_decks({name: self.deck(sleep=0.4) for name in names}, self.runs)
         spans = self.spans(names)
         peak = max(sum(start <= moment < end for start, end in spans) for moment, _ in spans)
-        self.assertEqual(model_bench.PARALLEL_DECKS, 2)
-        self.assertEqual(peak, 2)
+        self.assertEqual(model_bench.PARALLEL_DECKS, 4)
+        self.assertEqual(peak, 4)
         for name in names:
             self.assertIn("Note: done", (self.runs / f"{name}.log").read_text())
 
@@ -449,3 +449,40 @@ class RunDecksTest(Folder):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class JoinTables(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def write(self, name, text):
+        (self.folder / name).write_text(text)
+        return self.folder / name
+
+    def test_rows_in_the_parts_order_under_one_header(self):
+        low = self.write("low.txt", "code gain\n0 0.25\n1 0.5\n")
+        high = self.write("high.txt", "code gain\n2 2.0\n3 4.0\n")
+        model_bench.join_tables([low, high], self.folder / "gain.txt")
+        table = model_bench.measure.read_table(self.folder / "gain.txt")
+        self.assertEqual(model_bench.measure.column(table, "code"), [0, 1, 2, 3])
+        self.assertEqual(model_bench.measure.column(table, "gain"), [0.25, 0.5, 2.0, 4.0])
+
+    def test_parts_swapped_keep_their_order(self):
+        low = self.write("low.txt", "code x\n0 -0.5\n")
+        high = self.write("high.txt", "code x\n1 0.5\n")
+        model_bench.join_tables([high, low], self.folder / "x.txt")
+        self.assertEqual((self.folder / "x.txt").read_text().split("\n")[1:3], ["1 0.5", "0 -0.5"])
+
+    def test_other_header_fails(self):
+        low = self.write("low.txt", "code x\n0 -0.5\n")
+        high = self.write("high.txt", "code gain\n1 0.5\n")
+        with self.assertRaises(MeasureError):
+            model_bench.join_tables([low, high], self.folder / "x.txt")
+
+    def test_missing_or_empty_part_fails(self):
+        low = self.write("low.txt", "code x\n0 -0.5\n")
+        empty = self.write("empty.txt", "")
+        with self.assertRaises(MeasureError):
+            model_bench.join_tables([low, self.folder / "absent.txt"], self.folder / "x.txt")
+        with self.assertRaises(MeasureError):
+            model_bench.join_tables([low, empty], self.folder / "x.txt")
