@@ -14,7 +14,7 @@ TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult 
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists dac-array netlist-refs cosim benches results test unit seq-test schematic-test \
-        signoff corners pending overload crossings layout leaf-signoff signoff-all noise-split plots linearity clean \
+        signoff corners pending overload crossings layout leaf-signoff noise-split plots linearity clean \
         seq-bench seq-reset seq-flow release
 
 all: netlists cosim results
@@ -44,9 +44,15 @@ build/netlist/core.spice: spice/core.spice build/netlist/mult.spice build/netlis
 KLAYOUT_PATH    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN           := core bias rgc servo dac
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/netlist/%_lvs.spice)
+# Each KLayout run gets a temporary folder of its own: the kit's PCell library
+# writes its preprocessed modules into the temporary folder under fixed names
+# and removes them, so two runs at once, as in the planted faults' builds,
+# can lose each other's files (doc/failures.md 68).
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd gds=$@ -rd png=doc/$*_layout.png
+	tmp=$$(mktemp -d /tmp/klayout.XXXXXX) && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd gds=$@ -rd png=doc/$*_layout.png; \
+	status=$$?; rm -rf $$tmp; exit $$status
 	@test -s $@ || { echo "$< wrote no GDS"; exit 1; }
 # The wire loads stand for wiring that the layout now holds, so LVS drops them.
 build/netlist/core_lvs.spice: spice/core.spice build/netlist/mult.spice build/netlist/omirror.spice
@@ -74,7 +80,7 @@ results: benches
 	@cat build/results/table.md
 
 # tests
-test: unit seq-test schematic-test signoff-all rules
+test: unit seq-test schematic-test signoff leaf-signoff rules
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 seq-test: build/seq/tb_tgc_seq.vvp
@@ -130,22 +136,6 @@ leaf-signoff: netlists layout
 	@for config in $(LEAF_CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
-# Every configuration at once, each log printed whole once all have ended: the
-# drawn blocks' own runs take the cores that the channel's ramps, its longest
-# runs, leave idle at the end (doc/failures.md 67).
-LEAF_JOBS ?= 2
-signoff-all: netlists cosim layout
-	@mkdir -p build/logs
-	@pids=""; \
-	signoff run $(CONFIG) -j $(JOBS) > build/logs/$(notdir $(basename $(CONFIG))).log 2>&1 & pids="$$!"; \
-	for config in $(LEAF_CONFIGS); do \
-	  signoff run $$config -j $(LEAF_JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for name in $(notdir $(basename $(CONFIG))) $(DRAWN); do \
-	  echo "== signoff run signoff/$$name.toml"; cat build/logs/$$name.log; \
-	done; \
-	exit $$status
 # the release bars on each configuration: nothing may be open (CI runs
 # without --release, so that open items are printed, not fatal)
 RELEASE_CONFIGS := $(CONFIG) $(LEAF_CONFIGS)

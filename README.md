@@ -94,26 +94,26 @@ typical-corner figures to build/results/table.md.
 | bandwidth | >= 15 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
 | db_line | <= 1.5 | 0.8576 | 0.8576 | 1.112 | 1.112 | ff_cold | dB | extracted, every block |
 | db_line_model | <= 1.5 | 0.8711 | 0.8711 | 1.145 | 1.145 | ff_cold | dB | model against the extracted channel |
-| monotonic | >= 0 | 0.3453 | 0.3538 | 0.3621 | 0.3453 | ss_cold | dB | extracted, every block |
+| monotonic | >= 0 | 0.3452 | 0.3538 | 0.3621 | 0.3452 | ss_cold | dB | extracted, every block |
 | thd | <= -34 | -48.8 | -48.8 | -45.12 | -45.12 | ff_cold | dBc | extracted, every block |
 | noise | <= 20 | 16.38 | 16.5 | 16.78 | 16.78 | ss_hot | pA/rtHz | extracted, every block |
 | loop_gain | <= 0.8 | 0.6136 | 0.6425 | 0.6701 | 0.6701 | ff_cold |  | extracted, every block |
 | loop_gain_mismatch | <= 0.8 | 0.6164 |  | 0.6804 | 0.6804 | tt sample 1 |  | extracted, every block |
 | supply_current | <= 1 | 0.9464 | 0.9464 | 0.9464 | 0.9464 | tt | mA | extracted, every block |
 | bandwidth_stretch | >= 40 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
-| offset_stretch | <= 1 | 0.008305 |  | 1.14 | 1.14 | tt sample 6 | uA | extracted, every block |
+| offset_stretch | <= 1 | 0.009614 |  | 1.138 | 1.138 | tt sample 6 | uA | extracted, every block |
 | function_tt | >= 24 | 26.07 | 26.07 | 26.07 | 26.07 | tt | dB | extracted, every block |
 | function | >= 24 | 25.22 | 26.07 | 26.33 | 25.22 | ss_cold | dB | extracted, every block |
 | rgc_stability | >= 45 | 65.51 | 70.03 | 76.23 | 65.51 | ff_cold | deg | extracted, every block |
 | startup | <= 10 | 0.1613 | 0.2704 | 0.2704 | 0.2704 | tt | us | extracted, every block |
-| model_agreement | <= 0.5 | 0.01649 | 0.02725 | 0.0558 | 0.0558 | ff_cold | dB | model against the extracted channel |
+| model_agreement | <= 0.5 | 0.01797 | 0.02723 | 0.0558 | 0.0558 | ff_cold | dB | model against the extracted channel |
 | seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | seq_reset | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | seq_setup_slack | >= 0 | 13.25 | 13.25 | 13.25 | 13.25 | tt | ns | RTL (Icarus), stock flow |
 | seq_hold_slack | >= 0 | 0.1388 | 0.1388 | 0.1388 | 0.1388 | tt | ns | RTL (Icarus), stock flow |
 | seq_route | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | mult_law | <= 3 | 0.2059 | 0.2059 | 1.533 | 1.533 | ss_cold | % | extracted, every block |
-| s_dc | <= 1 | 0.0011 | 0.005894 | 0.01328 | 0.01328 | ff_hot | uA | extracted, every block |
+| s_dc | <= 1 | 0.001101 | 0.005894 | 0.01328 | 0.01328 | ff_hot | uA | extracted, every block |
 | s_dc_mismatch | <= 1 | 0.03247 |  | 0.1726 | 0.1726 | tt sample 7 | uA | extracted, every block |
 | dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9995 | 0.9992 | ff_hot | LSB | extracted, every block |
 | bias_live | 3.5 to 7 | 3.807 | 5.004 | 6.611 | 3.807 | ss_cold | uA | extracted, every block |
@@ -123,13 +123,13 @@ typical-corner figures to build/results/table.md.
 | vs_swing | <= 2 | 0.5096 | 0.6929 | 1.043 | 1.043 | ss_hot | mV | extracted, every block |
 | thd_mismatch | <= -34 | -48.87 |  | -37.03 | -37.03 | tt sample 6 | dBc | extracted, every block |
 | ff_fb_match | <= 2 | 0.1017 | 0.5669 | 0.963 | 0.963 | ff_cold | % | extracted, every block |
-| ff_fb_match_mismatch | <= 2 | 0.126 |  | 1.448 | 1.448 | tt sample 6 | % | extracted, every block |
+| ff_fb_match_mismatch | <= 2 | 0.1252 |  | 1.447 | 1.447 | tt sample 6 | % | extracted, every block |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | extracted, every block |
 | vs_stability | <= 23 | 6.97 | 8.77 | 9.809 | 9.809 | ff_cold | % | extracted, every block |
 | boost_stability | <= 23 | 4.731 | 8.276 | 11.09 | 11.09 | ss_cold | % | extracted, every block |
 | peaking | <= 3 | 0 | 0.6455 | 2.672 | 2.672 | ss_hot | dB | extracted, every block |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
-| offset | <= 1 | 0.08656 | 0.2218 | 0.7743 | 0.7743 | ff_hot | uA | extracted, every block |
+| offset | <= 1 | 0.08621 | 0.2216 | 0.7736 | 0.7736 | ff_hot | uA | extracted, every block |
 | offset_ramp | <= 1 | 0.1777 | 0.1777 | 0.3151 | 0.3151 | ss_cold | uA | extracted, every block |
 | servo_sign | >= 1 | 355.6 | 536.5 | 735.8 | 355.6 | ss_hot | Hz | extracted, every block |
 | servo_corner | <= 10 | 1.222 | 2.281 | 3.542 | 3.542 | ff_cold | kHz | extracted, every block |
@@ -143,7 +143,7 @@ Rows without a value in values.csv, read from the run folders (build/signoff/kit
 
 | Row | Limit | Worst | Where | Note |
 |---|---|---|---|---|
-| monotonic_mismatch | >= 0 dB | 0.314 dB | ss_cold sample 8 | 39 of 40 runs; no value at ff_cold sample 6 (listed in signoff/pending) |
+| monotonic_mismatch | >= 0 dB | 0.314 dB | ss_cold sample 8 | 39 of 40 runs; no value at ss_cold sample 1, code 47 (listed in signoff/pending) |
 | window | >= 50 mV | -92.8 mV | ff_hot, XMNC | -40.5 tt and -58.4 ff_cold (XMNC), -29.6 ss_hot (XC2); no operating point at ss_cold (listed out of reach) |
 
 ## 3. Use

@@ -962,6 +962,19 @@ come from `signoff sim` runs of the schematic netlists.
   run after the spec rows, the model bench at ss_cold (1136 s) the longest of them, and the five
   blocks' configurations after the channel's. Row offset_ramp now comes first among the project's
   rows, the model bench runs its two 64-code decks as halves of 32 codes, four decks at once (130
-  s at tt with few other runs, the same figures to the last digit), and CI runs the channel's
-  configuration and the five blocks' at once (`make signoff-all`), each log printed whole at the
-  end, so that the blocks' own runs take the cores the channel leaves idle.
+  s at tt with few other runs, the same figures to the last digit). Running the six
+  configurations at once was tried and dropped: their KLayout runs would share the kit's
+  temporary files (failure 68).
+
+## 68. A planted fault's layout build lost the kit's PCell library
+- Symptom: in CI's run at e1fc311 the build of fault dac_msb_half (`make netlists layout` in the
+  fault's copy) stopped at layout/dac.py: "the kit's PCell library SG13_dev is not loaded", after
+  a FileNotFoundError for /tmp/via_stack_code_pre.py in the kit's library. The faults' builds
+  of bias_startup_open, bias_startup_stuck and omirror_boost_no_switch started within the same
+  second and passed.
+- Cause: the kit's PCell library preprocesses its modules into the temporary folder under fixed
+  names and removes each after loading it, so KLayout runs that start together remove each
+  other's files. Since failure 66 four faults build the layout, not three.
+- Fix: each KLayout run of the Makefile gets a temporary folder of its own (TMPDIR from mktemp),
+  removed after it. Five layout builds at once (`make -j 5` of the five GDS files) then passed,
+  with the same pictures. Not yet through CI.
