@@ -11,12 +11,13 @@ R25, R26 and R28 are answered by the power-down mode.
 
 Each figure is the worst over the five corners (or the eight mismatch samples, for a row named
 mismatch and for offset_stretch), from the last CI run: CI's `signoff run` on signoff/kitegain.toml
-on a fresh clone at commit cab6e6a on 2026-12-26 (`.ci/run`), with every analog block (core, rgc,
+on a fresh clone at commit e1fc311 on 2026-12-27 (`.ci/run`), with every analog block (core, rgc,
 dac, bias, servo) as its Magic extraction with wiring capacitance in every bench that holds it.
-That run ended SIGNOFF FAIL on fault dac_msb_half (R21, doc/failures.md 66). The faults'
+That run ended SIGNOFF FAIL on the build of fault dac_msb_half (R21, doc/failures.md 68). The faults'
 figures come from that run's log and its fault run folders; the rows' figures from its
 values.csv, and window from its run folders. The same circuits ran in CI's run at
-commit 1e92fab, whose figures are the same wherever both printed one. README section 2 gives
+commits cab6e6a and 1e92fab, whose figures are the same wherever both printed one, to the last
+digit or nearly (offset 0.7736 against 0.7743 uA at ff_hot). README section 2 gives
 every row.
 
 .. list-table::
@@ -113,7 +114,7 @@ every row.
        units at 12.5 um2 (doc/failures.md 40)
      - rows bandwidth, ff_fb_match and ff_fb_match_mismatch (bench loop: output split into a i_s +
        b i_ret); row loop_gate_lines (tools/gates.py)
-     - bandwidth 15.14 MHz at ss_hot; ff_fb_match 0.963 % at ff_cold; ff_fb_match_mismatch 1.448 %
+     - bandwidth 15.14 MHz at ss_hot; ff_fb_match 0.963 % at ff_cold; ff_fb_match_mismatch 1.447 %
        at tt sample 6; loop_gate_lines unmet, 3 gates against 2, out of reach (doc/failures.md 35)
    * - R16: pair tails that do not track the DAC lose the range at ss_cold
      - high
@@ -155,7 +156,8 @@ every row.
      - db_line_model 1.145 dB at ff_cold; in CI's run at commit cab6e6a the fault, planted in the
        schematic array only, did not reach the extracted DAC and was not caught (doc/failures.md
        66); planted in the drawn array too, it moves db_line_model to 2.72 dB at tt (`signoff sim`
-       on a patched copy), not yet run through CI
+       on a patched copy); in CI's run at commit e1fc311 its build stopped in the kit's PCell
+       library (doc/failures.md 68), so it has not yet been judged in CI
    * - R22: row startup misses the state that needs the start-up
      - high
      - the startup bench takes the worst of the 1 us and 1 ms ramps and the held zero state

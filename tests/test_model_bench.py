@@ -408,12 +408,12 @@ class RunDecksTest(Folder):
         return [tuple(map(float, (self.runs / f"{name}.times").read_text().split())) for name in names]
 
     def test_side_by_side_up_to_the_cap(self):
-        names = ["first", "second", "third", "fourth", "fifth", "sixth"]
+        names = [f"deck{index}" for index in range(10)]
         model_bench.run_decks({name: self.deck(sleep=0.4) for name in names}, self.runs)
         spans = self.spans(names)
         peak = max(sum(start <= moment < end for start, end in spans) for moment, _ in spans)
-        self.assertEqual(model_bench.PARALLEL_DECKS, 4)
-        self.assertEqual(peak, 4)
+        self.assertEqual(model_bench.PARALLEL_DECKS, 8)
+        self.assertEqual(peak, 8)
         for name in names:
             self.assertIn("Note: done", (self.runs / f"{name}.log").read_text())
 

@@ -27,12 +27,12 @@ NOISE_CODES = (0, 32, 63)
 NOISE_BAND = (1e6, 10e6)
 MODEL_SOURCES = [ROOT / "model" / "kitegain_model.sv", ROOT / "model" / "tb_kitegain_model.sv"]
 
-# Four decks run at once, one thread each: the two 64-code decks run as halves
-# of 32 codes, each with its own hold search, so that the bench's longest run
-# halves when cores are idle, as in the planted faults' runs after the spec
-# rows (doc/failures.md 67).
-PARALLEL_DECKS = 4
-HALVES = ((0, 32), (32, 64))
+# Eight decks run at once, one thread each: the two 64-code decks run as
+# quarters of 16 codes, each with its own hold search, so that the bench's
+# longest run is a quarter as long when cores are idle, as in the planted
+# fault's runs, which take the corners one after another (doc/failures.md 67).
+PARALLEL_DECKS = 8
+PARTS = ((0, 16), (16, 32), (32, 48), (48, 64))
 
 
 # ---------------------------------------------------------------------------
@@ -497,17 +497,17 @@ def read_x(folder):
 def bench(x_only):
     folder, header, netlist, supply = environment()
 
-    # The halves of the two 64-code decks go first: they take most of the run.
-    decks = {f"x{first}": x_deck(header, netlist, supply, (first, last), f"x{first}.txt") for first, last in HALVES}
+    # The parts of the two 64-code decks go first: they take most of the run.
+    decks = {f"x{first}": x_deck(header, netlist, supply, (first, last), f"x{first}.txt") for first, last in PARTS}
     if not x_only:
         decks |= {f"gain{first}": gain_deck(header, netlist, supply, (first, last), f"gain{first}.txt")
-                  for first, last in HALVES}
+                  for first, last in PARTS}
         decks["loop"] = loop_deck(header, netlist, supply)
         decks["noise"] = noise_deck(header, netlist, supply)
     run_decks(decks, folder)
-    join_tables([folder / f"x{first}.txt" for first, _ in HALVES], folder / "x.txt")
+    join_tables([folder / f"x{first}.txt" for first, _ in PARTS], folder / "x.txt")
     if not x_only:
-        join_tables([folder / f"gain{first}.txt" for first, _ in HALVES], folder / "gain.txt")
+        join_tables([folder / f"gain{first}.txt" for first, _ in PARTS], folder / "gain.txt")
     x_values = read_x(folder)
     if x_only:
         return

@@ -76,8 +76,8 @@ each output with 1 kohm in parallel with 0.5 pF to 0.6 V. IB and IREF come from 
 ## 4. Electrical characteristics
 
 The table gives every row of the sign-off with a limit, from the last CI run: `signoff run
-signoff/kitegain.toml` on a fresh clone at commit cab6e6a on 2026-12-26, which failed on a
-planted fault (section 11) (the table of `make
+signoff/kitegain.toml` on a fresh clone at commit e1fc311 on 2026-12-27, which failed on a
+planted fault's build (section 11) (the table of `make
 corners` with the tt column, its netlist column relabelled for the model rows, the sequencer's
 rows and the gate count). Least, greatest and worst are over the five corners; rows named
 mismatch and offset_stretch are over eight fixed-seed mismatch samples at tt (or at every corner
@@ -94,19 +94,19 @@ monotonic_mismatch reads 0.314 dB at worst (ss_cold, sample 8) over the other 39
 | bandwidth | >= 15 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
 | db_line | <= 1.5 | 0.8576 | 0.8576 | 1.112 | 1.112 | ff_cold | dB | extracted, every block |
 | db_line_model | <= 1.5 | 0.8711 | 0.8711 | 1.145 | 1.145 | ff_cold | dB | model against the extracted channel |
-| monotonic | >= 0 | 0.3453 | 0.3538 | 0.3621 | 0.3453 | ss_cold | dB | extracted, every block |
+| monotonic | >= 0 | 0.3452 | 0.3538 | 0.3621 | 0.3452 | ss_cold | dB | extracted, every block |
 | thd | <= -34 | -48.8 | -48.8 | -45.12 | -45.12 | ff_cold | dBc | extracted, every block |
 | noise | <= 20 | 16.38 | 16.5 | 16.78 | 16.78 | ss_hot | pA/rtHz | extracted, every block |
 | loop_gain | <= 0.8 | 0.6136 | 0.6425 | 0.6701 | 0.6701 | ff_cold |  | extracted, every block |
 | loop_gain_mismatch | <= 0.8 | 0.6164 |  | 0.6804 | 0.6804 | tt sample 1 |  | extracted, every block |
 | supply_current | <= 1 | 0.9464 | 0.9464 | 0.9464 | 0.9464 | tt | mA | extracted, every block |
 | bandwidth_stretch | >= 40 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
-| offset_stretch | <= 1 | 0.008305 |  | 1.14 | 1.14 | tt sample 6 | uA | extracted, every block |
+| offset_stretch | <= 1 | 0.009614 |  | 1.138 | 1.138 | tt sample 6 | uA | extracted, every block |
 | function_tt | >= 24 | 26.07 | 26.07 | 26.07 | 26.07 | tt | dB | extracted, every block |
 | function | >= 24 | 25.22 | 26.07 | 26.33 | 25.22 | ss_cold | dB | extracted, every block |
 | rgc_stability | >= 45 | 65.51 | 70.03 | 76.23 | 65.51 | ff_cold | deg | extracted, every block |
 | startup | <= 10 | 0.1613 | 0.2704 | 0.2704 | 0.2704 | tt | us | extracted, every block |
-| model_agreement | <= 0.5 | 0.01649 | 0.02725 | 0.0558 | 0.0558 | ff_cold | dB | model against the extracted channel |
+| model_agreement | <= 0.5 | 0.01797 | 0.02723 | 0.0558 | 0.0558 | ff_cold | dB | model against the extracted channel |
 | seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | seq_reset | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | seq_setup_slack | >= 0 | 13.25 | 13.25 | 13.25 | 13.25 | tt | ns | RTL (Icarus), stock flow |
@@ -123,13 +123,13 @@ monotonic_mismatch reads 0.314 dB at worst (ss_cold, sample 8) over the other 39
 | vs_swing | <= 2 | 0.5096 | 0.6929 | 1.043 | 1.043 | ss_hot | mV | extracted, every block |
 | thd_mismatch | <= -34 | -48.87 |  | -37.03 | -37.03 | tt sample 6 | dBc | extracted, every block |
 | ff_fb_match | <= 2 | 0.1017 | 0.5669 | 0.963 | 0.963 | ff_cold | % | extracted, every block |
-| ff_fb_match_mismatch | <= 2 | 0.126 |  | 1.448 | 1.448 | tt sample 6 | % | extracted, every block |
+| ff_fb_match_mismatch | <= 2 | 0.1252 |  | 1.447 | 1.447 | tt sample 6 | % | extracted, every block |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | extracted, every block |
 | vs_stability | <= 23 | 6.97 | 8.77 | 9.809 | 9.809 | ff_cold | % | extracted, every block |
 | boost_stability | <= 23 | 4.731 | 8.276 | 11.09 | 11.09 | ss_cold | % | extracted, every block |
 | peaking | <= 3 | 0 | 0.6455 | 2.672 | 2.672 | ss_hot | dB | extracted, every block |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
-| offset | <= 1 | 0.08656 | 0.2218 | 0.7743 | 0.7743 | ff_hot | uA | extracted, every block |
+| offset | <= 1 | 0.08621 | 0.2216 | 0.7736 | 0.7736 | ff_hot | uA | extracted, every block |
 | offset_ramp | <= 1 | 0.1777 | 0.1777 | 0.3151 | 0.3151 | ss_cold | uA | extracted, every block |
 | servo_sign | >= 1 | 355.6 | 536.5 | 735.8 | 355.6 | ss_hot | Hz | extracted, every block |
 | servo_corner | <= 10 | 1.222 | 2.281 | 3.542 | 3.542 | ff_cold | kHz | extracted, every block |
@@ -257,7 +257,7 @@ O stays at the hold node's level instead of running to a rail, and closing the s
 charge into the hold node (doc/failures.md 62). XJN and XJP keep ten units each, so the servo
 steers current the fold sources already drew; its own branches take about 1.4 uA.
 
-The table gives the servo's rows from the last CI run (commit cab6e6a, every block
+The table gives the servo's rows from the last CI run (commit e1fc311, every block
 extracted). offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
 offset_ramp is the same, no signal either, at the end of the code-63 hold of a ramp by the
 sequencer that starts with the code at 0 and the capacitor holding its code-63 state
@@ -406,8 +406,8 @@ total of the extracted capacitors, coupling included.
 | rgc | copy mirror interdigitated with dummies, matched sinks | 64.6 x 42.2 | 2727 | 216 | rgc_alone_pm | rgc_layout_top_via |
 
 The servo's row comes from its redraw with the follower of section 8 (`signoff run
-signoff/servo.toml`, SIGNOFF PASS, run alone before commit 1e92fab added it); CI's run at commit
-cab6e6a stopped before the blocks' own configurations. The five cells take 112,700 um2. The DAC's width is set by its reference device XNR, 50 fingers
+signoff/servo.toml`, SIGNOFF PASS, run alone before commit 1e92fab added it); CI's runs at commits
+cab6e6a and e1fc311 stopped before the blocks' own configurations. The five cells take 112,700 um2. The DAC's width is set by its reference device XNR, 50 fingers
 of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20 pF of MIM.
 
 | | |
@@ -419,15 +419,16 @@ of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20
 
 ## 11. What is not met
 
-In the last CI run (commit cab6e6a, every block extracted) every binding row of the
+In the last CI run (commit e1fc311, every block extracted) every binding row of the
 specification is met on the transistors at every corner and over the mismatch samples, except
-that row monotonic_mismatch has no value in one of its 40 runs (ff_cold, sample 6) where an
-operating point has no solution; the 39 others give 0.314 dB at worst against 0 dB. Four project
-rows stay missed, each listed in signoff/pending as out of reach after three recorded attempts.
-The spec check ends OPEN, but that run ended SIGNOFF FAIL: the planted fault dac_msb_half,
-patched into the schematic array only, did not reach the extracted DAC (doc/failures.md 66; the
-patch now covers the drawn array and has not been through CI since). The channel is not signed
-off. The open items:
+that row monotonic_mismatch has no value in one of its 40 runs (ss_cold, sample 1) where the
+operating point at code 47 has no solution; the 39 others give 0.314 dB at worst against 0 dB.
+Four project rows stay missed, each listed in signoff/pending as out of reach after three
+recorded attempts. That run ended SIGNOFF FAIL: the build of the planted fault dac_msb_half
+stopped when two KLayout runs removed each other's copies of the kit's PCell modules
+(doc/failures.md 68; each KLayout run now has a temporary folder of its own, not yet through CI),
+and `make test` stopped before the blocks' own configurations. The channel is not signed off.
+The open items:
 
 | Item | Figure | Note |
 |---|---|---|
@@ -435,9 +436,9 @@ off. The open items:
 | loop_gate_lines | 3 gates on GN and GP against 2 | out of reach after three attempts (doc/failures.md 35); bandwidth and copy match are met |
 | window | -92.8 mV at ff_hot (XMNC) against 50 mV; -40.5 tt, -29.6 ss_hot, -58.4 ff_cold; at ss_cold the deck found no operating point by source stepping | out of reach after three attempts (doc/failures.md 38); every row those devices carry is met |
 | psr | 0.192 uA/mV at ss_cold against 0.05; 0.086 ss_hot, 0.065 ff_cold; met at tt (0.0497) and ff_hot (0.0498) | out of reach after three attempts (doc/failures.md 44); the outputs are still built unlike |
-| monotonic_mismatch | no value at ff_cold, sample 6: one point of the servo's bisection unsolved; 0.314 dB worst of the other 39 runs | an operating point unsolved at node IB (doc/failures.md 59); not traced |
+| monotonic_mismatch | no value at ss_cold, sample 1: the operating point at code 47 unsolved; 0.314 dB worst of the other 39 runs | source stepping and the transient fallback fail there (doc/failures.md 67); not traced |
 | bandwidth_stretch | 15.1 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
-| offset_stretch | 1.14 uA at tt, sample 6, against 1 uA | stretch row, gates nothing; not traced (section 8) |
+| offset_stretch | 1.138 uA at tt, sample 6, against 1 uA | stretch row, gates nothing; not traced (section 8) |
 
 The supply current, 0.946 mA at tt, meets the 1 mA row but exceeds the plan's first 0.85 mA aim,
 because the class-A currents run at 1.5 IB to hold THD over mismatch (doc/failures.md 28).

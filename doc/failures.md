@@ -957,12 +957,14 @@ come from `signoff sim` runs of the schematic netlists.
   1787 s; ramp read 26.074 dB and 0.3524 dB at tt (26.0745 and 0.3525 before) and 25.218 dB and
   0.3433 dB at ss_cold (25.22 and 0.3433 in CI's run at cab6e6a), offset_ramp 0.1780 uA at tt
   (0.1777) and 0.3151 uA at ss_cold (0.3151).
-- Idle cores: in CI's run at e1fc311 the channel's spec rows took about 105 minutes, the last 15
+- Idle cores: in CI's run at e1fc311 the channel's spec rows took 115 minutes, the last 15
   with only the two offset_ramp runs, whose row came late in the list; the planted faults then
   run after the spec rows, the model bench at ss_cold (1136 s) the longest of them, and the five
-  blocks' configurations after the channel's. Row offset_ramp now comes first among the project's
-  rows, the model bench runs its two 64-code decks as halves of 32 codes, four decks at once (130
-  s at tt with few other runs, the same figures to the last digit). Running the six
+  blocks' configurations after the channel's. A planted fault reruns its row's corners one after
+  another, so fault dac_msb_half runs the model bench five times in a row. Row offset_ramp now
+  comes first among the project's rows, and the model bench runs its two 64-code decks as
+  quarters of 16 codes, eight decks at once (106 s at tt with few other runs, against 283 s with
+  seven others beside it before, the same figures to the last digit). Running the six
   configurations at once was tried and dropped: their KLayout runs would share the kit's
   temporary files (failure 68).
 
