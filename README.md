@@ -40,44 +40,61 @@ deviation by source, the real-number model and the sequencer's timing.
 
 ## 2. Results over the corners
 
-The last CI run is `.ci/run` on a fresh clone at commit cab6e6a (2026-12-26, 145 minutes on 8
-cores), with the power-down mode in place and every analog block (core, rgc, dac, bias, servo) as
-its Magic extraction with wiring capacitance in every bench that holds it. It **failed**: the
-channel's spec check ended OPEN (43 of 48 items passed, every failing item listed in
-signoff/pending), but the planted fault dac_msb_half was not caught, so the channel's verdict line
-was
+The last CI run is `.ci/run` on a fresh clone at commit e1fc311 (2026-12-27, 134 minutes
+on 8 cores), with the power-down mode in place and every analog block (core, rgc, dac, bias,
+servo) as its Magic extraction with wiring capacitance in every bench that holds it. Its verdict
+lines were
 
-    SIGNOFF FAIL kitegain (not signed off): 1 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF FAIL kitegain (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-and `make test` stopped there, before the drawn blocks' own configurations. The fault's patch
-halved bit 5's group in the schematic array only, which the extracted DAC does not read; it now
-patches the drawn array too and is caught on a patched copy at tt (db_line_model 2.72 dB against
-1.5 dB, doc/failures.md 66), but that commit has not been through CI. The seven other faults were
-caught on the rows they name: bias_startup_open (startup, at ss_cold, where the held start never
-starts), bias_startup_stuck (startup, every corner), omirror_boost_no_switch (pd_current, 19.9
-uA), servo_wrong_fold_source (offset, 41.8 to 67.4 uA), seq_az_stuck_high, seq_code_no_reset
-and seq_start_ignored_when_busy. The drawn blocks' configurations last ended SIGNOFF PASS each
-when run alone with `signoff run` (servo after its follower, the others before this run); they
-were not run in this CI run.
+and `make test` stopped there, before the drawn blocks' own configurations. The spec check
+ended ERROR because row monotonic_mismatch, taken off signoff/pending for that commit, had no
+value in one run (below); the row is listed again. The faults check ended ERROR because the
+build of fault dac_msb_half stopped in the kit's PCell library when two KLayout runs removed
+each other's copies of its modules (doc/failures.md 68). The seven other faults were caught on
+the rows they name: bias_startup_open and bias_startup_stuck (startup), omirror_boost_no_switch
+(pd_current), servo_wrong_fold_source (offset), seq_az_stuck_high, seq_code_no_reset and
+seq_start_ignored_when_busy. The drawn blocks' configurations last ended SIGNOFF PASS each when
+run alone with `signoff run` (servo after its follower, the others before commit cab6e6a); they
+were not run in CI's last two runs.
+
+Four changes came after that run and have not been through CI (doc/failures.md 67 and 68). The ramp
+benches are clocked by a behavioural square wave at a 5 ns step, in place of a pulse source whose
+breakpoints held the transient to 1.5 points a ns; rows function, function_tt, ramp_monotonic
+and offset_ramp were rerun with it at tt and ss_cold (`signoff sim`) and read 26.07 and 25.22 dB,
+0.3524 and 0.3433 dB, and 0.1780 and 0.3151 uA, against 26.07 and 25.22 dB, 0.3525 and 0.3433
+dB, and 0.1777 and 0.3151 uA in the table below, whose other corners of those rows keep the
+pulse clock. The model bench runs its two 64-code decks as quarters, eight decks at once, and
+gave the same figures at tt to the last digit; a planted fault reruns its row's corners one
+after another, five model benches in a row for fault dac_msb_half. Row offset_ramp comes first among the project's rows,
+so that its two ramps start earlier. Each KLayout run of the Makefile has a temporary folder of
+its own, since the kit's PCell library lost its files when the faults' layout builds ran at once.
 
 The channel is **not signed off**: only SIGNOFF PASS is. The spec items that fail are listed in
 signoff/pending: rows psr, noise_device, loop_gate_lines and window, missed and out of reach
 after three recorded attempts each (doc/attempts); row window has no value at ss_cold, where the
 window deck found no operating point; and row monotonic_mismatch has no value in its run at
-ff_cold, mismatch sample 6, where one operating point of the servo's bisection has no solution
-(0.314 dB is the worst of the other 39 runs). The outputs rebuilt alike and the second channel
-are not built (section 5), so `make release` cannot pass yet; it was not run. Every other row is
-met at every corner; the specification's stretch rows, which gate nothing, are missed:
-bandwidth_stretch 15.14 MHz at ss_hot against 40 MHz and offset_stretch 1.14 uA at tt, sample 6,
-against 1 uA.
+ss_cold, mismatch sample 1, where the operating point at code 47 has no solution (0.314 dB is
+the worst of the other 39 runs). The run at ff_cold, sample 6, which had none in CI's run at cab6e6a,
+now solves: the servo's level comes from DC sweeps instead of a bisection. The outputs rebuilt
+alike and the second channel are not built (section 5), so `make release` cannot pass yet; it
+was not run. Every other row is met at every corner; the specification's stretch rows, which
+gate nothing, are missed: bandwidth_stretch 15.14 MHz at ss_hot against 40 MHz and
+offset_stretch 1.138 uA at tt, sample 6, against 1 uA.
 
-CI took 145 minutes, far over its 30-minute aim, and the leaf configurations would add more. The channel's spec check alone took 6517 s.
-Most of it is bench gain's 45 runs (five corners, and eight mismatch samples at each for row
-monotonic_mismatch), each a 16-point bisection of the servo's hold level and 64 codes, every one
-an operating point of the extracted channel that needs source stepping, about 3 s; the benches
-that take the same operating points (ac, thd, noise, loop, offset, servo) come next. ngspice's KLU
-solver, tried on the bisection at tt, took 190 s against the default solver's 106 s and settled
-1.1 mV apart; it was not kept.
+CI took 134 minutes and 770 CPU-minutes, far over its 30-minute aim; the channel's spec check
+alone took 6875 s, with other simulations of this work beside it on the same cores for about a
+fifth of that time, and the faults 1098 s without fault dac_msb_half's five model runs. By the run
+folders' times its benches took about 51,000 s between them: gain 19,029 s (45 runs, each 64
+operating points of the extracted channel solved from scratch, about 300 s at tt and 1000 s at
+ss_cold), the ramps 9070 s and 3600 s, loop 4528 s (13 runs of 64 codes), the model 2757 s on
+two cores. The servo's hold level, found by DC sweeps in place of a 16-point bisection, cut
+bench ac from about 120 s to 34 s at tt and gain from 390 s to 212 s; bench thd's shorter record
+at a 0.8 ns step cut it from 437 s to 95 s. The planted faults run after the spec rows and the
+blocks' own configurations after the channel's. The 64-code operating points stay: a DC sweep
+across the codes fell back to source stepping at the DAC's bit inverters. The changes above
+shorten the ramps and the model fault's runs, but CI is still expected to come close to its
+7200 s limit or pass it, the blocks' configurations included; that has not been measured.
 
 The table is `make corners` (tools/corners.py) on the run's values.csv, with the netlist column
 relabelled for the model rows, the sequencer's rows and the gate count. Least, greatest and worst
