@@ -78,14 +78,15 @@ let ratio_held = 0
 let start_held = 0
 let settle_held = 0
 
-* 1 us ramp
+* 1 us ramp; 21 us, twice the row's 10 us limit, where 41 us took a third
+* of the bench's time (doc/failures.md 67)
 alterparam tramp=1u
 reset
 save vpbt#branch vpsu#branch
-tran 10n 41u 0 20n uic
+tran 10n 21u 0 20n uic
 let ibias = abs(i(vpbt))
-meas tran ifinal_fast avg ibias from=40u to=41u
-meas tran istart_end_fast avg i(vpsu) from=40u to=41u
+meas tran ifinal_fast avg ibias from=20u to=21u
+meas tran istart_end_fast avg i(vpsu) from=20u to=21u
 let istart_end_fast = abs(istart_end_fast)
 let ratio_fast = ifinal_fast/idesign
 let start_fast = 100*istart_end_fast/abs(ifinal_fast)
@@ -118,15 +119,15 @@ destroy all
 alterparam up=1
 reset
 save vpbt#branch vpsu#branch
-tran 10n 41u 0 20n
+tran 10n 21u 0 20n
 let ibias = abs(i(vpbt))
 * the held state read at 10 ns, before the switches open: at ff_cold the
 * operating point came from ngspice's transient fallback, and its first
 * point carried 61 nA that had gone (0.7 nA) five steps later
 meas tran ibias_hold find ibias at=10n
 let zero_held = ibias_hold/idesign
-meas tran ifinal_held avg ibias from=40u to=41u
-meas tran istart_end_held avg i(vpsu) from=40u to=41u
+meas tran ifinal_held avg ibias from=20u to=21u
+meas tran istart_end_held avg i(vpsu) from=20u to=21u
 let istart_end_held = abs(istart_end_held)
 let ratio_held = ifinal_held/idesign
 let start_held = 100*istart_end_held/abs(ifinal_held)

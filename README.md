@@ -58,7 +58,7 @@ seq_start_ignored_when_busy. The drawn blocks' configurations last ended SIGNOFF
 run alone with `signoff run` (servo after its follower, the others before commit cab6e6a); they
 were not run in CI's last two runs.
 
-Four changes came after that run and have not been through CI (doc/failures.md 67 and 68). The ramp
+Five changes came after that run and have not been through CI (doc/failures.md 67 and 68). The ramp
 benches are clocked by a behavioural square wave at a 5 ns step, in place of a pulse source whose
 breakpoints held the transient to 1.5 points a ns; rows function, function_tt, ramp_monotonic
 and offset_ramp were rerun with it at tt and ss_cold (`signoff sim`) and read 26.07 and 25.22 dB,
@@ -67,7 +67,9 @@ dB, and 0.1777 and 0.3151 uA in the table below, whose other corners of those ro
 pulse clock. The model bench runs its two 64-code decks as quarters, eight decks at once, and
 gave the same figures at tt to the last digit; a planted fault reruns its row's corners one
 after another, five model benches in a row for fault dac_msb_half. Row offset_ramp comes first among the project's rows,
-so that its two ramps start earlier. Each KLayout run of the Makefile has a temporary folder of
+so that its two ramps start earlier. Bench startup records 21 us in place of 41 us after its
+fast ramp and its held start (t_start 0.1613 to 0.2704 us over the five corners, as in the
+table, and fault bias_startup_open still without a time at ss_cold). Each KLayout run of the Makefile has a temporary folder of
 its own, since the kit's PCell library lost its files when the faults' layout builds ran at once.
 
 The channel is **not signed off**: only SIGNOFF PASS is. The spec items that fail are listed in

@@ -964,7 +964,12 @@ come from `signoff sim` runs of the schematic netlists.
   another, so fault dac_msb_half runs the model bench five times in a row. Row offset_ramp now
   comes first among the project's rows, and the model bench runs its two 64-code decks as
   quarters of 16 codes, eight decks at once (106 s at tt with few other runs, against 283 s with
-  seven others beside it before, the same figures to the last digit). Running the six
+  seven others beside it before, the same figures to the last digit). Bench startup, which the
+  two start-up faults rerun corner after corner, records its 1 us ramp and its held start for
+  21 us, twice the row's 10 us limit, in place of 41 us: t_start read 0.1613 to 0.2704 us over
+  the five corners, as in CI's run, and on a copy patched with fault bias_startup_open it read
+  7.21 us at tt and no time at ss_cold, where the held start never starts, so the fault is
+  still caught there. Running the six
   configurations at once was tried and dropped: their KLayout runs would share the kit's
   temporary files (failure 68).
 
