@@ -54,9 +54,10 @@ build of fault dac_msb_half stopped in the kit's PCell library when two KLayout 
 each other's copies of its modules (doc/failures.md 68). The seven other faults were caught on
 the rows they name: bias_startup_open and bias_startup_stuck (startup), omirror_boost_no_switch
 (pd_current), servo_wrong_fold_source (offset), seq_az_stuck_high, seq_code_no_reset and
-seq_start_ignored_when_busy. The drawn blocks' configurations last ended SIGNOFF PASS each when
-run alone with `signoff run` (servo after its follower, the others before commit cab6e6a); they
-were not run in CI's last two runs.
+seq_start_ignored_when_busy. The drawn blocks' configurations were not run in CI's last two
+runs; on a fresh clone at commit 6dc206d, `make netlists cosim layout && make leaf-signoff` with
+an empty HOME ended SIGNOFF PASS on each of core, bias, rgc, servo and dac (6 passed each, 2
+minutes 14 s in all).
 
 Five changes came after that run and have not been through CI (doc/failures.md 67 and 68). The ramp
 benches are clocked by a behavioural square wave at a 5 ns step, in place of a pulse source whose

@@ -406,8 +406,9 @@ total of the extracted capacitors, coupling included.
 | rgc | copy mirror interdigitated with dummies, matched sinks | 64.6 x 42.2 | 2727 | 216 | rgc_alone_pm | rgc_layout_top_via |
 
 The servo's row comes from its redraw with the follower of section 8 (`signoff run
-signoff/servo.toml`, SIGNOFF PASS, run alone before commit 1e92fab added it); CI's runs at commits
-cab6e6a and e1fc311 stopped before the blocks' own configurations. The five cells take 112,700 um2. The DAC's width is set by its reference device XNR, 50 fingers
+signoff/servo.toml`, SIGNOFF PASS); CI's runs at commits cab6e6a and e1fc311 stopped before the
+blocks' own configurations, and `make leaf-signoff` on a fresh clone at commit 6dc206d ended
+SIGNOFF PASS on each of the five. The five cells take 112,700 um2. The DAC's width is set by its reference device XNR, 50 fingers
 of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20 pF of MIM.
 
 | | |
