@@ -104,6 +104,12 @@ def hold_net(servo):
     return f"VHOLD hold 0 dc 0\nRHOLD hold {servo}.h 1e15\n"
 
 
+def first_sign_change(limit, indent):
+    """Control lines: step hk up to the first point of herr at or below zero, short of limit."""
+    lines = [f"while hk < {limit}", "  if herr[hk] <= 0", "    break", "  end", "  let hk = hk + 1", "end"]
+    return "".join(f"{indent}{line}\n" for line in lines)
+
+
 def hold_search(servo):
     """Control lines: sweep VHOLD coarse, then fine, and hold H at the sign change."""
     return f"""\
@@ -118,13 +124,7 @@ let hk = 1
 if herr[0] <= 0
   let hk = hn
 end
-while hk < hn
-  if herr[hk] <= 0
-    break
-  end
-  let hk = hk + 1
-end
-if hk >= hn
+{first_sign_change("hn", "")}if hk >= hn
   destroy
   let hstep = hsupply/60
   dc vhold 0 $&hsupply $&hstep
@@ -132,13 +132,7 @@ if hk >= hn
   let hv = v(hold)
   let hn = length(herr)
   let hk = 1
-  while hk < hn
-    if herr[hk] <= 0
-      break
-    end
-    let hk = hk + 1
-  end
-end
+{first_sign_change("hn", "  ")}end
 let hlo = hv[hn-1]
 let hhi = hv[hn-1]
 if hk < hn
@@ -158,13 +152,7 @@ if hhi > hlo
   let hv = v(hold)
   let hn = length(herr)
   let hk = 1
-  while hk < hn - 1
-    if herr[hk] <= 0
-      break
-    end
-    let hk = hk + 1
-  end
-  let hset = hv[hk-1] + (hv[hk] - hv[hk-1])*herr[hk-1]/(herr[hk-1] - herr[hk])
+{first_sign_change("hn - 1", "  ")}  let hset = hv[hk-1] + (hv[hk] - hv[hk-1])*herr[hk-1]/(herr[hk-1] - herr[hk])
   if herr[0] <= 0
     let hset = hv[0]
   end
