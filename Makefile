@@ -10,7 +10,7 @@ XSCHEMRC        := $(CURDIR)/xschem/xschemrc
 CONFIG          := signoff/kitegain.toml
 CELLS           := rgc mult omirror dac bias servo
 NETLISTS        := $(CELLS:%=build/netlist/%.spice) build/netlist/core.spice
-TT_BENCHES      := gain ac thd noise loop idd offset rgc_loop startup ramp mult dac seq_rtl pd
+TT_BENCHES      := gain ac thd thd_lines thd_cold noise loop idd offset rgc_loop startup ramp mult dac seq_rtl pd
 JOBS            ?= $(shell nproc)
 
 .PHONY: all netlists dac-array netlist-refs cosim benches results test unit seq-test schematic-test \

@@ -8,6 +8,11 @@ pd: power-down current, and the wake-up of gain and offset after 1 ms down
 * reference and a muted transducer would; the tone is a B source, zero at the
 * operating point, so source stepping need not scale it. The servo integrates (AZ high) at
 * the start and after the wake-up, as when the sequencer holds code 63.
+* H and HC, behind XRZ, are held at the level the integrator settles to at
+* code 63 through the operating point, found as in thd.sp, and let go at
+* 20 ns: with H left free the operating point at ff_hot found no solution by
+* gmin or source stepping, and ngspice's transient fallback started H near
+* VSS (doc/failures.md 70). The down state's operating point holds them too.
 * After the transient an operating point in the down state gives every
 * transistor's terminal currents, which tools/pd_split.py sums at VDD. It
 * floats the held nodes, so ngspice may reach it only by its transient
@@ -43,8 +48,103 @@ VD5 d5 0 {vdd}
 .option method=gear reltol=1e-4
 .csparam vpd = {vdd}
 
+* H and HC held through the operating point, 1 ohm on and 100 Tohm off
+VHOLD hold 0 dc 0
+VHOLDC holdc 0 dc 1 pwl(0 1 10n 1 20n 0)
+SHOLD hold xservo.h holdc 0 swhold
+SHOLDC hold xservo.hc holdc 0 swhold
+.model swhold sw vt=0.5 vh=0 ron=1 roff=1e14
+
 .control
 set num_threads=1
+
+* servo's settled level at code 63, found with AZ low. The search runs with
+* thd.sp's solver options, rshunt narrowed to 10 Gohm; the transient takes
+* back the sign-off's 1 Tohm, which the held nodes see while down.
+option gminsteps=-1 rshunt=1e10 noopiter
+let hlo = 0
+let hhi = 0
+let hset = 0
+let hstep = 0
+let hk = 0
+let hn = 0
+let hsupply = @vdd[dc]
+alter vaz dc = 0
+* Two DC sweeps of VHOLD, coarse then fine, in place of a bisection of 16
+* operating points that each solved from scratch: a sweep's later points
+* start from their neighbour's solution (doc/failures.md 67).
+* bracket over the middle half of the supply, else over all of it
+let hlo = 0.25*hsupply
+let hhi = 0.75*hsupply
+let hstep = hsupply/100
+dc vhold $&hlo $&hhi $&hstep
+let herr = v(xservo.o) - v(xservo.ob)
+let hv = v(hold)
+let hn = length(herr)
+let hk = 1
+if herr[0] <= 0
+  let hk = hn
+end
+while hk < hn
+  if herr[hk] <= 0
+    break
+  end
+  let hk = hk + 1
+end
+if hk >= hn
+  destroy
+  let hstep = hsupply/60
+  dc vhold 0 $&hsupply $&hstep
+  let herr = v(xservo.o) - v(xservo.ob)
+  let hv = v(hold)
+  let hn = length(herr)
+  let hk = 1
+  while hk < hn
+    if herr[hk] <= 0
+      break
+    end
+    let hk = hk + 1
+  end
+end
+let hlo = hv[hn-1]
+let hhi = hv[hn-1]
+if hk < hn
+  let hlo = hv[hk-1]
+  let hhi = hv[hk]
+end
+if herr[0] <= 0
+  let hlo = hv[0]
+  let hhi = hv[0]
+end
+destroy
+
+* fine sweep over the bracket, then the crossing between its two points
+let hset = hlo
+if hhi > hlo
+  let hstep = (hhi - hlo)/50
+  dc vhold $&hlo $&hhi $&hstep
+  let herr = v(xservo.o) - v(xservo.ob)
+  let hv = v(hold)
+  let hn = length(herr)
+  let hk = 1
+  while hk < hn - 1
+    if herr[hk] <= 0
+      break
+    end
+    let hk = hk + 1
+  end
+  let hset = hv[hk-1] + (hv[hk] - hv[hk-1])*herr[hk-1]/(herr[hk-1] - herr[hk])
+  if herr[0] <= 0
+    let hset = hv[0]
+  end
+  destroy
+end
+alter vhold dc = $&hset
+alter vhold dc = $&hset
+echo "servo_hold_v = $&hset"
+alter vaz dc = $&hsupply
+option rshunt=1e12
+
 alter @vpwrdn[pwl] = [ 0 0 10u 0 10.002u $&vpd 1.01m $&vpd 1.010002m 0 ]
 alter @iib[pwl] = [ 0 30u 10u 30u 10.002u 0 1.01m 0 1.010002m 30u ]
 alter @iiref[pwl] = [ 0 30u 10u 30u 10.002u 0 1.01m 0 1.010002m 30u ]

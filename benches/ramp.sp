@@ -88,6 +88,17 @@ BD4 d4 0 V = V(q4) + ({vdd} - V(q4))*V(pre)
 BD5 d5 0 V = V(q5) + ({vdd} - V(q5))*V(pre)
 BAZ az 0 V = V(qaz) + ({vdd} - V(qaz))*V(pre)
 
+* Through the operating point H is tied to the servo's reference VR by
+* 10 Gohm, let go with PRE. With H free of any DC path but the integrator's
+* own loop the operating point at ss_hot found no solution by gmin or source
+* stepping, and ngspice's transient fallback leaves H where it started
+* (doc/failures.md 70). The tie moves the settled level by under 0.1 mV, which
+* the ramp's gain figures do not see. The sequencer's co-simulation runs once
+* a process, so no DC search of the level can precede the ramp.
+VTIE tie 0 dc 1 pwl(0 1 10n 1 20n 0)
+STIE xdut.xservo.h xdut.xservo.vr tie 0 swtie
+.model swtie sw vt=0.5 vh=0 ron=1e10 roff=1e16
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -19,6 +19,10 @@ steps: step overshoot of the VS replica loop and the gain-boost loops
 * beside XRCC's 100 um2), its source held at VS by a follower so that it
 * draws nothing from VS; the overshoot is a ratio and does not depend on the
 * copy's scale.
+* At each code H is held through 1 ohm at the level the integrator settles
+* to there with AZ high, found as in thd.sp: with H left free the operating
+* points at ss_hot, ff_cold and ff_hot fell back to ngspice's transient
+* fallback, which leaves H where it started (doc/failures.md 70).
 .include build/netlist/mult.spice
 .include build/netlist/omirror.spice
 .include spice/routes.spice
@@ -43,16 +47,22 @@ VD2 d2 0 0
 VD3 d3 0 0
 VD4 d4 0 0
 VD5 d5 0 0
+VHOLD hold 0 dc 0
+RHOLD hold xservo.h 1
 .option method=gear
-.save v(vdd) i(vprc) @n.xomirror.xmn.nsg13_lv_nmos[ids] @n.xomirror.xmp.nsg13_lv_nmos[ids]
+.save v(vdd) v(hold) v(xservo.o) v(xservo.ob) i(vprc) @n.xomirror.xmn.nsg13_lv_nmos[ids] @n.xomirror.xmp.nsg13_lv_nmos[ids]
 
 .control
-let supply = 0
+let supply = @vdd[dc]
 let vsworst = 0
 let boostworst = 0
-op
-let supply = v(vdd)
-destroy
+let hlo = 0
+let hhi = 0
+let hset = 0
+let hstep = 0
+let hk = 0
+let hn = 0
+let hsupply = @vdd[dc]
 foreach code 0 63
   let b = $code/63*supply
   alter vd0 dc = $&b
@@ -61,6 +71,82 @@ foreach code 0 63
   alter vd3 dc = $&b
   alter vd4 dc = $&b
   alter vd5 dc = $&b
+  * servo's settled level at this code, found with AZ low as in thd.sp
+  option gminsteps=-1 rshunt=1e10 noopiter
+  alter vaz dc = 0
+  * Two DC sweeps of VHOLD, coarse then fine, in place of a bisection of 16
+  * operating points that each solved from scratch: a sweep's later points
+  * start from their neighbour's solution (doc/failures.md 67).
+  * bracket over the middle half of the supply, else over all of it
+  let hlo = 0.25*hsupply
+  let hhi = 0.75*hsupply
+  let hstep = hsupply/100
+  dc vhold $&hlo $&hhi $&hstep
+  let herr = v(xservo.o) - v(xservo.ob)
+  let hv = v(hold)
+  let hn = length(herr)
+  let hk = 1
+  if herr[0] <= 0
+    let hk = hn
+  end
+  while hk < hn
+    if herr[hk] <= 0
+      break
+    end
+    let hk = hk + 1
+  end
+  if hk >= hn
+    destroy
+    let hstep = hsupply/60
+    dc vhold 0 $&hsupply $&hstep
+    let herr = v(xservo.o) - v(xservo.ob)
+    let hv = v(hold)
+    let hn = length(herr)
+    let hk = 1
+    while hk < hn
+      if herr[hk] <= 0
+        break
+      end
+      let hk = hk + 1
+    end
+  end
+  let hlo = hv[hn-1]
+  let hhi = hv[hn-1]
+  if hk < hn
+    let hlo = hv[hk-1]
+    let hhi = hv[hk]
+  end
+  if herr[0] <= 0
+    let hlo = hv[0]
+    let hhi = hv[0]
+  end
+  destroy
+
+  * fine sweep over the bracket, then the crossing between its two points
+  let hset = hlo
+  if hhi > hlo
+    let hstep = (hhi - hlo)/50
+    dc vhold $&hlo $&hhi $&hstep
+    let herr = v(xservo.o) - v(xservo.ob)
+    let hv = v(hold)
+    let hn = length(herr)
+    let hk = 1
+    while hk < hn - 1
+      if herr[hk] <= 0
+        break
+      end
+      let hk = hk + 1
+    end
+    let hset = hv[hk-1] + (hv[hk] - hv[hk-1])*herr[hk-1]/(herr[hk-1] - herr[hk])
+    if herr[0] <= 0
+      let hset = hv[0]
+    end
+    destroy
+  end
+  alter vhold dc = $&hset
+  echo "servo_hold_v_c$code = $&hset"
+  alter vaz dc = $&hsupply
+  option rshunt=1e12
   tran 0.5n 5u 0 0.5n
   let rc = i(vprc)
   let mn = @n.xomirror.xmn.nsg13_lv_nmos[ids]

@@ -4,16 +4,18 @@ thd_cold: THD at code 63 after a cold start and the power-up hold
 * ---------------------------------------------------------------------------
 * The supply ramps from 0 V in 1 us with nothing preset (uic), and IB, IREF
 * and the load level ramp with it. The pins follow the sequencer: code 0 and
-* AZ low while it idles, the power-up hold at code 63 with AZ high for tpu,
-* code 0 again, and the next line's hold, in which the tone is read as in
-* thd.sp. The lines are those of thd_lines.sp: one every tline, with AZ high
-* for taz of it. The ramps ahead of the holds are cut to one
-* step from code 0 to 63, 1 us before AZ rises: AZ is low through a ramp,
-* and the hold node moves only by its leakage.
-.param tramp=1u tstart=10u tline=100u taz=0.5u tpu=0.5u
+* AZ low while it idles, the power-up hold at code 63 with AZ high for tpu (a
+* first line with hold 49999 at 50 MHz), code 0 again, and the next line's
+* hold, in which the tone is read as in thd.sp. The offset at code 63 is read
+* over the 0.4 us before AZ rises there. The lines are those of
+* thd_lines.sp: one every tline, with AZ high for taz of it. The ramps ahead
+* of the holds are cut to one step from code 0 to 63, 1 us before AZ rises:
+* AZ is low through a ramp, and the hold node moves only by its leakage.
+.param tramp=1u tstart=10u tline=100u taz=20u tpu=1m
 .param tnext={tstart + tpu + tline - taz}
 .param ttone={tnext + 0.2u}
-.csparam ttone={ttone}
+.csparam ttone={ttone} tnext={tnext}
+.csparam tquiet={tnext - 0.5u} tlevel={tnext - 0.4u}
 .csparam tstop={ttone + 1.4u}
 
 * supply, pins and loads ramp together
@@ -69,11 +71,11 @@ let vp = 10u*sin(2*pi*5meg*idx*0.8n)
 let pw = tp*(1 - isv) + vp*isv
 alter @iin[pwl] = pw
 save v(xdut.xservo.h) i(vop) i(von) v(vs)
-tran 0.8n $&tstop $&ttone 1u uic
+tran 0.8n $&tstop $&tquiet 1u uic
 let hold = v(xdut.xservo.h)
-meas tran cold_hold_v find hold at=$&ttone
+meas tran cold_hold_v find hold at=$&tnext
 let iout = (i(vop) - i(von))/2
-meas tran iout_avg avg iout from=$&ttone to=$&tstop
+meas tran iout_avg avg iout from=$&tlevel to=$&tnext
 let cold_offset_ua = abs(iout_avg)*1e6
 echo "cold_offset_ua = $&cold_offset_ua"
 linearize iout v(vs)

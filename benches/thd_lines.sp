@@ -3,17 +3,21 @@ thd_lines: THD at code 63 with the hold node where repeated lines leave it
 * thd_lines.sp  THD at code 63 after repeated lines
 * ---------------------------------------------------------------------------
 * The sequencer's setting of the datasheet: a line every tline, and AZ high
-* for taz of it, the code-63 hold. The hold node moves by millivolts a line,
-* so after many lines it sits where the charge into it balances over a line:
+* for taz of it, the code-63 hold (rate 24, hold 999 at 50 MHz). The hold
+* node moves by under a millivolt a line, so after many lines it sits where
+* the charge into it balances over a line:
 *   taz I_on(V) + (tline - taz) I_off(V) = 0,
 * with I_on the current into H at code 63 with AZ high (the OTA's correction
 * and the node's leakage) and I_off that with AZ low (the leakage alone).
 * Each is a DC sweep of VHOLD, which drives H through 1 ohm. I_off is taken
-* at code 0, the idle code; at codes 0, 32 and 63 it agreed to four digits
-* at tt and ff_hot at 1.32 V. The balance is taken where I_avg falls through
-* zero, the level that the lines drive H towards from either side. THD is
-* then read as in thd.sp with H held there, and the offset at code 63 there.
-.param tline=100u taz=0.5u
+* at code 0, the idle code; within 0.1 V of the null it differed by under
+* 0.2 pA between codes 0, 32 and 63 at every corner and at ff_hot at 1.32 V. The balance is taken where I_avg falls through
+* zero, the level that the lines drive H towards from either side, and the
+* leakage into H with AZ low is printed there. The hold
+* is long against the OTA's mirror poles, near 80 kHz, so the OTA's DC
+* current stands for the hold. THD is then read as in thd.sp with H held there, and
+* the offset at code 63 there.
+.param tline=100u taz=20u
 .csparam tline={tline} taz={taz}
 .include spice/kitegain.spice
 .include benches/env.inc
@@ -44,6 +48,7 @@ let hhi = 0
 let hk = 0
 let hn = 0
 let hset = 0
+let hleak = 0
 * vectors made here live in the const plot and outlive each sweep's plot
 let ioff = 0
 let ion = 0
@@ -82,10 +87,12 @@ end
 if hk = 0
   let hlo = hv[0]
   let hhi = hv[0]
+  let hleak = ioff[0]
 end
 if hk >= hn
   let hlo = hv[hn-1]
   let hhi = hv[hn-1]
+  let hleak = ioff[hn-1]
 end
 if hk > 0
   if hk < hn
@@ -129,8 +136,11 @@ if hhi > hlo
     let hk = hk + 1
   end
   let hset = hv[hk-1] + (hv[hk] - hv[hk-1])*iavg[hk-1]/(iavg[hk-1] - iavg[hk])
+  let hleak = ioff[hk-1] + (ioff[hk] - ioff[hk-1])*(hset - hv[hk-1])/(hv[hk] - hv[hk-1])
 end
+let lines_leak_pa = hleak*1e12
 echo "lines_hold_v = $&hset"
+echo "lines_leak_pa = $&lines_leak_pa"
 
 * offset at code 63 with H there, then the THD transient as in thd.sp
 alter vhold dc = $&hset

@@ -220,8 +220,8 @@ every row.
    * - R28: a held capacitor leaks through a long power-down
      - medium
      - the servo's OTA stays off while down and for about 2 us after (tail switch XSTE from a
-       one-shot); a 0.5u/10u hold switch XSWE opens with PWRDN, its far side lifted to VDD by
-       XPHM so that it leaks nothing from H (doc/failures.md 53)
+       one-shot); a 0.3u/0.3u hold switch XSWE opens with PWRDN, its far side lifted to VDD by
+       XPHM so that it leaks nothing from H (doc/failures.md 53 and 69)
      - row wake_offset (bench pd, largest move of the output offset from 5 us after PWRDN falls,
        against its value before the power-down, after 1 ms down at ff_hot with the models'
        leakage)
@@ -242,3 +242,8 @@ every row.
      - row seq_restart (sequencer testbench: restart during the ramp and the hold, START held
        high); fault seq_start_ignored_when_busy
      - seq_restart 0 errors; the fault is caught
+   * - C: the hold node leaks between 0.5 us holds and starts at VSS
+     - high
+     - XPHM lengthened, XSWE shrunk, XSW gated by EN; 20 us holds; 1 ms power-up hold
+     - rows thd_lines, thd_lines_ffhh, offset_lines, thd_cold
+     - -43.5 dBc, -45.2 dBc

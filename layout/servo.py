@@ -29,10 +29,10 @@ DEVICES = {
     "XNA1": ("nmos", "NXA", "NA",    "VSS",  1,     30,   1),
     "XNB1": ("nmos", "NXB", "NA",    "VSS",  1,     30,   1),
     # integrate switch and hold
-    "XSW":  ("nmos", "O",   "AZ",    "HM",   0.5,   0.5,  1),
-    "XSWE": ("nmos", "HM",  "PDB",   "H",    0.5,   10,   1),
-    "XPHM": ("pmos", "HM",  "PDB",   "VDD",  0.3,   0.13, 1),
-    # O held at H while AZ is low
+    "XSW":  ("nmos", "O",   "AZG",   "HM",   0.5,   0.5,  1),
+    "XSWE": ("nmos", "HM",  "PDB",   "H",    0.3,   0.3,  1),
+    "XPHM": ("pmos", "HM",  "PDB",   "VDD",  0.3,   10,   1),
+    # O held at H while XSW is open; XSW closes on AZ and EN
     "XSWB": ("nmos", "O",   "AZB",   "OB",   0.5,   0.5,  1),
     "XBT":  ("pmos", "BS",  "VBP",   "VDD",  0.5,   10,   1),
     "XBA":  ("pmos", "BD",  "H",     "BS",   2,     2,    1),
@@ -40,7 +40,11 @@ DEVICES = {
     "XBM1": ("nmos", "BD",  "BD",    "VSS",  1,     2,    1),
     "XBM2": ("nmos", "OB",  "BD",    "VSS",  1,     2,    1),
     "XAIP": ("pmos", "AZB", "AZ",    "VDD",  0.3,   0.13, 1),
-    "XAIN": ("nmos", "AZB", "AZ",    "VSS",  0.3,   0.13, 1),
+    "XAEP": ("pmos", "AZB", "EN",    "VDD",  0.3,   0.13, 1),
+    "XAIN": ("nmos", "AZB", "AZ",    "AX",   0.3,   0.13, 1),
+    "XAEN": ("nmos", "AX",  "EN",    "VSS",  0.3,   0.13, 1),
+    "XAGP": ("pmos", "AZG", "AZB",   "VDD",  0.3,   0.13, 1),
+    "XAGN": ("nmos", "AZG", "AZB",   "VSS",  0.3,   0.13, 1),
     # reference
     "XRT":  ("pmos", "VRD", "VR",    "RR",   2.6,   0.5,  1),
     "XHR":  ("nmos", "VRD", "PDB",   "VR",   0.5,   0.13, 1),
@@ -104,12 +108,12 @@ LEFT = [
 ]
 RIGHT = [
     ("rppd", ["XRSP", "XRSN", "XRZ", "XRD", "XRR"]),
-    ("nmos", ["HM XSW O XSWB OB", "BD XBM1 VSS XBM2 OB", "AZB XAIN VSS", "HM XSWE H", "TE XSTE VSS", "DL XDR VSS", "DLB XE1N VSS", "EN XE2N VSS XIVN PDB",
+    ("nmos", ["HM XSW O XSWB OB", "BD XBM1 VSS XBM2 OB", "AZB XAIN AX XAEN VSS XAGN AZG", "HM XSWE H", "TE XSTE VSS", "DL XDR VSS", "DLB XE1N VSS", "EN XE2N VSS XIVN PDB",
               "VRD XHR VR"]),
     ("pmos", ["SA * SA XTA I3N XTA SA XTA I3N XTA SA", "SB XTB I3P XTB SB XTB I3P XTB SB * SB",
               "SA * SA XUA VDD XUB SB * SB"]),
-    ("pmos", ["DL XDS VDD", "DL XDF VDD", "VRD XRT RR", "DLB XE1P VDD", "EN XE2P VDD XPHM HM", "PDB XIVP VDD",
-              "BS XBT VDD", "BD XBA BS XBB OB", "AZB XAIP VDD"]),
+    ("pmos", ["DL XDS VDD", "DL XDF VDD", "VRD XRT RR", "DLB XE1P VDD", "EN XE2P VDD", "VDD XPHM HM", "PDB XIVP VDD",
+              "BS XBT VDD", "BD XBA BS XBB OB", "AZB XAIP VDD XAEP AZB", "AZG XAGP VDD"]),
 ]
 
 # MIM capacitors, left to right in one band above both stacks and all of one

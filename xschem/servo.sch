@@ -6,9 +6,12 @@ S {}
 E {}
 T {servo.sch  Auto-zeroed DC servo on the output offset} 0 -1300 0 0 0.45 0.45 {layer=4}
 T {The pair senses OUTP and OUTN through XRSP and XRSN. Its drain currents are copied at about 1/4
-and meet at O through the NMOS mirror, so O carries their difference. XSW closes while AZ is high,
-in the hold at code 63, and the difference integrates on XCH and XCH2 through XRZ. With AZ low, H holds its level,
-and XSWB ties O to the follower's output OB, which sits at H: O neither rails nor shares its charge with H when AZ rises.
+and meet at O through the NMOS mirror, so O carries their difference. XSW closes while AZ is high
+and the OTA is on, in the hold at code 63, and the difference integrates on XCH and XCH2 through XRZ.
+With XSW open, H holds its level, and XSWB ties O to the follower's output OB, which sits at H:
+O neither rails nor shares its charge with H when XSW closes. Every device on H or HM leaks into it
+between the holds, 21 pA at ff, 1.32 V, 85 C as drawn, so a hold of 20 us a 100 us line keeps H
+within 1 mV of its null.
 H and the reference VR drive a degenerated PMOS pair that steers one fold-source unit a side
 between I3N and I3P, which trims the offset at the folded nodes. VR sits one steering VSG below
 the 0.25 V drop of XRR, so with H equal to VR each unit stays on its own side.
@@ -30,7 +33,7 @@ C {ipin.sym} 100 -760 0 0 {name=p2 lab=OUTP}
 C {ipin.sym} 100 -800 0 0 {name=p3 lab=OUTN}
 C {opin.sym} 2840 -600 0 0 {name=p4 lab=I3P}
 C {opin.sym} 2520 -600 0 0 {name=p5 lab=I3N}
-C {ipin.sym} 1700 -560 0 0 {name=p6 lab=AZ}
+C {ipin.sym} 7300 -1000 0 0 {name=p6 lab=AZ}
 C {ipin.sym} 100 -300 0 0 {name=p7 lab=VBN}
 C {ipin.sym} 100 -260 0 0 {name=p8 lab=VBP}
 
@@ -156,9 +159,9 @@ N 1520 -620 1520 -330 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -560 0 0 {name=SW model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1820 -560 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {integrates while AZ is high.
-Small, so its charge moves H
-under 0.1 mV} 1860 -585 0 0 0.2 0.2 {layer=8}
+T {integrates while AZ is high and
+the OTA is on (AZG). Small, so its
+charge moves H under 0.1 mV} 1860 -585 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1820 -390 0 0 {name=RZ model=rppd spiceprefix=X body=VSS w=0.5u l=193u m=1 b=0}
 C {sg13g2_pr/cap_cmim.sym} 1820 -300 0 0 {name=CH model=cap_cmim spiceprefix=X w=80u l=80u m=1}
 C {sg13g2_pr/cap_cmim.sym} 1900 -300 0 0 {name=CH2 model=cap_cmim spiceprefix=X w=80u l=80u m=1}
@@ -173,7 +176,7 @@ T {XCH and XCH2, 20 pF: hold
 the correction between holds} 1795 -255 0 1 0.2 0.2 {layer=8}
 N 1520 -620 1820 -620 {}
 N 1820 -620 1820 -590 {}
-N 1700 -560 1780 -560 {}
+C {lab_pin.sym} 1780 -560 0 0 {name=l14g sig_type=std_logic lab=AZG}
 N 1820 -480 1820 -420 {}
 N 1820 -360 1820 -330 {}
 N 1820 -270 1820 0 {}
@@ -311,9 +314,7 @@ C {lab_pin.sym} 4280 -800 0 0 {name=lpd23 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 4320 -800 0 1 {name=lpd24 sig_type=std_logic lab=VSS}
 T {switch in XST's source: the OTA stays off while
 down and until DL crosses, about 2 us after PWRDN
-falls. Its output O is then a high impedance that
-holds H with XSW closed (R28), where an open switch
-would leak from H toward a sagging O, and the
+falls, and XSW stays open with it (AZG), so the
 channel's wake-up transient never reaches H. The
 OTA then wakes slowly on its own 120 nA tail.} 4360 -825 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -500 0 0 {name=DS model=sg13_lv_pmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
@@ -381,23 +382,25 @@ C {lab_pin.sym} 5620 -250 0 1 {name=lpd113 sig_type=std_logic lab=VSS}
 T {closes XRT's diode: open while down, so VR
 holds on XCR; without it VR starts at VDD and
 its 1 uA takes 2 us to bring it down} 5660 -275 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 0 0 0 {name=SWE model=sg13_lv_nmos spiceprefix=X w=0.5u l=10u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 0 0 0 {name=SWE model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.3u ng=1 m=1}
 C {lab_pin.sym} 5620 -30 0 1 {name=lpd133 sig_type=std_logic lab=HM}
 C {lab_pin.sym} 5620 30 0 1 {name=lpd134 sig_type=std_logic lab=H}
 C {lab_pin.sym} 5580 0 0 0 {name=lpd135 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 5620 0 0 1 {name=lpd136 sig_type=std_logic lab=VSS}
 T {hold switch for power-down, in series with XSW
-(R28); XPHM holds its other side at VDD. A current
-output drives H through it, so the resistance of
-10 um of length costs nothing} 5660 -25 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 0 0 0 {name=PHM model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+(R28); XPHM holds its other side at VDD. Small:
+while up its gate sits at VDD and leaks into H
+by its area, about 3 pA at ff, 1.32 V, 85 C} 5660 -25 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 0 0 0 {name=PHM model=sg13_lv_pmos spiceprefix=X w=0.3u l=10u ng=1 m=1}
 C {lab_pin.sym} 6020 -30 0 1 {name=lpd151 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6020 30 0 1 {name=lpd152 sig_type=std_logic lab=HM}
 C {lab_pin.sym} 5980 0 0 0 {name=lpd153 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 6020 0 0 1 {name=lpd154 sig_type=std_logic lab=VDD}
 T {lifts HM to VDD while down, so XSWE sees
--0.5 V at its gate and leaks nothing from H;
-O's own leakage comes from VDD through it} 6060 -25 0 0 0.2 0.2 {layer=8}
+-0.5 V at its gate and leaks nothing from H.
+XSW is open then (AZG), so O stays off HM.
+Long: while up its off current flows into H,
+about 10 pA at ff, 1.32 V, 85 C} 6060 -25 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -800 0 0 {name=DF model=sg13_lv_pmos spiceprefix=X w=0.3u l=2u ng=1 m=1}
 C {lab_pin.sym} 4820 -830 0 1 {name=lpd191 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4820 -770 0 1 {name=lpd192 sig_type=std_logic lab=DL}
@@ -406,7 +409,7 @@ C {lab_pin.sym} 4820 -800 0 1 {name=lpd194 sig_type=std_logic lab=VDD}
 T {latches DL high once it crosses, so DL
 is a firm node in the operating point;
 weak, so XDR still empties XDC} 4860 -825 0 0 0.2 0.2 {layer=8}
-T {O held at H while AZ is low} 6400 -1100 0 0 0.3 0.3 {layer=4}
+T {O held at H while XSW is open} 6400 -1100 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6700 -900 0 0 {name=BT model=sg13_lv_pmos spiceprefix=X w=0.5u l=10u ng=1 m=1}
 C {lab_pin.sym} 6720 -930 0 1 {name=lb1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6680 -900 0 0 {name=lb2 sig_type=std_logic lab=VBP}
@@ -460,18 +463,44 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 7100 -500 0 0 {name=SWB model=sg13_lv_nmos spicep
 C {lab_pin.sym} 7120 -470 0 1 {name=lb14 sig_type=std_logic lab=O}
 C {lab_pin.sym} 7080 -500 0 0 {name=lb15 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 7120 -500 0 1 {name=lb16 sig_type=std_logic lab=VSS}
-T {ties O to OB while AZ is low;
+T {ties O to OB while XSW is open;
 as XSW, small} 7160 -525 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7500 -800 0 0 {name=AIP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
 C {lab_pin.sym} 7520 -830 0 1 {name=lb17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 7480 -800 0 0 {name=lb18 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 7520 -800 0 1 {name=lb19 sig_type=std_logic lab=VDD}
-T {AZ inverted: XSWB's gate,
-minimum size} 7560 -825 0 0 0.2 0.2 {layer=8}
+T {AZB = not (AZ and EN): XSWB's gate.
+XSW closes only once EN has started
+the OTA and the follower holds O at H,
+so O never joins H while down and
+none of its charge reaches H at the
+wake-up. Minimum size} 7560 -825 0 0 0.2 0.2 {layer=8}
 N 7520 -770 7520 -650 {}
 N 7520 -650 7520 -530 {}
 C {lab_pin.sym} 7520 -650 0 1 {name=lb20 sig_type=std_logic lab=AZB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7500 -500 0 0 {name=AIN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
 C {lab_pin.sym} 7480 -500 0 0 {name=lb21 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 7520 -470 0 1 {name=lb22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 7520 -500 0 1 {name=lb23 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7700 -800 0 0 {name=AEP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 7720 -830 0 1 {name=lb24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7680 -800 0 0 {name=lb25 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 7720 -800 0 1 {name=lb26 sig_type=std_logic lab=VDD}
+N 7720 -770 7720 -650 {}
+N 7520 -650 7720 -650 {}
+N 7520 -470 7520 -330 {}
+C {lab_wire.sym} 7520 -400 0 0 {name=lb27 sig_type=std_logic lab=AX}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7500 -300 0 0 {name=AEN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 7480 -300 0 0 {name=lb28 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 7520 -270 0 1 {name=lb29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7520 -300 0 1 {name=lb30 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7900 -800 0 0 {name=AGP model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 7920 -830 0 1 {name=lb31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 7880 -800 0 0 {name=lb32 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 7920 -800 0 1 {name=lb33 sig_type=std_logic lab=VDD}
+N 7920 -770 7920 -530 {}
+C {lab_pin.sym} 7920 -650 0 1 {name=lb34 sig_type=std_logic lab=AZG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7900 -500 0 0 {name=AGN model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1}
+C {lab_pin.sym} 7880 -500 0 0 {name=lb35 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 7920 -470 0 1 {name=lb36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7920 -500 0 1 {name=lb37 sig_type=std_logic lab=VSS}
+T {AZG: XSW's gate} 7960 -675 0 0 0.2 0.2 {layer=8}

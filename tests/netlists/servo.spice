@@ -16,7 +16,7 @@ XNA2 NA NA NXA VSS sg13_lv_nmos w=4u l=10u ng=1 m=1
 XNA1 NXA NA VSS VSS sg13_lv_nmos w=1u l=30u ng=1 m=1
 XNB2 O NA NXB VSS sg13_lv_nmos w=4u l=10u ng=1 m=1
 XNB1 NXB NA VSS VSS sg13_lv_nmos w=1u l=30u ng=1 m=1
-XSW O AZ HM VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XSW O AZG HM VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XRZ H HC VSS rppd w=0.5u l=193u m=1 b=0
 XCH HC VSS cap_cmim w=80u l=80u m=1
 XCH2 HC VSS cap_cmim w=80u l=80u m=1
@@ -47,8 +47,8 @@ XE2N EN DLB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XIVP PDB PWRDN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XIVN PDB PWRDN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XHR VRD PDB VR VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XSWE HM PDB H VSS sg13_lv_nmos w=0.5u l=10u ng=1 m=1
-XPHM HM PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XSWE HM PDB H VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1
+XPHM HM PDB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1 m=1
 XDF DL DLB VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1
 XBT BS VBP VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 m=1
 XBA BD H BS VDD sg13_lv_pmos w=2u l=2u ng=1 m=1
@@ -57,5 +57,9 @@ XBM1 BD BD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
 XBM2 OB BD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
 XSWB OB AZB O VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XAIP AZB AZ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XAIN AZB AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XAIN AZB AZ AX VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XAEP AZB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XAEN AX EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XAGP AZG AZB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XAGN AZG AZB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 .ends

@@ -11,7 +11,7 @@ current multiplier of gain x sits in a positive-feedback loop around the input s
 feed-forward copy of its output is added at the output, so no exponential generator is needed. An
 auto-zeroed DC servo integrates the output offset while the sequencer holds the code at 63 and
 corrects it at the multiplier's output by steering a slice of the fold sources. With PWRDN high the
-channel draws about 0.05 uA at tt and holds its slow lines, so the gain is back within 0.2 dB 3.5 us
+channel draws about 0.05 uA at tt and holds its slow lines, so the gain is back within 0.2 dB 2.5 us
 after PWRDN falls at ss_cold. Every analog block is drawn, and the rows run on the five extractions.
 
 The datasheet, doc/datasheet.md, gives the pins, the figures over the corners, the dB-line
@@ -73,6 +73,16 @@ fast ramp and its held start (t_start 0.1613 to 0.2704 us over the five corners,
 table, and fault bias_startup_open still without a time at ss_cold). Each KLayout run of the Makefile has a temporary folder of
 its own, since the kit's PCell library lost its files when the faults' layout builds ran at once.
 
+The servo's hold node was then mended (doc/failures.md 69). XPHM put its off current into the node
+while up, so with the 0.5 us hold of rate 24, hold 24 in a 100 us line the node walked to the
+steering's rail at ff_hot at 1.32 V, and after a cold start nothing set it. XPHM is now 10 um long,
+XSWE 0.3u/0.3u, and XSW closes only once EN has started the OTA. The datasheet names a 20 us hold
+in each 100 us line and a 1 ms hold in the first line after power-up (its sections 7 and 8), and
+rows thd_lines, thd_lines_ffhh, offset_lines and thd_cold read the channel there. With the node
+rid of that leakage, benches pd, steps, rgc_loop and ramp hold or tie it through their operating
+points (doc/failures.md 70). The rows this touches come from `signoff sim` runs, as the table
+notes.
+
 The channel is **not signed off**: only SIGNOFF PASS is. The spec items that fail are listed in
 signoff/pending: rows psr, noise_device, loop_gate_lines and window, missed and out of reach
 after three recorded attempts each (doc/attempts); row window has no value at ss_cold, where the
@@ -82,8 +92,8 @@ the worst of the other 39 runs). The run at ff_cold, sample 6, which had none in
 now solves: the servo's level comes from DC sweeps instead of a bisection. The outputs rebuilt
 alike and the second channel are not built (section 5), so `make release` cannot pass yet; it
 was not run. Every other row is met at every corner; the specification's stretch rows, which
-gate nothing, are missed: bandwidth_stretch 15.14 MHz at ss_hot against 40 MHz and
-offset_stretch 1.138 uA at tt, sample 6, against 1 uA.
+gate nothing: bandwidth_stretch is missed at 15.14 MHz at ss_hot against 40 MHz, and
+offset_stretch is met at 0.722 uA (tt, sample 3).
 
 CI took 134 minutes and 770 CPU-minutes, far over its 30-minute aim; the channel's spec check
 alone took 6875 s, with other simulations of this work beside it on the same cores for about a
@@ -107,6 +117,11 @@ samples. The model rows compare the real-number model with the extracted channel
 sequencer's rows come from Icarus and from the stock OpenROAD flow (slow and fast corners, 5 %
 derate); row loop_gate_lines counts gates in omirror's netlist (tools/gates.py). `make` writes the
 typical-corner figures to build/results/table.md.
+Rows function, ramp_monotonic, rgc_stability, vs_stability, boost_stability, offset_ramp,
+offset_stretch, servo_sign, servo_corner, pd_current, wake_up and wake_offset, whose benches or
+circuit changed with the servo's hold fix (doc/failures.md 69 and 70), and the four rows added
+with it (thd_lines, thd_lines_ffhh, offset_lines, thd_cold) come instead from `signoff sim` runs
+of their benches at that change, every block extracted, not yet through CI.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -121,10 +136,10 @@ typical-corner figures to build/results/table.md.
 | loop_gain_mismatch | <= 0.8 | 0.6164 |  | 0.6804 | 0.6804 | tt sample 1 |  | extracted, every block |
 | supply_current | <= 1 | 0.9464 | 0.9464 | 0.9464 | 0.9464 | tt | mA | extracted, every block |
 | bandwidth_stretch | >= 40 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
-| offset_stretch | <= 1 | 0.009614 |  | 1.138 | 1.138 | tt sample 6 | uA | extracted, every block |
+| offset_stretch | <= 1 | 0.00087 |  | 0.722 | 0.722 | tt sample 3 | uA | extracted, every block |
 | function_tt | >= 24 | 26.07 | 26.07 | 26.07 | 26.07 | tt | dB | extracted, every block |
-| function | >= 24 | 25.22 | 26.07 | 26.33 | 25.22 | ss_cold | dB | extracted, every block |
-| rgc_stability | >= 45 | 65.51 | 70.03 | 76.23 | 65.51 | ff_cold | deg | extracted, every block |
+| function | >= 24 | 25.21 | 26.07 | 26.95 | 25.21 | ss_cold | dB | extracted, every block |
+| rgc_stability | >= 45 | 65.52 | 70.03 | 76.22 | 65.52 | ff_cold | deg | extracted, every block |
 | startup | <= 10 | 0.1613 | 0.2704 | 0.2704 | 0.2704 | tt | us | extracted, every block |
 | model_agreement | <= 0.5 | 0.01797 | 0.02723 | 0.0558 | 0.0558 | ff_cold | dB | model against the extracted channel |
 | seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
@@ -137,7 +152,7 @@ typical-corner figures to build/results/table.md.
 | s_dc_mismatch | <= 1 | 0.03247 |  | 0.1726 | 0.1726 | tt sample 7 | uA | extracted, every block |
 | dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9995 | 0.9992 | ff_hot | LSB | extracted, every block |
 | bias_live | 3.5 to 7 | 3.807 | 5.004 | 6.611 | 3.807 | ss_cold | uA | extracted, every block |
-| ramp_monotonic | >= 0 | 0.3433 | 0.3525 | 0.3581 | 0.3433 | ss_cold | dB | extracted, every block |
+| ramp_monotonic | >= 0 | 0.3433 | 0.3524 | 0.3606 | 0.3433 | ss_cold | dB | extracted, every block |
 | seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | noise_device | <= 3 | 6.733 | 6.871 | 7.068 | 7.068 | ss_hot | pA/rtHz | extracted, every block |
 | vs_swing | <= 2 | 0.5096 | 0.6929 | 1.043 | 1.043 | ss_hot | mV | extracted, every block |
@@ -145,19 +160,23 @@ typical-corner figures to build/results/table.md.
 | ff_fb_match | <= 2 | 0.1017 | 0.5669 | 0.963 | 0.963 | ff_cold | % | extracted, every block |
 | ff_fb_match_mismatch | <= 2 | 0.1252 |  | 1.447 | 1.447 | tt sample 6 | % | extracted, every block |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | extracted, every block |
-| vs_stability | <= 23 | 6.97 | 8.77 | 9.809 | 9.809 | ff_cold | % | extracted, every block |
-| boost_stability | <= 23 | 4.731 | 8.276 | 11.09 | 11.09 | ss_cold | % | extracted, every block |
+| vs_stability | <= 23 | 6.97 | 8.776 | 9.808 | 9.808 | ff_cold | % | extracted, every block |
+| boost_stability | <= 23 | 4.75 | 8.276 | 11.15 | 11.15 | ss_cold | % | extracted, every block |
 | peaking | <= 3 | 0 | 0.6455 | 2.672 | 2.672 | ss_hot | dB | extracted, every block |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
 | offset | <= 1 | 0.08621 | 0.2216 | 0.7736 | 0.7736 | ff_hot | uA | extracted, every block |
-| offset_ramp | <= 1 | 0.1777 | 0.1777 | 0.3151 | 0.3151 | ss_cold | uA | extracted, every block |
-| servo_sign | >= 1 | 355.6 | 536.5 | 735.8 | 355.6 | ss_hot | Hz | extracted, every block |
-| servo_corner | <= 10 | 1.222 | 2.281 | 3.542 | 3.542 | ff_cold | kHz | extracted, every block |
+| offset_ramp | <= 1 | 0.151 | 0.151 | 0.3066 | 0.3066 | ss_cold | uA | extracted, every block |
+| servo_sign | >= 1 | 354.7 | 531.7 | 720 | 354.7 | ss_hot | Hz | extracted, every block |
+| servo_corner | <= 10 | 1.222 | 2.283 | 3.543 | 3.543 | ff_cold | kHz | extracted, every block |
 | psr | <= 0.05 | 0.04968 | 0.04968 | 0.1921 | 0.1921 | ss_cold | uA/mV | extracted, every block |
 | seq_az | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
-| pd_current | <= 1 | 0.05079 | 0.05079 | 0.05079 | 0.05079 | tt | uA | extracted, every block |
-| wake_up | <= 5 | 3.5 |  | 3.5 | 3.5 | ss_cold | us | extracted, every block |
-| wake_offset | <= 1 | 0.7665 |  | 0.7665 | 0.7665 | ff_hot | uA | extracted, every block |
+| pd_current | <= 1 | 0.05107 | 0.05107 | 0.05107 | 0.05107 | tt | uA | extracted, every block |
+| wake_up | <= 5 | 2.5 |  | 2.5 | 2.5 | ss_cold | us | extracted, every block |
+| wake_offset | <= 1 | 0.6797 |  | 0.6797 | 0.6797 | ff_hot | uA | extracted, every block |
+| thd_lines | <= -34 | -48.83 | -48.83 | -45.21 | -45.21 | ff_cold | dBc | extracted, every block |
+| thd_lines_ffhh | <= -34 | -43.54 |  | -43.54 | -43.54 | ff_hot at 1.32 V | dBc | extracted, every block |
+| offset_lines | <= 1 | 0.1772 | 0.2977 | 0.6832 | 0.6832 | ff_hot | uA | extracted, every block |
+| thd_cold | <= -34 | -48.79 | -48.79 | -45.2 | -45.2 | ff_cold | dBc | extracted, every block |
 
 Rows without a value in values.csv, read from the run folders (build/signoff/kitegain/spec):
 

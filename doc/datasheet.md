@@ -8,9 +8,10 @@ transducer's transconductance stage enters at IIN, and a differential current le
 OUTN. A 6-bit code sets the gain over 25.4 dB or more in steps of about 0.4 dB, straight in dB to
 within 1.12 dB, with at least 15.1 MHz of bandwidth at maximum gain. A SystemVerilog time-gain
 sequencer ramps the code after each transmit pulse, and an auto-zeroed DC servo, which integrates
-while the sequencer holds the code at 63, keeps the output offset under 1 uA at that code. With
+while the sequencer holds the code at 63, keeps the output offset under 1 uA at that code, given
+a hold of 20 us in each 100 us line and 1 ms in the first line after power-up. With
 PWRDN high the channel draws about 0.05 uA at tt and holds its slow lines, so the gain is back
-within 0.2 dB 3.5 us after PWRDN falls at ss_cold. Every analog block is drawn, and the rows run on
+within 0.2 dB 2.5 us after PWRDN falls at ss_cold. Every analog block is drawn, and the rows run on
 the five extractions.
 
 The gain is G = (1 + x)/(1 - x). A four-quadrant translinear multiplier of gain x sits in a
@@ -87,6 +88,11 @@ with the extracted channel, and the sequencer's rows come from its RTL in Icarus
 flow. Rows monotonic_mismatch and window have no line: one run of each gave no value (section 11);
 monotonic_mismatch reads 0.314 dB at worst (ss_cold, sample 8) over the other 39 runs, and window
 -92.8 mV at ff_hot (XMNC) over the four corners that solved.
+Rows function, ramp_monotonic, rgc_stability, vs_stability, boost_stability, offset_ramp,
+offset_stretch, servo_sign, servo_corner, pd_current, wake_up and wake_offset, whose benches or
+circuit changed with the servo's hold fix (doc/failures.md 69 and 70), and the four rows added
+with it (thd_lines, thd_lines_ffhh, offset_lines, thd_cold) come instead from `signoff sim` runs
+of their benches at that change, every block extracted, not yet through CI.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -101,10 +107,10 @@ monotonic_mismatch reads 0.314 dB at worst (ss_cold, sample 8) over the other 39
 | loop_gain_mismatch | <= 0.8 | 0.6164 |  | 0.6804 | 0.6804 | tt sample 1 |  | extracted, every block |
 | supply_current | <= 1 | 0.9464 | 0.9464 | 0.9464 | 0.9464 | tt | mA | extracted, every block |
 | bandwidth_stretch | >= 40 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
-| offset_stretch | <= 1 | 0.009614 |  | 1.138 | 1.138 | tt sample 6 | uA | extracted, every block |
+| offset_stretch | <= 1 | 0.00087 |  | 0.722 | 0.722 | tt sample 3 | uA | extracted, every block |
 | function_tt | >= 24 | 26.07 | 26.07 | 26.07 | 26.07 | tt | dB | extracted, every block |
-| function | >= 24 | 25.22 | 26.07 | 26.33 | 25.22 | ss_cold | dB | extracted, every block |
-| rgc_stability | >= 45 | 65.51 | 70.03 | 76.23 | 65.51 | ff_cold | deg | extracted, every block |
+| function | >= 24 | 25.21 | 26.07 | 26.95 | 25.21 | ss_cold | dB | extracted, every block |
+| rgc_stability | >= 45 | 65.52 | 70.03 | 76.22 | 65.52 | ff_cold | deg | extracted, every block |
 | startup | <= 10 | 0.1613 | 0.2704 | 0.2704 | 0.2704 | tt | us | extracted, every block |
 | model_agreement | <= 0.5 | 0.01797 | 0.02723 | 0.0558 | 0.0558 | ff_cold | dB | model against the extracted channel |
 | seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
@@ -117,7 +123,7 @@ monotonic_mismatch reads 0.314 dB at worst (ss_cold, sample 8) over the other 39
 | s_dc_mismatch | <= 1 | 0.03247 |  | 0.1726 | 0.1726 | tt sample 7 | uA | extracted, every block |
 | dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9995 | 0.9992 | ff_hot | LSB | extracted, every block |
 | bias_live | 3.5 to 7 | 3.807 | 5.004 | 6.611 | 3.807 | ss_cold | uA | extracted, every block |
-| ramp_monotonic | >= 0 | 0.3433 | 0.3525 | 0.3581 | 0.3433 | ss_cold | dB | extracted, every block |
+| ramp_monotonic | >= 0 | 0.3433 | 0.3524 | 0.3606 | 0.3433 | ss_cold | dB | extracted, every block |
 | seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | noise_device | <= 3 | 6.733 | 6.871 | 7.068 | 7.068 | ss_hot | pA/rtHz | extracted, every block |
 | vs_swing | <= 2 | 0.5096 | 0.6929 | 1.043 | 1.043 | ss_hot | mV | extracted, every block |
@@ -125,19 +131,23 @@ monotonic_mismatch reads 0.314 dB at worst (ss_cold, sample 8) over the other 39
 | ff_fb_match | <= 2 | 0.1017 | 0.5669 | 0.963 | 0.963 | ff_cold | % | extracted, every block |
 | ff_fb_match_mismatch | <= 2 | 0.1252 |  | 1.447 | 1.447 | tt sample 6 | % | extracted, every block |
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | extracted, every block |
-| vs_stability | <= 23 | 6.97 | 8.77 | 9.809 | 9.809 | ff_cold | % | extracted, every block |
-| boost_stability | <= 23 | 4.731 | 8.276 | 11.09 | 11.09 | ss_cold | % | extracted, every block |
+| vs_stability | <= 23 | 6.97 | 8.776 | 9.808 | 9.808 | ff_cold | % | extracted, every block |
+| boost_stability | <= 23 | 4.75 | 8.276 | 11.15 | 11.15 | ss_cold | % | extracted, every block |
 | peaking | <= 3 | 0 | 0.6455 | 2.672 | 2.672 | ss_hot | dB | extracted, every block |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
 | offset | <= 1 | 0.08621 | 0.2216 | 0.7736 | 0.7736 | ff_hot | uA | extracted, every block |
-| offset_ramp | <= 1 | 0.1777 | 0.1777 | 0.3151 | 0.3151 | ss_cold | uA | extracted, every block |
-| servo_sign | >= 1 | 355.6 | 536.5 | 735.8 | 355.6 | ss_hot | Hz | extracted, every block |
-| servo_corner | <= 10 | 1.222 | 2.281 | 3.542 | 3.542 | ff_cold | kHz | extracted, every block |
+| offset_ramp | <= 1 | 0.151 | 0.151 | 0.3066 | 0.3066 | ss_cold | uA | extracted, every block |
+| servo_sign | >= 1 | 354.7 | 531.7 | 720 | 354.7 | ss_hot | Hz | extracted, every block |
+| servo_corner | <= 10 | 1.222 | 2.283 | 3.543 | 3.543 | ff_cold | kHz | extracted, every block |
 | psr | <= 0.05 | 0.04968 | 0.04968 | 0.1921 | 0.1921 | ss_cold | uA/mV | extracted, every block |
 | seq_az | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
-| pd_current | <= 1 | 0.05079 | 0.05079 | 0.05079 | 0.05079 | tt | uA | extracted, every block |
-| wake_up | <= 5 | 3.5 |  | 3.5 | 3.5 | ss_cold | us | extracted, every block |
-| wake_offset | <= 1 | 0.7665 |  | 0.7665 | 0.7665 | ff_hot | uA | extracted, every block |
+| pd_current | <= 1 | 0.05107 | 0.05107 | 0.05107 | 0.05107 | tt | uA | extracted, every block |
+| wake_up | <= 5 | 2.5 |  | 2.5 | 2.5 | ss_cold | us | extracted, every block |
+| wake_offset | <= 1 | 0.6797 |  | 0.6797 | 0.6797 | ff_hot | uA | extracted, every block |
+| thd_lines | <= -34 | -48.83 | -48.83 | -45.21 | -45.21 | ff_cold | dBc | extracted, every block |
+| thd_lines_ffhh | <= -34 | -43.54 |  | -43.54 | -43.54 | ff_hot at 1.32 V | dBc | extracted, every block |
+| offset_lines | <= 1 | 0.1772 | 0.2977 | 0.6832 | 0.6832 | ff_hot | uA | extracted, every block |
+| thd_cold | <= -34 | -48.79 | -48.79 | -45.2 | -45.2 | ff_cold | dBc | extracted, every block |
 
 The rows' limits are the specification's; the table gives the value at tt where the row runs
 there. The figures of the real-number model are in section 6.
@@ -225,11 +235,18 @@ The code then stays at 0 for rate + 1 clocks, steps up by one every rate + 1 clo
 63 for hold + 1 clocks and returns to 0. busy is high from the edge until the return, and az is
 high exactly while the code is held at 63, so the offset servo integrates only then. The ramp
 from the edge to the end of the hold lasts 63 (rate + 1) + hold + 1 clocks. A start already high
-when reset ends is not an edge.
+when reset ends is not an edge. The table gives the settings that the benches and this datasheet
+use.
 
-| rate, hold | Clock | Time a code | Ramp from 0 to 63 |
-|---|---|---|---|
-| 24, 24 | 50 MHz | 0.5 us | 31.5 us |
+| rate, hold | Clock | Time a code | Ramp from 0 to 63 | AZ high | Use |
+|---|---|---|---|---|---|
+| 24, 999 | 50 MHz | 0.5 us | 31.5 us | 20 us | every line, one line every 100 us |
+| 24, 49999 | 50 MHz | 0.5 us | 31.5 us | 1 ms | the first line after power-up |
+| 24, 24 | 50 MHz | 0.5 us | 31.5 us | 0.5 us | the ramp benches (ramp, offset_ramp) |
+
+The servo integrates only while az is high, and its hold node leaks between the holds, so the
+hold sets how well it keeps its null (section 8). A line every 100 us needs a hold of 20 us or
+more, and the first line after power-up a hold of 1 ms, since the hold node then starts at VSS.
 
 The sequencer meets its own rows: its self-checking bench around the real-number model
 (seq_bench) passes 3381 checks with no failure over three rate and hold settings, its own bench
@@ -250,15 +267,15 @@ the pair's gate area stays hidden from the outputs. A symmetric OTA with self-ca
 integrates their difference on 20 pF of MIM, through a 100 kohm resistor that puts a zero on the
 OTA's mirror poles, and the hold node steers one fold-source unit a side between the fold nodes
 I3N and I3P. The correction therefore enters at the multiplier's output, where it sees the gain
-and sign of the multiplier's own error at every code. The switch closes while AZ is high, which
-the sequencer's az makes the hold at code 63, and the capacitor holds between the holds. While AZ
-is low, XSWB ties the OTA's output O to a PMOS-input follower of the hold node (about 0.2 uA), so
-O stays at the hold node's level instead of running to a rail, and closing the switch moves no
-charge into the hold node (doc/failures.md 62). XJN and XJP keep ten units each, so the servo
-steers current the fold sources already drew; its own branches take about 1.4 uA.
+and sign of the multiplier's own error at every code. The switch XSW closes while AZ is high and
+the OTA is on, which the sequencer's az makes the hold at code 63, and the capacitor holds between
+the holds. While XSW is open, XSWB ties the OTA's output O to a PMOS-input follower of the hold
+node (about 0.2 uA), so O stays at the hold node's level instead of running to a rail, and closing
+the switch moves no charge into the hold node (doc/failures.md 62). XJN and XJP keep ten units each, so the servo
+steers current the fold sources already drew; its own branches take about 1.5 uA.
 
-The table gives the servo's rows from the last CI run (commit e1fc311, every block
-extracted). offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
+The table gives the servo's rows from `signoff sim` runs of benches offset, offset_ramp and servo
+with the servo as drawn now (doc/failures.md 69), every block extracted. offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
 offset_ramp is the same, no signal either, at the end of the code-63 hold of a ramp by the
 sequencer that starts with the code at 0 and the capacitor holding its code-63 state
 (benches/offset_ramp.sp); servo_sign is the loop's signed unity-gain frequency
@@ -273,24 +290,21 @@ open output times Y_hold/Y_on, so the corner is where that ratio falls to 1/sqrt
 
 | Corner | offset (uA) | offset_ramp (uA) | servo_sign (Hz) | servo_corner (kHz) | psr (uA/mV) |
 |---|---:|---:|---:|---:|---:|
-| tt | 0.222 | 0.178 | 536 | 2.28 | 0.0497 |
-| ss_hot | 0.087 | | 356 | 1.22 | 0.086 |
-| ss_cold | 0.260 | 0.315 | 539 | 1.26 | 0.192 |
-| ff_cold | 0.340 | | 736 | 3.54 | 0.065 |
-| ff_hot | 0.774 | | 469 | 1.88 | 0.0498 |
+| tt | 0.222 | 0.151 | 532 | 2.28 | 0.0497 |
+| ss_hot | 0.086 | | 355 | 1.22 | 0.086 |
+| ss_cold | 0.257 | 0.307 | 540 | 1.26 | 0.192 |
+| ff_cold | 0.340 | | 720 | 3.54 | 0.066 |
+| ff_hot | 0.774 | | 447 | 1.87 | 0.0498 |
 | limit | <= 1 | <= 1 | >= 1 | <= 10 | <= 0.05 |
 
-After the ramp at ss_cold the offset is 0.315 uA against 0.260 uA in the servo's settled state.
+After the ramp at ss_cold the offset is 0.307 uA against 0.257 uA in the servo's settled state.
 Before the follower it was 1.072 uA: while AZ was low the OTA's output ran to 1.02 to 1.05 V,
 near the 1.08 V supply, and when AZ rose its charge moved the hold node by 3.6 to 4 mV
 (doc/failures.md 62).
 
-Over the eight fixed-seed mismatch samples at tt the offset is 1.14 uA at worst (sample 6, final
-run), so the specification's stretch row offset_stretch, 1 uA before any trim, is missed by one
-sample of eight; it gates nothing. Before the follower and the bisection on the OTA's current it
-read 3.49 uA (sample 7, commit 9a63da6); with only the core drawn 0.717 uA (sample 3, commit
-658eb82), and without the servo 19.1 uA (commit 460a9db). What leaves 1.14 uA in sample 6 with
-the servo settled was not traced. Swept over its hold node (schematic runs), the servo moves the code-63 offset from -48 to +59 uA at
+Over the eight fixed-seed mismatch samples at tt the offset is 0.722 uA at worst (sample 3), so
+the specification's stretch row offset_stretch, 1 uA before any trim, is met; it gates nothing.
+Without the servo it read 19.1 uA (commit 460a9db). Swept over its hold node (schematic runs), the servo moves the code-63 offset from -48 to +59 uA at
 tt and from -47 to +46 uA at ff_hot. At ss_cold, where the channel's own offset is +17 uA, it
 spans -6.7 to +75 uA, so the servo has 6.7 uA to spare downward there (doc/failures.md 41 and
 43). Row psr, the supply ripple reaching the outputs differentially at 1 MHz, is met at tt
@@ -298,6 +312,33 @@ spans -6.7 to +75 uA, so the servo has 6.7 uA to spare downward there (doc/failu
 reach (doc/attempts/psr_1.md to psr_3.md): the outputs are still built
 from unlike sources (review R20), and their rebuild alike would need about 90 uA that the supply
 does not have (doc/failures.md 41 and 44).
+
+The hold node leaks between the holds. Every device on H and HM adds to it, XTA's gate most,
+then XPHM's off current and XSWE's gate, so the hold must be long enough in each line for the
+correction to take back what leaks. Bench thd_lines sweeps H with AZ low at code 0 for the
+leakage and with AZ high at code 63 for the correction, and takes the level at which their charges
+balance over a line, one line every 100 us with a 20 us hold (rate 24, hold 999 at 50 MHz). There
+it prints the leakage, the offset at code 63 (row offset_lines, at most 1 uA) and THD at code 63
+(rows thd_lines and thd_lines_ffhh, at most -34 dBc). After power-up the hold node starts at VSS,
+and the OTA slews it at about 2 mV/us, so the first line after power-up needs a hold of 1 ms
+(hold 49999). Bench thd_cold ramps the supply from 0 V in 1 us with nothing preset, gives that
+first line, and reads the offset and THD in the next line's hold, 80 us after it. The table gives
+both benches' figures from `signoff sim` runs, every block extracted; ff_hot at 1.32 V is the
+crossing of the specification's ranges where the offset over lines is largest.
+
+| Corner | Leakage into H (pA) | Offset over lines (uA) | THD over lines (dBc) | Offset after power-up (uA) | THD after power-up (dBc) |
+|---|---:|---:|---:|---:|---:|
+| tt | 2.5 | 0.298 | -48.8 | 0.354 | -48.8 |
+| ss_hot | 1.6 | 0.193 | -47.3 | 0.320 | -47.2 |
+| ss_cold | 5.8 | 0.177 | -45.7 | 0.126 | -45.6 |
+| ff_cold | 10.0 | 0.361 | -45.2 | 0.455 | -45.2 |
+| ff_hot | 27.9 | 0.683 | -46.9 | 0.831 | -46.8 |
+| ff_hot at 1.32 V | 21.2 | 0.901 | -43.5 | | |
+| limit | | <= 1 | <= -34 | | <= -34 |
+
+The offset over lines differs from row offset by up to 0.11 uA at the same corner: bench offset
+finds the servo's level with AZ low, from the OTA's current into the follower, and thd_lines with
+AZ high and the leakage counted.
 
 The offset against code, from sweeps/offset_codes.sp (`make plots`), is given below with the servo
 integrating at every code and with its hold node held at the voltage it settles to at code 63, as
@@ -352,36 +393,41 @@ block does while down.
 | dac | both steering switches of every group open (NAND drivers), PG held on the units' gates (XHP), VTN held on XCT (XHT), XRT bypassed by XBT for about 2 us after PWRDN falls |
 | rgc | the amplifier nodes GC and GR held at VSS, so its loops wake from a defined state |
 | core | the gain boosts XAN and XAP opened at their sources (XSAN, XSAP); the fold nodes get no pull-up; mult has no device of its own for it, since all its currents come from VBN, VBP and the DAC |
-| servo | the OTA off until about 2 us after PWRDN falls (XSTE), the hold node behind the 0.5u/10u switch XSWE, whose far side XPHM lifts to VDD, and VR held on XCR (XHR) |
+| servo | the OTA off and XSW open until about 2 us after PWRDN falls (XSTE, AZG), the hold node behind the 0.3u/0.3u switch XSWE, whose far side XPHM lifts to VDD, and VR left on XCR with its diode opened (XHR); at ff_hot VR sinks to 0.02 V in 1 ms down, and its reference brings it back within about 5 us of the wake-up |
 
 Bench pd holds code 63 with a 2 MHz tone, takes PWRDN high for 1 ms and then low again. The down
 current is the average over the last 100 us down; the wake-up time is the time from PWRDN falling
 until every later cycle of the tone is within 0.2 dB of the settled gain; the offset move is the
 largest change of the output offset, on every cycle from 5 us after PWRDN falls, from its value
-before the power-down. The figures below come from bench pd of the last CI run, every block
+before the power-down. H and HC start at the servo's settled level, found as in bench thd. The
+figures below come from `signoff sim` runs of bench pd with the servo of section 8, every block
 extracted.
 
 | Corner | Down current | Wake-up time | Offset move | Row |
 |---|---|---|---|---|
-| tt | 0.0508 uA | 3.0 us | 1.34 uA | pd_current (at most 1 uA) |
-| ss_cold | 0.0035 uA | 3.5 us | 0.84 uA | wake_up (at most 5 us) |
-| ff_hot | 1.23 uA | 3.5 us | 0.77 uA | wake_offset (at most 1 uA) |
+| tt | 0.0511 uA | 3.0 us | 1.25 uA | pd_current (at most 1 uA) |
+| ss_cold | 0.0035 uA | 2.5 us | 0.71 uA | wake_up (at most 5 us) |
+| ff_hot | 1.23 uA | 3.5 us | 0.68 uA | wake_offset (at most 1 uA) |
 
 The down current at ff_hot is the models' leakage, printed but not limited. tools/pd_split.py
 splits it by transistor from an operating point in the down state. On the schematic netlists
-the largest shares are these.
+(`signoff sim --schematic` of bench pd) the largest shares are these.
 
 | Transistor | tt | ff_hot | Why it conducts |
 |---|---|---|---|
-| bias XOGP | 0.042 uA | 0.61 uA | holds PG at VDD and so feeds the off leakage of XM2, 128 um wide |
-| rgc XP2, XPR, XP1 | 0.006 uA | 0.29 uA | the input mirror's PMOS with no current to carry, at zero VGS |
+| bias XOGP | 0.044 uA | 0.61 uA | holds PG at VDD and so feeds the off leakage of XM2, 128 um wide |
+| rgc XP2, XPR, XP1 | 0.0052 uA | 0.29 uA | the input mirror's PMOS with no current to carry, at zero VGS |
 | bias XOVP | 0.0018 uA | 0.066 uA | holds VBP at VDD |
-| core XFP, XTP, XQP | 0.0046 uA | 0.059 uA | the omirror's PMOS at zero VGS |
-| all 226 transistors | 0.059 uA | 1.23 uA | the operating point's sum |
+| core XFP, XTP, XQP | 0.0052 uA | 0.059 uA | the omirror's PMOS at zero VGS |
+| all 238 transistors | 0.061 uA | 1.23 uA | the operating point's sum |
 
-The offset move at tt, 1.34 uA, comes from the servo's own turn-on: its NMOS mirror lags the PMOS
+The offset move at tt, 1.25 uA, comes from the servo's own turn-on: its NMOS mirror lags the PMOS
 copy by about 0.7 us, and about 40 fC reaches the hold node, which the servo then works off
-with its 44 us time constant (doc/failures.md 54). Row wake_offset is set at ff_hot, where the
+with its 44 us time constant (doc/failures.md 54). While down, XSW is open, so the OTA's output
+stays off HM. At the wake-up XSWE joins HM, which XPHM held at VDD, to H, and XPHM gives up its
+channel charge as it turns off: in bench pd with H written out, H rose 2.6 mV at tt and 3.2 mV
+at ff_hot before the OTA started, which at ff_hot offsets most of the 3.6 mV that H sank while
+down. Row wake_offset is set at ff_hot, where the
 held node leaks most.
 
 ![wake-up](plots/wake.png)
@@ -401,14 +447,14 @@ total of the extracted capacitors, coupling included.
 |---|---|---|---|---|---|---|
 | core | common-centroid splitter and pair quad, interdigitated mirrors | 107.9 x 103.5 | 11165 | 1185 | core_x63, core_x0 | core_layout_via |
 | dac | 63 units in common centroid with a dummy ring, the MSB split in two halves | 590.3 x 106.3 | 62735 | 1459 | dac_alone_monotonic | dac_layout_strap_ends |
-| servo | sensing pair as a cross-quad, matched loads, mirrors and steering pair | 169.2 x 181.1 | 30633 | 1118 | servo_alone_own | servo_layout_plate_via |
+| servo | sensing pair as a cross-quad, matched loads, mirrors and steering pair | 183.0 x 175.0 | 32019 | 1177 | servo_alone_own | servo_layout_plate_via |
 | bias | constant-gm pair in common centroid beside its resistor, PMOS mirror interdigitated | 106.9 x 50.5 | 5402 | 541 | bias_alone_live | bias_layout_pair_gate |
 | rgc | copy mirror interdigitated with dummies, matched sinks | 64.6 x 42.2 | 2727 | 216 | rgc_alone_pm | rgc_layout_top_via |
 
-The servo's row comes from its redraw with the follower of section 8 (`signoff run
-signoff/servo.toml`, SIGNOFF PASS); CI's runs at commits cab6e6a and e1fc311 stopped before the
-blocks' own configurations, and `make leaf-signoff` on a fresh clone at commit 6dc206d ended
-SIGNOFF PASS on each of the five. The five cells take 112,700 um2. The DAC's width is set by its reference device XNR, 50 fingers
+The servo's row comes from its redraw with the hold switches of section 8 (`signoff run
+signoff/servo.toml`, SIGNOFF PASS, servo_alone_own 1.53 uA); CI's runs at commits cab6e6a and
+e1fc311 stopped before the blocks' own configurations, and `make leaf-signoff` on a fresh clone at
+commit 6dc206d ended SIGNOFF PASS on each of the five. The five cells take 114,000 um2. The DAC's width is set by its reference device XNR, 50 fingers
 of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20 pF of MIM.
 
 | | |
@@ -429,7 +475,9 @@ recorded attempts. That run ended SIGNOFF FAIL: the build of the planted fault d
 stopped when two KLayout runs removed each other's copies of the kit's PCell modules
 (doc/failures.md 68; each KLayout run now has a temporary folder of its own, not yet through CI),
 and `make test` stopped before the blocks' own configurations. The channel is not signed off.
-The open items:
+Rows thd_lines, thd_lines_ffhh, offset_lines and thd_cold, added with the servo's hold fix of
+section 8, are met at every corner where they run, in `signoff sim` runs of their benches that
+have not been through CI. The open items:
 
 | Item | Figure | Note |
 |---|---|---|
@@ -439,7 +487,6 @@ The open items:
 | psr | 0.192 uA/mV at ss_cold against 0.05; 0.086 ss_hot, 0.065 ff_cold; met at tt (0.0497) and ff_hot (0.0498) | out of reach after three attempts (doc/failures.md 44); the outputs are still built unlike |
 | monotonic_mismatch | no value at ss_cold, sample 1: the operating point at code 47 unsolved; 0.314 dB worst of the other 39 runs | source stepping and the transient fallback fail there (doc/failures.md 67); not traced |
 | bandwidth_stretch | 15.1 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
-| offset_stretch | 1.138 uA at tt, sample 6, against 1 uA | stretch row, gates nothing; not traced (section 8) |
 
 The supply current, 0.946 mA at tt, meets the 1 mA row but exceeds the plan's first 0.85 mA aim,
 because the class-A currents run at 1.5 IB to hold THD over mismatch (doc/failures.md 28).
@@ -449,8 +496,8 @@ The bandwidth at ss_hot, 15.14 MHz with every block drawn, leaves 0.9 % to its 1
 drawn rgc's wiring on GC slowed its local loop, and its capacitor XCC was cut from 9 to 4 um to
 win it back (doc/failures.md 56); peaking at ss_hot is 2.67 dB against 3 dB.
 
-The wake-up offset at tt, 1.34 uA from 5 us after PWRDN falls, is over 1 uA; the row is set at
-ff_hot (0.77 uA), where the held node leaks most, and the move at tt comes from the servo's own
+The wake-up offset at tt, 1.25 uA from 5 us after PWRDN falls, is over 1 uA; the row is set at
+ff_hot (0.68 uA), where the held node leaks most, and the move at tt comes from the servo's own
 turn-on (doc/failures.md 54).
 
 The outputs rebuilt alike and a second channel are not built; README section 5 lists them.

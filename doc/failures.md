@@ -985,3 +985,56 @@ come from `signoff sim` runs of the schematic netlists.
 - Fix: each KLayout run of the Makefile gets a temporary folder of its own (TMPDIR from mktemp),
   removed after it. Five layout builds at once (`make -j 5` of the five GDS files) then passed,
   with the same pictures. Not yet through CI.
+
+## 69. The servo lost its null over repeated lines and after a cold start
+- Symptom: with a line every 100 us and AZ high for the 0.5 us hold of rate 24, hold 24 at
+  50 MHz, bench thd_lines put the hold node at 1.23 V at ff_hot at 1.32 V, where the charge into
+  it balances over a line, with 51.7 uA of offset at code 63 and THD -33.32 dBc against -34.
+  After a 1 us supply ramp with nothing preset and that first hold, bench thd_cold found the node
+  at 0.08 V at ff_cold, far below its null of 0.73 V, with 72.7 uA of offset and THD -29.17 dBc
+  (-33.64 dBc at ff_hot). Every other bench held the node at its null or let the servo integrate
+  without a break.
+- Cause: while up, XSWE is on and HM is the hold node. XPHM (0.3u/0.13u), which lifts HM to VDD
+  while down, put its off current into it: 0.92 nA of 1.17 nA at ff, 1.32 V, 85 C with H at
+  0.8 V (schematic), and XSWE's own gate (0.5u/10u, at VDD) 0.22 nA. The servo draws back about
+  0.26 uA per volt on H there, so a hold of 1/200 of the line balances 1.17 nA only 0.9 V from
+  the null, past the steering's range. After a cold start nothing sets the node, and the OTA
+  slews it at about 40 nA on 21 pF, so the null needs about 0.5 ms of AZ where the first hold
+  gives 0.5 us.
+- First fix tried: XPHM 0.3u/20u and XSWE 0.3u/0.3u, with the leakage at the null down to 17 pA.
+  Row wake_offset then read 1.04 uA at ff_hot against 1 uA (0.77 before): with AZ high while
+  down, XSW joined the OTA's output O, at 0.95 V, to HM at VDD, and at the wake-up XSWE closed
+  that charge onto H, 4.5 mV once shared into the hold capacitors. The large old XSWE had taken
+  part of it back with its own channel charge.
+- Second fix tried: HM tied to VR while down, in place of VDD. VR, held only on XCR, sank to
+  0.03 V within 0.5 ms at ff_hot; HM followed, XSWE leaked H down by 39 mV, and wake_offset read
+  8.8 uA.
+- Fix: XPHM 0.3u/10u to VDD and XSWE 0.3u/0.3u, and XSW's gate is AZ and EN (a NAND and an
+  inverter in place of the AZ inverter), so XSW stays open while down and until EN starts the
+  OTA, when the follower already holds O at H. The leakage into H at its null is 21 pA at ff_hot
+  at 1.32 V and 28 pA at ff_hot (every block extracted, XTA's gate the largest part). The
+  datasheet names a line every 100 us with hold 999 (20 us of AZ) and, after power-up, a first
+  line with hold 49999 (1 ms of AZ). With these, bench thd_lines puts H within 0.5 mV of its null
+  at every corner; at hold 24 the same balance would leave +4.5 uA at ff_hot.
+
+## 70. Benches with the hold node free started it near VSS
+- Symptom: after the servo change of failure 69, bench pd at ff_hot printed an offset move of
+  0.66 uA, under its 1 uA, while the hold node sat at 0.07 V before the power-down, far from its
+  null of 0.566 V, with the steering at its rail. Benches steps (ss_hot, ff_cold, ff_hot),
+  rgc_loop (ff_cold) and ramp (ss_hot) also reached their operating points only by ngspice's
+  transient fallback; ramp at ss_hot started with H at 0.020 V against 0.339 V, and
+  boost_stability read 13.9 % at ff_cold against 11.1 % before.
+- Cause: these benches took their operating point with H free and AZ high, so the integrator's
+  own loop, with a DC gain near 1e5, was the only thing that set H. XPHM's old off current, 1 to
+  3 nS of slope at H, had held that loop's gain to a few hundred, and gmin or source stepping
+  solved it;
+  without it both failed, and the transient fallback, which ramps the sources, left H near VSS
+  and the servo off (failure 59). A steering at its rail also hides the move of H, so row
+  wake_offset read low.
+- Fix: benches pd, steps and rgc_loop find the servo's settled level with two DC sweeps, as
+  thd.sp does, with its solver options, and hold H there through 1 ohm (steps and rgc_loop, at
+  each code) or through switches on H and HC that open at 20 ns (pd). Bench ramp cannot sweep
+  first, since the sequencer's co-simulation runs once a process, so a switch ties H to VR by
+  10 Gohm through the operating point and lets go at 20 ns; at ss_hot H then starts at
+  0.3388 V. Bench offset_ramp solved by gmin or source stepping at both its corners, with H at
+  its null, and is unchanged.
