@@ -110,7 +110,8 @@ shorten the ramps and the model fault's runs, but CI is still expected to come c
 7200 s limit or pass it, the blocks' configurations included; that has not been measured.
 
 The table is `make corners` (tools/corners.py) on the run's values.csv, with the netlist column
-relabelled for the model rows, the sequencer's rows and the gate count. Least, greatest and worst
+relabelled for the model rows, the sequencer's rows and the gate count, and row peaking's name
+extended by what it divides by. Least, greatest and worst
 are over the five corners of the specification (tt; ss at 1.08 V, 0 and 85 C; ff at 1.32 V, 0 C
 and 1.08 V, 85 C) and, for rows named mismatch and offset_stretch, over eight fixed-seed mismatch
 samples. The model rows compare the real-number model with the extracted channel; the
@@ -162,7 +163,7 @@ of their benches at that change, every block extracted, not yet through CI.
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | extracted, every block |
 | vs_stability | <= 23 | 6.97 | 8.776 | 9.808 | 9.808 | ff_cold | % | extracted, every block |
 | boost_stability | <= 23 | 4.75 | 8.276 | 11.15 | 11.15 | ss_cold | % | extracted, every block |
-| peaking | <= 3 | 0 | 0.6455 | 2.672 | 2.672 | ss_hot | dB | extracted, every block |
+| peaking, over the current entering IIN | <= 3 | 0 | 0.6455 | 2.672 | 2.672 | ss_hot | dB | extracted, every block |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
 | offset | <= 1 | 0.08621 | 0.2216 | 0.7736 | 0.7736 | ff_hot | uA | extracted, every block |
 | offset_ramp | <= 1 | 0.151 | 0.151 | 0.3066 | 0.3066 | ss_cold | uA | extracted, every block |

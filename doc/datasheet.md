@@ -80,7 +80,7 @@ The table gives every row of the sign-off with a limit, from the last CI run: `s
 signoff/kitegain.toml` on a fresh clone at commit e1fc311 on 2026-12-27, which failed on a
 planted fault's build (section 11) (the table of `make
 corners` with the tt column, its netlist column relabelled for the model rows, the sequencer's
-rows and the gate count). Least, greatest and worst are over the five corners; rows named
+rows and the gate count, and row peaking's name extended by what it divides by). Least, greatest and worst are over the five corners; rows named
 mismatch and offset_stretch are over eight fixed-seed mismatch samples at tt (or at every corner
 for monotonic_mismatch). Every analog block (core, rgc, dac, bias, servo) ran as its Magic
 extraction with wiring capacitance in every bench that holds it; the model rows compare the model
@@ -133,7 +133,7 @@ of their benches at that change, every block extracted, not yet through CI.
 | rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | extracted, every block |
 | vs_stability | <= 23 | 6.97 | 8.776 | 9.808 | 9.808 | ff_cold | % | extracted, every block |
 | boost_stability | <= 23 | 4.75 | 8.276 | 11.15 | 11.15 | ss_cold | % | extracted, every block |
-| peaking | <= 3 | 0 | 0.6455 | 2.672 | 2.672 | ss_hot | dB | extracted, every block |
+| peaking, over the current entering IIN | <= 3 | 0 | 0.6455 | 2.672 | 2.672 | ss_hot | dB | extracted, every block |
 | loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
 | offset | <= 1 | 0.08621 | 0.2216 | 0.7736 | 0.7736 | ff_hot | uA | extracted, every block |
 | offset_ramp | <= 1 | 0.151 | 0.151 | 0.3066 | 0.3066 | ss_cold | uA | extracted, every block |
@@ -162,7 +162,10 @@ at tt, the output spectrum for 10 uA at 5 MHz at code 63, and the input noise de
 ![frequency response](plots/response.png)
 
 The rise of the response above its 100 kHz gain, from bench ac of the last CI run (row peaking, at
-most 3 dB, every block extracted):
+most 3 dB, every block extracted), is given below. The rise and the bandwidth are those of the
+output current over the current entering IIN (bench ac). Over the source's own current the code-0
+rise is larger, and exceeds 3 dB at ss_hot and ff_hot, because the current into IIN itself peaks
+at high frequency with the source's 1 pF.
 
 | Corner | Code 0, dB | Code 32, dB | Code 63, dB | Bandwidth at code 63, MHz |
 |---|---:|---:|---:|---:|
@@ -494,7 +497,8 @@ Power-down adds nothing to it.
 
 The bandwidth at ss_hot, 15.14 MHz with every block drawn, leaves 0.9 % to its 15 MHz limit. The
 drawn rgc's wiring on GC slowed its local loop, and its capacitor XCC was cut from 9 to 4 um to
-win it back (doc/failures.md 56); peaking at ss_hot is 2.67 dB against 3 dB.
+win it back (doc/failures.md 56); peaking at ss_hot is 2.67 dB against 3 dB, over the current
+entering IIN.
 
 The wake-up offset at tt, 1.25 uA from 5 us after PWRDN falls, is over 1 uA; the row is set at
 ff_hot (0.68 uA), where the held node leaks most, and the move at tt comes from the servo's own
