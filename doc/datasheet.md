@@ -349,16 +349,20 @@ between the sequencer's holds. Held, the offset away from code 63 is the part th
 one point cannot cancel (review R24): small at tt, where the channel's own offset is the
 multiplier's, and -11 uA at code 0 at ss_cold, where part of it enters like an input current.
 
-The table gives the signed offset (OUTP - OUTN)/2 in uA at five codes, core extracted.
+The table gives the signed offset (OUTP - OUTN)/2 in uA at five codes, with the core extracted and
+the other blocks as schematics, from runs of the sweep with the servo of this section. Both
+columns hold H at a level the integrator settles to, found with AZ low as in bench thd (at each
+code, or at code 63 for the held one), AZ high in the first and low in the second; at code 63
+they differ by 0.03 uA at ss_cold, which was not traced.
 
 | Corner | Servo | Code 0 | Code 15 | Code 31 | Code 32 | Code 63 |
 |---|---|---:|---:|---:|---:|---:|
-| tt | integrating | -0.25 | -0.25 | -0.25 | -0.25 | -0.25 |
-| tt | held | -0.21 | -0.22 | -0.23 | -0.23 | -0.24 |
-| ss_cold | integrating | -0.12 | -0.08 | -0.02 | -0.02 | 0.14 |
-| ss_cold | held | -11.16 | -10.37 | -9.02 | -8.91 | 0.14 |
-| ff_hot | integrating | -0.74 | -0.75 | -0.76 | -0.76 | -0.77 |
-| ff_hot | held | 1.01 | 0.89 | 0.68 | 0.66 | -0.77 |
+| tt | integrating | -0.20 | -0.20 | -0.20 | -0.20 | -0.20 |
+| tt | held | -0.20 | -0.21 | -0.21 | -0.21 | -0.20 |
+| ss_cold | integrating | -0.06 | -0.01 | 0.04 | 0.05 | 0.24 |
+| ss_cold | held | -11.13 | -10.34 | -8.99 | -8.87 | 0.21 |
+| ff_hot | integrating | -0.74 | -0.75 | -0.76 | -0.76 | -0.78 |
+| ff_hot | held | 1.00 | 0.88 | 0.67 | 0.63 | -0.78 |
 
 ![output offset against code](plots/offset_codes.png)
 

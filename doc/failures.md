@@ -1037,4 +1037,6 @@ come from `signoff sim` runs of the schematic netlists.
   first, since the sequencer's co-simulation runs once a process, so a switch ties H to VR by
   10 Gohm through the operating point and lets go at 20 ns; at ss_hot H then starts at
   0.3388 V. Bench offset_ramp solved by gmin or source stepping at both its corners, with H at
-  its null, and is unchanged.
+  its null, and is unchanged. The sweep sweeps/offset_codes.sp, outside sign-off, now holds H at
+  each code's settled level found the same way; with H free its code-63 operating point at
+  ss_cold had put the held offset at code 0 at -13.1 uA against -11.1 uA.
