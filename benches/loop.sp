@@ -170,6 +170,11 @@ let b4 = 0
 let b5 = 0
 * the supply from its source, with no operating point of its own
 let supply = @vdd[dc]
+* Gmin stepping ahead of source stepping for the 64 points: at tt, mismatch
+* sample 7, the point at code 47 found no solution by source stepping alone
+* and its transient fallback failed; after a failed gmin stepping, source
+* stepping solved it.
+option gminsteps=10
 while code < 64
   let b0 = (floor(code/1)  - 2*floor(code/2))*supply
   let b1 = (floor(code/2)  - 2*floor(code/4))*supply

@@ -40,151 +40,125 @@ deviation by source, the real-number model and the sequencer's timing.
 
 ## 2. Results over the corners
 
-The last CI run is `.ci/run` on a fresh clone at commit e1fc311 (2026-12-27, 134 minutes
-on 8 cores), with the power-down mode in place and every analog block (core, rgc, dac, bias,
-servo) as its Magic extraction with wiring capacitance in every bench that holds it. Its verdict
-lines were
+The last CI run is `.ci/run` on a fresh clone at commit a25ad2e (2026-12-27, 52 minutes on 8
+cores, with an empty HOME), with the power-down mode and the servo's hold fix in place and every
+analog block (core, rgc, dac, bias, servo) as its Magic extraction with wiring capacitance in
+every bench that holds it. Its verdict line was
 
-    SIGNOFF FAIL kitegain (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF FAIL kitegain (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
 and `make test` stopped there, before the drawn blocks' own configurations. The spec check
-ended ERROR because row monotonic_mismatch, taken off signoff/pending for that commit, had no
-value in one run (below); the row is listed again. The faults check ended ERROR because the
-build of fault dac_msb_half stopped in the kit's PCell library when two KLayout runs removed
-each other's copies of its modules (doc/failures.md 68). The seven other faults were caught on
-the rows they name: bias_startup_open and bias_startup_stuck (startup), omirror_boost_no_switch
-(pd_current), servo_wrong_fold_source (offset), seq_az_stuck_high, seq_code_no_reset and
-seq_start_ignored_when_busy. The drawn blocks' configurations were not run in CI's last two
-runs; on a fresh clone at commit 6dc206d, `make netlists cosim layout && make leaf-signoff` with
-an empty HOME ended SIGNOFF PASS on each of core, bias, rgc, servo and dac (6 passed each, 2
-minutes 14 s in all).
+(2569 s) ended ERROR because bench loop gave no value at tt, mismatch sample 7, where the
+operating point at code 47 went unsolved, so rows loop_gain_mismatch and ff_fb_match_mismatch had
+none (doc/failures.md 71). The bench now tries gmin stepping first, and `signoff sim` of it at the
+five corners and eight samples solved every point; the table's four loop rows come from that
+run. The faults check (522 s) caught all eight planted faults on the rows they name:
+bias_startup_open and bias_startup_stuck (startup), omirror_boost_no_switch (pd_current),
+servo_wrong_fold_source (offset), dac_msb_half (db_line_model), seq_az_stuck_high,
+seq_code_no_reset and seq_start_ignored_when_busy. On a fresh clone at commit 6dc206d,
+`make netlists cosim layout && make leaf-signoff` ended SIGNOFF PASS on each of core, bias, rgc,
+servo and dac; the servo as redrawn since passed `signoff run signoff/servo.toml` (SIGNOFF PASS)
+outside CI.
 
-Five changes came after that run and have not been through CI (doc/failures.md 67 and 68). The ramp
-benches are clocked by a behavioural square wave at a 5 ns step, in place of a pulse source whose
-breakpoints held the transient to 1.5 points a ns; rows function, function_tt, ramp_monotonic
-and offset_ramp were rerun with it at tt and ss_cold (`signoff sim`) and read 26.07 and 25.22 dB,
-0.3524 and 0.3433 dB, and 0.1780 and 0.3151 uA, against 26.07 and 25.22 dB, 0.3525 and 0.3433
-dB, and 0.1777 and 0.3151 uA in the table below, whose other corners of those rows keep the
-pulse clock. The model bench runs its two 64-code decks as quarters, eight decks at once, and
-gave the same figures at tt to the last digit; a planted fault reruns its row's corners one
-after another, five model benches in a row for fault dac_msb_half. Row offset_ramp comes first among the project's rows,
-so that its two ramps start earlier. Bench startup records 21 us in place of 41 us after its
-fast ramp and its held start (t_start 0.1613 to 0.2704 us over the five corners, as in the
-table, and fault bias_startup_open still without a time at ss_cold). Each KLayout run of the Makefile has a temporary folder of
-its own, since the kit's PCell library lost its files when the faults' layout builds ran at once.
-
-The servo's hold node was then mended (doc/failures.md 69). XPHM put its off current into the node
-while up, so with the 0.5 us hold of rate 24, hold 24 in a 100 us line the node walked to the
+The run includes the mend of the servo's hold node (doc/failures.md 69). XPHM put its off current into the
+node while up, so with the 0.5 us hold of rate 24, hold 24 in a 100 us line the node walked to the
 steering's rail at ff_hot at 1.32 V, and after a cold start nothing set it. XPHM is now 10 um long,
 XSWE 0.3u/0.3u, and XSW closes only once EN has started the OTA. The datasheet names a 20 us hold
 in each 100 us line and a 1 ms hold in the first line after power-up (its sections 7 and 8), and
 rows thd_lines, thd_lines_ffhh, offset_lines and thd_cold read the channel there. With the node
-rid of that leakage, benches pd, steps, rgc_loop and ramp hold or tie it through their operating
-points (doc/failures.md 70). The rows this touches come from `signoff sim` runs, as the table
-notes.
+rid of that leakage, benches pd, steps, rgc_loop and ramp and the sweep of offset against code
+hold or tie it through their operating points (doc/failures.md 70). The redrawn servo is
+extracted with its devices in another order, so each fixed-seed mismatch sample draws
+differently from earlier runs: offset_stretch, for one, reads 0.722 uA at worst (sample 3),
+where it read 1.138 uA (sample 6) before.
 
 The channel is **not signed off**: only SIGNOFF PASS is. The spec items that fail are listed in
 signoff/pending: rows psr, noise_device, loop_gate_lines and window, missed and out of reach
-after three recorded attempts each (doc/attempts); row window has no value at ss_cold, where the
-window deck found no operating point; and row monotonic_mismatch has no value in its run at
-ss_cold, mismatch sample 1, where the operating point at code 47 has no solution (0.314 dB is
-the worst of the other 39 runs). The run at ff_cold, sample 6, which had none in CI's run at cab6e6a,
-now solves: the servo's level comes from DC sweeps instead of a bisection. The outputs rebuilt
-alike and the second channel are not built (section 5), so `make release` cannot pass yet; it
-was not run. Every other row is met at every corner; the specification's stretch rows, which
-gate nothing: bandwidth_stretch is missed at 15.14 MHz at ss_hot against 40 MHz, and
-offset_stretch is met at 0.722 uA (tt, sample 3).
+after three recorded attempts each (doc/attempts), and row monotonic_mismatch, which has no value
+at ss_cold, mismatch samples 1 and 8, where operating points have no solution (0.317 dB is the
+worst of the other 38 runs). The outputs rebuilt alike and the second channel are not built
+(section 5), so `make release` cannot pass yet; it was not run. Every other row is met at every
+corner. Of the specification's stretch rows, which gate nothing, bandwidth_stretch is missed at
+15.14 MHz at ss_hot against 40 MHz, and offset_stretch is met at 0.722 uA (tt, sample 3).
 
-CI took 134 minutes and 770 CPU-minutes, far over its 30-minute aim; the channel's spec check
-alone took 6875 s, with other simulations of this work beside it on the same cores for about a
-fifth of that time, and the faults 1098 s without fault dac_msb_half's five model runs. By the run
-folders' times its benches took about 51,000 s between them: gain 19,029 s (45 runs, each 64
-operating points of the extracted channel solved from scratch, about 300 s at tt and 1000 s at
-ss_cold), the ramps 9070 s and 3600 s, loop 4528 s (13 runs of 64 codes), the model 2757 s on
-two cores. The servo's hold level, found by DC sweeps in place of a 16-point bisection, cut
-bench ac from about 120 s to 34 s at tt and gain from 390 s to 212 s; bench thd's shorter record
-at a 0.8 ns step cut it from 437 s to 95 s. The planted faults run after the spec rows and the
-blocks' own configurations after the channel's. The 64-code operating points stay: a DC sweep
-across the codes fell back to source stepping at the DAC's bit inverters. The changes above
-shorten the ramps and the model fault's runs, but CI is still expected to come close to its
-7200 s limit or pass it, the blocks' configurations included; that has not been measured.
+CI took 52 minutes, over its 30-minute aim, and stopped before the blocks' configurations, which
+took 2 minutes 14 s on their own at commit 6dc206d. The 64-code operating points of benches gain
+and loop, each solved from scratch, are its largest part.
 
-The table is `make corners` (tools/corners.py) on the run's values.csv, with the netlist column
-relabelled for the model rows, the sequencer's rows and the gate count, and row peaking's name
-extended by what it divides by. Least, greatest and worst
+The table is `make corners` (tools/corners.py) on that run's values.csv, with rows loop_gain,
+loop_gain_mismatch, ff_fb_match and ff_fb_match_mismatch from the `signoff sim` run of bench loop
+above, the netlist column relabelled for the model rows, the sequencer's rows and the gate count,
+and row peaking's name extended by what it divides by. Least, greatest and worst
 are over the five corners of the specification (tt; ss at 1.08 V, 0 and 85 C; ff at 1.32 V, 0 C
 and 1.08 V, 85 C) and, for rows named mismatch and offset_stretch, over eight fixed-seed mismatch
-samples. The model rows compare the real-number model with the extracted channel; the
-sequencer's rows come from Icarus and from the stock OpenROAD flow (slow and fast corners, 5 %
-derate); row loop_gate_lines counts gates in omirror's netlist (tools/gates.py). `make` writes the
-typical-corner figures to build/results/table.md.
-Rows function, ramp_monotonic, rgc_stability, vs_stability, boost_stability, offset_ramp,
-offset_stretch, servo_sign, servo_corner, pd_current, wake_up and wake_offset, whose benches or
-circuit changed with the servo's hold fix (doc/failures.md 69 and 70), and the four rows added
-with it (thd_lines, thd_lines_ffhh, offset_lines, thd_cold) come instead from `signoff sim` runs
-of their benches at that change, every block extracted, not yet through CI.
+samples; row thd_lines_ffhh runs at ff_hot's transistors and passives at 1.32 V. The model rows
+compare the real-number model with the extracted channel; the sequencer's rows come from Icarus
+and from the stock OpenROAD flow (slow and fast corners, 5 % derate); row loop_gate_lines counts
+gates in omirror's netlist (tools/gates.py). `make` writes the typical-corner figures to
+build/results/table.md.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | gain_range | >= 24 | 25.49 | 26.31 | 27.21 | 25.49 | ss_cold | dB | extracted, every block |
 | bandwidth | >= 15 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
 | db_line | <= 1.5 | 0.8576 | 0.8576 | 1.112 | 1.112 | ff_cold | dB | extracted, every block |
-| db_line_model | <= 1.5 | 0.8711 | 0.8711 | 1.145 | 1.145 | ff_cold | dB | model against the extracted channel |
-| monotonic | >= 0 | 0.3452 | 0.3538 | 0.3621 | 0.3452 | ss_cold | dB | extracted, every block |
+| db_line_model | <= 1.5 | 0.871 | 0.871 | 1.145 | 1.145 | ff_cold | dB | model against the extracted channel |
+| monotonic | >= 0 | 0.3453 | 0.3538 | 0.3621 | 0.3453 | ss_cold | dB | extracted, every block |
 | thd | <= -34 | -48.8 | -48.8 | -45.12 | -45.12 | ff_cold | dBc | extracted, every block |
 | noise | <= 20 | 16.38 | 16.5 | 16.78 | 16.78 | ss_hot | pA/rtHz | extracted, every block |
-| loop_gain | <= 0.8 | 0.6136 | 0.6425 | 0.6701 | 0.6701 | ff_cold |  | extracted, every block |
-| loop_gain_mismatch | <= 0.8 | 0.6164 |  | 0.6804 | 0.6804 | tt sample 1 |  | extracted, every block |
-| supply_current | <= 1 | 0.9464 | 0.9464 | 0.9464 | 0.9464 | tt | mA | extracted, every block |
+| loop_gain | <= 0.8 | 0.6135 | 0.6425 | 0.6701 | 0.6701 | ff_cold |  | extracted, every block |
+| loop_gain_mismatch | <= 0.8 | 0.6163 |  | 0.6804 | 0.6804 | tt sample 1 |  | extracted, every block |
+| supply_current | <= 1 | 0.9465 | 0.9465 | 0.9465 | 0.9465 | tt | mA | extracted, every block |
 | bandwidth_stretch | >= 40 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
 | offset_stretch | <= 1 | 0.00087 |  | 0.722 | 0.722 | tt sample 3 | uA | extracted, every block |
 | function_tt | >= 24 | 26.07 | 26.07 | 26.07 | 26.07 | tt | dB | extracted, every block |
 | function | >= 24 | 25.21 | 26.07 | 26.95 | 25.21 | ss_cold | dB | extracted, every block |
 | rgc_stability | >= 45 | 65.52 | 70.03 | 76.22 | 65.52 | ff_cold | deg | extracted, every block |
-| startup | <= 10 | 0.1613 | 0.2704 | 0.2704 | 0.2704 | tt | us | extracted, every block |
-| model_agreement | <= 0.5 | 0.01797 | 0.02723 | 0.0558 | 0.0558 | ff_cold | dB | model against the extracted channel |
+| startup | <= 10 | 0.1775 | 0.2258 | 0.3289 | 0.3289 | ff_cold | us | extracted, every block |
+| model_agreement | <= 0.5 | 0.01707 | 0.02723 | 0.05581 | 0.05581 | ff_cold | dB | model against the extracted channel |
 | seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | seq_reset | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | seq_setup_slack | >= 0 | 13.25 | 13.25 | 13.25 | 13.25 | tt | ns | RTL (Icarus), stock flow |
 | seq_hold_slack | >= 0 | 0.1388 | 0.1388 | 0.1388 | 0.1388 | tt | ns | RTL (Icarus), stock flow |
 | seq_route | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
+| offset_ramp | <= 1 | 0.151 | 0.151 | 0.3066 | 0.3066 | ss_cold | uA | extracted, every block |
 | mult_law | <= 3 | 0.2059 | 0.2059 | 1.533 | 1.533 | ss_cold | % | extracted, every block |
 | s_dc | <= 1 | 0.001101 | 0.005894 | 0.01328 | 0.01328 | ff_hot | uA | extracted, every block |
-| s_dc_mismatch | <= 1 | 0.03247 |  | 0.1726 | 0.1726 | tt sample 7 | uA | extracted, every block |
+| s_dc_mismatch | <= 1 | 0.03245 |  | 0.1726 | 0.1726 | tt sample 7 | uA | extracted, every block |
 | dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9995 | 0.9992 | ff_hot | LSB | extracted, every block |
 | bias_live | 3.5 to 7 | 3.807 | 5.004 | 6.611 | 3.807 | ss_cold | uA | extracted, every block |
 | ramp_monotonic | >= 0 | 0.3433 | 0.3524 | 0.3606 | 0.3433 | ss_cold | dB | extracted, every block |
 | seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | noise_device | <= 3 | 6.733 | 6.871 | 7.068 | 7.068 | ss_hot | pA/rtHz | extracted, every block |
-| vs_swing | <= 2 | 0.5096 | 0.6929 | 1.043 | 1.043 | ss_hot | mV | extracted, every block |
-| thd_mismatch | <= -34 | -48.87 |  | -37.03 | -37.03 | tt sample 6 | dBc | extracted, every block |
-| ff_fb_match | <= 2 | 0.1017 | 0.5669 | 0.963 | 0.963 | ff_cold | % | extracted, every block |
-| ff_fb_match_mismatch | <= 2 | 0.1252 |  | 1.447 | 1.447 | tt sample 6 | % | extracted, every block |
-| rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | extracted, every block |
-| vs_stability | <= 23 | 6.97 | 8.776 | 9.808 | 9.808 | ff_cold | % | extracted, every block |
-| boost_stability | <= 23 | 4.75 | 8.276 | 11.15 | 11.15 | ss_cold | % | extracted, every block |
-| peaking, over the current entering IIN | <= 3 | 0 | 0.6455 | 2.672 | 2.672 | ss_hot | dB | extracted, every block |
-| loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
-| offset | <= 1 | 0.08621 | 0.2216 | 0.7736 | 0.7736 | ff_hot | uA | extracted, every block |
-| offset_ramp | <= 1 | 0.151 | 0.151 | 0.3066 | 0.3066 | ss_cold | uA | extracted, every block |
-| servo_sign | >= 1 | 354.7 | 531.7 | 720 | 354.7 | ss_hot | Hz | extracted, every block |
-| servo_corner | <= 10 | 1.222 | 2.283 | 3.543 | 3.543 | ff_cold | kHz | extracted, every block |
-| psr | <= 0.05 | 0.04968 | 0.04968 | 0.1921 | 0.1921 | ss_cold | uA/mV | extracted, every block |
-| seq_az | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
-| pd_current | <= 1 | 0.05107 | 0.05107 | 0.05107 | 0.05107 | tt | uA | extracted, every block |
-| wake_up | <= 5 | 2.5 |  | 2.5 | 2.5 | ss_cold | us | extracted, every block |
-| wake_offset | <= 1 | 0.6797 |  | 0.6797 | 0.6797 | ff_hot | uA | extracted, every block |
+| vs_swing | <= 2 | 0.5096 | 0.693 | 1.043 | 1.043 | ss_hot | mV | extracted, every block |
+| thd_mismatch | <= -34 | -48.74 |  | -37.04 | -37.04 | tt sample 6 | dBc | extracted, every block |
 | thd_lines | <= -34 | -48.83 | -48.83 | -45.21 | -45.21 | ff_cold | dBc | extracted, every block |
 | thd_lines_ffhh | <= -34 | -43.54 |  | -43.54 | -43.54 | ff_hot at 1.32 V | dBc | extracted, every block |
 | offset_lines | <= 1 | 0.1772 | 0.2977 | 0.6832 | 0.6832 | ff_hot | uA | extracted, every block |
 | thd_cold | <= -34 | -48.79 | -48.79 | -45.2 | -45.2 | ff_cold | dBc | extracted, every block |
+| ff_fb_match | <= 2 | 0.1011 | 0.5665 | 0.9626 | 0.9626 | ff_cold | % | extracted, every block |
+| ff_fb_match_mismatch | <= 2 | 0.1277 |  | 1.444 | 1.444 | tt sample 6 | % | extracted, every block |
+| rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | extracted, every block |
+| vs_stability | <= 23 | 6.97 | 8.776 | 9.808 | 9.808 | ff_cold | % | extracted, every block |
+| boost_stability | <= 23 | 4.749 | 8.276 | 11.15 | 11.15 | ss_cold | % | extracted, every block |
+| window | >= 50 | -92.82 | -40.45 | -29.64 | -92.82 | ff_hot | mV | extracted, every block |
+| peaking, over the current entering IIN | <= 3 | 0 | 0.6493 | 2.675 | 2.675 | ss_hot | dB | extracted, every block |
+| loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
+| offset | <= 1 | 0.08621 | 0.2216 | 0.7736 | 0.7736 | ff_hot | uA | extracted, every block |
+| servo_sign | >= 1 | 354.7 | 531.7 | 720 | 354.7 | ss_hot | Hz | extracted, every block |
+| servo_corner | <= 10 | 1.222 | 2.283 | 3.543 | 3.543 | ff_cold | kHz | extracted, every block |
+| psr | <= 0.05 | 0.0497 | 0.0497 | 0.1921 | 0.1921 | ss_cold | uA/mV | extracted, every block |
+| seq_az | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
+| pd_current | <= 1 | 0.05107 | 0.05107 | 0.05107 | 0.05107 | tt | uA | extracted, every block |
+| wake_up | <= 5 | 2.5 |  | 2.5 | 2.5 | ss_cold | us | extracted, every block |
+| wake_offset | <= 1 | 0.6797 |  | 0.6797 | 0.6797 | ff_hot | uA | extracted, every block |
 
-Rows without a value in values.csv, read from the run folders (build/signoff/kitegain/spec):
+Row monotonic_mismatch has no value in values.csv; read from the run folders
+(build/signoff/kitegain/spec/gain):
 
 | Row | Limit | Worst | Where | Note |
 |---|---|---|---|---|
-| monotonic_mismatch | >= 0 dB | 0.314 dB | ss_cold sample 8 | 39 of 40 runs; no value at ss_cold sample 1, code 47 (listed in signoff/pending) |
-| window | >= 50 mV | -92.8 mV | ff_hot, XMNC | -40.5 tt and -58.4 ff_cold (XMNC), -29.6 ss_hot (XC2); no operating point at ss_cold (listed out of reach) |
+| monotonic_mismatch | >= 0 dB | 0.317 dB | ss_cold sample 7 | 38 of 40 runs; no value at ss_cold samples 1 and 8 (listed in signoff/pending) |
 
 ## 3. Use
 
@@ -270,7 +244,7 @@ the routes of spice/routes.spice, and reads the schematics' netlists, loads incl
 
 The channel meets every binding row of its specification with the offset servo and the
 power-down mode in place and every analog block drawn and extracted, except that row
-monotonic_mismatch has no value in one run of forty (section 2). The outputs rebuilt alike
+monotonic_mismatch has no value in two runs of forty (section 2). The outputs rebuilt alike
 and the second channel of the architecture's last section (beyond the specification) are not
 built yet. Each is listed here and in signoff/pending under a key without a colon, which signoff
 does not judge; CI prints the list.

@@ -77,77 +77,74 @@ each output with 1 kohm in parallel with 0.5 pF to 0.6 V. IB and IREF come from 
 ## 4. Electrical characteristics
 
 The table gives every row of the sign-off with a limit, from the last CI run: `signoff run
-signoff/kitegain.toml` on a fresh clone at commit e1fc311 on 2026-12-27, which failed on a
-planted fault's build (section 11) (the table of `make
-corners` with the tt column, its netlist column relabelled for the model rows, the sequencer's
-rows and the gate count, and row peaking's name extended by what it divides by). Least, greatest and worst are over the five corners; rows named
-mismatch and offset_stretch are over eight fixed-seed mismatch samples at tt (or at every corner
-for monotonic_mismatch). Every analog block (core, rgc, dac, bias, servo) ran as its Magic
-extraction with wiring capacitance in every bench that holds it; the model rows compare the model
-with the extracted channel, and the sequencer's rows come from its RTL in Icarus and its stock
-flow. Rows monotonic_mismatch and window have no line: one run of each gave no value (section 11);
-monotonic_mismatch reads 0.314 dB at worst (ss_cold, sample 8) over the other 39 runs, and window
--92.8 mV at ff_hot (XMNC) over the four corners that solved.
-Rows function, ramp_monotonic, rgc_stability, vs_stability, boost_stability, offset_ramp,
-offset_stretch, servo_sign, servo_corner, pd_current, wake_up and wake_offset, whose benches or
-circuit changed with the servo's hold fix (doc/failures.md 69 and 70), and the four rows added
-with it (thd_lines, thd_lines_ffhh, offset_lines, thd_cold) come instead from `signoff sim` runs
-of their benches at that change, every block extracted, not yet through CI.
+signoff/kitegain.toml` on a fresh clone at commit a25ad2e on 2026-12-27, with rows loop_gain,
+loop_gain_mismatch, ff_fb_match and ff_fb_match_mismatch from a `signoff sim` run of bench loop
+after the fix of doc/failures.md 71 (the table of `make corners` with the tt column, its netlist
+column relabelled for the model rows, the sequencer's rows and the gate count, and row peaking's
+name extended by what it divides by). Least, greatest and worst are over the five corners; rows
+named mismatch and offset_stretch are over eight fixed-seed mismatch samples at tt (or at every
+corner for monotonic_mismatch), and row thd_lines_ffhh runs at ff_hot's transistors and passives
+at 1.32 V. Every analog block (core, rgc, dac, bias, servo) ran as its Magic extraction with
+wiring capacitance in every bench that holds it; the model rows compare the model with the
+extracted channel, and the sequencer's rows come from its RTL in Icarus and its stock flow. Row
+monotonic_mismatch has no line: two of its runs gave no value (section 11), and the other 38 read
+0.317 dB at worst (ss_cold, sample 7).
 
 | Row | Limit | Least | Typical (tt) | Greatest | Worst | Where | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | gain_range | >= 24 | 25.49 | 26.31 | 27.21 | 25.49 | ss_cold | dB | extracted, every block |
 | bandwidth | >= 15 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
 | db_line | <= 1.5 | 0.8576 | 0.8576 | 1.112 | 1.112 | ff_cold | dB | extracted, every block |
-| db_line_model | <= 1.5 | 0.8711 | 0.8711 | 1.145 | 1.145 | ff_cold | dB | model against the extracted channel |
-| monotonic | >= 0 | 0.3452 | 0.3538 | 0.3621 | 0.3452 | ss_cold | dB | extracted, every block |
+| db_line_model | <= 1.5 | 0.871 | 0.871 | 1.145 | 1.145 | ff_cold | dB | model against the extracted channel |
+| monotonic | >= 0 | 0.3453 | 0.3538 | 0.3621 | 0.3453 | ss_cold | dB | extracted, every block |
 | thd | <= -34 | -48.8 | -48.8 | -45.12 | -45.12 | ff_cold | dBc | extracted, every block |
 | noise | <= 20 | 16.38 | 16.5 | 16.78 | 16.78 | ss_hot | pA/rtHz | extracted, every block |
-| loop_gain | <= 0.8 | 0.6136 | 0.6425 | 0.6701 | 0.6701 | ff_cold |  | extracted, every block |
-| loop_gain_mismatch | <= 0.8 | 0.6164 |  | 0.6804 | 0.6804 | tt sample 1 |  | extracted, every block |
-| supply_current | <= 1 | 0.9464 | 0.9464 | 0.9464 | 0.9464 | tt | mA | extracted, every block |
+| loop_gain | <= 0.8 | 0.6135 | 0.6425 | 0.6701 | 0.6701 | ff_cold |  | extracted, every block |
+| loop_gain_mismatch | <= 0.8 | 0.6163 |  | 0.6804 | 0.6804 | tt sample 1 |  | extracted, every block |
+| supply_current | <= 1 | 0.9465 | 0.9465 | 0.9465 | 0.9465 | tt | mA | extracted, every block |
 | bandwidth_stretch | >= 40 | 15.14 | 18.32 | 19.08 | 15.14 | ss_hot | MHz | extracted, every block |
 | offset_stretch | <= 1 | 0.00087 |  | 0.722 | 0.722 | tt sample 3 | uA | extracted, every block |
 | function_tt | >= 24 | 26.07 | 26.07 | 26.07 | 26.07 | tt | dB | extracted, every block |
 | function | >= 24 | 25.21 | 26.07 | 26.95 | 25.21 | ss_cold | dB | extracted, every block |
 | rgc_stability | >= 45 | 65.52 | 70.03 | 76.22 | 65.52 | ff_cold | deg | extracted, every block |
-| startup | <= 10 | 0.1613 | 0.2704 | 0.2704 | 0.2704 | tt | us | extracted, every block |
-| model_agreement | <= 0.5 | 0.01797 | 0.02723 | 0.0558 | 0.0558 | ff_cold | dB | model against the extracted channel |
+| startup | <= 10 | 0.1775 | 0.2258 | 0.3289 | 0.3289 | ff_cold | us | extracted, every block |
+| model_agreement | <= 0.5 | 0.01707 | 0.02723 | 0.05581 | 0.05581 | ff_cold | dB | model against the extracted channel |
 | seq_bench | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | seq_reset | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | seq_setup_slack | >= 0 | 13.25 | 13.25 | 13.25 | 13.25 | tt | ns | RTL (Icarus), stock flow |
 | seq_hold_slack | >= 0 | 0.1388 | 0.1388 | 0.1388 | 0.1388 | tt | ns | RTL (Icarus), stock flow |
 | seq_route | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
+| offset_ramp | <= 1 | 0.151 | 0.151 | 0.3066 | 0.3066 | ss_cold | uA | extracted, every block |
 | mult_law | <= 3 | 0.2059 | 0.2059 | 1.533 | 1.533 | ss_cold | % | extracted, every block |
-| s_dc | <= 1 | 0.0011 | 0.005894 | 0.01328 | 0.01328 | ff_hot | uA | extracted, every block |
-| s_dc_mismatch | <= 1 | 0.03247 |  | 0.1726 | 0.1726 | tt sample 7 | uA | extracted, every block |
+| s_dc | <= 1 | 0.001101 | 0.005894 | 0.01328 | 0.01328 | ff_hot | uA | extracted, every block |
+| s_dc_mismatch | <= 1 | 0.03245 |  | 0.1726 | 0.1726 | tt sample 7 | uA | extracted, every block |
 | dac_monotonic | >= 0 | 0.9992 | 0.9995 | 0.9995 | 0.9992 | ff_hot | LSB | extracted, every block |
 | bias_live | 3.5 to 7 | 3.807 | 5.004 | 6.611 | 3.807 | ss_cold | uA | extracted, every block |
 | ramp_monotonic | >= 0 | 0.3433 | 0.3524 | 0.3606 | 0.3433 | ss_cold | dB | extracted, every block |
 | seq_restart | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
 | noise_device | <= 3 | 6.733 | 6.871 | 7.068 | 7.068 | ss_hot | pA/rtHz | extracted, every block |
-| vs_swing | <= 2 | 0.5096 | 0.6929 | 1.043 | 1.043 | ss_hot | mV | extracted, every block |
-| thd_mismatch | <= -34 | -48.87 |  | -37.03 | -37.03 | tt sample 6 | dBc | extracted, every block |
-| ff_fb_match | <= 2 | 0.1017 | 0.5669 | 0.963 | 0.963 | ff_cold | % | extracted, every block |
-| ff_fb_match_mismatch | <= 2 | 0.1252 |  | 1.447 | 1.447 | tt sample 6 | % | extracted, every block |
-| rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | extracted, every block |
-| vs_stability | <= 23 | 6.97 | 8.776 | 9.808 | 9.808 | ff_cold | % | extracted, every block |
-| boost_stability | <= 23 | 4.75 | 8.276 | 11.15 | 11.15 | ss_cold | % | extracted, every block |
-| peaking, over the current entering IIN | <= 3 | 0 | 0.6455 | 2.672 | 2.672 | ss_hot | dB | extracted, every block |
-| loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
-| offset | <= 1 | 0.08621 | 0.2216 | 0.7736 | 0.7736 | ff_hot | uA | extracted, every block |
-| offset_ramp | <= 1 | 0.151 | 0.151 | 0.3066 | 0.3066 | ss_cold | uA | extracted, every block |
-| servo_sign | >= 1 | 354.7 | 531.7 | 720 | 354.7 | ss_hot | Hz | extracted, every block |
-| servo_corner | <= 10 | 1.222 | 2.283 | 3.543 | 3.543 | ff_cold | kHz | extracted, every block |
-| psr | <= 0.05 | 0.04968 | 0.04968 | 0.1921 | 0.1921 | ss_cold | uA/mV | extracted, every block |
-| seq_az | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
-| pd_current | <= 1 | 0.05107 | 0.05107 | 0.05107 | 0.05107 | tt | uA | extracted, every block |
-| wake_up | <= 5 | 2.5 |  | 2.5 | 2.5 | ss_cold | us | extracted, every block |
-| wake_offset | <= 1 | 0.6797 |  | 0.6797 | 0.6797 | ff_hot | uA | extracted, every block |
+| vs_swing | <= 2 | 0.5096 | 0.693 | 1.043 | 1.043 | ss_hot | mV | extracted, every block |
+| thd_mismatch | <= -34 | -48.74 |  | -37.04 | -37.04 | tt sample 6 | dBc | extracted, every block |
 | thd_lines | <= -34 | -48.83 | -48.83 | -45.21 | -45.21 | ff_cold | dBc | extracted, every block |
 | thd_lines_ffhh | <= -34 | -43.54 |  | -43.54 | -43.54 | ff_hot at 1.32 V | dBc | extracted, every block |
 | offset_lines | <= 1 | 0.1772 | 0.2977 | 0.6832 | 0.6832 | ff_hot | uA | extracted, every block |
 | thd_cold | <= -34 | -48.79 | -48.79 | -45.2 | -45.2 | ff_cold | dBc | extracted, every block |
+| ff_fb_match | <= 2 | 0.1011 | 0.5665 | 0.9626 | 0.9626 | ff_cold | % | extracted, every block |
+| ff_fb_match_mismatch | <= 2 | 0.1277 |  | 1.444 | 1.444 | tt sample 6 | % | extracted, every block |
+| rgc_peak | <= 1.15 | 1 | 1 | 1 | 1 | tt |  | extracted, every block |
+| vs_stability | <= 23 | 6.97 | 8.776 | 9.808 | 9.808 | ff_cold | % | extracted, every block |
+| boost_stability | <= 23 | 4.749 | 8.276 | 11.15 | 11.15 | ss_cold | % | extracted, every block |
+| window | >= 50 | -92.82 | -40.45 | -29.64 | -92.82 | ff_hot | mV | extracted, every block |
+| peaking, over the current entering IIN | <= 3 | 0 | 0.6493 | 2.675 | 2.675 | ss_hot | dB | extracted, every block |
+| loop_gate_lines | <= 2 | 3 | 3 | 3 | 3 | tt |  | omirror netlist |
+| offset | <= 1 | 0.08621 | 0.2216 | 0.7736 | 0.7736 | ff_hot | uA | extracted, every block |
+| servo_sign | >= 1 | 354.7 | 531.7 | 720 | 354.7 | ss_hot | Hz | extracted, every block |
+| servo_corner | <= 10 | 1.222 | 2.283 | 3.543 | 3.543 | ff_cold | kHz | extracted, every block |
+| psr | <= 0.05 | 0.0497 | 0.0497 | 0.1921 | 0.1921 | ss_cold | uA/mV | extracted, every block |
+| seq_az | <= 0 | 0 | 0 | 0 | 0 | tt |  | RTL (Icarus), stock flow |
+| pd_current | <= 1 | 0.05107 | 0.05107 | 0.05107 | 0.05107 | tt | uA | extracted, every block |
+| wake_up | <= 5 | 2.5 |  | 2.5 | 2.5 | ss_cold | us | extracted, every block |
+| wake_offset | <= 1 | 0.6797 |  | 0.6797 | 0.6797 | ff_hot | uA | extracted, every block |
 
 The rows' limits are the specification's; the table gives the value at tt where the row runs
 there. The figures of the real-number model are in section 6.
@@ -277,8 +274,8 @@ node (about 0.2 uA), so O stays at the hold node's level instead of running to a
 the switch moves no charge into the hold node (doc/failures.md 62). XJN and XJP keep ten units each, so the servo
 steers current the fold sources already drew; its own branches take about 1.5 uA.
 
-The table gives the servo's rows from `signoff sim` runs of benches offset, offset_ramp and servo
-with the servo as drawn now (doc/failures.md 69), every block extracted. offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
+The table gives the servo's rows from the last CI run (commit a25ad2e, every block extracted),
+with the servo as drawn now (doc/failures.md 69). offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
 offset_ramp is the same, no signal either, at the end of the code-63 hold of a ramp by the
 sequencer that starts with the code at 0 and the capacitor holding its code-63 state
 (benches/offset_ramp.sp); servo_sign is the loop's signed unity-gain frequency
@@ -326,7 +323,7 @@ it prints the leakage, the offset at code 63 (row offset_lines, at most 1 uA) an
 and the OTA slews it at about 2 mV/us, so the first line after power-up needs a hold of 1 ms
 (hold 49999). Bench thd_cold ramps the supply from 0 V in 1 us with nothing preset, gives that
 first line, and reads the offset and THD in the next line's hold, 80 us after it. The table gives
-both benches' figures from `signoff sim` runs, every block extracted; ff_hot at 1.32 V is the
+both benches' figures from the last CI run, every block extracted; ff_hot at 1.32 V is the
 crossing of the specification's ranges where the offset over lines is largest.
 
 | Corner | Leakage into H (pA) | Offset over lines (uA) | THD over lines (dBc) | Offset after power-up (uA) | THD after power-up (dBc) |
@@ -407,8 +404,7 @@ current is the average over the last 100 us down; the wake-up time is the time f
 until every later cycle of the tone is within 0.2 dB of the settled gain; the offset move is the
 largest change of the output offset, on every cycle from 5 us after PWRDN falls, from its value
 before the power-down. H and HC start at the servo's settled level, found as in bench thd. The
-figures below come from `signoff sim` runs of bench pd with the servo of section 8, every block
-extracted.
+figures below come from bench pd of the last CI run, every block extracted.
 
 | Corner | Down current | Wake-up time | Offset move | Row |
 |---|---|---|---|---|
@@ -459,8 +455,8 @@ total of the extracted capacitors, coupling included.
 | rgc | copy mirror interdigitated with dummies, matched sinks | 64.6 x 42.2 | 2727 | 216 | rgc_alone_pm | rgc_layout_top_via |
 
 The servo's row comes from its redraw with the hold switches of section 8 (`signoff run
-signoff/servo.toml`, SIGNOFF PASS, servo_alone_own 1.53 uA); CI's runs at commits cab6e6a and
-e1fc311 stopped before the blocks' own configurations, and `make leaf-signoff` on a fresh clone at
+signoff/servo.toml`, SIGNOFF PASS, servo_alone_own 1.53 uA); CI's runs at commits e1fc311 and
+a25ad2e stopped before the blocks' own configurations, and `make leaf-signoff` on a fresh clone at
 commit 6dc206d ended SIGNOFF PASS on each of the five. The five cells take 114,000 um2. The DAC's width is set by its reference device XNR, 50 fingers
 of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20 pF of MIM.
 
@@ -473,26 +469,23 @@ of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20
 
 ## 11. What is not met
 
-In the last CI run (commit e1fc311, every block extracted) every binding row of the
+In the last CI run (commit a25ad2e, every block extracted) every binding row of the
 specification is met on the transistors at every corner and over the mismatch samples, except
-that row monotonic_mismatch has no value in one of its 40 runs (ss_cold, sample 1) where the
-operating point at code 47 has no solution; the 39 others give 0.314 dB at worst against 0 dB.
-Four project rows stay missed, each listed in signoff/pending as out of reach after three
-recorded attempts. That run ended SIGNOFF FAIL: the build of the planted fault dac_msb_half
-stopped when two KLayout runs removed each other's copies of the kit's PCell modules
-(doc/failures.md 68; each KLayout run now has a temporary folder of its own, not yet through CI),
-and `make test` stopped before the blocks' own configurations. The channel is not signed off.
-Rows thd_lines, thd_lines_ffhh, offset_lines and thd_cold, added with the servo's hold fix of
-section 8, are met at every corner where they run, in `signoff sim` runs of their benches that
-have not been through CI. The open items:
+that row monotonic_mismatch has no value in two of its 40 runs (ss_cold, samples 1 and 8), where
+operating points have no solution; the 38 others give 0.317 dB at worst against 0 dB. Rows
+loop_gain_mismatch and ff_fb_match_mismatch had no value at tt, sample 7, in that run, and are met
+in the rerun of bench loop after the fix of doc/failures.md 71 (0.6804 and 1.444 % at worst). Four
+project rows stay missed, each listed in signoff/pending as out of reach after three recorded
+attempts. That run ended SIGNOFF FAIL on those two loop rows, and `make test` stopped before the
+blocks' own configurations. The channel is not signed off. The open items:
 
 | Item | Figure | Note |
 |---|---|---|
 | noise_device | 7.07 pA/rtHz at ss_hot against 3 pA/rtHz | out of reach after three attempts (doc/failures.md 33); the noise row is met at 16.78 |
 | loop_gate_lines | 3 gates on GN and GP against 2 | out of reach after three attempts (doc/failures.md 35); bandwidth and copy match are met |
-| window | -92.8 mV at ff_hot (XMNC) against 50 mV; -40.5 tt, -29.6 ss_hot, -58.4 ff_cold; at ss_cold the deck found no operating point by source stepping | out of reach after three attempts (doc/failures.md 38); every row those devices carry is met |
-| psr | 0.192 uA/mV at ss_cold against 0.05; 0.086 ss_hot, 0.065 ff_cold; met at tt (0.0497) and ff_hot (0.0498) | out of reach after three attempts (doc/failures.md 44); the outputs are still built unlike |
-| monotonic_mismatch | no value at ss_cold, sample 1: the operating point at code 47 unsolved; 0.314 dB worst of the other 39 runs | source stepping and the transient fallback fail there (doc/failures.md 67); not traced |
+| window | -92.8 mV at ff_hot (XMNC) against 50 mV; -40.5 tt, -29.6 ss_hot, -49.8 ss_cold, -58.4 ff_cold | out of reach after three attempts (doc/failures.md 38); every row those devices carry is met |
+| psr | 0.192 uA/mV at ss_cold against 0.05; 0.086 ss_hot, 0.066 ff_cold; met at tt (0.0497) and ff_hot (0.0498) | out of reach after three attempts (doc/failures.md 44); the outputs are still built unlike |
+| monotonic_mismatch | no value at ss_cold, samples 1 and 8: operating points unsolved (sample 1 in the hold search, sample 8 at code 53); 0.317 dB worst of the other 38 runs | source stepping and the transient fallback fail there (doc/failures.md 67 and 71); not traced |
 | bandwidth_stretch | 15.1 MHz at ss_hot against 40 MHz | stretch row, gates nothing |
 
 The supply current, 0.946 mA at tt, meets the 1 mA row but exceeds the plan's first 0.85 mA aim,

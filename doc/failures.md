@@ -1040,3 +1040,18 @@ come from `signoff sim` runs of the schematic netlists.
   its null, and is unchanged. The sweep sweeps/offset_codes.sp, outside sign-off, now holds H at
   each code's settled level found the same way; with H free its code-63 operating point at
   ss_cold had put the held offset at code 0 at -13.1 uA against -11.1 uA.
+
+## 71. The loop bench lost a point at one mismatch sample
+- Symptom: in CI's run at commit a25ad2e, bench loop at tt, mismatch sample 7, gave no value:
+  the operating point at code 47 found no solution by source stepping, and ngspice's transient
+  fallback stopped with 'timestep too small', so rows loop_gain_mismatch and
+  ff_fb_match_mismatch ended in error. The same run lost bench gain at ss_cold, samples 1 and 8
+  (row monotonic_mismatch, listed).
+- Cause: the redrawn servo (failure 69) is extracted with its devices in another order, so each
+  fixed-seed sample gives them other draws, and sample 7's point at code 47 is one that source
+  stepping alone did not solve. Why it fails there was not traced.
+- Fix: bench loop tries gmin stepping ahead of source stepping at its 64 points. Rerun from that
+  CI run's folder, codes 46 to 48 of sample 7 solved by source stepping after a failed gmin
+  stepping; `signoff sim` of the bench at the five corners and eight samples then solved every
+  point, with loop_gain_mismatch 0.6804 (tt, sample 1) and ff_fb_match_mismatch 1.444 % (tt,
+  sample 6). Bench gain keeps source stepping alone, since it is CI's longest bench.
