@@ -245,8 +245,9 @@ use.
 | 24, 24 | 50 MHz | 0.5 us | 31.5 us | 0.5 us | the ramp benches (ramp, offset_ramp) |
 
 The servo integrates only while az is high, and its hold node leaks between the holds, so the
-hold sets how well it keeps its null (section 8). A line every 100 us needs a hold of 20 us or
-more, and the first line after power-up a hold of 1 ms, since the hold node then starts at VSS.
+hold sets how well it keeps its null. The servo's figures of section 8 are for a line every
+100 us with a hold of 20 us or longer, after a first line with a hold of 1 ms at power-up, when
+the hold node starts at VSS.
 
 The sequencer meets its own rows: its self-checking bench around the real-number model
 (seq_bench) passes 3381 checks with no failure over three rate and hold settings, its own bench
