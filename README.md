@@ -40,25 +40,22 @@ deviation by source, the real-number model and the sequencer's timing.
 
 ## 2. Results over the corners
 
-The last CI run is `.ci/run` on a fresh clone at commit a25ad2e (2026-12-27, 52 minutes on 8
+The last CI run is `.ci/run` on a fresh clone of commit 8012b14's tree (2026-12-27, 51 minutes on 8
 cores, with an empty HOME), with the power-down mode and the servo's hold fix in place and every
 analog block (core, rgc, dac, bias, servo) as its Magic extraction with wiring capacitance in
-every bench that holds it. Its verdict line was
+every bench that holds it. It passed, and its verdict lines were
 
-    SIGNOFF FAIL kitegain (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF OPEN kitegain (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals
 
-and `make test` stopped there, before the drawn blocks' own configurations. The spec check
-(2569 s) ended ERROR because bench loop gave no value at tt, mismatch sample 7, where the
-operating point at code 47 went unsolved, so rows loop_gain_mismatch and ff_fb_match_mismatch had
-none (doc/failures.md 71). The bench now tries gmin stepping first, and `signoff sim` of it at the
-five corners and eight samples solved every point; the table's four loop rows come from that
-run. The faults check (522 s) caught all eight planted faults on the rows they name:
-bias_startup_open and bias_startup_stuck (startup), omirror_boost_no_switch (pd_current),
-servo_wrong_fold_source (offset), dac_msb_half (db_line_model), seq_az_stuck_high,
-seq_code_no_reset and seq_start_ignored_when_busy. On a fresh clone at commit 6dc206d,
-`make netlists cosim layout && make leaf-signoff` ended SIGNOFF PASS on each of core, bias, rgc,
-servo and dac; the servo as redrawn since passed `signoff run signoff/servo.toml` (SIGNOFF PASS)
-outside CI.
+and the same SIGNOFF PASS for bias, rgc, servo and dac. The spec check (2481 s) is open on the
+rows of signoff/pending alone. The faults check (509 s) caught all eight planted faults on the
+rows they name: bias_startup_open and bias_startup_stuck (startup), omirror_boost_no_switch
+(pd_current), servo_wrong_fold_source (offset), dac_msb_half (db_line_model), seq_az_stuck_high,
+seq_code_no_reset and seq_start_ignored_when_busy; each block's configuration caught its layout
+fault. The run before, at commit a25ad2e, ended SIGNOFF FAIL: bench loop found no operating
+point at code 47 at tt, mismatch sample 7, and now tries gmin stepping first (doc/failures.md
+71).
 
 The run includes the mend of the servo's hold node (doc/failures.md 69). XPHM put its off current into the
 node while up, so with the 0.5 us hold of rate 24, hold 24 in a 100 us line the node walked to the
@@ -81,14 +78,12 @@ worst of the other 38 runs). The outputs rebuilt alike and the second channel ar
 corner. Of the specification's stretch rows, which gate nothing, bandwidth_stretch is missed at
 15.14 MHz at ss_hot against 40 MHz, and offset_stretch is met at 0.722 uA (tt, sample 3).
 
-CI took 52 minutes, over its 30-minute aim, and stopped before the blocks' configurations, which
-took 2 minutes 14 s on their own at commit 6dc206d. The 64-code operating points of benches gain
-and loop, each solved from scratch, are its largest part.
+CI took 51 minutes, over its 30-minute aim. The 64-code operating points of benches gain and loop,
+each solved from scratch, are its largest part.
 
-The table is `make corners` (tools/corners.py) on that run's values.csv, with rows loop_gain,
-loop_gain_mismatch, ff_fb_match and ff_fb_match_mismatch from the `signoff sim` run of bench loop
-above, the netlist column relabelled for the model rows, the sequencer's rows and the gate count,
-and row peaking's name extended by what it divides by. Least, greatest and worst
+The table is `make corners` (tools/corners.py) on that run's values.csv, with the netlist column
+relabelled for the model rows, the sequencer's rows and the gate count, and row peaking's name
+extended by what it divides by. Least, greatest and worst
 are over the five corners of the specification (tt; ss at 1.08 V, 0 and 85 C; ff at 1.32 V, 0 C
 and 1.08 V, 85 C) and, for rows named mismatch and offset_stretch, over eight fixed-seed mismatch
 samples; row thd_lines_ffhh runs at ff_hot's transistors and passives at 1.32 V. The model rows

@@ -77,9 +77,8 @@ each output with 1 kohm in parallel with 0.5 pF to 0.6 V. IB and IREF come from 
 ## 4. Electrical characteristics
 
 The table gives every row of the sign-off with a limit, from the last CI run: `signoff run
-signoff/kitegain.toml` on a fresh clone at commit a25ad2e on 2026-12-27, with rows loop_gain,
-loop_gain_mismatch, ff_fb_match and ff_fb_match_mismatch from a `signoff sim` run of bench loop
-after the fix of doc/failures.md 71 (the table of `make corners` with the tt column, its netlist
+signoff/kitegain.toml` on a fresh clone at commit 8012b14 on 2026-12-27, which ended SIGNOFF OPEN
+on the items of section 11 alone (the table of `make corners` with the tt column, its netlist
 column relabelled for the model rows, the sequencer's rows and the gate count, and row peaking's
 name extended by what it divides by). Least, greatest and worst are over the five corners; rows
 named mismatch and offset_stretch are over eight fixed-seed mismatch samples at tt (or at every
@@ -275,7 +274,7 @@ node (about 0.2 uA), so O stays at the hold node's level instead of running to a
 the switch moves no charge into the hold node (doc/failures.md 62). XJN and XJP keep ten units each, so the servo
 steers current the fold sources already drew; its own branches take about 1.5 uA.
 
-The table gives the servo's rows from the last CI run (commit a25ad2e, every block extracted),
+The table gives the servo's rows from the last CI run (commit 8012b14, every block extracted),
 with the servo as drawn now (doc/failures.md 69). offset is |OUTP - OUTN|/2 at code 63 with no signal and the servo integrating;
 offset_ramp is the same, no signal either, at the end of the code-63 hold of a ramp by the
 sequencer that starts with the code at 0 and the capacitor holding its code-63 state
@@ -456,9 +455,8 @@ total of the extracted capacitors, coupling included.
 | rgc | copy mirror interdigitated with dummies, matched sinks | 64.6 x 42.2 | 2727 | 216 | rgc_alone_pm | rgc_layout_top_via |
 
 The servo's row comes from its redraw with the hold switches of section 8 (`signoff run
-signoff/servo.toml`, SIGNOFF PASS, servo_alone_own 1.53 uA); CI's runs at commits e1fc311 and
-a25ad2e stopped before the blocks' own configurations, and `make leaf-signoff` on a fresh clone at
-commit 6dc206d ended SIGNOFF PASS on each of the five. The five cells take 114,000 um2. The DAC's width is set by its reference device XNR, 50 fingers
+signoff/servo.toml`, SIGNOFF PASS, servo_alone_own 1.53 uA); CI's run at commit 8012b14 ended
+SIGNOFF PASS on each of the five blocks' configurations. The five cells take 114,000 um2. The DAC's width is set by its reference device XNR, 50 fingers
 of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20 pF of MIM.
 
 | | |
@@ -470,15 +468,12 @@ of 9 um length in one row (doc/dac_layout.md); the servo's area is mostly its 20
 
 ## 11. What is not met
 
-In the last CI run (commit a25ad2e, every block extracted) every binding row of the
+In the last CI run (commit 8012b14, every block extracted) every binding row of the
 specification is met on the transistors at every corner and over the mismatch samples, except
 that row monotonic_mismatch has no value in two of its 40 runs (ss_cold, samples 1 and 8), where
-operating points have no solution; the 38 others give 0.317 dB at worst against 0 dB. Rows
-loop_gain_mismatch and ff_fb_match_mismatch had no value at tt, sample 7, in that run, and are met
-in the rerun of bench loop after the fix of doc/failures.md 71 (0.6804 and 1.444 % at worst). Four
+operating points have no solution; the 38 others give 0.317 dB at worst against 0 dB. Four
 project rows stay missed, each listed in signoff/pending as out of reach after three recorded
-attempts. That run ended SIGNOFF FAIL on those two loop rows, and `make test` stopped before the
-blocks' own configurations. The channel is not signed off. The open items:
+attempts. That run ended SIGNOFF OPEN, so the channel is not signed off. The open items:
 
 | Item | Figure | Note |
 |---|---|---|
