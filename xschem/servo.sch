@@ -503,4 +503,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 7900 -500 0 0 {name=AGN model=sg13_lv_nmos spicep
 C {lab_pin.sym} 7880 -500 0 0 {name=lb35 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 7920 -470 0 1 {name=lb36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 7920 -500 0 1 {name=lb37 sig_type=std_logic lab=VSS}
-T {AZG: XSW's gate} 7960 -675 0 0 0.2 0.2 {layer=8}
+T {AZG: XSW's gate,
+minimum size: it drives
+one 0.25 um2 gate} 7960 -675 0 0 0.2 0.2 {layer=8}
